@@ -1,0 +1,61 @@
+# ya_cinv2_x1: written by yardcells.views from the drawn layout; do not edit
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO ya_cinv2_x1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN ya_cinv2_x1 0 0 ;
+  SIZE 1.92 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.435 1.18 0.595 1.81 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.915 1.18 1.075 1.81 ;
+    END
+  END B
+  PIN Y
+    DIRECTION OUTPUT TRISTATE ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.255 0.82 1.415 3.02 ;
+        RECT 1.415 1.18 1.52 1.34 ;
+        RECT 1.415 1.6 1.52 1.76 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.18 2.22 0.34 3.56 ;
+        RECT 0 3.56 1.92 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 1.92 0.22 ;
+        RECT 0.18 0.22 0.34 0.98 ;
+    END
+  END VSS
+END ya_cinv2_x1
+
+END LIBRARY

@@ -1,0 +1,121 @@
+"""Build driver: netlist, stick, layout and views of each cell under build/."""
+
+import shutil
+import sys
+import time
+from pathlib import Path
+
+from . import layout, netlist, rules as rule_table, stick, template as rows, tracks, views
+
+CELLS = ["ya_cinv2_x1"]
+
+
+def synthesise(name, root, table, template):
+    model = netlist.load(name, root)
+    chosen = stick.synthesise(model, template.max_pmos, template.max_nmos)
+    plan = tracks.route(chosen, template)
+    layout_db, drawing = layout.draw(chosen, plan, table, template)
+    return model, chosen, plan, layout_db, drawing
+
+
+def report(model, chosen, plan, drawing, template):
+    lines = [
+        f"cell           {model.name}",
+        f"netlist path   {model.path}",
+        f"width          {drawing.width / 1000:.2f} um, {drawing.width // template.site_width} sites",
+        f"columns        {chosen.width} drawn, {chosen.lower_bound} minimum "
+        f"(gate columns plus diffusion breaks)",
+        f"breaks         {chosen.breaks}",
+        f"tracks         {len(plan.segments)} on Metal1, {len(plan.metal2)} on Metal2",
+        f"shapes         {drawing.shapes}",
+    ]
+    for name, points in drawing.pins.items():
+        where = " ".join(f"({x / 1000:.2f},{y / 1000:.2f})" for x, y in points)
+        lines.append(f"pin {name:<10} {len(points)} access points {where}")
+    lines.append("")
+    lines.append(stick.describe(chosen))
+    return "\n".join(lines) + "\n"
+
+
+def build(names, root=".", views_too=True):
+    root = Path(root)
+    table = rule_table.load()
+    template = rows.single(table)
+    for name in names:
+        started = time.process_time()
+        model, chosen, plan, layout_db, drawing = synthesise(name, root, table, template)
+        if model.path == "direct":
+            # nothing was elaborated, so no netlist may be taken for a rebuilt one
+            netlist.built_netlist(name, root).unlink(missing_ok=True)
+        gds = root / "build" / "gds" / f"{name}.gds"
+        gds.parent.mkdir(parents=True, exist_ok=True)
+        layout_db.write(str(gds))
+        elapsed = time.process_time() - started
+        text = report(model, chosen, plan, drawing, template)
+        reports = root / "build" / "reports"
+        reports.mkdir(parents=True, exist_ok=True)
+        (reports / f"{name}.txt").write_text(text)
+        print(f"layout: {name} via {model.path}, {drawing.width / 1000:.2f} um wide, "
+              f"{chosen.width}/{chosen.lower_bound} columns, {drawing.shapes} shapes, {elapsed:.2f} CPU-s")
+        if views_too:
+            for folder, suffix, text in (("lef", "lef", views.lef(model, drawing, template)),
+                                         ("verilog", "v", views.verilog(model))):
+                path = root / "build" / folder / f"{name}.{suffix}"
+                path.parent.mkdir(parents=True, exist_ok=True)
+                path.write_text(text)
+    if views_too:
+        site = root / "build" / "lef" / "yardcells_sites.lef"
+        site.write_text(views.site_lef(template))
+
+
+def update(names, root="."):
+    root = Path(root)
+    copies = [(root / "build" / "lef" / "yardcells_sites.lef", root / "lef" / "yardcells_sites.lef")]
+    for name in names:
+        copies += [
+            (root / "build" / "lef" / f"{name}.lef", root / "lef" / f"{name}.lef"),
+            (root / "build" / "verilog" / f"{name}.v", root / "verilog" / f"{name}.v"),
+            (root / "build" / "netlist" / f"{name}.spice", root / "cells" / f"{name}.spice"),
+        ]
+    for source, target in copies:
+        if not source.is_file():
+            raise FileNotFoundError(f"{source}: not built; run make first")
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(source, target)
+        print(f"update: {target}")
+
+
+def benchmark(names, root=".", repeat=5):
+    table = rule_table.load()
+    template = rows.single(table)
+    print(f"{'cell':<16} {'runs':>4} {'CPU-s per layout':>17} {'shapes':>7}")
+    for name in names:
+        model = netlist.load(name, Path(root))
+        started = time.process_time()
+        for _ in range(repeat):
+            chosen = stick.synthesise(model, template.max_pmos, template.max_nmos)
+            plan = tracks.route(chosen, template)
+            _, drawing = layout.draw(chosen, plan, table, template)
+        per_run = (time.process_time() - started) / repeat
+        print(f"{name:<16} {repeat:>4} {per_run:>17.4f} {drawing.shapes:>7}")
+
+
+def main(argv):
+    command = argv[0] if argv else "build"
+    names = [a for a in argv[1:] if not a.startswith("-")] or CELLS
+    unknown = [n for n in names if n not in CELLS]
+    if unknown:
+        print(f"yardcells: unknown cells {unknown}", file=sys.stderr)
+        return 2
+    if command == "build":
+        build(names)
+    elif command == "layout":
+        build(names, views_too=False)
+    elif command == "update":
+        update(names)
+    elif command == "bench":
+        benchmark(names)
+    else:
+        print(f"yardcells: unknown command {command}", file=sys.stderr)
+        return 2
+    return 0

@@ -1,0 +1,122 @@
+"""LEF abstracts and Verilog models of drawn cells."""
+
+import re
+
+import klayout.db as db
+
+GENERATOR = "yardcells.views"
+
+
+def _um(value):
+    text = f"{value / 1000:.3f}".rstrip("0").rstrip(".")
+    return "0" if text in ("-0", "") else text
+
+
+def _rects(region):
+    rects = []
+    for polygon in region.merged().decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
+        box = polygon.bbox()
+        rects.append((box.left, box.bottom, box.right, box.top))
+    return sorted(rects, key=lambda r: (r[1], r[0], r[3], r[2]))
+
+
+def lef(cell_model, drawing, template):
+    name = cell_model.name
+    lines = [
+        f"# {name}: written by {GENERATOR} from the drawn layout; do not edit",
+        "VERSION 5.7 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "",
+        f"MACRO {name}",
+        "  CLASS CORE ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {name} 0 0 ;",
+        f"  SIZE {_um(drawing.width)} BY {_um(template.height)} ;",
+        "  SYMMETRY X Y ;",
+        f"  SITE {template.site} ;",
+    ]
+    port_nets = set()
+    for port in cell_model.ports:
+        port_nets.add(port.name)
+        direction = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}[port.direction]
+        if port.use == "signal" and port.name in cell_model.three_state:
+            direction = "OUTPUT TRISTATE"
+        lines += [f"  PIN {port.name}", f"    DIRECTION {direction} ;", f"    USE {port.use.upper()} ;"]
+        if port.use != "signal":
+            lines.append("    SHAPE ABUTMENT ;")
+        lines += ["    PORT", "      LAYER Metal1 ;"]
+        region = db.Region()
+        for box in drawing.boxes.get(port.name, []):
+            region.insert(box)
+        for left, bottom, right, top in _rects(region):
+            lines.append(f"        RECT {_um(left)} {_um(bottom)} {_um(right)} {_um(top)} ;")
+        lines += ["    END", f"  END {port.name}"]
+    obstruction = db.Region()
+    for net, boxes in drawing.boxes.items():
+        if net not in port_nets:
+            for box in boxes:
+                obstruction.insert(box)
+    if not obstruction.is_empty():
+        lines += ["  OBS", "    LAYER Metal1 ;"]
+        for left, bottom, right, top in _rects(obstruction):
+            lines.append(f"      RECT {_um(left)} {_um(bottom)} {_um(right)} {_um(top)} ;")
+        lines.append("  END")
+    lines += [f"END {name}", "", "END LIBRARY", ""]
+    return "\n".join(lines)
+
+
+def site_lef(template):
+    return "\n".join([
+        f"# written by {GENERATOR}; do not edit",
+        "VERSION 5.7 ;",
+        "",
+        "SITE ya_dh",
+        "  CLASS CORE ;",
+        "  SYMMETRY X Y ;",
+        f"  SIZE {_um(template.site_width)} BY {_um(2 * template.height)} ;",
+        "END ya_dh",
+        "",
+        "END LIBRARY",
+        "",
+    ])
+
+
+_OPERATORS = [("!", "~"), ("&", " & "), ("|", " | "), ("^", " ^ ")]
+
+
+def verilog_expression(expression):
+    if not re.fullmatch(r"[A-Za-z0-9_!&|^() \t']+", expression):
+        raise ValueError(f"cannot translate function '{expression}'")
+    text = expression.replace("'", "")
+    text = re.sub(r"\s+", "", text)
+    for liberty, verilog in _OPERATORS:
+        text = text.replace(liberty, verilog)
+    return re.sub(r"\s+", " ", text).strip()
+
+
+def verilog(cell_model):
+    name = cell_model.name
+    signals = [p for p in cell_model.ports if p.use == "signal"]
+    outputs = [p.name for p in signals if p.direction == "output"]
+    missing = [pin for pin in outputs if pin not in cell_model.function]
+    if missing:
+        raise ValueError(f"{name}: no declared function for {missing}")
+    lines = [
+        f"// {name}: written by {GENERATOR} from the function declared in its source; do not edit",
+        "`timescale 1ns/1ps",
+        "",
+        f"module {name} ({', '.join(p.name for p in signals)});",
+    ]
+    for port in signals:
+        lines.append(f"  {port.direction} {port.name};")
+    lines.append("")
+    for pin in outputs:
+        function = verilog_expression(cell_model.function[pin])
+        if pin in cell_model.three_state:
+            off = verilog_expression(cell_model.three_state[pin])
+            lines.append(f"  assign {pin} = ({off}) ? 1'bz : {function};")
+        else:
+            lines.append(f"  assign {pin} = {function};")
+    lines += ["", "endmodule", ""]
+    return "\n".join(lines)

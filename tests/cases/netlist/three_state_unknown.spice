@@ -1,0 +1,8 @@
+* three-state condition on a pin without a function
+.SUBCKT ya_inv_x1 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+* function Y = !A
+* three_state A = !Y
+xp Y A VDD VDD sg13_lv_pmos w='1.12u' l='0.13u' ng='1' m='1'
+xn Y A VSS VSS sg13_lv_nmos w='0.74u' l='0.13u' ng='1' m='1'
+.ENDS

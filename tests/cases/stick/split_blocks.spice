@@ -1,0 +1,38 @@
+* a block split into two slots beside a block with single-row columns
+.SUBCKT tgate D M CK CKN VDD VSS
+MP1 M CKN D VDD sg13_lv_pmos w=1.12u l=0.13u
+MN1 M CK D VSS sg13_lv_nmos w=0.74u l=0.13u
+.ENDS
+.SUBCKT bank A1 Y1 A2 Y2 A3 Y3 A4 Y4 A5 Y5 A6 Y6 A7 Y7 A8 Y8 A9 Y9 A10 Y10 A11 Y11 A12 Y12 A13 Y13 VDD VSS
+MP1 Y1 A1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MN1 Y1 A1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP2 Y2 A2 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MN2 Y2 A2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP3 Y3 A3 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MN3 Y3 A3 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP4 Y4 A4 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MN4 Y4 A4 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP5 Y5 A5 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MN5 Y5 A5 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP6 Y6 A6 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MN6 Y6 A6 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP7 Y7 A7 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MN7 Y7 A7 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP8 Y8 A8 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MN8 Y8 A8 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP9 Y9 A9 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MN9 Y9 A9 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP10 Y10 A10 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MN10 Y10 A10 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP11 Y11 A11 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MN11 Y11 A11 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP12 Y12 A12 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MN12 Y12 A12 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP13 Y13 A13 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MN13 Y13 A13 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+.ENDS
+.SUBCKT split_blocks A1 Y1 A2 Y2 A3 Y3 A4 Y4 A5 Y5 A6 Y6 A7 Y7 A8 Y8 A9 Y9 A10 Y10 A11 Y11 A12 Y12 A13 Y13 D M CK CKN VDD VSS
+*.PININFO A1:I Y1:O A2:I Y2:O A3:I Y3:O A4:I Y4:O A5:I Y5:O A6:I Y6:O A7:I Y7:O A8:I Y8:O A9:I Y9:O A10:I Y10:O A11:I Y11:O A12:I Y12:O A13:I Y13:O D:I M:O CK:I CKN:I VDD:B VSS:B
+XB A1 Y1 A2 Y2 A3 Y3 A4 Y4 A5 Y5 A6 Y6 A7 Y7 A8 Y8 A9 Y9 A10 Y10 A11 Y11 A12 Y12 A13 Y13 VDD VSS bank
+XT D M CK CKN VDD VSS tgate
+.ENDS

@@ -1,0 +1,31 @@
+# yardcells
+
+yardcells is a standard-cell library for the IHP SG13G2 process and the Python synthesiser that draws it. Each cell is written once as an Hdl21 module in cells/. The synthesiser folds and orders its transistors into shared-diffusion chains, assigns the chains to columns and Metal1 tracks, and draws the layout with KLayout's database, using rule values read from the kit's KLayout DRC deck and LEF files. The cells are sized for the 1.2 V sg13_lv devices and abut the kit's sg13g2_stdcell rows.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | sets up .venv and builds the netlist, layout, LEF and Verilog of every cell under build/ |
+| `make check` | builds, runs the unit tests and runs `signoff run signoff/yardcells.toml`; this is the test command |
+
+Other targets: `make update` copies the built views over the committed ones in lef/, verilog/ and cells/ (run it by hand before a commit that changes them), `make layout CELLS=NAME` rebuilds only the netlist and GDS of the named cells, `make rules` and `make template` print the pitches and the row template derived from the kit, and `make bench` prints the layout time and shape count of each cell (five layouts a cell, CPU seconds).
+
+## Requirements
+
+The machine must provide the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3.11, KLayout, Magic, Netgen, ngspice and `signoff`. The Makefile installs the Python packages of requirements.txt (hdl21 and ihp-hdl21 7.0.0, klayout, numpy, pytest) into .venv. hdl21 pins an older pydantic than the system Python carries, so every project command runs in that environment. Without hdl21 the netlist stage reads the committed cells/NAME.spice instead of elaborating the sources, and every report names the path that ran.
+
+## Sign-off
+
+`signoff` is the project's sign-off tool, and the project needs it. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which also holds every cell, bench, corner and fault of the plan that is not built yet. CI prints that list after every run.
+
+## Layout
+
+| path | contents |
+|---|---|
+| cells/ | Hdl21 cell sources (NAME.py, one per family) and generated schematics (NAME_xN.spice) |
+| src/yardcells/ | rule table, netlist, stick, tracks, layout and views |
+| lef/, verilog/ | committed views, written by yardcells.views |
+| signoff/ | the sign-off configuration, its locked limits and the pending list |
+| tests/ | pytest suites; cases/ holds inputs written here |
+| doc/ | reference manual |
