@@ -57,3 +57,10 @@ def test_pin_with_no_grid_point_fails(kit):
     plan = tracks.route(chosen, coarse)
     with pytest.raises(layout.LayoutError, match="routing grid points"):
         layout.draw(chosen, plan, table, coarse)
+
+
+@pytest.mark.xfail(strict=True, raises=layout.LayoutError,
+                   reason="known miss: Y and YN tracks cross the VSS column of the keeper and leave no contact room")
+def test_cinv_with_keeper_draws(kit):
+    _, drawing = draw("keeper_cinv", kit)
+    assert min(drawing.contacts.values()) >= 1

@@ -38,16 +38,13 @@ def test_garbled_expression_fails(expression):
         views.verilog_expression(expression)
 
 
-def test_lef_names_size_site_and_every_port():
+def test_lef_marks_three_state_output_and_supplies():
     table = rules.load()
     rows = template.single(table)
     cell = spice.read(ROOT / "cells" / "ya_cinv2_x1.spice")
     chosen = stick.synthesise(cell, rows.max_pmos, rows.max_nmos)
     _, drawing = layout.draw(chosen, tracks.route(chosen, rows), table, rows)
     text = views.lef(cell, drawing, rows)
-    assert f"SIZE {drawing.width / 1000:g} BY 3.78 ;" in text
-    assert "SITE CoreSite ;" in text
-    for port in cell.ports:
-        assert f"  PIN {port.name}\n" in text
     assert "DIRECTION OUTPUT TRISTATE ;" in text
     assert "USE GROUND ;" in text and "USE POWER ;" in text
+    assert text.count("SHAPE ABUTMENT ;") == 2

@@ -384,10 +384,10 @@ def _active_reach(xs, columns, plan, index, row, g, side):
     x = xs[index]
     if (index, row) in plan.contacted:
         return x + side * g.contact_column
-    # uncontacted shared diffusion: run on to the next gate
+    # uncontacted shared diffusion: each finger reaches the middle of it, so widths stay apart
     neighbour = index + side
     if 0 <= neighbour < len(columns) and columns[neighbour].kind == "gate" and getattr(columns[neighbour], row):
-        return xs[neighbour]
+        return x
     return x + side * g.contact_column
 
 
