@@ -87,7 +87,7 @@ def _fits(net, y, span, items, plan, stick, template):
     for terminal in items:
         if terminal.row in ("n", "p") and not _contact_room(terminal, y, plan, template):
             return False
-    for supply, side in plan.supplies.items():
+    for supply in plan.supplies:
         for terminal in plan.terminals.get(supply, []):
             if first <= terminal.column <= last and not _supply_room(terminal, y, template):
                 return False
