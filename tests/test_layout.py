@@ -60,7 +60,8 @@ def test_pin_with_no_grid_point_fails(kit):
 
 
 @pytest.mark.xfail(strict=True, raises=layout.LayoutError,
-                   reason="known miss: Y and YN tracks cross the VSS column of the keeper and leave no contact room")
+                   reason="known miss: the 0.5 um keeper finger has one contact position, "
+                          "and the YN track at 1.26 um covers it on the VSS column")
 def test_cinv_with_keeper_draws(kit):
     _, drawing = draw("keeper_cinv", kit)
     assert min(drawing.contacts.values()) >= 1
