@@ -13,10 +13,10 @@ all: $(VENV)/installed
 layout: $(VENV)/installed
 	$(YARDCELLS) layout $(CELLS)
 
-update: all
+update: $(VENV)/installed
 	$(YARDCELLS) update $(CELLS)
 
-test: $(VENV)/installed
+test: all
 	PYTHONPATH=src $(PY) -m pytest -q tests
 
 signoff: all
@@ -24,10 +24,12 @@ signoff: all
 
 check: all
 	PYTHONPATH=src $(PY) -m pytest -q tests
+	$(YARDCELLS) budget
 	signoff run $(CONFIG)
 
-bench: $(VENV)/installed
+bench: all
 	$(YARDCELLS) bench $(CELLS)
+	$(YARDCELLS) budget
 
 rules template: $(VENV)/installed
 	$(YARDCELLS) $@

@@ -10,6 +10,9 @@ def main(argv=None):
     if command == "template":
         from .template import main as run
         return run(argv[1:])
+    if command == "budget":
+        from .budget import main as run
+        return run(argv[1:])
     if command == "netlist":
         from .netlist import main as run
         return run(argv[1:])

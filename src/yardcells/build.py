@@ -1,13 +1,16 @@
 """Build driver: netlist, stick, layout and views of each cell under build/."""
 
 import shutil
+import subprocess
 import sys
 import time
 from pathlib import Path
 
-from . import layout, netlist, rules as rule_table, stick, template as rows, tracks, views
+from . import char, layout, liberty, netlist, rules as rule_table, stick, template as rows, tracks, views
 
 CELLS = ["ya_cinv2_x1"]
+CONFIG = "signoff/yardcells.toml"
+TYPICAL = "tt"
 
 
 def synthesise(name, root, table, template):
@@ -38,6 +41,14 @@ def report(model, chosen, plan, drawing, template):
 
 
 def build(names, root=".", views_too=True):
+    layouts(names, root, views_too)
+    if views_too:
+        extract(names, root)
+        characterise(names, root)
+        verilog(names, root)
+
+
+def layouts(names, root=".", views_too=True):
     root = Path(root)
     table = rule_table.load()
     template = rows.single(table)
@@ -58,25 +69,80 @@ def build(names, root=".", views_too=True):
         print(f"layout: {name} via {model.path}, {drawing.width / 1000:.2f} um wide, "
               f"{chosen.width}/{chosen.lower_bound} columns, {drawing.shapes} shapes, {elapsed:.2f} CPU-s")
         if views_too:
-            for folder, suffix, text in (("lef", "lef", views.lef(model, drawing, template)),
-                                         ("verilog", "v", views.verilog(model))):
-                path = root / "build" / folder / f"{name}.{suffix}"
-                path.parent.mkdir(parents=True, exist_ok=True)
-                path.write_text(text)
+            path = root / "build" / "lef" / f"{name}.lef"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(views.lef(model, drawing, template))
     if views_too:
         site = root / "build" / "lef" / "yardcells_sites.lef"
         site.write_text(views.site_lef(template))
 
 
+def extract(names, root="."):
+    root = Path(root)
+    for name in names:
+        (root / "build" / "extracted" / f"{name}.spice").unlink(missing_ok=True)
+    command = ["signoff", "extract", CONFIG, *names]
+    finished = subprocess.run(command, cwd=root, capture_output=True, text=True)
+    if finished.returncode != 0:
+        raise RuntimeError(f"{' '.join(command)} failed: {(finished.stderr or finished.stdout).strip()}")
+    for name in names:
+        if not (root / "build" / "extracted" / f"{name}.spice").is_file():
+            raise RuntimeError(f"{' '.join(command)} wrote no build/extracted/{name}.spice")
+    print(f"extract: {' '.join(names)}")
+
+
+def characterise(names, root="."):
+    root = Path(root)
+    found, corners, results = char.characterise(names, root)
+    folder = root / "build" / "lib"
+    folder.mkdir(parents=True, exist_ok=True)
+    for corner in corners:
+        text = liberty.library(corner.library, corner, found, [results[(name, corner.name)] for name in names],
+                               f"{corner.library}: written by {liberty.GENERATOR} from the ngspice runs of "
+                               f"yardcells.char on the extracted cells; do not edit")
+        (folder / f"{corner.library}.lib").write_text(text)
+        print(f"liberty: build/lib/{corner.library}.lib")
+
+
+def typical_library(root="."):
+    corner = next((c for c in char.corners(root) if c.name == TYPICAL), None)
+    if corner is None:
+        raise RuntimeError(f"{char.LIMITS}: no corner named {TYPICAL}")
+    return Path(root) / "lib" / f"{corner.library}.lib"
+
+
+def verilog(names, root="."):
+    root = Path(root)
+    source = typical_library(root)
+    if not source.is_file():
+        raise RuntimeError(f"{source}: no committed typical Liberty for the Verilog delays; run make update")
+    for name in names:
+        model = netlist.load(name, root)
+        path = root / "build" / "verilog" / f"{name}.v"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(views.verilog(model, source))
+
+
 def update(names, root="."):
     root = Path(root)
+    layouts(names, root)
+    extract(names, root)
+    characterise(names, root)
     copies = [(root / "build" / "lef" / "yardcells_sites.lef", root / "lef" / "yardcells_sites.lef")]
+    copies += [(path, root / "lib" / path.name) for path in sorted((root / "build" / "lib").glob("*.lib"))]
     for name in names:
         copies += [
             (root / "build" / "lef" / f"{name}.lef", root / "lef" / f"{name}.lef"),
-            (root / "build" / "verilog" / f"{name}.v", root / "verilog" / f"{name}.v"),
             (root / "build" / "netlist" / f"{name}.spice", root / "cells" / f"{name}.spice"),
         ]
+    _copy(copies)
+
+    # the Verilog delays come from the Liberty just committed
+    verilog(names, root)
+    _copy([(root / "build" / "verilog" / f"{name}.v", root / "verilog" / f"{name}.v") for name in names])
+
+
+def _copy(copies):
     for source, target in copies:
         if not source.is_file():
             raise FileNotFoundError(f"{source}: not built; run make first")

@@ -4,6 +4,8 @@ import re
 
 import klayout.db as db
 
+from . import liberty
+
 GENERATOR = "yardcells.views"
 
 
@@ -95,7 +97,60 @@ def verilog_expression(expression):
     return re.sub(r"\s+", " ", text).strip()
 
 
-def verilog(cell_model):
+# the table entry that a Verilog delay takes: second slew, second load
+SPECIFY_POINT = (1, 1)
+
+
+def _entry(group, where):
+    first, second, rows = liberty.table(group, where)
+    row = rows[SPECIFY_POINT[0]] if second else rows[0]
+    return row[SPECIFY_POINT[1]] if second else row[SPECIFY_POINT[0]]
+
+
+def path_delays(cell_model, library_path):
+    """(input, output, delays in ns) from the cell's timing groups in a Liberty file."""
+    text = library_path.read_text()
+    top = liberty.parse(text)
+    cell = top.one("cell", cell_model.name)
+    paths = []
+    for pin in cell.find("pin"):
+        if pin.attributes.get("direction") != "output":
+            continue
+        found = {}
+        for timing in pin.find("timing"):
+            related = timing.attribute("related_pin")
+            kind = timing.attributes.get("timing_type", "combinational")
+            for edge in ("rise", "fall"):
+                tables = timing.find(f"cell_{edge}")
+                if not tables:
+                    continue
+                where = f"{library_path}: {cell_model.name} {related} to {pin.name} {kind} cell_{edge}"
+                key = {"combinational": {"rise": "01", "fall": "10"},
+                       "three_state_enable": {"rise": "z1", "fall": "z0"},
+                       "three_state_disable": {"rise": "0z", "fall": "1z"}}.get(kind, {}).get(edge)
+                if key is None:
+                    raise ValueError(f"{where}: timing type {kind} has no Verilog delay")
+                if key in found.setdefault(related, {}):
+                    raise ValueError(f"{where}: a second table for the {key} delay")
+                found[related][key] = _entry(tables[0], where)
+        for related, delays in sorted(found.items()):
+            delays.setdefault("01", delays.get("z1"))
+            delays.setdefault("10", delays.get("z0"))
+            if pin.name in cell_model.three_state:
+                order = ("01", "10", "0z", "z1", "1z", "z0")
+            else:
+                order = ("01", "10")
+            missing = [key for key in order if delays.get(key) is None]
+            if missing:
+                raise ValueError(f"{library_path}: {cell_model.name} {related} to {pin.name} "
+                                 f"has no delay for {', '.join(missing)}")
+            paths.append((related, pin.name, [delays[key] for key in order]))
+    if not paths:
+        raise ValueError(f"{library_path}: {cell_model.name} has no timing arcs")
+    return paths
+
+
+def verilog(cell_model, library_path=None):
     name = cell_model.name
     signals = [p for p in cell_model.ports if p.use == "signal"]
     outputs = [p.name for p in signals if p.direction == "output"]
@@ -103,7 +158,8 @@ def verilog(cell_model):
     if missing:
         raise ValueError(f"{name}: no declared function for {missing}")
     lines = [
-        f"// {name}: written by {GENERATOR} from the function declared in its source; do not edit",
+        f"// {name}: written by {GENERATOR} from the function declared in its source"
+        + (f" and the delays of {library_path.name}" if library_path is not None else "") + "; do not edit",
         "`timescale 1ns/1ps",
         "",
         f"module {name} ({', '.join(p.name for p in signals)});",
@@ -118,5 +174,11 @@ def verilog(cell_model):
             lines.append(f"  assign {pin} = ({off}) ? 1'bz : {function};")
         else:
             lines.append(f"  assign {pin} = {function};")
+    if library_path is not None:
+        lines += ["", "  specify"]
+        for related, output, delays in path_delays(cell_model, library_path):
+            values = ", ".join(f"{value:.3f}" for value in delays)
+            lines.append(f"    ({related} => {output}) = ({values});")
+        lines.append("  endspecify")
     lines += ["", "endmodule", ""]
     return "\n".join(lines)

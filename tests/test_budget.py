@@ -1,0 +1,78 @@
+import json
+
+import pytest
+
+from yardcells import budget
+
+
+def _counts(tmp_path, tables):
+    path = tmp_path / "runs.json"
+    path.write_text(json.dumps({"workers": 2, "tables": tables}))
+    return path
+
+
+def _table(cell, corner, runs, seconds=1.0, table="timing"):
+    return {"cell": cell, "corner": corner, "table": table, "kind": "timing", "runs": runs, "cpu_seconds": seconds}
+
+
+def test_gate_allowance_follows_the_plan():
+    # 7 minutes on 2 cores for 9 gates at 2 corners, 0.15 CPU-s a run
+    assert budget.allowed_runs("gate") == 311
+    assert budget.allowed_runs("flop") == 350
+
+
+@pytest.mark.parametrize("runs, over", [(311, False), (312, True)])
+def test_a_gate_just_past_its_count_fails(tmp_path, runs, over):
+    rows = budget.read(_counts(tmp_path, [_table("ya_cinv2_x1", "tt", runs - 11), _table("ya_cinv2_x1", "tt", 11),
+                                          _table("ya_cinv2_x1", "ss", 10)]))
+    _, found = budget.judge(rows)
+    assert bool(found) == over
+    assert budget.main([str(tmp_path / "runs.json"), str(tmp_path / "report.txt")]) == (1 if over else 0)
+
+
+def test_a_flop_just_past_its_count_fails(tmp_path):
+    rows = budget.read(_counts(tmp_path, [_table("ya_acff_x1", "tt", 351), _table("ya_acff_x1", "ss", 350)]))
+    _, over = budget.judge(rows)
+    assert over == ["ya_acff_x1 at tt: 351 runs, 350 allowed"]
+
+
+def test_projection_takes_measured_seconds_per_run(tmp_path):
+    rows = budget.read(_counts(tmp_path, [_table("ya_cinv2_x1", "tt", 200, 20.0),
+                                          _table("ya_cinv2_x1", "ss", 200, 40.0)]))
+    summary, _ = budget.judge(rows)
+    minutes, per_run = budget.project(summary)
+    assert per_run["gate"] == pytest.approx(0.15)
+    assert per_run["flop"] == budget.FLOP_CPU_PER_RUN
+    gates = (200 * 2 + 311 * 2 * (budget.gates() - 1)) * 0.15
+    flops = 350 * 2 * 2 * 1.2
+    assert minutes == pytest.approx((gates + flops) / 60 / 2)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no run counts"),
+    ("{", "cannot read"),
+    ('{"tables": [{"cell": "ya_cinv2_x1"}]}', "cannot read"),
+    ('{"tables": []}', "no tables"),
+    ('{"tables": [{"cell": "ya_cinv2_x1", "corner": "tt", "table": "t", "runs": 0, "cpu_seconds": 1}]}',
+     "0 runs"),
+])
+def test_missing_or_garbled_counts_fail(tmp_path, text, message):
+    path = tmp_path / "runs.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(budget.BudgetError, match=message):
+        budget.read(path)
+    assert budget.main([str(path), str(tmp_path / "report.txt")]) == 1
+
+
+def test_unknown_cell_fails(tmp_path):
+    rows = budget.read(_counts(tmp_path, [_table("nokit_inv_1", "tt", 10)]))
+    with pytest.raises(budget.BudgetError, match="not a cell"):
+        budget.judge(rows)
+
+
+def test_projection_needs_both_corners(tmp_path):
+    rows = budget.read(_counts(tmp_path, [_table("ya_cinv2_x1", "tt", 10)]))
+    summary, _ = budget.judge(rows)
+    with pytest.raises(budget.BudgetError, match="2 corners"):
+        budget.project(summary)

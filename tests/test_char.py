@@ -1,0 +1,232 @@
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from yardcells import char, ngspice
+
+ROOT = Path(__file__).parent.parent
+CASES = ROOT / "tests" / "cases" / "char"
+
+
+@pytest.fixture(scope="module")
+def found():
+    return char.setup()
+
+
+# thresholds and ramps
+
+def test_thresholds_come_from_the_kit_header(found):
+    assert found.source.endswith("sg13g2_stdcell_typ_1p20V_25C.lib")
+    assert found.delay_in == {"rise": 0.5, "fall": 0.5}
+    assert found.slew_lower == {"rise": 0.2, "fall": 0.2}
+    assert found.slew_upper == {"rise": 0.8, "fall": 0.8}
+    assert found.derate == 1
+    assert found.slews[0] == 0.0186 and found.slews[-1] == 2.5074
+    assert len(found.loads) == 7
+
+
+def test_ramp_spans_the_full_swing(found):
+    # 20 to 80 percent is six tenths of the swing
+    assert char.ramp(0.0186, "rise", found) == pytest.approx(0.031e-9)
+    assert char.ramp(2.5074, "fall", found) == pytest.approx(4.179e-9)
+
+
+@pytest.mark.parametrize("slew", [0.0185, 2.5075])
+def test_ramp_refuses_slews_just_past_the_axis(found, slew):
+    with pytest.raises(char.CharError, match="outside the table axis"):
+        char.ramp(slew, "rise", found)
+
+
+def _fake_kit(tmp_path, header):
+    lib = tmp_path / char.KIT_LIBERTY
+    lib.parent.mkdir(parents=True)
+    lib.write_text(header)
+    return tmp_path
+
+
+def test_header_missing_a_threshold_fails(tmp_path, found):
+    real = Path(found.source).read_text()
+    cut = real[: real.index("  cell (")]
+    garbled = cut.replace("slew_upper_threshold_pct_rise : 80;", "") + "  cell (x) { }\n}\n"
+    root = _fake_kit(tmp_path, garbled)
+    with pytest.raises(Exception, match="slew_upper_threshold_pct_rise"):
+        char.setup(root)
+
+
+def test_header_with_unordered_thresholds_fails(tmp_path, found):
+    real = Path(found.source).read_text()
+    cut = real[: real.index("  cell (")]
+    garbled = cut.replace("slew_lower_threshold_pct_rise : 20;", "slew_lower_threshold_pct_rise : 85;")
+    root = _fake_kit(tmp_path, garbled + "  cell (x) { }\n}\n")
+    with pytest.raises(char.CharError, match="not ordered"):
+        char.setup(root)
+
+
+def test_load_axis_scales_with_drive(found):
+    assert char.loads_for("ya_cinv2_x1", found) == found.loads
+    scaled = char.loads_for("ya_nand4_x4", found)
+    assert scaled[0] == found.loads[0] and scaled[-1] == pytest.approx(4 * found.loads[-1])
+
+
+# corners
+
+def test_corners_follow_the_limits_file():
+    found = char.corners(ROOT)
+    assert [(c.name, c.section, c.library) for c in found] == [
+        ("tt", "mos_tt", "yardcells_tt_1p20V_27C"),
+        ("ss", "mos_ss", "yardcells_ss_1p08V_125C"),
+    ]
+    assert char.Corner("ss_cold", "ss", 1.08, -40).library == "yardcells_ss_cold_1p08V_m40C"
+
+
+def test_corner_without_a_supply_fails(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / char.LIMITS).write_text('[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 27\n')
+    with pytest.raises(char.CharError, match="no 'vdd'"):
+        char.corners(tmp_path)
+
+
+def test_unknown_process_fails():
+    with pytest.raises(char.CharError, match="no model section"):
+        char.Corner("odd", "nokit", 1.2, 27).section
+
+
+# picks
+
+def test_slowest_side_state_in_both_orders():
+    assert char.slowest([("B=0", 1.0e-10), ("B=1", 2.0e-10)]) == "B=1"
+    assert char.slowest([("B=1", 2.0e-10), ("B=0", 1.0e-10)]) == "B=1"
+    with pytest.raises(char.CharError):
+        char.slowest([])
+
+
+def test_largest_in_both_orders():
+    assert char.largest([37.2, 64.3]) == 64.3
+    assert char.largest([64.3, 37.2]) == 64.3
+    with pytest.raises(char.CharError):
+        char.largest([])
+
+
+# ngspice output
+
+def _job(points):
+    return char.Job("table", "cell", char.Corner("tt", "tt", 1.2, 27), "timing", "", points, {})
+
+
+def test_collect_reads_every_point():
+    run = ngspice.Run(Path("."), [["point", "1", "2e-10"], ["point", "0", "1e-10"]], 0.1, 2)
+    assert char._collect(run, _job(2)) == [[1e-10], [2e-10]]
+
+
+@pytest.mark.parametrize("lines, message", [
+    ([["point", "0", "1e-10"]], "1 of 2 points have no result"),
+    ([["point", "0", "1e-10"], ["point", "0", "1e-10"]], "printed twice"),
+    ([["point", "0", "1e-10"], ["point", "1"]], "different numbers"),
+    ([["point", "0", "1e-10"], ["point", "1", "nan"]], "not a number"),
+    ([["point", "0", "1e-10"], ["point", "1", ""]], "not a number"),
+    ([["delay", "0", "1e-10"]], "unexpected output line"),
+])
+def test_collect_refuses_missing_or_garbled_points(lines, message):
+    run = ngspice.Run(Path("."), lines, 0.1, 2)
+    with pytest.raises((char.CharError, ngspice.SimulationError), match=message):
+        char._collect(run, _job(2))
+
+
+GOOD = "Circuit: x\nyc point 0 1.5E-10\nyc done\n"
+
+
+def test_parse_reads_tagged_lines():
+    assert ngspice.parse(GOOD, "", 0) == [["point", "0", "1.5E-10"]]
+
+
+@pytest.mark.parametrize("stdout, stderr, status, message", [
+    (GOOD[: GOOD.index("yc done")], "", 0, "ends before"),
+    ("Circuit: x\n meas tran delay when v(y)=0.6 failed!\nyc point 0\nyc done\n", "", 0, "failed"),
+    (GOOD, "Error: &delay: no such variable.\n", 0, "no such variable"),
+    (GOOD, "", 1, "status 1"),
+    ("", "", 0, "ends before"),
+])
+def test_parse_refuses_doubtful_output(stdout, stderr, status, message):
+    with pytest.raises(ngspice.SimulationError, match=message):
+        ngspice.parse(stdout, stderr, status)
+
+
+# real runs
+
+INVERTER = """* one nmos against a resistor
+.lib '{library}' mos_tt
+xn out in 0 0 sg13_lv_nmos w=1u l=0.13u
+r1 vdd out 10k
+vdd vdd 0 1.2
+vin in 0 1.2
+.control
+op
+echo "yc out $&v(out)"
+echo "yc done"
+.endc
+.end
+"""
+
+
+def test_deck_simulates_with_a_foreign_pdk_and_an_empty_home(tmp_path, monkeypatch):
+    home = tmp_path / "home"
+    home.mkdir()
+    monkeypatch.setenv("PDK", "nokit")
+    monkeypatch.setenv("HOME", str(home))
+    found = ngspice.kit()
+    run = ngspice.run(INVERTER.format(library=found.mos_library()), tmp_path / "run", found, 1)
+    (name, value), = run.lines
+    assert name == "out" and 0 < float(value) < 0.6
+
+
+def test_missing_osdi_file_fails_clearly(tmp_path):
+    real = ngspice.kit()
+    fake = tmp_path / "pdk"
+    shutil.copytree(real.ngspice / "models", fake / ngspice.KIT / "libs.tech" / "ngspice" / "models")
+    osdi = fake / ngspice.KIT / "libs.tech" / "ngspice" / "osdi"
+    osdi.mkdir()
+    for name in ngspice.OSDI[1:]:
+        shutil.copy(real.ngspice / "osdi" / name, osdi / name)
+    found = ngspice.kit(fake)
+    with pytest.raises(ngspice.SimulationError, match="psp103.osdi: OSDI file of the kit not found"):
+        ngspice.run(INVERTER.format(library=found.mos_library()), tmp_path / "run", found, 1)
+
+
+def test_failed_run_fails(tmp_path):
+    found = ngspice.kit()
+    broken = INVERTER.format(library=found.mos_library()).replace("sg13_lv_nmos", "nokit_nmos")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(broken, tmp_path / "run", found, 1)
+
+
+def test_unmet_measurement_fails(tmp_path):
+    found = ngspice.kit()
+    deck = INVERTER.format(library=found.mos_library()).replace(
+        "op\n", "tran 1p 10p\nmeas tran cross when v(out)=5\n").replace("$&v(out)", "$&cross")
+    with pytest.raises(ngspice.SimulationError, match="measure"):
+        ngspice.run(deck, tmp_path / "run", found, 1)
+
+
+def test_results_do_not_depend_on_the_worker_count(tmp_path):
+    extracted = ROOT / "build" / "extracted" / "ya_cinv2_x1.spice"
+    assert extracted.is_file(), "run make first: the characteriser needs the extracted cell"
+    found_kit = ngspice.kit()
+    cell = char.Cell("ya_cinv2_x1", ROOT, char.setup(), found_kit)
+    corner = char.corners(ROOT)[0]
+    jobs = [cell.leakage_job(corner, "leakage"), cell.output_job(corner, "outputs"),
+            cell.inputs_job(corner, "inputs")]
+    one = char.execute(jobs, tmp_path / "one", found_kit, 1)
+    three = char.execute(jobs, tmp_path / "three", found_kit, 3)
+    assert {key: rows for key, (rows, _) in one.items()} == {key: rows for key, (rows, _) in three.items()}
+
+
+def test_workers_come_from_the_environment(monkeypatch):
+    monkeypatch.setenv("YARDCELLS_JOBS", "3")
+    assert char.workers_default() == 3
+    monkeypatch.setenv("YARDCELLS_JOBS", "0")
+    with pytest.raises(char.CharError):
+        char.workers_default()
+    monkeypatch.delenv("YARDCELLS_JOBS")
+    assert char.workers_default() == (os.cpu_count() or 1)
