@@ -195,7 +195,7 @@ library (yardcells_ss_1p08V_125C) {
         fall_transition (delay_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0878079, 0.0672409, 0.0494392, 0.0316871, -0.00188839, -0.0742945, -0.227511" \
+            "0.0186, 0.0186, 0.0186, 0.0186, 0.0186, 0.0186, 0.0186" \
           );
         }
       }
@@ -212,7 +212,7 @@ library (yardcells_ss_1p08V_125C) {
         rise_transition (delay_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0774121, 0.0525882, 0.0360012, 0.0163717, -0.0218461, -0.103107, -0.273337" \
+            "0.0186, 0.0186, 0.0186, 0.0186, 0.0186, 0.0186, 0.0186" \
           );
         }
       }
@@ -222,13 +222,13 @@ library (yardcells_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00365749, 0.00367247, 0.0036691, 0.0036101, 0.00333918, 0.00257553, 0.000927298", \
-            "0.00368715, 0.00369266, 0.00368832, 0.00363277, 0.00337374, 0.00262844, 0.000998573", \
-            "0.00369164, 0.00369071, 0.00368691, 0.00363644, 0.00339101, 0.00266624, 0.00105797", \
-            "0.003688, 0.00368919, 0.00368668, 0.00364561, 0.00342664, 0.00274291, 0.00118108", \
-            "0.00368671, 0.00368798, 0.0036872, 0.0036606, 0.00348818, 0.00288545, 0.00141541", \
-            "0.00368592, 0.00368728, 0.00368759, 0.00367708, 0.00357345, 0.0031122, 0.00182469", \
-            "0.0036855, 0.00368655, 0.00368729, 0.0036865, 0.00365113, 0.00339292, 0.00243912" \
+            "0.0036575, 0.00367249, 0.00366913, 0.0036852, 0.00368517, 0.00368227, 0.00367602", \
+            "0.00368715, 0.00369268, 0.00368835, 0.0036328, 0.00369562, 0.00368901, 0.00368849", \
+            "0.00369165, 0.00369074, 0.00368694, 0.00363647, 0.0036919, 0.00368342, 0.00368637", \
+            "0.00368801, 0.00368921, 0.00368671, 0.00364564, 0.0036882, 0.00368162, 0.00367066", \
+            "0.00368672, 0.003688, 0.00368723, 0.00366063, 0.00368652, 0.00368399, 0.0036767", \
+            "0.00368593, 0.00368731, 0.00368762, 0.00367711, 0.00368986, 0.0036825, 0.00366746", \
+            "0.00368551, 0.00368658, 0.00368731, 0.00368653, 0.00365116, 0.00368586, 0.00368015" \
           );
         }
         fall_power (energy_7x7) {
@@ -320,7 +320,7 @@ library (yardcells_ss_1p08V_125C) {
         fall_transition (delay_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0932137, 0.0810316, 0.0507895, 0.0221689, -0.0260318, -0.124358, -0.326723" \
+            "0.0186, 0.0186, 0.0186, 0.0186, 0.0186, 0.0186, 0.0186" \
           );
         }
       }
@@ -337,7 +337,7 @@ library (yardcells_ss_1p08V_125C) {
         rise_transition (delay_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0806799, 0.0637408, 0.0368032, 0.00934852, -0.0386606, -0.136489, -0.337398" \
+            "0.0186, 0.0186, 0.0186, 0.0186, 0.0186, 0.0186, 0.0186" \
           );
         }
       }
@@ -347,13 +347,13 @@ library (yardcells_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00360525, 0.00366469, 0.00366338, 0.00360448, 0.00333162, 0.00256473, 0.000912178", \
-            "0.00367218, 0.00372376, 0.00372407, 0.00367047, 0.00341046, 0.00266192, 0.00102773", \
-            "0.00371293, 0.00374244, 0.0037422, 0.00369282, 0.00344501, 0.00271484, 0.00110117", \
-            "0.00376647, 0.0037663, 0.00376412, 0.00372153, 0.00349684, 0.00280447, 0.00123184", \
-            "0.0038311, 0.003799, 0.00379293, 0.00375996, 0.00357566, 0.00295673, 0.00146725", \
-            "0.00389561, 0.00384205, 0.00383069, 0.00380798, 0.00368469, 0.0031932, 0.00186897", \
-            "0.003956, 0.0038925, 0.00387693, 0.00385951, 0.00380125, 0.00349984, 0.00248232" \
+            "0.00360526, 0.00366471, 0.0036634, 0.00368118, 0.00368051, 0.0036792, 0.00367677", \
+            "0.00367218, 0.00372378, 0.00372409, 0.00367049, 0.00373765, 0.00373385, 0.00373394", \
+            "0.00371294, 0.00374246, 0.00374223, 0.00369284, 0.00375241, 0.00374471, 0.00373438", \
+            "0.00376647, 0.00376632, 0.00376414, 0.00372156, 0.00376702, 0.00376031, 0.0037581", \
+            "0.00383111, 0.00379902, 0.00379295, 0.00375998, 0.00378653, 0.00377856, 0.00376566", \
+            "0.00389562, 0.00384207, 0.00383071, 0.003808, 0.00381262, 0.0038016, 0.00378956", \
+            "0.00395601, 0.00389252, 0.00387695, 0.00385954, 0.00380127, 0.00383211, 0.00382283" \
           );
         }
         fall_power (energy_7x7) {

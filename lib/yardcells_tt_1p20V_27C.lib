@@ -195,7 +195,7 @@ library (yardcells_tt_1p20V_27C) {
         fall_transition (delay_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0843967, 0.0707176, 0.0607639, 0.0595869, 0.0602245, 0.0569269, 0.0423044" \
+            "0.0186, 0.0186, 0.0186, 0.0186, 0.0186, 0.0186, 0.0186" \
           );
         }
       }
@@ -212,7 +212,7 @@ library (yardcells_tt_1p20V_27C) {
         rise_transition (delay_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0748685, 0.0586888, 0.0500365, 0.0469262, 0.0426529, 0.0297179, -0.00391266" \
+            "0.0186, 0.0186, 0.0186, 0.0186, 0.0186, 0.0186, 0.0186" \
           );
         }
       }
@@ -223,12 +223,12 @@ library (yardcells_tt_1p20V_27C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.00461343, 0.00462593, 0.00463035, 0.004635, 0.00463422, 0.00460773, 0.00452958", \
-            "0.00468493, 0.00467596, 0.00467774, 0.00467939, 0.00467502, 0.00464852, 0.00456917", \
-            "0.00467787, 0.00467608, 0.00467726, 0.00467842, 0.00467381, 0.00464732, 0.00456917", \
-            "0.00467589, 0.00467583, 0.00467677, 0.00467745, 0.0046738, 0.00464971, 0.00457396", \
-            "0.0046752, 0.0046764, 0.00467638, 0.00467695, 0.00467498, 0.00465449, 0.00458714", \
-            "0.00467467, 0.00467552, 0.0046761, 0.00467655, 0.00467613, 0.00466404, 0.00461109", \
-            "0.0046743, 0.00467495, 0.00467529, 0.00467598, 0.00467725, 0.00467236, 0.00464221" \
+            "0.00468493, 0.00467596, 0.00467774, 0.00467939, 0.00467502, 0.00464853, 0.00456918", \
+            "0.00467787, 0.00467608, 0.00467726, 0.00467843, 0.00467381, 0.00464732, 0.00456917", \
+            "0.00467589, 0.00467583, 0.00467677, 0.00467746, 0.0046738, 0.00464971, 0.00457396", \
+            "0.0046752, 0.00467641, 0.00467639, 0.00467695, 0.00467498, 0.00465449, 0.00458714", \
+            "0.00467467, 0.00467552, 0.0046761, 0.00467655, 0.00467614, 0.00466405, 0.0046111", \
+            "0.0046743, 0.00467496, 0.0046753, 0.00467598, 0.00467725, 0.00467236, 0.00464221" \
           );
         }
         fall_power (energy_7x7) {
@@ -320,7 +320,7 @@ library (yardcells_tt_1p20V_27C) {
         fall_transition (delay_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0863635, 0.0764894, 0.0582252, 0.049569, 0.0390678, 0.0159353, -0.0357536" \
+            "0.0186, 0.0186, 0.0186, 0.0186, 0.0186, 0.0186, 0.0186" \
           );
         }
       }
@@ -337,7 +337,7 @@ library (yardcells_tt_1p20V_27C) {
         rise_transition (delay_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0738691, 0.0622724, 0.0474576, 0.038899, 0.0271241, 0.00162756, -0.0544338" \
+            "0.0186, 0.0186, 0.0186, 0.0186, 0.0186, 0.0186, 0.0186" \
           );
         }
       }
@@ -347,13 +347,13 @@ library (yardcells_tt_1p20V_27C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00455416, 0.00462293, 0.00463107, 0.004638, 0.00463782, 0.00461253, 0.00453438", \
-            "0.00467868, 0.004711, 0.00471734, 0.00472223, 0.00471942, 0.00469412, 0.00461477", \
-            "0.00474351, 0.00474064, 0.00474314, 0.00474502, 0.00474101, 0.00471452, 0.00463517", \
-            "0.00481708, 0.00477939, 0.00477505, 0.00477177, 0.004765, 0.00473731, 0.00466036", \
-            "0.00489126, 0.00482916, 0.0048163, 0.00480595, 0.00479378, 0.00476729, 0.00469274", \
-            "0.00495914, 0.00488456, 0.00486702, 0.00484995, 0.00483333, 0.00480564, 0.00473949", \
-            "0.00502016, 0.00494351, 0.00492285, 0.00490194, 0.00488125, 0.00485596, 0.00480421" \
+            "0.00455416, 0.00462293, 0.00463107, 0.004638, 0.00463783, 0.00461254, 0.00453439", \
+            "0.00467868, 0.00471101, 0.00471735, 0.00472223, 0.00471942, 0.00469413, 0.00461478", \
+            "0.00474351, 0.00474064, 0.00474314, 0.00474503, 0.00474101, 0.00471452, 0.00463517", \
+            "0.00481708, 0.00477939, 0.00477505, 0.00477178, 0.004765, 0.00473731, 0.00466036", \
+            "0.00489126, 0.00482917, 0.00481631, 0.00480596, 0.00479378, 0.00476729, 0.00469274", \
+            "0.00495915, 0.00488456, 0.00486702, 0.00484995, 0.00483334, 0.00480565, 0.0047395", \
+            "0.00502016, 0.00494352, 0.00492286, 0.00490195, 0.00488125, 0.00485596, 0.00480421" \
           );
         }
         fall_power (energy_7x7) {

@@ -230,3 +230,17 @@ def test_workers_come_from_the_environment(monkeypatch):
         char.workers_default()
     monkeypatch.delenv("YARDCELLS_JOBS")
     assert char.workers_default() == (os.cpu_count() or 1)
+
+
+# energy still to come after the window
+
+def test_tail_of_an_exponential_approach():
+    # 30 uA drawn, 0.1 V short of the rail, closing at 1e8 V/s: a 1 ns time constant
+    assert char.tail(-30e-6, 1.1, 1e8, 1.2) == pytest.approx(-30e-15)
+    assert char.tail(-30e-6, 1.1999995, 1e8, 1.2) == 0.0
+
+
+@pytest.mark.parametrize("level, slope, target", [(1.1, -1e8, 1.2), (0.1, 1e8, 0.0), (1.1, 0.0, 1.2)])
+def test_tail_refuses_an_output_moving_away(level, slope, target):
+    with pytest.raises(char.CharError, match="not approaching"):
+        char.tail(-30e-6, level, slope, target)

@@ -83,3 +83,14 @@ def test_floating_output_capacitance_against_small_signal(tmp_path):
     capacitance = float(_library("tt").one("pin", "Y").attribute("capacitance"))
     measured = _simulate("capacitance_y_ac.sp", tmp_path)["capacitance"] * 1e12
     assert measured / 1.35 < capacitance < measured * 1.35
+
+
+def test_rise_energy_into_the_largest_load(tmp_path):
+    # the table's window ends before a slow output has settled, so its load charge is measured
+    power = [p for p in _library("ss").one("pin", "Y").find("internal_power")
+             if p.attribute("related_pin") == "A"]
+    slews, loads, energy = liberty.table(power[0].one("rise_power"), "rise_power")
+    assert (slews[2], loads[6]) == (0.174, 0.3)
+    measured = _simulate("energy_rise_heavy.sp", tmp_path)
+    assert measured["final"] == pytest.approx(1.08, abs=1e-3)
+    assert energy[2][6] == pytest.approx(measured["energy"] * 1e12, rel=0.15)

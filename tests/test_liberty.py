@@ -111,6 +111,9 @@ def test_written_library_reads_back_with_senses_per_enabling_edge():
         ("three_state_disable", "positive_unate", ["cell_fall", "fall_transition"]),
         ("three_state_disable", "negative_unate", ["cell_rise", "rise_transition"]),
     ]
+    disable = pin.find("timing")[2]
+    assert liberty.table(disable.one("cell_fall"), "fall")[2] == [[7, 7.5]]
+    assert liberty.table(disable.one("fall_transition"), "fall")[2] == [[0.1, 0.1]]
     power = pin.one("internal_power")
     assert liberty.table(power.one("rise_power"), "rise")[2] == _grid(6)
     assert liberty.table(power.one("fall_power"), "fall")[2] == _grid(3)

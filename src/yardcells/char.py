@@ -24,6 +24,7 @@ SETTLE = 1e-9
 SETTLE_PER_FARAD = 30e-9 / 1e-12
 PULL_RESISTANCE = 100e3
 DISABLE_SHARE = 0.1
+TAIL_STEP = 50e-12
 
 
 class CharError(RuntimeError):
@@ -310,7 +311,13 @@ class Cell:
                 f"meas tran first when v({output})={first:.6g} {out_edge}=1",
                 f"meas tran second when v({output})={second:.6g} {out_edge}=1",
                 f"meas tran charge integ i(vvdd) from={EDGE_START:.6g} to={stop:.6g}",
-                f"echo \"{ngspice.TAG} point {number} $&delay $&first $&second $&charge\"",
+                f"meas tran before find v({output}) at={EDGE_START:.6g}",
+                f"meas tran after find v({output}) at={stop - 1e-12:.6g}",
+                f"meas tran current find i(vvdd) at={stop - 1e-12:.6g}",
+                f"meas tran earlier find v({output}) at={stop - 1e-12 - TAIL_STEP:.6g}",
+                f"let slope = (after - earlier) / {TAIL_STEP:.6g}",
+                f"echo \"{ngspice.TAG} point {number} $&delay $&first $&second $&charge $&before $&after "
+                f"$&current $&slope\"",
                 "destroy all",
             )
         return Job(table_name, self.name, corner, "timing", deck.text(), len(points),
@@ -598,15 +605,17 @@ def assemble(cell, corner, jobs, results):
             pins[arc.output]["disable"].append(record)
             continue
         delay, slew, spent = [], [], []
-        for (_, _, load), window, (time, first, second, charge) in zip(job.meta["points"], job.meta["windows"], rows):
+        for (_, _, load), window, values in zip(job.meta["points"], job.meta["windows"], rows):
+            time, first, second, charge, before, after, current, slope = values
             transition = (second - first) * 1e9 / setup_.derate
             if transition <= 0:
                 raise CharError(f"{where}: {arc.key} has a slew of {transition} ns")
             delay.append(time * 1e9)
             slew.append(transition)
-            joules = -vdd * charge - leak_after(arc.pin, arc.edge, side) * window
+            joules = -vdd * (charge + tail(current, after, slope, vdd if arc.out_edge == "rise" else 0.0))
+            joules -= leak_after(arc.pin, arc.edge, side) * window
             if arc.out_edge == "rise":
-                joules -= load * 1e-12 * vdd * vdd
+                joules -= load * 1e-12 * vdd * (vdd - before)
             spent.append(joules * 1e12)
         size = len(cell.loads)
         record["delay"] = [delay[i:i + size] for i in range(0, len(delay), size)]
@@ -623,6 +632,19 @@ def assemble(cell, corner, jobs, results):
         "leakage": leakage,
         "cell_leakage_power": largest([entry["value"] for entry in leakage]),
     }
+
+
+def tail(current, level, slope, target):
+    """Supply charge still to come after the window, taking the output's last approach as exponential.
+
+    A slow output is short of its rail when the window ends; the rest of its
+    charge is the last supply current times the time constant of that approach."""
+    gap = target - level
+    if abs(gap) < 1e-3:
+        return 0.0
+    if slope == 0 or (gap > 0) != (slope > 0):
+        raise CharError(f"the output at {level} V is not approaching {target} V at the end of the window")
+    return current * gap / slope
 
 
 def area(root, name):

@@ -335,10 +335,10 @@ def _cell(out, cell):
                         continue
                     record = by_out[edge]
                     if timing_type == "three_state_disable":
-                        # a floating output has no slew; as in the kit's three-state cells the
-                        # transition repeats the delay, because OpenSTA wants both tables
+                        # a floating output keeps its level, so its transition is written as the
+                        # axis's fastest slew; OpenSTA wants the table, and the delay can be negative
                         out.table(f"cell_{edge}", "delay_7", slews, record["delay"])
-                        out.table(f"{edge}_transition", "delay_7", slews, record["delay"])
+                        out.table(f"{edge}_transition", "delay_7", slews, [slews[0]] * len(slews))
                     else:
                         out.table(f"cell_{edge}", "delay_7x7", slews, record["delay"], loads)
                         out.table(f"{edge}_transition", "delay_7x7", slews, record["slew"], loads)
