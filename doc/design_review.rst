@@ -23,8 +23,8 @@ First review
    * - 2
      - Views written straight into lef/, lib/ and verilog/ could only be compared with themselves, and Verilog delays from fresh Liberty would never match as text.
      - high
-     - Every stage writes under build/, and ``make update`` copies views into the tree. Verilog delays will come from the committed typical Liberty.
-     - rebuilt items of ``signoff run`` (lef, verilog, cells); Liberty pairs wait for characterisation
+     - Every stage writes under build/, and ``make update`` copies views into the tree. Verilog delays come from the committed typical Liberty.
+     - rebuilt items of ``signoff run`` (lef, lib, verilog, cells); the Liberty of one worker and of eight compared equal
    * - 3
      - keeper_cut could not be caught with the clock running, because a floating 2C+K node moves by leakage only.
      - high
@@ -34,7 +34,7 @@ First review
      - Characterisation with 4 x 4 constraint tables did not fit CI.
      - high
      - 3 x 3 constraint tables, seeded bisection to 1 ps, a fixed step cap, side states by probe and one ngspice process per table.
-     - not built: run-counting benchmark (pending)
+     - ``yardcells budget`` in ``make check`` (run count per cell and corner); constraint tables wait for the flip-flops (pending)
    * - 5
      - Only the middle track was left for routing, and the contacted gate pitch of 0.51 um is off the 0.48 um site grid.
      - high
@@ -54,7 +54,7 @@ First review
      - The kit's .spiceinit builds its paths from $PDK, which is sky130A here, so ngspice finds no models.
      - medium
      - Each run gets the project's own init with resolved paths and PDK=ihp-sg13g2.
-     - not built: characterisation (pending)
+     - tests/test_char.py (a deck run with PDK=nokit and an empty HOME; a missing OSDI file)
    * - 9
      - A planted patch was lost on one netlist path, and a broad fault build rewrote the Verilog.
      - medium
@@ -97,7 +97,7 @@ Second review
      - Setup and hold bisected on the captured value alone find the edge of metastability, where clock-to-Q grows without bound.
      - high
      - A setup or hold point passes only if the right value is captured and clock-to-Q is within 10 % of its value with relaxed data timing.
-     - not built: characterisation (pending: plan:review:setup-pushout)
+     - not built: constraint search of the flip-flops (pending: plan:review:setup-pushout)
    * - 15
      - The Verilog function was derived from the transistors it is meant to check, so a swapped cell source would rewrite its own reference.
      - high
@@ -107,4 +107,4 @@ Second review
      - Only the slowest side state is characterised, so a short path sees too much gate delay and a hold violation goes unreported.
      - medium
      - The fastest side state is characterised on the full grid too, and both are written as state-dependent arcs with ``when``.
-     - not built: characterisation (pending: plan:review:fastest-side-state)
+     - not built: the characteriser probes for the slowest side state only; ya_cinv2_x1 has one side state per arc (pending: plan:review:fastest-side-state)
