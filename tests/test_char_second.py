@@ -36,6 +36,13 @@ def _timing(cell, related, timing_type, sense):
     return found[0]
 
 
+def _energy(corner_name, table):
+    power = [p for p in _library(corner_name).one("pin", "Y").find("internal_power")
+             if p.attribute("related_pin") == "A"]
+    assert len(power) == 1
+    return liberty.table(power[0].one(table), table)
+
+
 def test_enable_delay_and_slew_at_one_point(tmp_path):
     # A falls with B low: the enable arc that raises Y, at 0.174 ns and 39 fF
     timing = _timing(_library("tt"), "A", "three_state_enable", "negative_unate")
@@ -48,9 +55,7 @@ def test_enable_delay_and_slew_at_one_point(tmp_path):
 
 
 def test_fall_energy_at_one_point(tmp_path):
-    power = [p for p in _library("tt").one("pin", "Y").find("internal_power")
-             if p.attribute("related_pin") == "A"]
-    slews, loads, energy = liberty.table(power[0].one("fall_power"), "fall_power")
+    slews, loads, energy = _energy("tt", "fall_power")
     assert (slews[2], loads[2]) == (0.174, 0.039)
     measured = _simulate("energy_fall.sp", tmp_path)
     assert energy[2][2] == pytest.approx(measured["energy"] * 1e12, rel=0.10)
@@ -87,9 +92,7 @@ def test_floating_output_capacitance_against_small_signal(tmp_path):
 
 def test_rise_energy_into_the_largest_load(tmp_path):
     # the table's window ends before a slow output has settled, so its load charge is measured
-    power = [p for p in _library("ss").one("pin", "Y").find("internal_power")
-             if p.attribute("related_pin") == "A"]
-    slews, loads, energy = liberty.table(power[0].one("rise_power"), "rise_power")
+    slews, loads, energy = _energy("ss", "rise_power")
     assert (slews[2], loads[6]) == (0.174, 0.3)
     measured = _simulate("energy_rise_heavy.sp", tmp_path)
     assert measured["final"] == pytest.approx(1.08, abs=1e-3)

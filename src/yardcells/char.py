@@ -380,7 +380,7 @@ class Cell:
                 "destroy all",
             )
         return Job(table_name, self.name, corner, "inputs", deck.text(), len(events),
-                   {"events": events, "slew": slew, "window": [_settle(self.loads[0], self.drive)]})
+                   {"events": events, "slew": slew, "settle": _settle(self.loads[0], self.drive)})
 
     # charge into a floating output, in every state that floats it
     def output_job(self, corner, table_name):
@@ -566,7 +566,7 @@ def assemble(cell, corner, jobs, results):
         capacitance[pin][edge].append(value * 1e12)
         if (pin, edge, side) in quiet:
             full = ramp(inputs_job.meta["slew"], edge, setup_)
-            spent = -vdd * supply - leak_after(pin, edge, side) * (inputs_job.meta["window"][0] + full)
+            spent = -vdd * supply - leak_after(pin, edge, side) * (inputs_job.meta["settle"] + full)
             energy[pin].append({"edge": edge, "when": logic.condition(side), "value": spent * 1e12})
     for pin in cell.inputs:
         rise = largest(capacitance[pin]["rise"])
