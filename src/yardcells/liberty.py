@@ -73,6 +73,15 @@ def parse(text):
         index += 1
         return token, line
 
+    def words_until(end):
+        words = []
+        while True:
+            value, _ = take()
+            if value == end:
+                return words
+            if value != ",":
+                words.append(_unquote(value))
+
     def group_body(group):
         while True:
             token, line = take()
@@ -81,23 +90,12 @@ def parse(text):
             key = token
             follow, _ = take()
             if follow == ":":
-                words = []
-                while True:
-                    value, _ = take()
-                    if value == ";":
-                        break
-                    words.append(_unquote(value))
+                words = words_until(";")
                 if len(words) != 1:
                     raise LibertyError(f"line {line}: attribute {key} has {len(words)} values")
                 group.attributes[key] = words[0]
             elif follow == "(":
-                values = []
-                while True:
-                    value, _ = take()
-                    if value == ")":
-                        break
-                    if value != ",":
-                        values.append(_unquote(value))
+                values = words_until(")")
                 after, _ = take()
                 if after == "{":
                     group.groups.append(group_body(Group(key, ",".join(values))))
