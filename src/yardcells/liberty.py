@@ -254,26 +254,24 @@ def library(name, corner, setup, cells, comment):
     out.close()
     out.attribute("default_operating_conditions", name)
     slews = setup.slews
-    out.open("lu_table_template", "delay_7x7")
-    out.attribute("variable_1", "input_net_transition")
-    out.attribute("variable_2", "total_output_net_capacitance")
-    out.put(f'index_1 ("{_list(slews)}");')
-    out.put(f'index_2 ("{_list(setup.loads)}");')
-    out.close()
-    out.open("lu_table_template", "delay_7")
-    out.attribute("variable_1", "input_net_transition")
-    out.put(f'index_1 ("{_list(slews)}");')
-    out.close()
-    out.open("power_lut_template", "energy_7x7")
-    out.attribute("variable_1", "input_transition_time")
-    out.attribute("variable_2", "total_output_net_capacitance")
-    out.put(f'index_1 ("{_list(slews)}");')
-    out.put(f'index_2 ("{_list(setup.loads)}");')
-    out.close()
+    transition = ("input_net_transition", slews)
+    load = ("total_output_net_capacitance", setup.loads)
+    _template(out, "lu_table_template", "delay_7x7", [transition, load])
+    _template(out, "lu_table_template", "delay_7", [transition])
+    _template(out, "power_lut_template", "energy_7x7", [("input_transition_time", slews), load])
     for cell in cells:
         _cell(out, cell)
     out.close()
     return out.text()
+
+
+def _template(out, kind, name, variables):
+    out.open(kind, name)
+    for number, (variable, _) in enumerate(variables, 1):
+        out.attribute(f"variable_{number}", variable)
+    for number, (_, index) in enumerate(variables, 1):
+        out.put(f'index_{number} ("{_list(index)}");')
+    out.close()
 
 
 def _cell(out, cell):
