@@ -116,7 +116,7 @@ def _job(points):
 
 
 def test_collect_reads_every_point():
-    run = ngspice.Run(Path("."), [["point", "1", "2e-10"], ["point", "0", "1e-10"]], 0.1, 2)
+    run = ngspice.Run(Path("."), [["point", "1", "2e-10"], ["point", "0", "1e-10"]], 0.1)
     assert char._collect(run, _job(2)) == [[1e-10], [2e-10]]
 
 
@@ -129,7 +129,7 @@ def test_collect_reads_every_point():
     ([["delay", "0", "1e-10"]], "unexpected output line"),
 ])
 def test_collect_refuses_missing_or_garbled_points(lines, message):
-    run = ngspice.Run(Path("."), lines, 0.1, 2)
+    run = ngspice.Run(Path("."), lines, 0.1)
     with pytest.raises((char.CharError, ngspice.SimulationError), match=message):
         char._collect(run, _job(2))
 
@@ -176,7 +176,7 @@ def test_deck_simulates_with_a_foreign_pdk_and_an_empty_home(tmp_path, monkeypat
     monkeypatch.setenv("PDK", "nokit")
     monkeypatch.setenv("HOME", str(home))
     found = ngspice.kit()
-    run = ngspice.run(INVERTER.format(library=found.mos_library()), tmp_path / "run", found, 1)
+    run = ngspice.run(INVERTER.format(library=found.mos_library()), tmp_path / "run", found)
     (name, value), = run.lines
     assert name == "out" and 0 < float(value) < 0.6
 
@@ -191,14 +191,14 @@ def test_missing_osdi_file_fails_clearly(tmp_path):
         shutil.copy(real.ngspice / "osdi" / name, osdi / name)
     found = ngspice.kit(fake)
     with pytest.raises(ngspice.SimulationError, match="psp103.osdi: OSDI file of the kit not found"):
-        ngspice.run(INVERTER.format(library=found.mos_library()), tmp_path / "run", found, 1)
+        ngspice.run(INVERTER.format(library=found.mos_library()), tmp_path / "run", found)
 
 
 def test_failed_run_fails(tmp_path):
     found = ngspice.kit()
     broken = INVERTER.format(library=found.mos_library()).replace("sg13_lv_nmos", "nokit_nmos")
     with pytest.raises(ngspice.SimulationError):
-        ngspice.run(broken, tmp_path / "run", found, 1)
+        ngspice.run(broken, tmp_path / "run", found)
 
 
 def test_unmet_measurement_fails(tmp_path):
@@ -206,7 +206,7 @@ def test_unmet_measurement_fails(tmp_path):
     deck = INVERTER.format(library=found.mos_library()).replace(
         "op\n", "tran 1p 10p\nmeas tran cross when v(out)=5\n").replace("$&v(out)", "$&cross")
     with pytest.raises(ngspice.SimulationError, match="measure"):
-        ngspice.run(deck, tmp_path / "run", found, 1)
+        ngspice.run(deck, tmp_path / "run", found)
 
 
 def test_results_do_not_depend_on_the_worker_count(tmp_path):

@@ -24,7 +24,7 @@ def _simulate(name, tmp_path):
     assert extracted.is_file(), f"{extracted}: run make first"
     deck = (CASES / name).read_text().replace("{mos_library}", str(found.mos_library()))
     deck = deck.replace("{netlist}", str(extracted))
-    run = ngspice.run(deck, tmp_path / name, found, 1)
+    run = ngspice.run(deck, tmp_path / name, found)
     return {fields[0]: float(fields[1]) for fields in run.lines}
 
 

@@ -41,20 +41,23 @@ def report(model, chosen, plan, drawing, template):
 
 
 def build(names, root=".", views_too=True):
-    layouts(names, root, views_too)
+    models = layouts(names, root, views_too)
     if views_too:
         extract(names, root)
-        characterise(names, root)
-        verilog(names, root)
+        characterise(names, root, models)
+        verilog(names, root, models)
 
 
 def layouts(names, root=".", views_too=True):
+    """Draw each cell; return the netlist models that were drawn, by name."""
     root = Path(root)
+    models = {}
     table = rule_table.load()
     template = rows.single(table)
     for name in names:
         started = time.process_time()
         model, chosen, plan, layout_db, drawing = synthesise(name, root, table, template)
+        models[name] = model
         if model.path == "direct":
             # nothing was elaborated, so no netlist may be taken for a rebuilt one
             netlist.built_netlist(name, root).unlink(missing_ok=True)
@@ -75,6 +78,7 @@ def layouts(names, root=".", views_too=True):
     if views_too:
         site = root / "build" / "lef" / "yardcells_sites.lef"
         site.write_text(views.site_lef(template))
+    return models
 
 
 def extract(names, root="."):
@@ -91,9 +95,9 @@ def extract(names, root="."):
     print(f"extract: {' '.join(names)}")
 
 
-def characterise(names, root="."):
+def characterise(names, root=".", models=None):
     root = Path(root)
-    found, corners, results = char.characterise(names, root)
+    found, corners, results = char.characterise(names, root, models=models)
     folder = root / "build" / "lib"
     folder.mkdir(parents=True, exist_ok=True)
     for corner in corners:
@@ -111,13 +115,13 @@ def typical_library(root="."):
     return Path(root) / "lib" / f"{corner.library}.lib"
 
 
-def verilog(names, root="."):
+def verilog(names, root=".", models=None):
     root = Path(root)
     source = typical_library(root)
     if not source.is_file():
         raise RuntimeError(f"{source}: no committed typical Liberty for the Verilog delays; run make update")
     for name in names:
-        model = netlist.load(name, root)
+        model = (models or {}).get(name) or netlist.load(name, root)
         path = root / "build" / "verilog" / f"{name}.v"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(views.verilog(model, source))
@@ -125,9 +129,9 @@ def verilog(names, root="."):
 
 def update(names, root="."):
     root = Path(root)
-    layouts(names, root)
+    models = layouts(names, root)
     extract(names, root)
-    characterise(names, root)
+    characterise(names, root, models)
     copies = [(root / "build" / "lef" / "yardcells_sites.lef", root / "lef" / "yardcells_sites.lef")]
     copies += [(path, root / "lib" / path.name) for path in sorted((root / "build" / "lib").glob("*.lib"))]
     for name in names:
@@ -138,7 +142,7 @@ def update(names, root="."):
     _copy(copies)
 
     # the Verilog delays come from the Liberty just committed
-    verilog(names, root)
+    verilog(names, root, models)
     _copy([(root / "build" / "verilog" / f"{name}.v", root / "verilog" / f"{name}.v") for name in names])
 
 

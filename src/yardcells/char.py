@@ -247,12 +247,12 @@ def _start(before, after):
 
 
 class Cell:
-    def __init__(self, name, root, found, found_kit):
+    def __init__(self, name, root, found, found_kit, model=None):
         self.name = name
         self.root = Path(root).resolve()
         self.setup = found
         self.kit = found_kit
-        self.model = netlist.load(name, self.root)
+        self.model = model or netlist.load(name, self.root)
         self.extracted = self.root / "build" / "extracted" / f"{name}.spice"
         if not self.extracted.is_file():
             raise CharError(f"{self.extracted}: not extracted; run signoff extract first")
@@ -461,7 +461,7 @@ def execute(jobs, folder, found_kit, workers):
     """Run every job, each in its own folder; return {(cell, corner, table): (rows, cpu_seconds)}."""
 
     def one(job):
-        run = ngspice.run(job.deck, Path(folder) / job.cell / job.corner.name / job.name, found_kit, job.points)
+        run = ngspice.run(job.deck, Path(folder) / job.cell / job.corner.name / job.name, found_kit)
         return (job.cell, job.corner.name, job.name), _collect(run, job), run.cpu_seconds
 
     results = {}
@@ -659,14 +659,15 @@ def area(root, name):
 
 # whole runs
 
-def characterise(names, root=".", workers=None, pdk_root=None):
+def characterise(names, root=".", workers=None, pdk_root=None, models=None):
     root = Path(root)
     found_kit = ngspice.kit(pdk_root)
     found = setup(pdk_root)
     workers = workers or workers_default()
     folder = root / "build" / "char"
     chosen_corners = corners(root)
-    cells = {name: Cell(name, root, found, found_kit) for name in names}
+    models = models or {}
+    cells = {name: Cell(name, root, found, found_kit, models.get(name)) for name in names}
 
     first = [job for name in names for corner in chosen_corners for job in first_jobs(cells[name], corner)]
     done = _run_keyed(first, folder, found_kit, workers)

@@ -71,11 +71,10 @@ class Run:
     folder: Path
     lines: list
     cpu_seconds: float
-    points: int
 
 
-def run(deck, folder, found_kit, points):
-    """Run DECK (text) in FOLDER; return the tagged output lines of POINTS runs."""
+def run(deck, folder, found_kit):
+    """Run DECK (text) in FOLDER; return its tagged output lines."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for old in ("deck.sp", "stdout.txt", "stderr.txt"):
@@ -90,7 +89,7 @@ def run(deck, folder, found_kit, points):
     stdout = (folder / "stdout.txt").read_text(errors="replace")
     stderr = (folder / "stderr.txt").read_text(errors="replace")
     lines = parse(stdout, stderr, process.returncode, folder)
-    return Run(folder, lines, usage.ru_utime + usage.ru_stime, points)
+    return Run(folder, lines, usage.ru_utime + usage.ru_stime)
 
 
 _NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")

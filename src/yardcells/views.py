@@ -102,9 +102,9 @@ SPECIFY_POINT = (1, 1)
 
 
 def _entry(group, where):
-    first, second, rows = liberty.table(group, where)
-    row = rows[SPECIFY_POINT[0]] if second else rows[0]
-    return row[SPECIFY_POINT[1]] if second else row[SPECIFY_POINT[0]]
+    _, second, rows = liberty.table(group, where)
+    slew, load = SPECIFY_POINT
+    return rows[slew][load] if second else rows[0][slew]
 
 
 def path_delays(cell_model, library_path):
