@@ -5,10 +5,14 @@ YARDCELLS := PYTHONPATH=src $(PY) -m yardcells
 CELLS ?= ya_cinv2_x1
 CONFIG := signoff/yardcells.toml
 
-.PHONY: all layout update check test signoff bench rules template clean
+.PHONY: all block layout update check test signoff bench rules template clean
 
 all: $(VENV)/installed
 	$(YARDCELLS) build $(CELLS)
+	$(YARDCELLS) block
+
+block: $(VENV)/installed
+	$(YARDCELLS) block
 
 layout: $(VENV)/installed
 	$(YARDCELLS) layout $(CELLS)
@@ -30,6 +34,7 @@ check: all
 bench: all
 	$(YARDCELLS) bench $(CELLS)
 	$(YARDCELLS) budget
+	taskset -c 0,1 $(YARDCELLS) block --jobs 2
 
 rules template: $(VENV)/installed
 	$(YARDCELLS) $@

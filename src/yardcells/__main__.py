@@ -13,6 +13,9 @@ def main(argv=None):
     if command == "budget":
         from .budget import main as run
         return run(argv[1:])
+    if command == "block":
+        from .block import main as run
+        return run(argv[1:])
     if command == "netlist":
         from .netlist import main as run
         return run(argv[1:])

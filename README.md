@@ -6,14 +6,14 @@ yardcells is a standard-cell library for the IHP SG13G2 process and the Python s
 
 | command | what it does |
 |---|---|
-| `make` | sets up .venv and builds under build/ the netlist, layout and LEF of every cell, its extracted netlist (`signoff extract`), its Liberty at the tt and ss corners and its Verilog |
+| `make` | sets up .venv and builds under build/ the netlist, layout and LEF of every cell, its extracted netlist (`signoff extract`), its Liberty at the tt and ss corners and its Verilog, then places and routes the block of block/ with OpenROAD-flow-scripts |
 | `make check` | builds, runs the unit tests, checks the characterisation's run count against the budget and runs `signoff run signoff/yardcells.toml`; this is the test command |
 
-Other targets: `make update` rebuilds every view and copies the built LEF, Liberty, schematics and Verilog over the committed ones in lef/, lib/, cells/ and verilog/ (run it by hand before a commit that changes them; the Verilog delays are taken from the Liberty it has just copied), `make layout CELLS=NAME` rebuilds only the netlist and GDS of the named cells, `make rules` and `make template` print the pitches and the row template derived from the kit, and `make bench` prints the layout time and shape count of each cell (five layouts a cell, CPU seconds) and the characterisation's runs and CPU seconds per table with the projection for the whole library. The characteriser runs one ngspice process per table on every core; `YARDCELLS_JOBS=N` sets the number of workers, which does not change any result.
+Other targets: `make update` rebuilds every view and copies the built LEF, Liberty, schematics and Verilog over the committed ones in lef/, lib/, cells/ and verilog/ (run it by hand before a commit that changes them; the Verilog delays are taken from the Liberty it has just copied), `make layout CELLS=NAME` rebuilds only the netlist and GDS of the named cells, `make block` runs only the routed block (doc/block.rst), `make rules` and `make template` print the pitches and the row template derived from the kit, and `make bench` prints the layout time and shape count of each cell (five layouts a cell, CPU seconds) and the characterisation's runs and CPU seconds per table with the projection for the whole library. It also runs the routed block on two cores, pinned with taskset, and prints its wall time and largest process. The characteriser runs one ngspice process per table on every core; `YARDCELLS_JOBS=N` sets the number of workers, which does not change any result.
 
 ## Requirements
 
-The machine must provide the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3.11, KLayout, Magic, Netgen, ngspice and `signoff`. The Makefile installs the Python packages of requirements.txt (hdl21 and ihp-hdl21 7.0.0, klayout, numpy, pytest) into .venv. hdl21 pins an older pydantic than the system Python carries, so every project command runs in that environment. Without hdl21 the netlist stage reads the committed cells/NAME.spice instead of elaborating the sources, and every report names the path that ran. Each ngspice run of the characteriser gets its own .spiceinit with the kit's resolved OSDI and model paths and PDK=ihp-sg13g2 in its environment, so a PDK variable that names another kit does no harm.
+The machine must provide the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3.11, KLayout, Magic, Netgen, ngspice, OpenROAD, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` and `signoff`. The Makefile installs the Python packages of requirements.txt (hdl21 and ihp-hdl21 7.0.0, klayout, numpy, pytest) into .venv. hdl21 pins an older pydantic than the system Python carries, so every project command runs in that environment. Without hdl21 the netlist stage reads the committed cells/NAME.spice instead of elaborating the sources, and every report names the path that ran. Each ngspice run of the characteriser gets its own .spiceinit with the kit's resolved OSDI and model paths and PDK=ihp-sg13g2 in its environment, so a PDK variable that names another kit does no harm.
 
 ## Sign-off
 
@@ -24,9 +24,10 @@ The machine must provide the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python
 | path | contents |
 |---|---|
 | cells/ | Hdl21 cell sources (NAME.py, one per family) and generated schematics (NAME_xN.spice) |
-| src/yardcells/ | rule table, netlist, stick, tracks, layout, views, characterisation (char, ngspice, logic), Liberty and the run budget |
+| src/yardcells/ | rule table, netlist, stick, tracks, layout, views, characterisation (char, ngspice, logic), Liberty, the run budget and the block's platform copy and report |
 | lef/, verilog/ | committed views, written by yardcells.views |
 | lib/ | committed Liberty at tt and ss, written by yardcells.liberty from yardcells.char |
+| block/ | the routed block: RTL, SDC, OpenROAD-flow-scripts design configuration and power grid |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
 | tests/ | pytest suites; cases/ holds inputs written here |
 | doc/ | reference manual |
