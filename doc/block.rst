@@ -15,7 +15,7 @@ LOOP       input      low: all registers in series; high: the last eight form a 
 SO         output     the voted copy of the last register, one cycle later
 =========  =========  ==================================================================
 
-Sixteen register places form the chain. With LOOP high the ninth register takes the sixteenth's output instead of the eighth's, so the last eight hold their pattern while the first eight keep shifting. Two more registers take the sixteenth bit. One ya_cinv2_x1 sees their outputs and drives vote_n, and a second sees their complements and drives vote. The two voter nodes are complementary, and ya_keep_x1 will sit between them once it is drawn. SO is vote and not vote_n, which gives vote_n a load so that synthesis keeps its C-element.
+Sixteen register places form the chain. With LOOP high the ninth register takes the sixteenth's output instead of the eighth's, so the last eight hold their pattern while the first eight keep shifting. Two more registers take the sixteenth bit. One ya_cinv2_x1 sees their outputs and drives vote_n, and a second sees their complements and drives vote. The two voter nodes are complementary, and ya_keep_x1 will sit between them once it is drawn. SO is vote and not vote_n, which gives vote_n a load so that synthesis keeps its C-element. The unit tests run the RTL in Icarus Verilog with the kit's flip-flop models and check that SO follows SI sixteen clock edges later and that the ring repeats its eight bits with LOOP high.
 
 The register places are the module block_reg. Until ya_bcdmr_acff_x1 is drawn, block/block_reg_kit.v fills them with the kit's sg13g2_dfrbpq_1 with its reset tied off, and BLOCK_REG in block/config.mk selects that file. Each cell of the library is instantiated by name in block/yardcells_block.v, because the routed check builds the block's schematic from every master in it and a cell that synthesis had dropped would not be judged.
 

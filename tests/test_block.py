@@ -236,3 +236,21 @@ def test_report_names_the_disagreement(tmp_path, monkeypatch):
     monkeypatch.setattr(block, "fill_cells", lambda root: {"fill_x"})
     with pytest.raises(block.BlockError, match="cells: the flow reports 4, the DEF holds 3"):
         block.report(tmp_path, platform)
+
+
+# the block's RTL in Icarus, with the kit's flip-flop models and the cell's own Verilog
+
+def test_block_rtl_shifts_and_loops(tmp_path):
+    import subprocess
+    kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    sources = [CASES / "shift_tb.v", ROOT / "block" / "yardcells_block.v", ROOT / "block" / "block_reg_kit.v",
+               kit / "sg13g2_udp.v", kit / "sg13g2_stdcell.v"]
+    sources += [ROOT / "verilog" / f"{cell}.v" for cell in block.library_cells(ROOT)]
+    for path in sources:
+        assert path.is_file(), path
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "sim"), *map(str, sources)],
+                              capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    ran = subprocess.run(["vvp", "-n", str(tmp_path / "sim")], capture_output=True, text=True)
+    assert ran.returncode == 0, ran.stderr
+    assert re.search(r"^errors 0$", ran.stdout, re.M), ran.stdout
