@@ -15,7 +15,8 @@ MACRO ya_cinv2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.435 1.18 0.595 1.81 ;
+        RECT 0.435 1.55 0.595 2.02 ;
+        RECT 0.4 2.02 1.04 2.18 ;
     END
   END A
   PIN B
@@ -23,7 +24,8 @@ MACRO ya_cinv2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.915 1.18 1.075 1.81 ;
+        RECT 0.88 0.76 1.52 0.92 ;
+        RECT 0.915 0.92 1.075 1.81 ;
     END
   END B
   PIN Y
@@ -31,9 +33,8 @@ MACRO ya_cinv2_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.255 0.82 1.415 3.02 ;
-        RECT 1.415 1.18 1.52 1.34 ;
-        RECT 1.415 1.6 1.52 1.76 ;
+        RECT 1.36 1.13 1.52 3.07 ;
+        RECT 0.88 2.44 1.36 2.6 ;
     END
   END Y
   PIN VDD
@@ -42,7 +43,7 @@ MACRO ya_cinv2_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.18 2.22 0.34 3.56 ;
+        RECT 0.18 2.39 0.34 3.56 ;
         RECT 0 3.56 1.92 4 ;
     END
   END VDD
@@ -53,7 +54,7 @@ MACRO ya_cinv2_x1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 1.92 0.22 ;
-        RECT 0.18 0.22 0.34 0.98 ;
+        RECT 0.18 0.22 0.34 1.39 ;
     END
   END VSS
 END ya_cinv2_x1

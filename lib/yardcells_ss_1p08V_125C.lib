@@ -45,22 +45,22 @@ library (yardcells_ss_1p08V_125C) {
   }
   cell (ya_cinv2_x1) {
     area : 7.2576 ;
-    cell_leakage_power : 248.719 ;
+    cell_leakage_power : 248.724 ;
     leakage_power () {
       when : "!A & !B" ;
-      value : 42.0297 ;
+      value : 42.0573 ;
     }
     leakage_power () {
       when : "!A & B" ;
-      value : 119.004 ;
+      value : 119.031 ;
     }
     leakage_power () {
       when : "A & !B" ;
-      value : 131.836 ;
+      value : 131.861 ;
     }
     leakage_power () {
       when : "A & B" ;
-      value : 248.719 ;
+      value : 248.724 ;
     }
     pg_pin (VDD) {
       voltage_name : VDD ;
@@ -74,20 +74,20 @@ library (yardcells_ss_1p08V_125C) {
       direction : input ;
       related_power_pin : "VDD" ;
       related_ground_pin : "VSS" ;
-      capacitance : 0.00241406 ;
-      rise_capacitance : 0.00241406 ;
-      fall_capacitance : 0.00241261 ;
+      capacitance : 0.00253984 ;
+      rise_capacitance : 0.00253258 ;
+      fall_capacitance : 0.00253984 ;
       max_transition : 2.5074 ;
       internal_power () {
         when : "!B" ;
         rise_power (scalar) {
-          values ("-0.00104405");
+          values ("-0.00110977");
         }
       }
       internal_power () {
         when : "B" ;
         fall_power (scalar) {
-          values ("0.0012749");
+          values ("0.00131551");
         }
       }
     }
@@ -95,20 +95,20 @@ library (yardcells_ss_1p08V_125C) {
       direction : input ;
       related_power_pin : "VDD" ;
       related_ground_pin : "VSS" ;
-      capacitance : 0.00307331 ;
-      rise_capacitance : 0.00307331 ;
-      fall_capacitance : 0.00306875 ;
+      capacitance : 0.00315894 ;
+      rise_capacitance : 0.00315894 ;
+      fall_capacitance : 0.00315242 ;
       max_transition : 2.5074 ;
       internal_power () {
         when : "!A" ;
         rise_power (scalar) {
-          values ("-0.00132243");
+          values ("-0.00131635");
         }
       }
       internal_power () {
         when : "A" ;
         fall_power (scalar) {
-          values ("0.000474218");
+          values ("0.000469734");
         }
       }
     }
@@ -118,7 +118,7 @@ library (yardcells_ss_1p08V_125C) {
       related_ground_pin : "VSS" ;
       function : "!A" ;
       three_state : "A ^ B" ;
-      capacitance : 0.00306056 ;
+      capacitance : 0.00326169 ;
       max_capacitance : 0.3 ;
       timing () {
         related_pin : "A" ;
@@ -128,26 +128,26 @@ library (yardcells_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0377555, 0.188955, 0.294249, 0.468373, 0.7599, 1.24573, 2.05538", \
-            "0.0694416, 0.221842, 0.327098, 0.501168, 0.792628, 1.27839, 2.08797", \
-            "0.0913726, 0.252466, 0.357758, 0.531846, 0.823312, 1.30907, 2.11864", \
-            "0.121473, 0.313408, 0.418905, 0.59311, 0.884642, 1.37043, 2.18002", \
-            "0.154424, 0.426073, 0.540485, 0.715293, 1.00716, 1.49314, 2.30284", \
-            "0.170252, 0.593229, 0.748536, 0.954053, 1.25072, 1.7376, 2.5478", \
-            "0.112997, 0.809907, 1.04407, 1.33337, 1.70948, 2.22348, 3.03601" \
+            "0.0398099, 0.190998, 0.296295, 0.470423, 0.761954, 1.24779, 2.05744", \
+            "0.0718086, 0.223889, 0.329145, 0.503215, 0.794678, 1.28044, 2.09003", \
+            "0.0944013, 0.254522, 0.35981, 0.533896, 0.825362, 1.31112, 2.12069", \
+            "0.125853, 0.315477, 0.420962, 0.595163, 0.886693, 1.37248, 2.18207", \
+            "0.161293, 0.428469, 0.542566, 0.717356, 1.00922, 1.4952, 2.30489", \
+            "0.181528, 0.596473, 0.751141, 0.956251, 1.25279, 1.73966, 2.54985", \
+            "0.131993, 0.814782, 1.04774, 1.33623, 1.71182, 2.22556, 3.03807" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.027219, 0.227132, 0.366337, 0.596549, 0.981976, 1.6243, 2.69479", \
-            "0.032792, 0.226992, 0.366156, 0.596319, 0.98172, 1.62403, 2.69454", \
-            "0.044101, 0.226995, 0.366138, 0.596288, 0.981668, 1.62397, 2.69446", \
-            "0.066531, 0.235401, 0.367252, 0.596278, 0.981647, 1.62394, 2.69442", \
-            "0.10911, 0.280106, 0.393413, 0.6036, 0.98163, 1.62392, 2.69439", \
-            "0.1879, 0.39522, 0.49936, 0.6738, 1.0104, 1.62543, 2.69436", \
-            "0.33265, 0.61227, 0.72957, 0.90411, 1.18403, 1.71578, 2.71072" \
+            "0.029088, 0.228893, 0.368103, 0.598305, 0.983733, 1.62606, 2.69655", \
+            "0.03397, 0.228738, 0.367902, 0.598077, 0.983466, 1.62578, 2.69629", \
+            "0.045365, 0.228725, 0.367882, 0.598043, 0.983434, 1.62573, 2.69623", \
+            "0.067662, 0.236893, 0.368942, 0.598018, 0.9834, 1.6257, 2.69618", \
+            "0.110366, 0.281101, 0.394768, 0.60521, 0.98338, 1.62566, 2.69614", \
+            "0.18936, 0.39594, 0.50023, 0.67501, 1.01192, 1.62715, 2.69611", \
+            "0.33448, 0.6127, 0.73014, 0.90487, 1.18505, 1.71718, 2.71237" \
           );
         }
       }
@@ -159,26 +159,26 @@ library (yardcells_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0466409, 0.24886, 0.389697, 0.622602, 1.01256, 1.66244, 2.7455", \
-            "0.0772962, 0.279899, 0.420695, 0.653547, 1.04344, 1.69324, 2.77624", \
-            "0.09807, 0.307219, 0.44804, 0.680904, 1.07079, 1.72059, 2.80357", \
-            "0.125549, 0.361044, 0.502036, 0.734999, 1.12494, 1.77477, 2.85776", \
-            "0.152534, 0.464151, 0.609075, 0.842577, 1.23283, 1.88282, 2.96591", \
-            "0.154721, 0.61773, 0.8018, 1.05522, 1.44704, 2.09788, 3.18143", \
-            "0.0675559, 0.807389, 1.06995, 1.40676, 1.86332, 2.525, 3.61075" \
+            "0.049286, 0.251515, 0.392351, 0.625259, 1.01522, 1.6651, 2.74816", \
+            "0.0802205, 0.282609, 0.423406, 0.65626, 1.04615, 1.69596, 2.77895", \
+            "0.101595, 0.309952, 0.450769, 0.68363, 1.07352, 1.72332, 2.8063", \
+            "0.130347, 0.363797, 0.50478, 0.737736, 1.12768, 1.7775, 2.86049", \
+            "0.159763, 0.467118, 0.611842, 0.84533, 1.23557, 1.88556, 2.96865", \
+            "0.166275, 0.62149, 0.804966, 1.05802, 1.44981, 2.10063, 3.18418", \
+            "0.0866819, 0.812732, 1.07412, 1.41017, 1.86624, 2.52778, 3.61351" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.038462, 0.316892, 0.510705, 0.831227, 1.36785, 2.26216, 3.75259", \
-            "0.042509, 0.316738, 0.510504, 0.83097, 1.36755, 2.26184, 3.75228", \
-            "0.053586, 0.316717, 0.510475, 0.830929, 1.3675, 2.26177, 3.7522", \
-            "0.075759, 0.32139, 0.510489, 0.830905, 1.36746, 2.26172, 3.75214", \
-            "0.118638, 0.357848, 0.528611, 0.83349, 1.36743, 2.26168, 3.75209", \
-            "0.19806, 0.46981, 0.62001, 0.88762, 1.38279, 2.26166, 3.75205", \
-            "0.34373, 0.68702, 0.8498, 1.10016, 1.52432, 2.32038, 3.75526" \
+            "0.040852, 0.319309, 0.513126, 0.833646, 1.37028, 2.26458, 3.75501", \
+            "0.04446, 0.319155, 0.512916, 0.83338, 1.36997, 2.26426, 3.75471", \
+            "0.055397, 0.319124, 0.512895, 0.833346, 1.36992, 2.26419, 3.75462", \
+            "0.077464, 0.323617, 0.512895, 0.83332, 1.36988, 2.26414, 3.75456", \
+            "0.120417, 0.359623, 0.53072, 0.83582, 1.36985, 2.2641, 3.75451", \
+            "0.20003, 0.47116, 0.62155, 0.88959, 1.38505, 2.26408, 3.75447", \
+            "0.34603, 0.68803, 0.85099, 1.10156, 1.52612, 2.32255, 3.75763" \
           );
         }
       }
@@ -189,7 +189,7 @@ library (yardcells_ss_1p08V_125C) {
         cell_fall (delay_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0878079, 0.0672409, 0.0494392, 0.0316871, -0.00188839, -0.0742945, -0.227511" \
+            "0.0953623, 0.0762605, 0.0546953, 0.0358901, 0.00223247, -0.0698836, -0.222718" \
           );
         }
         fall_transition (delay_7) {
@@ -206,7 +206,7 @@ library (yardcells_ss_1p08V_125C) {
         cell_rise (delay_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0774121, 0.0525882, 0.0360012, 0.0163717, -0.0218461, -0.103107, -0.273337" \
+            "0.0839021, 0.0591988, 0.0400437, 0.0197127, -0.0185257, -0.0994905, -0.269334" \
           );
         }
         rise_transition (delay_7) {
@@ -222,26 +222,26 @@ library (yardcells_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0036575, 0.00367249, 0.00366913, 0.0036852, 0.00368517, 0.00368227, 0.00367602", \
-            "0.00368715, 0.00369268, 0.00368835, 0.0036328, 0.00369562, 0.00368901, 0.00368849", \
-            "0.00369165, 0.00369074, 0.00368694, 0.00363647, 0.0036919, 0.00368342, 0.00368637", \
-            "0.00368801, 0.00368921, 0.00368671, 0.00364564, 0.0036882, 0.00368162, 0.00367066", \
-            "0.00368672, 0.003688, 0.00368723, 0.00366063, 0.00368652, 0.00368399, 0.0036767", \
-            "0.00368593, 0.00368731, 0.00368762, 0.00367711, 0.00368986, 0.0036825, 0.00366746", \
-            "0.00368551, 0.00368658, 0.00368731, 0.00368653, 0.00365116, 0.00368586, 0.00368015" \
+            "0.00384712, 0.00386279, 0.0038591, 0.0038758, 0.00387463, 0.00387086, 0.00386785", \
+            "0.00387855, 0.00388341, 0.00387875, 0.00382159, 0.00388598, 0.00388081, 0.00388124", \
+            "0.00388174, 0.00388135, 0.00387734, 0.00382536, 0.00388192, 0.00387601, 0.00386923", \
+            "0.00387844, 0.00387972, 0.00387701, 0.00383475, 0.00387894, 0.00387474, 0.00386268", \
+            "0.00387699, 0.00387851, 0.00387763, 0.00385028, 0.00387756, 0.00387416, 0.00386891", \
+            "0.00387609, 0.00387782, 0.00387813, 0.0038673, 0.00387963, 0.00387467, 0.00386656", \
+            "0.00387566, 0.00387687, 0.00387772, 0.00387693, 0.00384124, 0.00388056, 0.0038703" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000339788, -0.000346465, -0.000347136, -0.000347828, -0.000348685, -0.000349833, -0.000351369", \
-            "-0.000407995, -0.00040541, -0.000405112, -0.000404766, -0.000404425, -0.000404212, -0.00040429", \
-            "-0.0004189, -0.000419321, -0.000419086, -0.000418778, -0.000418428, -0.000418128, -0.000418021", \
-            "-0.000431172, -0.000431851, -0.000431723, -0.000431505, -0.000431215, -0.000430918, -0.00043073", \
-            "-0.000440376, -0.000442702, -0.000442764, -0.000442697, -0.000442523, -0.000442298, -0.000442118", \
-            "-0.00044827, -0.000451767, -0.000452205, -0.000452419, -0.000452453, -0.000452373, -0.000452276", \
-            "-0.000456805, -0.000458993, -0.000459981, -0.000460709, -0.000461138, -0.000461336, -0.000461425" \
+            "-0.000231951, -0.000239956, -0.000240816, -0.000241693, -0.000242738, -0.000244077, -0.000245805", \
+            "-0.000303532, -0.000300352, -0.000300068, -0.000299754, -0.000299472, -0.000299353, -0.000299557", \
+            "-0.000313977, -0.0003146, -0.000314374, -0.000314087, -0.000313778, -0.000313547, -0.000313543", \
+            "-0.00032678, -0.000327447, -0.000327329, -0.000327127, -0.000326866, -0.000326622, -0.000326517", \
+            "-0.000336193, -0.000338578, -0.000338658, -0.000338609, -0.000338462, -0.000338279, -0.000338165", \
+            "-0.000344145, -0.000347855, -0.000348335, -0.000348583, -0.000348648, -0.000348609, -0.000348568", \
+            "-0.000352852, -0.000355206, -0.000356269, -0.000357064, -0.000357548, -0.000357796, -0.000357941" \
           );
         }
       }
@@ -253,26 +253,26 @@ library (yardcells_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0409325, 0.193782, 0.299158, 0.47333, 0.764886, 1.25073, 2.06039", \
-            "0.0741992, 0.227144, 0.332494, 0.506628, 0.798127, 1.28391, 2.09351", \
-            "0.0976238, 0.259388, 0.364657, 0.538736, 0.830198, 1.31595, 2.12552", \
-            "0.12849, 0.324167, 0.429144, 0.603032, 0.894371, 1.38004, 2.18956", \
-            "0.160924, 0.44585, 0.558915, 0.732132, 1.02303, 1.50841, 2.31775", \
-            "0.174429, 0.614971, 0.780264, 0.989334, 1.28112, 1.76547, 2.57415", \
-            "0.11299, 0.816276, 1.06979, 1.38227, 1.77494, 2.28238, 3.08863" \
+            "0.0423799, 0.195133, 0.300506, 0.474677, 0.766231, 1.25208, 2.06174", \
+            "0.0758379, 0.228495, 0.333845, 0.507976, 0.799477, 1.28526, 2.09486", \
+            "0.0998453, 0.260738, 0.366006, 0.540086, 0.831547, 1.3173, 2.12687", \
+            "0.131786, 0.325509, 0.430491, 0.604382, 0.89572, 1.38139, 2.19091", \
+            "0.16604, 0.447492, 0.560254, 0.733479, 1.02438, 1.50977, 2.3191", \
+            "0.182619, 0.61741, 0.782124, 0.990769, 1.28246, 1.76682, 2.5755", \
+            "0.12643, 0.820067, 1.07261, 1.38439, 1.77654, 2.28372, 3.08998" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.027604, 0.227168, 0.366362, 0.596563, 0.981985, 1.62431, 2.69479", \
-            "0.032934, 0.227012, 0.366172, 0.596325, 0.981725, 1.62404, 2.69453", \
-            "0.04593, 0.226982, 0.366137, 0.596302, 0.981686, 1.62398, 2.69447", \
-            "0.068267, 0.236428, 0.366865, 0.596275, 0.981648, 1.62394, 2.69442", \
-            "0.108092, 0.293556, 0.399889, 0.60431, 0.98162, 1.6239, 2.69438", \
-            "0.17869, 0.43807, 0.5378, 0.69623, 1.01716, 1.62476, 2.69433", \
-            "0.30489, 0.69034, 0.82296, 0.99666, 1.24702, 1.74265, 2.71221" \
+            "0.029222, 0.228904, 0.368105, 0.598305, 0.98373, 1.62604, 2.69654", \
+            "0.034243, 0.228755, 0.367913, 0.598077, 0.983467, 1.62578, 2.69628", \
+            "0.047547, 0.228737, 0.367892, 0.598044, 0.983428, 1.62572, 2.69622", \
+            "0.0705, 0.237986, 0.368576, 0.598018, 0.983391, 1.62568, 2.69617", \
+            "0.111439, 0.294749, 0.401332, 0.60593, 0.98336, 1.62566, 2.69612", \
+            "0.18388, 0.43942, 0.53891, 0.69752, 1.01871, 1.62649, 2.69608", \
+            "0.31321, 0.69213, 0.82436, 0.99782, 1.24818, 1.74411, 2.71387" \
           );
         }
       }
@@ -284,26 +284,26 @@ library (yardcells_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0513103, 0.255693, 0.396634, 0.629605, 1.0196, 1.6695, 2.75258", \
-            "0.0834573, 0.287047, 0.427963, 0.660894, 1.05083, 1.70067, 2.78368", \
-            "0.107584, 0.317447, 0.458301, 0.691189, 1.08109, 1.73091, 2.81389", \
-            "0.137701, 0.378421, 0.519074, 0.751824, 1.14164, 1.79138, 2.87433", \
-            "0.166144, 0.499028, 0.641056, 0.873407, 1.26292, 1.91247, 2.99528", \
-            "0.168359, 0.673056, 0.867264, 1.11703, 1.5058, 2.1547, 3.23707", \
-            "0.0797443, 0.869619, 1.1617, 1.52624, 1.99009, 2.64066, 3.72165" \
+            "0.0531801, 0.257457, 0.398402, 0.631377, 1.02137, 1.67128, 2.75436", \
+            "0.0852832, 0.288821, 0.429738, 0.662669, 1.05261, 1.70245, 2.78547", \
+            "0.1102, 0.319225, 0.460079, 0.692967, 1.08288, 1.73269, 2.81568", \
+            "0.141526, 0.380198, 0.520852, 0.753605, 1.14342, 1.79317, 2.87611", \
+            "0.172002, 0.50096, 0.642836, 0.875188, 1.26471, 1.91426, 2.99707", \
+            "0.177599, 0.675907, 0.869454, 1.11881, 1.50758, 2.15649, 3.23886", \
+            "0.0947399, 0.873977, 1.16498, 1.52872, 1.99197, 2.64245, 3.72344" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.038886, 0.316937, 0.510747, 0.831247, 1.36786, 2.26216, 3.75259", \
-            "0.042207, 0.316753, 0.510523, 0.830979, 1.36757, 2.26184, 3.75229", \
-            "0.056395, 0.316733, 0.510485, 0.830938, 1.36751, 2.26178, 3.75221", \
-            "0.079983, 0.320878, 0.51046, 0.83091, 1.36746, 2.26172, 3.75214", \
-            "0.122057, 0.368414, 0.53118, 0.83223, 1.36742, 2.26168, 3.75208", \
-            "0.19553, 0.51687, 0.65308, 0.90189, 1.38246, 2.26164, 3.75203", \
-            "0.32528, 0.78403, 0.95581, 1.18814, 1.57189, 2.32996, 3.75247" \
+            "0.041333, 0.319378, 0.513179, 0.833688, 1.3703, 2.2646, 3.75503", \
+            "0.044216, 0.319181, 0.512948, 0.83341, 1.36999, 2.26428, 3.75472", \
+            "0.058579, 0.319144, 0.512912, 0.833365, 1.36994, 2.26421, 3.75464", \
+            "0.082798, 0.323133, 0.512875, 0.833323, 1.36989, 2.26415, 3.75457", \
+            "0.126042, 0.370259, 0.53332, 0.83459, 1.36985, 2.2641, 3.75451", \
+            "0.20151, 0.5186, 0.65471, 0.90388, 1.38472, 2.26405, 3.75446", \
+            "0.33451, 0.78628, 0.95761, 1.18966, 1.57371, 2.33213, 3.75487" \
           );
         }
       }
@@ -314,7 +314,7 @@ library (yardcells_ss_1p08V_125C) {
         cell_fall (delay_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0932137, 0.0810316, 0.0507895, 0.0221689, -0.0260318, -0.124358, -0.326723" \
+            "0.09671, 0.0832177, 0.0540618, 0.0250907, -0.022844, -0.120681, -0.322493" \
           );
         }
         fall_transition (delay_7) {
@@ -331,7 +331,7 @@ library (yardcells_ss_1p08V_125C) {
         cell_rise (delay_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0806799, 0.0637408, 0.0368032, 0.00934852, -0.0386606, -0.136489, -0.337398" \
+            "0.0835544, 0.0667845, 0.0394633, 0.0118341, -0.0359242, -0.133359, -0.333792" \
           );
         }
         rise_transition (delay_7) {
@@ -347,26 +347,26 @@ library (yardcells_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00360526, 0.00366471, 0.0036634, 0.00368118, 0.00368051, 0.0036792, 0.00367677", \
-            "0.00367218, 0.00372378, 0.00372409, 0.00367049, 0.00373765, 0.00373385, 0.00373394", \
-            "0.00371294, 0.00374246, 0.00374223, 0.00369284, 0.00375241, 0.00374471, 0.00373438", \
-            "0.00376647, 0.00376632, 0.00376414, 0.00372156, 0.00376702, 0.00376031, 0.0037581", \
-            "0.00383111, 0.00379902, 0.00379295, 0.00375998, 0.00378653, 0.00377856, 0.00376566", \
-            "0.00389562, 0.00384207, 0.00383071, 0.003808, 0.00381262, 0.0038016, 0.00378956", \
-            "0.00395601, 0.00389252, 0.00387695, 0.00385954, 0.00380127, 0.00383211, 0.00382283" \
+            "0.00370567, 0.00375975, 0.003758, 0.0037763, 0.00377687, 0.00377332, 0.00376992", \
+            "0.00376953, 0.00381828, 0.00381826, 0.00383285, 0.00383141, 0.00382775, 0.00382155", \
+            "0.00380771, 0.00383674, 0.00383629, 0.00378561, 0.00384717, 0.00384139, 0.00384112", \
+            "0.00386081, 0.00386049, 0.00385821, 0.00381444, 0.00386243, 0.00385568, 0.0038516", \
+            "0.00392524, 0.00389309, 0.00388702, 0.00385329, 0.00388237, 0.00387309, 0.00387129", \
+            "0.00399027, 0.00393646, 0.0039251, 0.00390196, 0.00390856, 0.00389649, 0.00388316", \
+            "0.00405139, 0.00398756, 0.00397178, 0.00395414, 0.00389415, 0.00392722, 0.00391321" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.000351673, 0.000424135, 0.000427156, 0.000428782, 0.000429389, 0.000429157, 0.000428191", \
-            "0.000421645, 0.000461111, 0.000464732, 0.000467245, 0.000468961, 0.000470024, 0.000470468", \
-            "0.000454323, 0.000472861, 0.00047541, 0.000477281, 0.000478647, 0.00047958, 0.000480075", \
-            "0.000486413, 0.000487794, 0.000488147, 0.000488454, 0.000488759, 0.00048904, 0.000489207", \
-            "0.000519879, 0.000506982, 0.000504362, 0.000502143, 0.000500428, 0.000499234, 0.000498427", \
-            "0.000551097, 0.000530034, 0.000524676, 0.00051964, 0.000515216, 0.000511655, 0.000508982", \
-            "0.000579293, 0.000555291, 0.000548222, 0.000541022, 0.000534051, 0.000527774, 0.000522491" \
+            "0.000493117, 0.000562641, 0.00056574, 0.000567403, 0.000568006, 0.000567734, 0.000566699", \
+            "0.000561592, 0.000599939, 0.000603526, 0.000606007, 0.000607684, 0.000608691, 0.000609064", \
+            "0.000593803, 0.000611678, 0.000614198, 0.00061604, 0.000617366, 0.000618245, 0.000618672", \
+            "0.00062506, 0.000626547, 0.000626895, 0.000627188, 0.000627462, 0.000627695, 0.000627798", \
+            "0.000658119, 0.000645624, 0.000643037, 0.000640826, 0.000639098, 0.00063787, 0.000637006", \
+            "0.000689116, 0.000668541, 0.000663245, 0.000658245, 0.000653834, 0.00065026, 0.000647543", \
+            "0.000717216, 0.00069365, 0.00068666, 0.000679521, 0.000672589, 0.000666326, 0.000661027" \
           );
         }
       }

@@ -56,7 +56,7 @@ library (yardcells_tt_1p20V_27C) {
     }
     leakage_power () {
       when : "A & !B" ;
-      value : 48.8777 ;
+      value : 48.8778 ;
     }
     leakage_power () {
       when : "A & B" ;
@@ -74,20 +74,20 @@ library (yardcells_tt_1p20V_27C) {
       direction : input ;
       related_power_pin : "VDD" ;
       related_ground_pin : "VSS" ;
-      capacitance : 0.00253148 ;
-      rise_capacitance : 0.00252628 ;
-      fall_capacitance : 0.00253148 ;
+      capacitance : 0.00265918 ;
+      rise_capacitance : 0.00264473 ;
+      fall_capacitance : 0.00265918 ;
       max_transition : 2.5074 ;
       internal_power () {
         when : "!B" ;
         rise_power (scalar) {
-          values ("-0.00137159");
+          values ("-0.00145448");
         }
       }
       internal_power () {
         when : "B" ;
         fall_power (scalar) {
-          values ("0.00164644");
+          values ("0.00169516");
         }
       }
     }
@@ -95,20 +95,20 @@ library (yardcells_tt_1p20V_27C) {
       direction : input ;
       related_power_pin : "VDD" ;
       related_ground_pin : "VSS" ;
-      capacitance : 0.00320038 ;
-      rise_capacitance : 0.00320038 ;
-      fall_capacitance : 0.00319758 ;
+      capacitance : 0.0032859 ;
+      rise_capacitance : 0.0032859 ;
+      fall_capacitance : 0.00328112 ;
       max_transition : 2.5074 ;
       internal_power () {
         when : "!A" ;
         rise_power (scalar) {
-          values ("-0.00174192");
+          values ("-0.0017355");
         }
       }
       internal_power () {
         when : "A" ;
         fall_power (scalar) {
-          values ("0.000536198");
+          values ("0.00053025");
         }
       }
     }
@@ -118,7 +118,7 @@ library (yardcells_tt_1p20V_27C) {
       related_ground_pin : "VSS" ;
       function : "!A" ;
       three_state : "A ^ B" ;
-      capacitance : 0.00299364 ;
+      capacitance : 0.00316978 ;
       max_capacitance : 0.3 ;
       timing () {
         related_pin : "A" ;
@@ -128,26 +128,26 @@ library (yardcells_tt_1p20V_27C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0255232, 0.116532, 0.17996, 0.284858, 0.460498, 0.753222, 1.24108", \
-            "0.0499784, 0.146469, 0.209907, 0.314801, 0.490425, 0.783123, 1.27095", \
-            "0.0637431, 0.174857, 0.238391, 0.343342, 0.518999, 0.811715, 1.29955", \
-            "0.0786105, 0.228575, 0.295123, 0.400348, 0.576158, 0.868963, 1.35684", \
-            "0.0842421, 0.309596, 0.395998, 0.513275, 0.690134, 0.983341, 1.47145", \
-            "0.0524624, 0.414336, 0.539753, 0.698217, 0.909835, 1.21055, 1.69969", \
-            "-0.0864714, 0.516026, 0.713485, 0.950865, 1.24662, 1.62938, 2.15285" \
+            "0.0266108, 0.117655, 0.181085, 0.285985, 0.461627, 0.754354, 1.24221", \
+            "0.0516112, 0.147599, 0.211038, 0.315932, 0.491556, 0.784255, 1.27208", \
+            "0.0659475, 0.175997, 0.239528, 0.344475, 0.520131, 0.812846, 1.30068", \
+            "0.0819382, 0.229833, 0.296267, 0.401485, 0.577292, 0.870095, 1.35798", \
+            "0.0895649, 0.311224, 0.397346, 0.514448, 0.691274, 0.984477, 1.47258", \
+            "0.0612349, 0.416688, 0.541564, 0.699672, 0.911064, 1.21169, 1.70083", \
+            "-0.0717453, 0.519686, 0.716185, 0.952898, 1.2482, 1.63068, 2.154" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.016713, 0.137615, 0.222151, 0.361964, 0.596084, 0.986271, 1.63656", \
-            "0.025534, 0.13759, 0.222098, 0.36189, 0.595979, 0.986139, 1.63642", \
-            "0.036368, 0.141152, 0.222375, 0.361884, 0.595963, 0.986132, 1.6364", \
-            "0.05692, 0.161093, 0.233219, 0.36411, 0.595971, 0.986121, 1.63639", \
-            "0.095166, 0.217122, 0.281539, 0.39385, 0.60583, 0.98614, 1.63638", \
-            "0.16479, 0.32402, 0.39474, 0.50218, 0.68084, 1.02005, 1.63957", \
-            "0.29113, 0.51885, 0.60557, 0.72673, 0.9096, 1.2001, 1.73825" \
+            "0.017465, 0.138548, 0.22307, 0.3629, 0.597022, 0.987212, 1.6375", \
+            "0.02636, 0.138492, 0.22302, 0.362811, 0.596915, 0.987077, 1.63736", \
+            "0.036933, 0.141974, 0.223279, 0.362812, 0.5969, 0.98706, 1.63733", \
+            "0.057578, 0.16169, 0.233982, 0.365, 0.596895, 0.987057, 1.63732", \
+            "0.095897, 0.217538, 0.282048, 0.394549, 0.60668, 0.98707, 1.63731", \
+            "0.16569, 0.3243, 0.39509, 0.50264, 0.68146, 1.02086, 1.64047", \
+            "0.29225, 0.51898, 0.60578, 0.72702, 0.91001, 1.20065, 1.73899" \
           );
         }
       }
@@ -159,26 +159,26 @@ library (yardcells_tt_1p20V_27C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0318719, 0.160333, 0.249833, 0.397853, 0.645701, 1.05877, 1.74721", \
-            "0.0551612, 0.18717, 0.276674, 0.424686, 0.672513, 1.08556, 1.77396", \
-            "0.0675142, 0.211673, 0.301253, 0.44931, 0.697162, 1.11022, 1.79862", \
-            "0.0792946, 0.259672, 0.350029, 0.49832, 0.746306, 1.15944, 1.84788", \
-            "0.0781021, 0.334024, 0.441897, 0.595513, 0.844172, 1.25767, 1.94632", \
-            "0.0320173, 0.425417, 0.572173, 0.766163, 1.03722, 1.45264, 2.14224", \
-            "-0.135114, 0.498996, 0.718705, 0.991726, 1.34697, 1.82911, 2.53096" \
+            "0.033433, 0.161884, 0.251387, 0.39941, 0.647257, 1.06033, 1.74876", \
+            "0.0571378, 0.188762, 0.278262, 0.426276, 0.674103, 1.08715, 1.77554", \
+            "0.0700474, 0.213276, 0.30285, 0.450906, 0.698757, 1.11181, 1.80021", \
+            "0.0829263, 0.261339, 0.351637, 0.499924, 0.747906, 1.16104, 1.84948", \
+            "0.0836733, 0.33602, 0.443639, 0.597133, 0.845779, 1.25927, 1.94792", \
+            "0.0408919, 0.428104, 0.574347, 0.768002, 1.03886, 1.45425, 2.14384", \
+            "-0.12063, 0.502973, 0.721736, 0.994106, 1.34892, 1.83081, 2.53258" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.024655, 0.204, 0.329065, 0.535915, 0.882264, 1.4595, 2.42152", \
-            "0.032795, 0.203948, 0.328999, 0.535825, 0.882143, 1.45935, 2.42135", \
-            "0.043729, 0.205454, 0.328991, 0.535815, 0.882129, 1.45933, 2.42132", \
-            "0.064817, 0.220687, 0.335142, 0.536041, 0.882122, 1.45932, 2.4213", \
-            "0.103716, 0.273725, 0.374039, 0.556251, 0.88545, 1.4593, 2.4213", \
-            "0.17337, 0.38147, 0.48614, 0.64973, 0.94147, 1.47598, 2.42128", \
-            "0.29758, 0.57832, 0.69887, 0.87605, 1.15304, 1.61825, 2.48168" \
+            "0.025922, 0.205347, 0.330419, 0.53728, 0.883631, 1.46087, 2.4229", \
+            "0.033906, 0.205312, 0.33036, 0.537181, 0.883505, 1.46071, 2.42272", \
+            "0.044565, 0.206746, 0.330352, 0.537171, 0.883497, 1.46069, 2.42269", \
+            "0.065771, 0.221782, 0.33639, 0.537385, 0.883485, 1.46068, 2.42267", \
+            "0.104782, 0.274559, 0.375049, 0.557461, 0.88677, 1.46067, 2.42266", \
+            "0.17468, 0.38213, 0.48693, 0.65063, 0.94259, 1.47726, 2.42265", \
+            "0.29921, 0.57884, 0.69945, 0.87676, 1.15389, 1.6193, 2.48291" \
           );
         }
       }
@@ -189,7 +189,7 @@ library (yardcells_tt_1p20V_27C) {
         cell_fall (delay_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0843967, 0.0707176, 0.0607639, 0.0595869, 0.0602245, 0.0569269, 0.0423044" \
+            "0.0912311, 0.0785725, 0.0651459, 0.0629438, 0.0634515, 0.0603221, 0.0460056" \
           );
         }
         fall_transition (delay_7) {
@@ -206,7 +206,7 @@ library (yardcells_tt_1p20V_27C) {
         cell_rise (delay_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0748685, 0.0586888, 0.0500365, 0.0469262, 0.0426529, 0.0297179, -0.00391266" \
+            "0.080679, 0.0645052, 0.0534931, 0.0496749, 0.045356, 0.0326358, -0.000621123" \
           );
         }
         rise_transition (delay_7) {
@@ -222,26 +222,26 @@ library (yardcells_tt_1p20V_27C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00461343, 0.00462593, 0.00463035, 0.004635, 0.00463422, 0.00460773, 0.00452958", \
-            "0.00468493, 0.00467596, 0.00467774, 0.00467939, 0.00467502, 0.00464853, 0.00456918", \
-            "0.00467787, 0.00467608, 0.00467726, 0.00467843, 0.00467381, 0.00464732, 0.00456917", \
-            "0.00467589, 0.00467583, 0.00467677, 0.00467746, 0.0046738, 0.00464971, 0.00457396", \
-            "0.0046752, 0.00467641, 0.00467639, 0.00467695, 0.00467498, 0.00465449, 0.00458714", \
-            "0.00467467, 0.00467552, 0.0046761, 0.00467655, 0.00467614, 0.00466405, 0.0046111", \
-            "0.0046743, 0.00467496, 0.0046753, 0.00467598, 0.00467725, 0.00467236, 0.00464221" \
+            "0.00483396, 0.00484649, 0.00485091, 0.00485568, 0.00485382, 0.00482853, 0.00474918", \
+            "0.0049025, 0.00489628, 0.00489806, 0.00489983, 0.00489582, 0.00486933, 0.00478998", \
+            "0.00489793, 0.00489616, 0.00489746, 0.00489863, 0.00489461, 0.00486812, 0.00478997", \
+            "0.00489557, 0.00489579, 0.00489673, 0.00489766, 0.0048934, 0.00486931, 0.00479356", \
+            "0.00489481, 0.00489625, 0.00489623, 0.00489691, 0.00489458, 0.00487529, 0.00480674", \
+            "0.0048943, 0.00489536, 0.00489594, 0.00489663, 0.00489574, 0.00488365, 0.0048307", \
+            "0.00489397, 0.00489468, 0.00489514, 0.00489582, 0.00489685, 0.00489316, 0.00486181" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.00062885, -0.00061274, -0.000612111, -0.000611786, -0.000611783, -0.000612164, -0.000612983", \
-            "-0.00066735, -0.000670729, -0.000670368, -0.00066989, -0.000669274, -0.000668547, -0.000667795", \
-            "-0.000684821, -0.000685717, -0.000685525, -0.000685202, -0.00068472, -0.000684076, -0.000683308", \
-            "-0.000695813, -0.000699032, -0.000699084, -0.000698972, -0.000698677, -0.000698191, -0.000697524", \
-            "-0.000705168, -0.000710077, -0.000710607, -0.000710833, -0.000710798, -0.000710526, -0.000710031", \
-            "-0.000715236, -0.000718558, -0.000719814, -0.000720641, -0.000721054, -0.000721112, -0.000720871", \
-            "-0.000724879, -0.000725393, -0.000726687, -0.000728244, -0.000729431, -0.000730077, -0.000730258" \
+            "-0.000519585, -0.000502971, -0.000502344, -0.000502091, -0.000502217, -0.000502765, -0.000503772", \
+            "-0.000558158, -0.000562033, -0.000561661, -0.000561184, -0.000560586, -0.000559903, -0.000559227", \
+            "-0.00057656, -0.000577363, -0.000577167, -0.000576846, -0.000576372, -0.000575751, -0.00057503", \
+            "-0.000587694, -0.000590987, -0.000591048, -0.000590946, -0.00059066, -0.000590189, -0.000589551", \
+            "-0.000597038, -0.000602259, -0.000602836, -0.000603092, -0.000603078, -0.000602826, -0.000602355", \
+            "-0.000607252, -0.000610864, -0.000612216, -0.000613116, -0.000613581, -0.000613675, -0.000613464", \
+            "-0.000617171, -0.000617743, -0.000619143, -0.000620828, -0.000622121, -0.000622844, -0.000623079" \
           );
         }
       }
@@ -253,26 +253,26 @@ library (yardcells_tt_1p20V_27C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0277153, 0.119825, 0.183308, 0.288244, 0.463907, 0.756644, 1.24451", \
-            "0.055378, 0.151971, 0.215409, 0.320306, 0.495933, 0.788634, 1.27646", \
-            "0.0706318, 0.183312, 0.246641, 0.351467, 0.527048, 0.819718, 1.30752", \
-            "0.0870205, 0.24418, 0.309408, 0.414005, 0.58943, 0.882, 1.36974", \
-            "0.0941929, 0.331758, 0.42299, 0.539729, 0.714671, 1.0069, 1.49442", \
-            "0.063951, 0.436473, 0.573645, 0.744494, 0.961704, 1.25725, 1.74399", \
-            "-0.0730795, 0.527071, 0.740722, 1.00159, 1.32496, 1.72798, 2.24519" \
+            "0.0284954, 0.120534, 0.184017, 0.288951, 0.464614, 0.75735, 1.24522", \
+            "0.0565307, 0.152677, 0.216118, 0.321015, 0.496642, 0.789343, 1.27717", \
+            "0.0722582, 0.184021, 0.247348, 0.352175, 0.527757, 0.820428, 1.30823", \
+            "0.0894256, 0.244982, 0.310114, 0.414713, 0.590139, 0.88271, 1.37045", \
+            "0.0979777, 0.332931, 0.423891, 0.540434, 0.715379, 1.0076, 1.49513", \
+            "0.0700771, 0.438253, 0.574989, 0.745507, 0.962479, 1.25796, 1.7447", \
+            "-0.0629775, 0.529873, 0.742795, 1.00312, 1.3261, 1.72884, 2.2459" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.016665, 0.137647, 0.222163, 0.36198, 0.596088, 0.986271, 1.63657", \
-            "0.02629, 0.137585, 0.2221, 0.361889, 0.595982, 0.986149, 1.63643", \
-            "0.036735, 0.141058, 0.222078, 0.361876, 0.595973, 0.986128, 1.63641", \
-            "0.055664, 0.166271, 0.234988, 0.363675, 0.595959, 0.986122, 1.63638", \
-            "0.089121, 0.237689, 0.297423, 0.401698, 0.60665, 0.98611, 1.63638", \
-            "0.14842, 0.36368, 0.44105, 0.54425, 0.70535, 1.02713, 1.63823", \
-            "0.25452, 0.58084, 0.68789, 0.82411, 1.00637, 1.26602, 1.76578" \
+            "0.017463, 0.138579, 0.223099, 0.362909, 0.597015, 0.987202, 1.6375", \
+            "0.027256, 0.138491, 0.223021, 0.362811, 0.596912, 0.987078, 1.63736", \
+            "0.037998, 0.141916, 0.223017, 0.362813, 0.596902, 0.987057, 1.63734", \
+            "0.057328, 0.166946, 0.235782, 0.36456, 0.596898, 0.987051, 1.63732", \
+            "0.091637, 0.238387, 0.298028, 0.402449, 0.60751, 0.98704, 1.63731", \
+            "0.15236, 0.36461, 0.44178, 0.54485, 0.70604, 1.02795, 1.63914", \
+            "0.26092, 0.58212, 0.68886, 0.82489, 1.00701, 1.26663, 1.76655" \
           );
         }
       }
@@ -284,26 +284,26 @@ library (yardcells_tt_1p20V_27C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0352023, 0.165066, 0.254649, 0.40272, 0.6506, 1.06369, 1.75213", \
-            "0.0624914, 0.194639, 0.284174, 0.43221, 0.680054, 1.09311, 1.78151", \
-            "0.0771036, 0.223478, 0.312925, 0.460903, 0.708707, 1.12173, 1.81012", \
-            "0.0908381, 0.281329, 0.370629, 0.518442, 0.766125, 1.17907, 1.8674", \
-            "0.0909961, 0.37208, 0.483364, 0.633913, 0.881297, 1.29399, 1.98215", \
-            "0.0452149, 0.473921, 0.637333, 0.843946, 1.11184, 1.5241, 2.21174", \
-            "-0.12351, 0.546761, 0.794527, 1.10232, 1.4903, 1.9818, 2.67211" \
+            "0.036236, 0.166049, 0.255633, 0.403706, 0.651587, 1.06468, 1.75312", \
+            "0.0638779, 0.195627, 0.285163, 0.433197, 0.681044, 1.0941, 1.7825", \
+            "0.0790382, 0.224468, 0.313916, 0.461892, 0.709698, 1.12272, 1.81111", \
+            "0.0937201, 0.282319, 0.371618, 0.519434, 0.767117, 1.18006, 1.8684", \
+            "0.0954074, 0.373504, 0.484467, 0.634906, 0.882292, 1.29499, 1.98315", \
+            "0.0521567, 0.476045, 0.638952, 0.845183, 1.11284, 1.52509, 2.21273", \
+            "-0.112316, 0.550026, 0.796978, 1.10416, 1.49168, 1.98285, 2.6731" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.024855, 0.204029, 0.329088, 0.53593, 0.882282, 1.45951, 2.42153", \
-            "0.034117, 0.203956, 0.329001, 0.535822, 0.882154, 1.45935, 2.42135", \
-            "0.045522, 0.204785, 0.328986, 0.535814, 0.882125, 1.45933, 2.42133", \
-            "0.066183, 0.224227, 0.33504, 0.535802, 0.882113, 1.45931, 2.42131", \
-            "0.102222, 0.296044, 0.387375, 0.55993, 0.88402, 1.4593, 2.42129", \
-            "0.16449, 0.43394, 0.53964, 0.68763, 0.95792, 1.47558, 2.42127", \
-            "0.2737, 0.6669, 0.80801, 0.99321, 1.24938, 1.67037, 2.49159" \
+            "0.026206, 0.205397, 0.330461, 0.537309, 0.883651, 1.46088, 2.42291", \
+            "0.035066, 0.205322, 0.330371, 0.537196, 0.883518, 1.46072, 2.42273", \
+            "0.047023, 0.206113, 0.330359, 0.537176, 0.883497, 1.4607, 2.4227", \
+            "0.068263, 0.225334, 0.336288, 0.537172, 0.883482, 1.46068, 2.42267", \
+            "0.105216, 0.296999, 0.388405, 0.56112, 0.88535, 1.46067, 2.42266", \
+            "0.16907, 0.43515, 0.54061, 0.68855, 0.95903, 1.47686, 2.42264", \
+            "0.28077, 0.66852, 0.80927, 0.99425, 1.25025, 1.6714, 2.49281" \
           );
         }
       }
@@ -314,7 +314,7 @@ library (yardcells_tt_1p20V_27C) {
         cell_fall (delay_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0863635, 0.0764894, 0.0582252, 0.049569, 0.0390678, 0.0159353, -0.0357536" \
+            "0.0896201, 0.0799752, 0.0607816, 0.0518708, 0.0415658, 0.0188522, -0.032339" \
           );
         }
         fall_transition (delay_7) {
@@ -331,7 +331,7 @@ library (yardcells_tt_1p20V_27C) {
         cell_rise (delay_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0738691, 0.0622724, 0.0474576, 0.038899, 0.0271241, 0.00162756, -0.0544338" \
+            "0.0764662, 0.0646424, 0.0494563, 0.0408112, 0.0292631, 0.00411355, -0.0515148" \
           );
         }
         rise_transition (delay_7) {
@@ -347,26 +347,26 @@ library (yardcells_tt_1p20V_27C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00455416, 0.00462293, 0.00463107, 0.004638, 0.00463783, 0.00461254, 0.00453439", \
-            "0.00467868, 0.00471101, 0.00471735, 0.00472223, 0.00471942, 0.00469413, 0.00461478", \
-            "0.00474351, 0.00474064, 0.00474314, 0.00474503, 0.00474101, 0.00471452, 0.00463517", \
-            "0.00481708, 0.00477939, 0.00477505, 0.00477178, 0.004765, 0.00473731, 0.00466036", \
-            "0.00489126, 0.00482917, 0.00481631, 0.00480596, 0.00479378, 0.00476729, 0.00469274", \
-            "0.00495915, 0.00488456, 0.00486702, 0.00484995, 0.00483334, 0.00480565, 0.0047395", \
-            "0.00502016, 0.00494352, 0.00492286, 0.00490195, 0.00488125, 0.00485596, 0.00480421" \
+            "0.00466259, 0.00472577, 0.00473367, 0.0047406, 0.00474103, 0.00471574, 0.00463639", \
+            "0.00477858, 0.00481229, 0.00481863, 0.00482363, 0.00482142, 0.00479613, 0.00471678", \
+            "0.00484478, 0.00484144, 0.00484406, 0.00484607, 0.00484181, 0.00481532, 0.00473717", \
+            "0.00491783, 0.00487995, 0.00487573, 0.00487258, 0.0048658, 0.00483811, 0.00476116", \
+            "0.00499266, 0.00493009, 0.00491711, 0.00490688, 0.00489578, 0.00486809, 0.00479354", \
+            "0.00506141, 0.00498596, 0.0049683, 0.00495111, 0.00493414, 0.00490765, 0.0048415", \
+            "0.00512329, 0.005046, 0.00502498, 0.00500371, 0.00498205, 0.00495796, 0.00490501" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.000375233, 0.000466984, 0.000471548, 0.000474346, 0.000475913, 0.000476517, 0.000476321", \
-            "0.000486703, 0.000502267, 0.000505168, 0.000507371, 0.000509106, 0.000510529, 0.000511702", \
-            "0.000513799, 0.000516282, 0.000517089, 0.000517812, 0.00051854, 0.000519329, 0.000520179", \
-            "0.000547218, 0.000534472, 0.000532354, 0.000530651, 0.000529478, 0.000528886, 0.00052882", \
-            "0.000578471, 0.00055647, 0.000551476, 0.000546941, 0.000543127, 0.000540283, 0.000538468", \
-            "0.000606607, 0.000580525, 0.000573644, 0.000566818, 0.000560396, 0.000554852, 0.000550516", \
-            "0.000631704, 0.000605129, 0.000597388, 0.000589266, 0.000581049, 0.000573216, 0.000566235" \
+            "0.000526101, 0.000616983, 0.000621718, 0.000624621, 0.00062624, 0.000626856, 0.000626643", \
+            "0.000638356, 0.000652778, 0.000655678, 0.000657869, 0.00065958, 0.000660968, 0.000662095", \
+            "0.000664187, 0.000666782, 0.000667593, 0.000668308, 0.000669014, 0.000669767, 0.000670571", \
+            "0.000697094, 0.000684888, 0.000682802, 0.00068111, 0.000679929, 0.000679311, 0.000679204", \
+            "0.00072814, 0.000706768, 0.000701826, 0.000697328, 0.000693529, 0.000690678, 0.000688835", \
+            "0.000756147, 0.000730672, 0.000723869, 0.000717101, 0.000710716, 0.000705191, 0.000700849", \
+            "0.000781176, 0.000755135, 0.000747475, 0.000739425, 0.000731264, 0.00072347, 0.00071651" \
           );
         }
       }

@@ -1,9 +1,9 @@
-import dataclasses
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from yardcells import layout, rules, spice, stick, template, tracks
+from yardcells import layout, rules, spice, stick, template
 
 CASES = Path(__file__).parent / "cases" / "stick"
 
@@ -14,54 +14,123 @@ def kit():
     return table, template.single(table)
 
 
-def draw(name, kit):
+_DRAWN = {}
+
+
+def draw(name, kit, fresh=False):
+    if name in _DRAWN and not fresh:
+        return _DRAWN[name]
+    _DRAWN[name] = _draw(name, kit)
+    return _DRAWN[name]
+
+
+def _draw(name, kit):
     table, rows = kit
     cell = spice.read(CASES / f"{name}.spice")
-    chosen = stick.synthesise(cell, rows.max_pmos, rows.max_nmos)
-    plan = tracks.route(chosen, rows)
-    return layout.draw(chosen, plan, table, rows)
+    routed = layout.route_cell(stick.candidates(cell, rows.max_pmos, rows.max_nmos), table, rows)
+    layout_db, drawing = layout.draw(routed.stick, routed.graph, routed.route, table, rows)
+    return layout_db, drawing, routed
+
+
+def region(layout_db, cell, name, table, purpose="drawing"):
+    number, datatype = table.layer(name, purpose)
+    found = db.Region(cell.begin_shapes_rec(layout_db.layer(number, datatype)))
+    return found.merged()
 
 
 @pytest.mark.parametrize("name", ["cinv2", "nand2", "nor2", "aoi21"])
-def test_every_pin_reaches_two_grid_points(name, kit):
+def test_every_pin_reaches_two_neighbouring_grid_points(name, kit):
     _, rows = kit
-    _, drawing = draw(name, kit)
+    _, drawing, _ = draw(name, kit)
     assert drawing.width % rows.site_width == 0
     for pin, points in drawing.pins.items():
-        assert len(points) >= 2, pin
+        assert len(points) == 2, pin
+        (x1, y1), (x2, y2) = points
+        assert y1 == y2 and x2 - x1 == rows.site_width
+        assert x1 % rows.site_width == 0 and 0 < x1 and x2 < drawing.width
+        assert y1 in rows.tracks["n"] + rows.tracks["mid"] + rows.tracks["p"]
+
+
+@pytest.mark.parametrize("name", ["cinv2", "nand2", "aoi21", "keeper_cinv", "mux2i"])
+def test_every_pin_slot_holds_two_via_footprints(name, kit):
+    # the kit's Via1 with its Metal1 landing at each access point: inside the pin's own metal
+    # or clear of every other net by M1.b
+    table, _ = kit
+    _, drawing, _ = draw(name, kit)
+    g = layout.Geometry(table)
+    for pin, points in drawing.pins.items():
+        own = db.Region()
+        for box in drawing.boxes[pin]:
+            own.insert(box)
+        others = db.Region()
+        for net, boxes in drawing.boxes.items():
+            if net != pin:
+                for box in boxes:
+                    others.insert(box)
         for x, y in points:
-            assert x % rows.site_width == 0
-            assert y % rows.track_pitch == 0
+            for landing in (db.Box(x - g.landing_x, y - g.landing_y, x + g.landing_x, y + g.landing_y),
+                            db.Box(x - g.landing_y, y - g.landing_x, x + g.landing_y, y + g.landing_x)):
+                probe = db.Region(landing)
+                if probe.separation_check(others.merged(), table["M1.b"], False,
+                                          db.Metrics.Euclidian).is_empty():
+                    break
+            else:
+                pytest.fail(f"{name}: no Via1 fits at pin {pin} ({x}, {y})")
+            assert (db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)) - own.merged()).is_empty()
 
 
-@pytest.mark.parametrize("name", ["cinv2", "nand2", "aoi21"])
+@pytest.mark.parametrize("name", ["cinv2", "nand2", "aoi21", "keeper_cinv"])
 def test_every_contacted_diffusion_keeps_a_contact(name, kit):
-    _, drawing = draw(name, kit)
+    _, drawing, _ = draw(name, kit)
     assert drawing.contacts
     assert min(drawing.contacts.values()) >= 1
 
 
-def test_contacted_pitch_sets_gate_to_contact_distance(kit):
+def test_shared_uncontacted_diffusion_keeps_poly_apart(kit):
+    # A and B of the C-element sit on one uncontacted diffusion; their pads must not meet between them
     table, _ = kit
-    _, drawing = draw("cinv2", kit)
-    # supply contact column to the first gate: half a gate, Cnt.f and half a contact
-    expected = table["Gat.a"] // 2 + table["Cnt.f"] + table["Cnt.a"] // 2
-    assert drawing.columns[1] - drawing.columns[0] == expected
+    layout_db, drawing, routed = draw("cinv2", kit)
+    poly = region(layout_db, drawing.cell, "GatPoly", table)
+    assert poly.space_check(table["Gat.b"], False, db.Metrics.Euclidian).is_empty()
+    a, b = drawing.columns[1], drawing.columns[3]
+    assert b - a < 2 * (table["Gat.a"] // 2 + table["Cnt.f"] + table["Cnt.a"] // 2)
 
 
-def test_pin_with_no_grid_point_fails(kit):
-    table, rows = kit
-    coarse = dataclasses.replace(rows, tracks={"n": [], "mid": rows.tracks["mid"], "p": []})
-    cell = spice.read(CASES / "cinv2.spice")
-    chosen = stick.synthesise(cell, rows.max_pmos, rows.max_nmos)
-    plan = tracks.route(chosen, coarse)
-    with pytest.raises(layout.LayoutError, match="routing grid points"):
-        layout.draw(chosen, plan, table, coarse)
+def test_metal_and_contacts_keep_their_spacing(kit):
+    table, _ = kit
+    for name in ("cinv2", "aoi21", "keeper_cinv"):
+        layout_db, drawing, _ = draw(name, kit)
+        metal = region(layout_db, drawing.cell, "Metal1", table)
+        assert metal.space_check(table["M1.b"], False, db.Metrics.Euclidian).is_empty(), name
+        contacts = region(layout_db, drawing.cell, "Cont", table)
+        assert contacts.space_check(table["Cnt.b"], False, db.Metrics.Euclidian).is_empty(), name
 
 
-@pytest.mark.xfail(strict=True, raises=layout.LayoutError,
-                   reason="known miss: the 0.5 um keeper finger has one contact position, "
-                          "and the YN track at 1.26 um covers it on the VSS column")
+def test_two_runs_give_identical_shapes(kit):
+    shapes = []
+    for _ in range(2):
+        layout_db, drawing, _ = draw("aoi21", kit, fresh=True)
+        found = set()
+        for index in layout_db.layer_indexes():
+            for shape in drawing.cell.shapes(index).each():
+                found.add((index, str(shape)))
+        shapes.append(found)
+    assert shapes[0] == shapes[1]
+
+
 def test_cinv_with_keeper_draws(kit):
-    _, drawing = draw("keeper_cinv", kit)
+    # the keeper's 0.5 um fingers have room for one contact off the tracks, which claims the next track
+    _, drawing, _ = draw("keeper_cinv", kit)
     assert min(drawing.contacts.values()) >= 1
+
+
+def test_candidate_over_the_track_count_is_dropped(kit):
+    import dataclasses
+    table, rows = kit
+    cell = spice.read(CASES / "cinv2.spice")
+    good = stick.candidates(cell, rows.max_pmos, rows.max_nmos)[0]
+    crowded = dataclasses.replace(good, density=7)
+    routed = layout.route_cell([crowded, good], table, rows)
+    assert routed.candidate == 1 and "channel density 7 over 6 tracks" in routed.rejected[0]
+    with pytest.raises(layout.RoutingError, match="no candidate routes.*channel density 7"):
+        layout.route_cell([crowded], table, rows)

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from yardcells import layout, rules, spice, stick, template, tracks, views
+from yardcells import layout, rules, spice, stick, template, views
 
 ROOT = Path(__file__).parent.parent
 
@@ -42,8 +42,8 @@ def test_lef_marks_three_state_output_and_supplies():
     table = rules.load()
     rows = template.single(table)
     cell = spice.read(ROOT / "cells" / "ya_cinv2_x1.spice")
-    chosen = stick.synthesise(cell, rows.max_pmos, rows.max_nmos)
-    _, drawing = layout.draw(chosen, tracks.route(chosen, rows), table, rows)
+    routed = layout.route_cell(stick.candidates(cell, rows.max_pmos, rows.max_nmos), table, rows)
+    _, drawing = layout.draw(routed.stick, routed.graph, routed.route, table, rows)
     text = views.lef(cell, drawing, rows)
     assert "DIRECTION OUTPUT TRISTATE ;" in text
     assert "USE GROUND ;" in text and "USE POWER ;" in text

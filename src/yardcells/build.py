@@ -6,32 +6,50 @@ import sys
 import time
 from pathlib import Path
 
-from . import char, layout, liberty, netlist, rules as rule_table, stick, template as rows, tracks, views
+from . import char, kit, layout, liberty, netlist, rules as rule_table, spice, stick, template as rows, views
 
 CELLS = ["ya_cinv2_x1"]
 CONFIG = "signoff/yardcells.toml"
 TYPICAL = "tt"
 
 
-def synthesise(name, root, table, template):
-    model = netlist.load(name, root)
-    chosen = stick.synthesise(model, template.max_pmos, template.max_nmos)
-    plan = tracks.route(chosen, template)
-    layout_db, drawing = layout.draw(chosen, plan, table, template)
-    return model, chosen, plan, layout_db, drawing
+def synthesise(model, table, template):
+    """Ranked sticks, the first that routes, and its drawing."""
+    started = time.process_time()
+    sticks = stick.candidates(model, template.max_pmos, template.max_nmos)
+    routed = layout.route_cell(sticks, table, template)
+    layout_db, drawing = layout.draw(routed.stick, routed.graph, routed.route, table, template)
+    routed.seconds = time.process_time() - started
+    return routed, layout_db, drawing
 
 
-def report(model, chosen, plan, drawing, template):
+def kit_match(model):
+    """The kit's cell of the same function and three-state condition, or None."""
+    outputs = [port.name for port in model.ports if port.direction == "output" and port.use == "signal"]
+    if len(outputs) != 1 or outputs[0] not in model.function:
+        return None
+    return kit.equivalent(model.function[outputs[0]], model.three_state.get(outputs[0]))
+
+
+def report(model, routed, drawing, template):
+    chosen = routed.stick
+    match = kit_match(model)
+    same = f"{match[0]}, {match[1] / 1000:.2f} um" if match else "none of the same function"
     lines = [
         f"cell           {model.name}",
         f"netlist path   {model.path}",
         f"width          {drawing.width / 1000:.2f} um, {drawing.width // template.site_width} sites",
-        f"columns        {chosen.width} drawn, {chosen.lower_bound} minimum "
+        f"kit cell       {same}",
+        f"columns        {chosen.width} drawn, {chosen.lower_bound} minimum from the Euler paths "
         f"(gate columns plus diffusion breaks)",
         f"breaks         {chosen.breaks}",
-        f"tracks         {len(plan.segments)} on Metal1, {len(plan.metal2)} on Metal2",
+        f"candidate      {routed.candidate + 1} of the ranked sticks",
+        f"router         {routed.iterations} PathFinder rounds, {routed.trials} pin trials, "
+        f"{routed.seconds:.2f} CPU-s",
         f"shapes         {drawing.shapes}",
     ]
+    for reason in routed.rejected:
+        lines.append(f"rejected       {reason}")
     for name, points in drawing.pins.items():
         where = " ".join(f"({x / 1000:.2f},{y / 1000:.2f})" for x, y in points)
         lines.append(f"pin {name:<10} {len(points)} access points {where}")
@@ -56,7 +74,9 @@ def layouts(names, root=".", views_too=True):
     template = rows.single(table)
     for name in names:
         started = time.process_time()
-        model, chosen, plan, layout_db, drawing = synthesise(name, root, table, template)
+        model = netlist.load(name, root)
+        routed, layout_db, drawing = synthesise(model, table, template)
+        chosen = routed.stick
         models[name] = model
         if model.path == "direct":
             # nothing was elaborated, so no netlist may be taken for a rebuilt one
@@ -65,12 +85,13 @@ def layouts(names, root=".", views_too=True):
         gds.parent.mkdir(parents=True, exist_ok=True)
         layout_db.write(str(gds))
         elapsed = time.process_time() - started
-        text = report(model, chosen, plan, drawing, template)
+        text = report(model, routed, drawing, template)
         reports = root / "build" / "reports"
         reports.mkdir(parents=True, exist_ok=True)
         (reports / f"{name}.txt").write_text(text)
         print(f"layout: {name} via {model.path}, {drawing.width / 1000:.2f} um wide, "
-              f"{chosen.width}/{chosen.lower_bound} columns, {drawing.shapes} shapes, {elapsed:.2f} CPU-s")
+              f"{chosen.width}/{chosen.lower_bound} columns, {drawing.shapes} shapes, {routed.iterations} "
+              f"router rounds, {elapsed:.2f} CPU-s")
         if views_too:
             path = root / "build" / "lef" / f"{name}.lef"
             path.parent.mkdir(parents=True, exist_ok=True)
@@ -155,19 +176,29 @@ def _copy(copies):
         print(f"update: {target}")
 
 
-def benchmark(names, root=".", repeat=5):
+def benchmark(names, root=".", repeat=3):
+    """Layout time of each cell and of each case in tests/cases/stick, with the router's work."""
     table = rule_table.load()
     template = rows.single(table)
-    print(f"{'cell':<16} {'runs':>4} {'CPU-s per layout':>17} {'shapes':>7}")
-    for name in names:
-        model = netlist.load(name, Path(root))
+    items = [(name, netlist.load(name, Path(root))) for name in names]
+    for path in sorted((Path(root) / "tests" / "cases" / "stick").glob("*.spice")):
+        try:
+            items.append((f"case {path.stem}", spice.read(path)))
+        except (spice.SpiceError, ValueError) as error:
+            print(f"case {path.stem}: not read ({error})")
+    print(f"{'cell':<26} {'runs':>4} {'CPU-s per layout':>17} {'router rounds':>14} {'pin trials':>11} "
+          f"{'width um':>9} {'shapes':>7}")
+    for name, model in items:
         started = time.process_time()
-        for _ in range(repeat):
-            chosen = stick.synthesise(model, template.max_pmos, template.max_nmos)
-            plan = tracks.route(chosen, template)
-            _, drawing = layout.draw(chosen, plan, table, template)
+        try:
+            for _ in range(repeat):
+                routed, _, drawing = synthesise(model, table, template)
+        except (stick.StickError, layout.LayoutError, layout.RoutingError, ValueError) as error:
+            print(f"{name:<26} does not route: {error}")
+            continue
         per_run = (time.process_time() - started) / repeat
-        print(f"{name:<16} {repeat:>4} {per_run:>17.4f} {drawing.shapes:>7}")
+        print(f"{name:<26} {repeat:>4} {per_run:>17.3f} {routed.iterations:>14} {routed.trials:>11} "
+              f"{drawing.width / 1000:>9.2f} {drawing.shapes:>7}")
 
 
 def main(argv):

@@ -1,12 +1,13 @@
-"""Stick to layout: columns placed by the rule table, drawn with klayout.db."""
+"""Routed stick to layout: slot shapes, columns placed after routing, drawn with klayout.db."""
 
 import math
 from dataclasses import dataclass, field
 
 import klayout.db as db
 
+from . import place as placer
 from . import template as rows
-from .tracks import RoutingError
+from .route import graph as routing
 
 
 class LayoutError(RuntimeError):
@@ -18,9 +19,11 @@ class Drawing:
     cell: object
     width: int
     boxes: dict = field(default_factory=dict)      # net -> [db.Box] on Metal1
+    metal2: dict = field(default_factory=dict)     # net -> [db.Box] on Metal2
     pins: dict = field(default_factory=dict)       # port -> [(x, y)] access points
     contacts: dict = field(default_factory=dict)   # (column, row) -> count
-    columns: list = field(default_factory=list)    # x of each column
+    columns: list = field(default_factory=list)    # x of each stick column
+    slots: list = field(default_factory=list)      # x of each routing slot
     shapes: int = 0
 
 
@@ -32,6 +35,7 @@ class Geometry:
         self.poly_enclosure = rules["Cnt.d"]
         self.cont_gate = rules["Cnt.f"]
         self.poly_space = rules["Gat.b"]
+        self.poly_width = rules["Gat.a"]
         self.endcap = rules["Gat.c"]
         self.active_space = rules["Act.b"]
         self.metal_width = rules["M1.a"]
@@ -39,12 +43,25 @@ class Geometry:
         self.metal_side = rules["M1.c"]
         self.metal_end = rules["M1.c1"]
         self.metal_area = rules["M1.d"]
+        self.via = rules["V1.a"]
+        self.via_side = rules["V1.c"]
+        self.via_end = rules["V1.c1"]
+        self.metal2_width = rules["M2.a"]
+        self.metal2_side = rules["M2.c"]
+        self.metal2_end = rules["M2.c1"]
+        self.metal2_area = rules["M2.d"]
         self.grid = rules.grid
         self.pad = self.cont // 2 + self.poly_enclosure
         self.metal_half = max(self.cont // 2 + self.metal_side, self.metal_width // 2)
+        self.contact_metal = self.cont // 2 + self.metal_end
         self.contact_column = self.cont // 2 + self.active_enclosure
         # abutting neighbours see half the Activ space; the pSD overhang must still enclose P+Activ
         self.active_margin = max(self.edge(self.active_space), rules["pSD.c"] - rows.PSD_OVERHANG)
+        # Via1 with its Metal1 landing long in x and its Metal2 landing long in y
+        self.landing_x = self.via // 2 + self.via_end
+        self.landing_y = self.via // 2 + self.via_side
+        self.metal2_half = max(self.via // 2 + self.metal2_side, self.metal2_width // 2)
+        self.metal2_reach = self.via // 2 + self.metal2_end
 
     def up(self, value):
         return -(-value // self.grid) * self.grid
@@ -53,162 +70,296 @@ class Geometry:
         return self.up(math.ceil(space / 2))
 
 
-def _contacted(plan, index):
-    return (index, "n") in plan.contacted or (index, "p") in plan.contacted
-
-
-def _crosses_middle(stick, plan, template, index):
-    column = stick.columns[index]
-    for row in ("n", "p"):
-        net = getattr(column, row)
-        if net is None or (index, row) not in plan.contacted or net in plan.supplies:
-            continue
-        other = "p" if row == "n" else "n"
-        if getattr(column, other) == net and (index, other) in plan.contacted:
-            return True
-        track = plan.track_of(net)
-        if track is None:
-            continue
-        if row == "n" and track >= template.middle or row == "p" and track <= template.middle:
-            return True
-    return False
-
-
-def place_columns(stick, plan, template, geometry, pin_nets):
-    columns = stick.columns
-    g = geometry
-    clear_pitch = 2 * g.metal_half + g.metal_space
-    room = _pin_room(stick, plan, pin_nets)
-    xs = []
-    for index, column in enumerate(columns):
-        if index == 0:
-            if column.kind == "diff":
-                x = g.active_margin + g.contact_column
-            else:
-                x = g.edge(g.poly_space) + g.pad
-            xs.append(x)
-            continue
-        previous = columns[index - 1]
-        x_previous = xs[-1]
-        if column.kind == "gate" and previous.kind == "diff":
-            if _contacted(plan, index - 1):
-                x = x_previous + _gate_to_diff(stick, plan, template, g, index - 1, column)
-                if index in room:
-                    x = max(x, x_previous + clear_pitch)
-                    room.discard(index)
-            else:
-                gate_before = xs[-2] if index >= 2 else x_previous
-                step = _gate_length(stick.cell, column) + g.poly_space
-                step = max(step, 2 * g.pad + g.poly_space)
-                x = max(gate_before + step, x_previous)
-                xs[-1] = (gate_before + x) // 2
-                xs[-1] -= xs[-1] % g.grid
-        elif column.kind == "diff" and previous.kind == "gate":
-            if _contacted(plan, index):
-                x = x_previous + _gate_to_diff(stick, plan, template, g, index, previous)
-                if index - 1 in room:
-                    x = max(x, x_previous + clear_pitch)
-            else:
-                x = x_previous
-        elif column.kind == "diff" and previous.kind == "diff":
-            breaks = any(getattr(column, row) is not None and getattr(previous, row) is not None
-                         and getattr(column, row) != getattr(previous, row) for row in ("n", "p"))
-            if breaks:
-                x = x_previous + 2 * g.contact_column + g.active_space
-            else:
-                x = x_previous + max(g.cont + g.cont_space, clear_pitch)
-        else:
-            x = x_previous + 2 * g.pad + g.poly_space
-        if column.kind == "gate" and _gate_net(column) in pin_nets:
-            x = _align(x, template.site_width, g.metal_half - g.metal_half // 2)
-        xs.append(x)
-    return xs
-
-
-def _pin_room(stick, plan, pin_nets):
-    # an input pin reached only at its gate pad grows over its own gate column, so one
-    # neighbouring contact column moves out of Metal1 reach unless a supply strap can shrink
-    columns = stick.columns
-    room = set()
-    for index, column in enumerate(columns):
-        net = _gate_net(column) if column.kind == "gate" else None
-        if net not in pin_nets or net in plan.segments:
-            continue
-        neighbours = [i for i in (index - 1, index + 1) if 0 <= i < len(columns) and _contacted(plan, i)]
-        if any(_supply_only(columns[i], plan, i) for i in neighbours) or len(neighbours) < 2:
-            continue
-        room.add(index)
-    return room
-
-
-def _supply_only(column, plan, index):
-    nets = [getattr(column, row) for row in ("n", "p") if (index, row) in plan.contacted]
-    return bool(nets) and all(net in plan.supplies for net in nets)
-
-
-def _gate_net(column):
-    return column.p if column.p is not None else column.n
-
-
-def _gate_to_diff(stick, plan, template, g, diff_index, gate_column):
-    base = _gate_length(stick.cell, gate_column) // 2 + g.cont_gate + g.cont // 2
-    if _crosses_middle(stick, plan, template, diff_index):
-        base = max(base, 2 * g.metal_half + g.metal_space)
-    return base
-
-
-def _align(x, pitch, reach):
-    # move right until the pad covers a routing grid line with room for a via
-    offset = x % pitch
-    if offset <= reach or pitch - offset <= reach:
-        return x
-    return x + (pitch - offset) - reach
-
-
 def _box(left, bottom, right, top):
     return db.Box(int(left), int(bottom), int(right), int(top))
 
 
-class Metal:
-    def __init__(self, geometry, width):
+def gate_length(cell_model, column):
+    names = {column.p_device, column.n_device} - {None}
+    lengths = set()
+    for name in names:
+        base = name.split(".f")[0]
+        lengths.update(d.l for d in cell_model.devices if d.name in (name, base))
+    if len(lengths) != 1:
+        raise LayoutError(f"{cell_model.name}: gate column of {sorted(names)} has lengths {sorted(lengths)}")
+    return lengths.pop()
+
+
+def chains(columns):
+    """Chain number of each (column, row) of diffusion or finger; a break or a missing finger starts a new one."""
+    found = {}
+    for row in ("p", "n"):
+        number = 0
+        previous = None
+        for index, column in enumerate(columns):
+            present = getattr(column, row) is not None
+            if column.kind == "diff" and previous == "diff" or not present:
+                number += 1
+            if present:
+                found[(index, row)] = number
+            previous = column.kind if present else None
+    return found
+
+
+class Shapes:
+    """Shapes of one routed stick, slot by slot, with x relative to the slot."""
+
+    def __init__(self, graph, routed, template, geometry, cell_model):
+        self.graph = graph
+        self.routed = routed
+        self.template = template
         self.g = geometry
-        self.width = width
-        self.boxes = {}
+        self.cell = cell_model
+        self.columns = graph.columns
+        self.slots = [[] for _ in graph.kinds]
+        self.chain = chains(self.columns)
+        self.used = {}                     # node -> net
+        for net, nodes in routed.nets.items():
+            for node in nodes:
+                self.used[node] = net
+        self.contact_ys = {}               # diffusion node -> [contact centre y]
+        self.grid_slots = set()
+        self.after = {}
 
-    def add(self, net, box):
-        self.boxes.setdefault(net, []).append(box)
+    def add(self, slot, layer, net, left, bottom, right, top, tags=()):
+        self.slots[slot].append(placer.Shape(layer, net, frozenset(tags), int(left), int(bottom), int(right),
+                                             int(top)))
 
-    def region(self, net=None, exclude=None):
-        region = db.Region()
-        for name, boxes in self.boxes.items():
-            if (net is None or name == net) and name != exclude:
-                for box in boxes:
-                    region.insert(box)
-        return region.merged()
+    def y(self, track):
+        return self.graph.tracks[track]
 
-    def clear(self, net, box):
-        if box.left < self.g.edge(self.g.metal_space) or box.right > self.width - self.g.edge(self.g.metal_space):
-            return False
-        others = self.region(exclude=net)
-        probe = db.Region(box)
-        checks = probe.separation_check(others, self.g.metal_space, False, db.Metrics.Euclidian)
-        return checks.is_empty() and (probe & others).is_empty()
+    def build(self):
+        g, graph = self.g, self.graph
+        middle_y = self.y(graph.middle)
+        half = g.metal_half
+
+        for net, edges in self.routed.edges.items():
+            for a, b in sorted(edges | self.neighbours(net)):
+                self.edge(net, a, b)
+        for node, net in sorted(self.used.items()):
+            layer = graph.layer[node]
+            if layer == "M1":
+                slot, track = graph.place[node]
+                self.add(slot, "Metal1", net, -half, self.y(track) - g.metal_width // 2, half,
+                         self.y(track) + g.metal_width // 2)
+            elif layer == "M2":
+                slot, track = graph.place[node]
+                self.add(slot, "Metal2", net, -g.metal2_half, self.y(track) - g.metal2_width // 2,
+                         g.metal2_half, self.y(track) + g.metal2_width // 2)
+
+        # gate lines
+        for index, column in enumerate(self.columns):
+            if column.kind != "gate":
+                continue
+            slot = graph.slot_of(index)
+            length = gate_length(self.cell, column)
+            bottom, top = self.gate_extent(column, middle_y)
+            tags = {("gate", index)} | {("finger", row, index) for row in ("p", "n")
+                                        if getattr(column, row) is not None}
+            self.add(slot, "GatPoly", None, -(length // 2), bottom, length - length // 2, top, tags)
+
+        # diffusion beside contacts and at chain ends
+        for index, column in enumerate(self.columns):
+            if column.kind != "diff":
+                continue
+            for row in ("p", "n"):
+                if getattr(column, row) is None or not self.reaches_out(index, row):
+                    continue
+                chain = ("chain", row, self.chain[(index, row)])
+                spans = {i: routing.finger_span(self.columns[i], row, self.template) for i in (index - 1, index + 1)
+                         if 0 <= i < len(self.columns) and self.columns[i].kind == "gate"
+                         and getattr(self.columns[i], row) is not None}
+                # the part beside every finger, then what only the wider finger covers
+                low = max(span[0] for span in spans.values())
+                high = min(span[1] for span in spans.values())
+                tags = {chain} | {("finger", row, i) for i in spans}
+                self.add(graph.slot_of(index), "Activ", None, -g.contact_column, low, g.contact_column, high, tags)
+                for i, (bottom, top) in spans.items():
+                    for part in ((bottom, low), (high, top)):
+                        if part[1] > part[0]:
+                            self.add(graph.slot_of(index), "Activ", None, -g.contact_column, part[0],
+                                     g.contact_column, part[1], {chain, ("finger", row, i)})
+
+        # pin access points: the first slot of each run on the grid, the second one site on
+        for net, (first, last, track) in sorted(self.routed.pins.items()):
+            self.grid_slots.add(first)
+            self.after.setdefault(last, []).append((first, self.template.site_width))
+            for slot in (first, last):
+                self.add(slot, "Metal1", net, -g.landing_x, self.y(track) - g.landing_y, g.landing_x,
+                         self.y(track) + g.landing_y)
+        return self
+
+    def neighbours(self, net):
+        """Metal1 of one net on neighbouring grid nodes is always joined, so no notch is left between."""
+        graph = self.graph
+        joined = set()
+        for node in self.routed.nets[net]:
+            if graph.layer[node] != "M1":
+                continue
+            slot, track = graph.place[node]
+            for key in (("M1", slot + 1, track), ("M1", slot, track + 1)):
+                other = graph.index.get(key)
+                if other is not None and other in self.routed.nets[net]:
+                    joined.add((min(node, other), max(node, other)))
+        return joined
+
+    def reaches_out(self, index, row):
+        """Diffusion drawn around its own column: contacted, or the end of a chain."""
+        key = ("diff", index, row)
+        if key in self.graph.index and self.graph.index[key] in self.used:
+            return True
+        beside = [i for i in (index - 1, index + 1) if 0 <= i < len(self.columns)
+                  and self.columns[i].kind == "gate" and getattr(self.columns[i], row) is not None]
+        return len(beside) < 2
+
+    def gate_extent(self, column, middle_y):
+        g = self.g
+        bottom = top = None
+        if column.n is not None:
+            bottom = self.template.nmos_top - column.n_width - g.endcap
+        if column.p is not None:
+            top = self.template.pmos_bottom + column.p_width + g.endcap
+        if bottom is None:
+            bottom = middle_y - g.pad
+        if top is None:
+            top = middle_y + g.pad
+        return bottom, top
+
+    def edge(self, net, a, b):
+        g, graph = self.g, self.graph
+        kinds = (graph.layer[a], graph.layer[b])
+        half = g.metal_half
+        if kinds == ("M1", "M1"):
+            (slot_a, track_a), (slot_b, track_b) = graph.place[a], graph.place[b]
+            if slot_a == slot_b:
+                low, high = sorted((self.y(track_a), self.y(track_b)))
+                self.add(slot_a, "Metal1", net, -half, low - g.metal_width // 2, half, high + g.metal_width // 2)
+            return
+        if kinds == ("M2", "M2"):
+            (slot, track_a), (_, track_b) = graph.place[a], graph.place[b]
+            low, high = sorted((self.y(track_a), self.y(track_b)))
+            self.add(slot, "Metal2", net, -g.metal2_half, low - g.metal2_width // 2, g.metal2_half,
+                     high + g.metal2_width // 2)
+            return
+        if "rail" in kinds:
+            metal = b if kinds[0] == "rail" else a
+            slot, track = graph.place[metal]
+            y = self.y(track)
+            if graph.supplies[net] == "n":
+                self.add(slot, "Metal1", net, -half, 0, half, y + g.metal_width // 2)
+            else:
+                self.add(slot, "Metal1", net, -half, y - g.metal_width // 2, half, self.template.height)
+            return
+        if "diff" in kinds:
+            return   # the contact position below carries the drawing
+        if "cont" in kinds:
+            contact, metal = (a, b) if kinds[0] == "cont" else (b, a)
+            key = graph.keys[contact]
+            diffusion = graph.index[("diff", key[1], key[2])]
+            slot, track = graph.place[metal]
+            centre = graph.contacts[diffusion][track]
+            y = self.y(track)
+            # a contact too close to one already drawn is left out; the strap joins both tracks
+            ys = self.contact_ys.setdefault(diffusion, [])
+            if all(abs(centre - other) >= g.cont + g.cont_space for other in ys):
+                ys.append(centre)
+                self.add(slot, "Cont", net, -(g.cont // 2), centre - g.cont // 2, g.cont // 2,
+                         centre + g.cont // 2)
+            self.add(slot, "Metal1", net, -half, min(centre - g.contact_metal, y - g.metal_width // 2), half,
+                     max(centre + g.contact_metal, y + g.metal_width // 2))
+            return
+        if kinds in (("M1", "M2"), ("M2", "M1")):
+            slot, track = graph.place[a]
+            y = self.y(track)
+            self.grid_slots.add(slot)
+            self.add(slot, "Via1", net, -(g.via // 2), y - g.via // 2, g.via // 2, y + g.via // 2)
+            self.add(slot, "Metal1", net, -g.landing_x, y - g.landing_y, g.landing_x, y + g.landing_y)
+            self.add(slot, "Metal2", net, -g.metal2_half, y - g.metal2_reach, g.metal2_half, y + g.metal2_reach)
+            return
+        # poly: a gate contact on the gate, or a pad beside it
+        key_a, key_b = graph.keys[a], graph.keys[b]
+        if "M1" in kinds:
+            poly, metal = (a, b) if kinds[0] == "poly" else (b, a)
+            key = graph.keys[poly]
+            slot, track = graph.place[metal]
+            y = self.y(track)
+            tags = {("gate", key[1])}
+            self.add(slot, "GatPoly", None, -g.pad, y - g.pad, g.pad, y + g.pad, tags)
+            self.add(slot, "PolyCont", net, -(g.cont // 2), y - g.cont // 2, g.cont // 2, y + g.cont // 2)
+            self.add(slot, "Metal1", net, -half, y - g.contact_metal, half, y + g.contact_metal)
+            return
+        if key_a[0] == "pad" or key_b[0] == "pad":
+            return   # the jog is drawn once the slots are placed
+        raise LayoutError(f"{self.cell.name}: edge {key_a} to {key_b} has no drawing")
 
 
-def draw(stick, plan, rules, template, layout=None):
+def extend_straps(graph, routed):
+    """Give each used diffusion contact the free tracks above and below it, for more contacts."""
+    used = set()
+    for nodes in routed.nets.values():
+        for node in nodes:
+            used.update(graph.conflicts[node])
+    for net in sorted(routed.nets):
+        nodes, edges = routed.nets[net], routed.edges[net]
+        for diffusion in sorted(n for n in nodes if graph.layer[n] == "diff"):
+            key = graph.keys[diffusion]
+            slot = graph.place[diffusion][0]
+            tracks = sorted(graph.contacts[diffusion])
+            own = {graph.place[n][1] for n in nodes if graph.layer[n] == "M1" and graph.place[n][0] == slot}
+            changed = True
+            while changed:
+                changed = False
+                for track in tracks:
+                    if track in own or not (track - 1 in own or track + 1 in own):
+                        continue
+                    node = graph.index[("M1", slot, track)]
+                    contact = graph.index[("cont", key[1], key[2], track)]
+                    neighbours = [graph.index.get(("M1", s, track)) for s in (slot - 1, slot + 1)]
+                    claims = set(graph.conflicts[node]) | set(graph.conflicts[contact])
+                    if claims & (used - nodes) or any(n is not None and n in used for n in neighbours):
+                        continue
+                    nodes.update((node, contact))
+                    used.update(claims)
+                    joined = graph.index[("M1", slot, track - 1 if track - 1 in own else track + 1)]
+                    edges.add((min(node, joined), max(node, joined)))
+                    edges.add((min(node, contact), max(node, contact)))
+                    edges.add((min(diffusion, contact), max(diffusion, contact)))
+                    own.add(track)
+                    changed = True
+
+
+_DERIVED = {}
+
+
+def derived(rules):
+    """Geometry, spacing table and edge margins of a rule table, worked out once."""
+    key = id(rules)
+    if key not in _DERIVED:
+        g = Geometry(rules)
+        _DERIVED[key] = (rules, g, placer.spacing_table(rules), placer.margins(rules, g.active_margin, g.grid))
+    return _DERIVED[key][1:]
+
+
+def arrange(stick, graph, routed, rules, template):
+    """Slot shapes, slot x positions and cell width of a routed stick."""
+    g, table, edges = derived(rules)
+    shapes = Shapes(graph, routed, template, g, stick.cell).build()
+    site = template.site_width
+    try:
+        xs, right = placer.place(shapes.slots, table, edges, g.grid, site, shapes.grid_slots, shapes.after)
+    except placer.PlaceError as error:
+        raise LayoutError(f"{stick.cell.name}: {error}") from None
+    for net, (first, _, _) in routed.pins.items():
+        right = max(right, xs[first] + 2 * site)
+    return shapes, xs, -(-right // site) * site, right
+
+
+def draw(stick, graph, routed, rules, template, layout=None):
     g = Geometry(rules)
     cell_model = stick.cell
-    pin_nets = {p.name for p in cell_model.ports if p.use == "signal"}
-    xs = place_columns(stick, plan, template, g, pin_nets)
     columns = stick.columns
-
-    # cell width from the rightmost shapes
-    right = 0
-    for index, column in enumerate(columns):
-        reach = g.contact_column if column.kind == "diff" else g.pad
-        right = max(right, xs[index] + reach + g.active_margin)
     site = template.site_width
-    width = -(-right // site) * site
+    shapes, xs, width, _ = arrange(stick, graph, routed, rules, template)
 
     layout = layout or db.Layout()
     layout.dbu = 0.001
@@ -220,17 +371,19 @@ def draw(stick, plan, rules, template, layout=None):
 
     active, poly, cont = layer("Activ"), layer("GatPoly"), layer("Cont")
     metal1, metal1_pin, metal1_label = layer("Metal1"), layer("Metal1", "pin"), layer("Metal1", "label")
+    via1, metal2 = layer("Via1"), layer("Metal2")
     psd, nwell, boundary = layer("pSD"), layer("NWell"), layer("prBoundary", "boundary")
     height = template.height
-    middle = template.middle
-    metal = Metal(g, width)
+    middle = graph.tracks[graph.middle]
     power, ground = cell_model.supply("power"), cell_model.supply("ground")
+    metal = {}
+    second = {}
 
     # rails, ties, wells and implants
     half_rail = rows.RAIL_WIDTH // 2
     half_tie = rows.TIE_HEIGHT // 2
-    metal.add(ground, _box(0, -half_rail, width, half_rail))
-    metal.add(power, _box(0, height - half_rail, width, height + half_rail))
+    metal.setdefault(ground, []).append(_box(0, -half_rail, width, half_rail))
+    metal.setdefault(power, []).append(_box(0, height - half_rail, width, height + half_rail))
     for y in (0, height):
         top.shapes(active).insert(_box(0, y - half_tie, width, y + half_tie))
         x = rows.TIE_CONTACT_OFFSET
@@ -243,118 +396,80 @@ def draw(stick, plan, rules, template, layout=None):
     top.shapes(psd).insert(_box(-rows.PSD_OVERHANG, rows.PSD_P_BOTTOM, width + rows.PSD_OVERHANG, rows.PSD_P_TOP))
     top.shapes(boundary).insert(_box(0, 0, width, height))
 
-    # fingers: active and gate poly
-    def finger_span(row, finger_width):
-        if row == "n":
-            return template.nmos_top - finger_width, template.nmos_top
-        return template.pmos_bottom, template.pmos_bottom + finger_width
+    # slot shapes
+    layers = {"Activ": active, "GatPoly": poly, "Cont": cont, "PolyCont": cont, "Via1": via1}
+    landings = {(slot, track) for first, last, track in routed.pins.values() for slot in (first, last)}
+    for slot, items in enumerate(shapes.slots):
+        x = xs[slot]
+        for shape in items:
+            box = _box(*shape.shifted(x))
+            if shape.layer == "Metal1":
+                if box.width() == 2 * g.landing_x and any(s == slot and box.center().y == graph.tracks[t]
+                                                          for s, t in landings) and shape.net in routed.pins:
+                    continue   # a pin landing only keeps room for the block's via
+                metal.setdefault(shape.net, []).append(box)
+            elif shape.layer == "Metal2":
+                second.setdefault(shape.net, []).append(box)
+            else:
+                top.shapes(layers[shape.layer]).insert(box)
 
-    active_at = {}
+    # horizontal wires
+    for net, pairs in routed.edges.items():
+        for a, b in pairs | shapes.neighbours(net):
+            if graph.layer[a] == graph.layer[b] == "M1":
+                (slot_a, track_a), (slot_b, track_b) = graph.place[a], graph.place[b]
+                if track_a == track_b and slot_a != slot_b:
+                    y = graph.tracks[track_a]
+                    left, right_x = sorted((xs[slot_a], xs[slot_b]))
+                    metal.setdefault(net, []).append(_box(left - g.metal_half, y - g.metal_width // 2,
+                                                          right_x + g.metal_half, y + g.metal_width // 2))
+            keys = graph.keys[a], graph.keys[b]
+            if {keys[0][0], keys[1][0]} == {"gate", "pad"}:
+                gate_key = keys[0] if keys[0][0] == "gate" else keys[1]
+                pad_key = keys[1] if keys[0][0] == "gate" else keys[0]
+                pad = graph.index[pad_key]
+                if not any(pad in pair for pair in pairs if pair != (a, b)):
+                    continue
+                x_gate = xs[graph.slot_of(gate_key[1])]
+                x_pad = xs[graph.place[pad][0]]
+                left, right_x = sorted((x_gate, x_pad))
+                top.shapes(poly).insert(_box(left - g.poly_width // 2, middle - g.poly_width // 2,
+                                             right_x + g.poly_width // 2, middle + g.poly_width // 2))
+
+    # fingers
+    contacted = {(graph.keys[n][1], graph.keys[n][2]) for n in shapes.used if graph.layer[n] == "diff"}
     for index, column in enumerate(columns):
         if column.kind != "gate":
             continue
-        x = xs[index]
-        length = _gate_length(cell_model, column)
-        spans = {}
-        for row in ("n", "p"):
+        for row in ("p", "n"):
             if getattr(column, row) is None:
                 continue
-            finger_width = column.n_width if row == "n" else column.p_width
-            low, high = finger_span(row, finger_width)
-            spans[row] = (low, high)
-            left = _active_reach(xs, columns, plan, index - 1, row, g, side=-1)
-            right_edge = _active_reach(xs, columns, plan, index + 1, row, g, side=1)
-            top.shapes(active).insert(_box(left, low, right_edge, high))
-            for neighbour in (index - 1, index + 1):
-                previous = active_at.get((neighbour, row), (high, low))
-                active_at[(neighbour, row)] = (min(previous[0], low), max(previous[1], high))
-        bottom = spans["n"][0] - g.endcap if "n" in spans else middle - g.pad
-        upper = spans["p"][1] + g.endcap if "p" in spans else middle + g.pad
-        top.shapes(poly).insert(_box(x - length // 2, bottom, x + length // 2, upper))
-        top.shapes(poly).insert(_box(x - g.pad, middle - g.pad, x + g.pad, middle + g.pad))
-        top.shapes(cont).insert(_box(x - g.cont // 2, middle - g.cont // 2, x + g.cont // 2, middle + g.cont // 2))
-        net = _gate_net(column)
-        metal.add(net, _box(x - g.metal_half, middle - g.cont // 2 - g.metal_end,
-                            x + g.metal_half, middle + g.cont // 2 + g.metal_end))
+            low, high = routing.finger_span(column, row, template)
+            reach = [_reach(xs, graph, columns, contacted, index, row, side, g) for side in (-1, 1)]
+            top.shapes(active).insert(_box(reach[0], low, reach[1], high))
 
-    # horizontal segments and gate stubs
-    for net, (y, first, last) in plan.segments.items():
-        metal.add(net, _box(xs[first] - g.metal_half, y - g.metal_width // 2,
-                            xs[last] + g.metal_half, y + g.metal_width // 2))
-        if y == middle:
-            continue
-        for terminal in plan.terminals[net]:
-            if terminal.row == "gate":
-                x = xs[terminal.column]
-                metal.add(net, _box(x - g.metal_half, min(middle, y) - g.metal_width // 2,
-                                    x + g.metal_half, max(middle, y) + g.metal_width // 2))
+    _minimum_area(metal, g.metal_area, g.metal_space, width, g, "Metal1")
+    if second:
+        _minimum_area(second, g.metal2_area, rules["M2.b"], width, g, "Metal2")
 
-    # diffusion contacts: first the one nearest each destination, then pins, then the rest
-    straps = []
-    for (index, row) in sorted(plan.contacted):
-        net = getattr(columns[index], row)
-        low, high = active_at[(index, row)]
-        destination = _destination(net, index, row, plan, columns, template, height)
-        candidates = []
-        y = low + g.active_enclosure
-        while y + g.cont <= high - g.active_enclosure:
-            candidates.append(y)
-            y += g.cont + g.cont_space
-        if not candidates:
-            raise LayoutError(f"{cell_model.name}: no room for a contact at column {index} row {row}")
-        # the stack leans towards the strap's destination
-        if destination > (low + high) // 2:
-            spare = high - g.active_enclosure - (candidates[-1] + g.cont)
-            candidates = [y + spare for y in candidates]
-        candidates.sort(key=lambda y: abs(y + g.cont // 2 - destination))
-        straps.append([net, index, row, destination, candidates, []])
-
-    def strap_box(x, destination, contact_ys):
-        lows = [y - g.metal_end for y in contact_ys] + [destination - g.metal_width // 2]
-        highs = [y + g.cont + g.metal_end for y in contact_ys] + [destination + g.metal_width // 2]
-        return _box(x - g.metal_half, min(lows), x + g.metal_half, max(highs))
-
-    strap_boxes = {}
-    for strap in straps:
-        net, index, row, destination, candidates, chosen = strap
-        x = xs[index]
-        for y in candidates:
-            box = strap_box(x, destination, [y])
-            if metal.clear(net, box):
-                chosen.append(y)
-                break
-        if not chosen:
-            raise LayoutError(f"{cell_model.name}: contact at column {index} row {row} ({net}) is blocked")
-        strap_boxes[(index, row)] = strap_box(x, destination, chosen)
-        metal.add(net, strap_boxes[(index, row)])
-
-    pins = _pin_access(cell_model, metal, xs, template, width, g)
-
-    for strap in straps:
-        net, index, row, destination, candidates, chosen = strap
-        x = xs[index]
-        metal.boxes[net].remove(strap_boxes[(index, row)])
-        for y in candidates:
-            if y in chosen:
-                continue
-            box = strap_box(x, destination, chosen + [y])
-            if metal.clear(net, box):
-                chosen.append(y)
-        strap_boxes[(index, row)] = strap_box(x, destination, chosen)
-        metal.add(net, strap_boxes[(index, row)])
-        for y in chosen:
-            top.shapes(cont).insert(_box(x - g.cont // 2, y, x + g.cont // 2, y + g.cont))
-
-    _minimum_area(metal, g)
-
-    # metal, pins and labels
-    for net, boxes in metal.boxes.items():
+    for net, boxes in metal.items():
         for box in boxes:
             top.shapes(metal1).insert(box)
+    for net, boxes in second.items():
+        for box in boxes:
+            top.shapes(metal2).insert(box)
+
+    # pins and labels
+    pins = {}
+    for net, (first, last, track) in routed.pins.items():
+        y = graph.tracks[track]
+        pins[net] = [(xs[first], y), (xs[first] + site, y)]
     for port in cell_model.ports:
         if port.use == "signal":
-            shapes = metal.region(port.name)
-            for polygon in shapes.each():
+            region = db.Region()
+            for box in metal.get(port.name, []):
+                region.insert(box)
+            for polygon in region.merged().each():
                 top.shapes(metal1_pin).insert(polygon)
             x, y = pins[port.name][0]
         else:
@@ -363,113 +478,52 @@ def draw(stick, plan, rules, template, layout=None):
             x = width // 2
         top.shapes(metal1_label).insert(db.Text(port.name, db.Trans(db.Point(x, y))))
 
-    drawing = Drawing(cell=top, width=width, boxes=metal.boxes, pins=pins, columns=xs)
-    drawing.contacts = {(s[1], s[2]): len(s[5]) for s in straps}
+    drawing = Drawing(cell=top, width=width, boxes=metal, metal2=second, pins=pins,
+                      columns=[xs[graph.slot_of(i)] for i in range(len(columns))], slots=xs)
+    drawing.contacts = {(graph.keys[n][1], graph.keys[n][2]): len(ys) for n, ys in shapes.contact_ys.items()}
     drawing.shapes = sum(top.shapes(index).size() for index in layout.layer_indexes())
     return layout, drawing
 
 
-def _gate_length(cell_model, column):
-    names = {column.p_device, column.n_device} - {None}
-    lengths = {d.l for d in cell_model.devices if d.name in names or d.name.split(".")[0] in names}
-    for name in names:
-        base = name.split(".f")[0]
-        lengths.update(d.l for d in cell_model.devices if d.name == base)
-    if len(lengths) != 1:
-        raise LayoutError(f"{cell_model.name}: gate column of {sorted(names)} has lengths {sorted(lengths)}")
-    return lengths.pop()
-
-
-def _active_reach(xs, columns, plan, index, row, g, side):
-    x = xs[index]
-    if (index, row) in plan.contacted:
-        return x + side * g.contact_column
-    # uncontacted shared diffusion: each finger reaches the middle of it, so widths stay apart
+def _reach(xs, graph, columns, contacted, index, row, side, g):
+    """Outer x of a finger's diffusion on one side of its gate."""
     neighbour = index + side
-    if 0 <= neighbour < len(columns) and columns[neighbour].kind == "gate" and getattr(columns[neighbour], row):
-        return x
-    return x + side * g.contact_column
+    x = xs[graph.slot_of(neighbour)]
+    beyond = neighbour + side
+    shared = (0 <= beyond < len(columns) and columns[beyond].kind == "gate"
+              and getattr(columns[beyond], row) is not None)
+    if (neighbour, row) in contacted or not shared:
+        return x + side * g.contact_column
+    # diffusion shared with the next gate and not contacted: each finger reaches halfway
+    middle = (xs[graph.slot_of(index)] + xs[graph.slot_of(beyond)]) // 2
+    return middle - middle % g.grid
 
 
-def _destination(net, index, row, plan, columns, template, height):
-    if net in plan.supplies:
-        return 0 if plan.supplies[net] == "n" else height
-    track = plan.track_of(net)
-    if track is not None:
-        return track
-    other = "p" if row == "n" else "n"
-    if getattr(columns[index], other) == net and (index, other) in plan.contacted:
-        return template.middle
-    return (template.nmos_top + template.nmos_bottom) // 2 if row == "n" else (template.pmos_bottom + template.pmos_top) // 2
+def _minimum_area(metal, minimum, space, width, g, name):
+    def region(net=None, exclude=None):
+        found = db.Region()
+        for other, boxes in metal.items():
+            if (net is None or other == net) and other != exclude:
+                for box in boxes:
+                    found.insert(box)
+        return found.merged()
 
+    def clear(net, box):
+        if box.left < g.edge(space) or box.right > width - g.edge(space):
+            return False
+        others = region(exclude=net)
+        probe = db.Region(box)
+        return probe.separation_check(others, space, False, db.Metrics.Euclidian).is_empty() and \
+            (probe & others).is_empty()
 
-def _pin_access(cell_model, metal, xs, template, width, g):
-    tracks = sorted(template.tracks["n"] + template.tracks["mid"] + template.tracks["p"])
-    grid_xs = list(range(template.site_width, width, template.site_width))
-    pins = {}
-    for port in cell_model.ports:
-        if port.use != "signal":
-            continue
-        net = port.name
-        if net not in metal.boxes:
-            raise LayoutError(f"{cell_model.name}: port {net} has no metal")
-
-        def covered():
-            own = metal.region(net)
-            points = []
-            for y in tracks:
-                for x in grid_xs:
-                    probe = db.Region(_box(x - 1, y - 1, x + 1, y + 1))
-                    if not (probe - own).is_empty():
-                        continue
-                    points.append((x, y))
-            return points
-
-        for _ in range(4):
-            points = covered()
-            if len(points) >= 2:
-                break
-            best = None
-            for box in list(metal.boxes[net]):
-                for y in tracks:
-                    for x in grid_xs:
-                        if (x, y) in points:
-                            continue
-                        options = []
-                        half = g.metal_width // 2
-                        if box.bottom <= y <= box.top:
-                            low, high = (y - half, y + half) if box.bottom <= y - half and box.top >= y + half \
-                                else (box.bottom, box.top)
-                            options.append(_box(min(box.left, x - g.metal_half), low,
-                                                max(box.right, x + g.metal_half), high))
-                        if box.left <= x <= box.right:
-                            options.append(_box(box.left, min(box.bottom, y - half),
-                                                box.right, max(box.top, y + half)))
-                        for option in options:
-                            if metal.clear(net, option):
-                                cost = option.area() - (option & box).area()
-                                if best is None or cost < best[0]:
-                                    best = (cost, option)
-            if best is None:
-                break
-            metal.add(net, best[1])
-        points = covered()
-        if len(points) < 2:
-            raise LayoutError(f"{cell_model.name}: pin {net} reaches {len(points)} routing grid points, "
-                              "two are needed")
-        pins[net] = points
-    return pins
-
-
-def _minimum_area(metal, g):
-    for net in list(metal.boxes):
-        for polygon in metal.region(net).each():
+    for net in sorted(metal):
+        for polygon in region(net).each():
             area = polygon.area()
-            if area >= g.metal_area:
+            if area >= minimum:
                 continue
             box = polygon.bbox()
-            grow_y = g.up(-(-(g.metal_area - area) // box.width()))
-            grow_x = g.up(-(-(g.metal_area - area) // box.height()))
+            grow_y = g.up(-(-(minimum - area) // box.width()))
+            grow_x = g.up(-(-(minimum - area) // box.height()))
             options = [
                 _box(box.left, box.bottom - grow_y, box.right, box.top),
                 _box(box.left, box.bottom, box.right, box.top + grow_y),
@@ -477,8 +531,104 @@ def _minimum_area(metal, g):
                 _box(box.left, box.bottom, box.right + grow_x, box.top),
             ]
             for option in options:
-                if metal.clear(net, option):
-                    metal.add(net, option)
+                if clear(net, option):
+                    metal[net].append(option)
                     break
             else:
-                raise LayoutError(f"Metal1 of {net} at {box} is below M1.d and cannot grow")
+                raise LayoutError(f"{name} of {net} at {box} is below its minimum area and cannot grow")
+
+
+# routing of a cell: ranked sticks, the graph router and the pin search
+
+class RoutingError(RuntimeError):
+    pass
+
+
+@dataclass
+class Routed:
+    stick: object
+    graph: object
+    route: object
+    candidate: int = 0          # rank of the stick that routed
+    iterations: int = 0         # PathFinder rounds over every route and trial
+    trials: int = 0             # pin trials routed and placed
+    rejected: list = field(default_factory=list)
+    seconds: float = 0.0        # CPU time of stick, routing and drawing
+
+
+def needs_metal2(cell_model):
+    """Metal2 is for sequential cells (those that declare a flip-flop or latch) and double-height cells."""
+    return any(key in cell_model.function for key in ("ff", "latch"))
+
+
+def route_cell(sticks, rules, template, metal2=None):
+    """Route the ranked sticks in turn and return the first that routes."""
+    from .route import pins as pin_search
+    from .route import search
+
+    g, _, _ = derived(rules)
+    site = template.site_width
+    track_count = len(template.tracks["n"] + template.tracks["mid"] + template.tracks["p"])
+    rejected = []
+    iterations = 0
+    for rank, stick in enumerate(sticks):
+        label = f"candidate {rank + 1}"
+        if stick.density > track_count:
+            rejected.append(f"{label}: channel density {stick.density} over {track_count} tracks")
+            continue
+        allowed = needs_metal2(stick.cell) if metal2 is None else metal2
+        graph = routing.build(stick, template, g, metal2=allowed)
+        clashes = search.clashes(graph)
+        if clashes:
+            rejected.append(f"{label}: terminals of {clashes[0][1]} and {clashes[0][2]} on one node")
+            continue
+        lonely = search.alone(graph)
+        if lonely:
+            rejected.append(f"{label}: {', '.join(lonely)} cannot route even alone")
+            continue
+        try:
+            free = search.route(graph, free_pins=True)
+        except search.SearchError as error:
+            rejected.append(f"{label}: {error}")
+            continue
+        iterations += free.iterations
+        _, xs, width, _ = arrange(stick, graph, free, rules, template)
+
+        def measure(pins):
+            nonlocal iterations
+            try:
+                trial = search.route(graph, pins=pins, free_pins=True, iterations=pin_search.TRIAL_ITERATIONS)
+            except search.SearchError:
+                return None
+            iterations += trial.iterations
+            try:
+                return (*arrange(stick, graph, trial, rules, template)[2:], trial)
+            except LayoutError:
+                return None
+
+        def quick(current, net, run):
+            trial = search.reroute(graph, current, net, run)
+            if trial is None:
+                return None
+            try:
+                return (*arrange(stick, graph, trial, rules, template)[2:], trial)
+            except LayoutError:
+                return None
+
+        pins, routed, trials = pin_search.assign(graph, free, xs, width, site, quick, measure)
+        failures = []
+        # the chosen runs, then runs grown from each net's own tree
+        for chosen in ([pins] if pins is not None and routed is None else []) + [None]:
+            if routed is not None:
+                break
+            try:
+                routed = search.route(graph, pins=chosen)
+            except search.SearchError as error:
+                failures.append(str(error))
+        if routed is None:
+            rejected.append(f"{label}: {'; '.join(failures)}")
+            continue
+        iterations += routed.iterations
+        extend_straps(graph, routed)
+        return Routed(stick, graph, routed, rank, iterations, trials, rejected)
+    raise RoutingError(f"{sticks[0].cell.name}: no candidate routes; " + "; ".join(rejected))

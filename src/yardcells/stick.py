@@ -601,26 +601,74 @@ def _orient(items):
     return [place for form, side in zip(forms, sides) for place in form[side]]
 
 
-def _arrange(cell, blocks):
+def _arrangements(blocks):
     # a block's slots stay side by side, which the lower bound per block relies on
     if len(blocks) <= ARRANGE_ITEMS:
         orders = list(permutations(range(len(blocks))))
     else:
         orders = [tuple(range(len(blocks)))]
-    candidates = [_build(_orient([slot for index in order for slot in blocks[index]])) for order in orders]
+    return orders, [_build(_orient([slot for index in order for slot in blocks[index]])) for order in orders]
+
+
+def _arrange(cell, blocks):
+    orders, candidates = _arrangements(blocks)
     chosen = _best_index(cell, candidates)
     return orders[chosen], candidates[chosen]
 
 
-def synthesise(cell, max_p_nm, max_n_nm):
+def wire_length(columns, supplies):
+    """Sum over signal nets of the columns that each spans."""
+    first, last = {}, {}
+    for index, column in enumerate(columns):
+        for net in (column.p, column.n):
+            if net is None or net in supplies:
+                continue
+            first.setdefault(net, index)
+            last[net] = index
+    return sum(last[net] - first[net] for net in first)
+
+
+def _reversed(columns):
+    return list(reversed(columns))
+
+
+def candidates(cell, max_p_nm, max_n_nm, count=4):
+    """Sticks in rank order of width, channel density and wire length: the arrangements of the chosen
+    chains, each also mirrored."""
     if not cell.devices:
         raise StickError(f"{cell.name}: no devices to place")
+    solved = _blocks(cell, max_p_nm, max_n_nm)
+    best = _stick(cell, *solved)
+    supplies = _supplies(cell)
+    _, arranged = _arrangements(solved[0])
+    found, seen = [], set()
+    for columns in arranged + [best.columns]:
+        for form in (columns, _reversed(columns)):
+            key = tuple(form)
+            if key in seen:
+                continue
+            seen.add(key)
+            breaks = _breaks(form)
+            gates = sum(1 for column in form if column.kind == "gate")
+            found.append(((gates + breaks, _density(form, supplies), wire_length(form, supplies),
+                           separation_cost(cell, form), len(found)), form))
+    found.sort(key=lambda item: item[0])
+    sticks = []
+    for _, columns in found[:count]:
+        stick = Stick(cell=cell, columns=columns, breaks=_breaks(columns), lower_bound=best.lower_bound,
+                      width=sum(1 for c in columns if c.kind == "gate") + _breaks(columns),
+                      density=_density(columns, supplies), slots=best.slots, exhaustive=best.exhaustive)
+        check(stick)
+        sticks.append(stick)
+    return sticks
+
+
+def _blocks(cell, max_p_nm, max_n_nm):
     fingers = fold(cell, max_p_nm, max_n_nm)
     supplies = _supplies(cell)
     fingers_of = {}
     for finger in fingers:
         fingers_of.setdefault(finger.device, []).append(finger)
-
     blocks = []
     for device in cell.devices:
         if device.block not in blocks:
@@ -635,7 +683,17 @@ def synthesise(cell, max_p_nm, max_n_nm):
             items[-1].append(places)
             slots[-1].append(tuple(device.name for device in group))
             exhaustive = exhaustive and complete
+    return items, slots, exhaustive, fingers
 
+
+def synthesise(cell, max_p_nm, max_n_nm):
+    if not cell.devices:
+        raise StickError(f"{cell.name}: no devices to place")
+    return _stick(cell, *_blocks(cell, max_p_nm, max_n_nm))
+
+
+def _stick(cell, items, slots, exhaustive, fingers):
+    supplies = _supplies(cell)
     order, columns = _arrange(cell, items)
     breaks = _breaks(columns)
     gates = sum(1 for column in columns if column.kind == "gate")

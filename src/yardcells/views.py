@@ -59,10 +59,19 @@ def lef(cell_model, drawing, template):
         if net not in port_nets:
             for box in boxes:
                 obstruction.insert(box)
-    if not obstruction.is_empty():
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        for left, bottom, right, top in _rects(obstruction):
-            lines.append(f"      RECT {_um(left)} {_um(bottom)} {_um(right)} {_um(top)} ;")
+    # every Metal2 shape is an obstruction, a port's too: the block's router lands on Metal1 only
+    second = db.Region()
+    for boxes in getattr(drawing, "metal2", {}).values():
+        for box in boxes:
+            second.insert(box)
+    if not obstruction.is_empty() or not second.is_empty():
+        lines.append("  OBS")
+        for layer, region in (("Metal1", obstruction), ("Metal2", second)):
+            if region.is_empty():
+                continue
+            lines.append(f"    LAYER {layer} ;")
+            for left, bottom, right, top in _rects(region):
+                lines.append(f"      RECT {_um(left)} {_um(bottom)} {_um(right)} {_um(top)} ;")
         lines.append("  END")
     lines += [f"END {name}", "", "END LIBRARY", ""]
     return "\n".join(lines)

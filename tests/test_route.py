@@ -1,0 +1,194 @@
+from pathlib import Path
+
+import pytest
+
+from yardcells import layout, rules, spice, stick, template
+from yardcells.route import graph as routing
+from yardcells.route import pins as pin_search
+from yardcells.route import search
+
+CASES = Path(__file__).parent / "cases" / "stick"
+
+# cases that route on poly and Metal1 alone
+ROUTED = ["aoi21", "aoi211", "aoi22", "aoi31", "aoi32", "chain_p_star_n", "cinv2", "inverters12", "inverters13",
+          "keeper_cinv", "mux2i", "nand13", "nand2", "nor2", "oai21", "oai211", "split_blocks", "star_p_chain_n",
+          "transmission"]
+# known misses, listed in signoff/pending with their causes
+MISSES = {
+    "crossing7": "PathFinder does not converge: every pair of its inverter outputs crosses on Metal1 alone",
+    "oai22_x2": "every ranked stick has a channel density of 8 over the 6 tracks",
+}
+# inputs of the stick tests that no template row can hold
+STICK_ONLY = ["nand2_wide", "nand4_x4", "uneven", "star_n", "two_stars_n"]
+
+
+@pytest.fixture(scope="module")
+def kit():
+    table = rules.load()
+    return table, template.single(table)
+
+
+def graph_of(name, kit, metal2=False, rank=0):
+    table, rows = kit
+    cell = spice.read(CASES / f"{name}.spice")
+    chosen = stick.candidates(cell, rows.max_pmos, rows.max_nmos)[rank]
+    return chosen, routing.build(chosen, rows, layout.Geometry(table), metal2=metal2)
+
+
+def test_every_case_is_listed():
+    listed = set(ROUTED) | set(MISSES) | set(STICK_ONLY)
+    assert listed == {path.stem for path in CASES.glob("*.spice")}
+
+
+@pytest.mark.parametrize("name", ROUTED)
+def test_case_routes_on_poly_and_metal1_alone(name, kit):
+    table, rows = kit
+    cell = spice.read(CASES / f"{name}.spice")
+    routed = layout.route_cell(stick.candidates(cell, rows.max_pmos, rows.max_nmos), table, rows)
+    graph = routed.graph
+    owner = {}
+    for net, nodes in routed.route.nets.items():
+        for node in nodes:
+            assert graph.layer[node] != "M2", name
+            for claimed in graph.conflicts[node]:
+                assert owner.get(claimed, net) == net, f"{name}: {graph.describe(claimed)}"
+                owner[claimed] = net
+    assert set(routed.route.pins) == set(graph.ports)
+
+
+@pytest.mark.parametrize("name", sorted(MISSES))
+def test_known_miss(name, kit):
+    table, rows = kit
+    cell = spice.read(CASES / f"{name}.spice")
+    try:
+        layout.route_cell(stick.candidates(cell, rows.max_pmos, rows.max_nmos), table, rows)
+    except layout.RoutingError:
+        pytest.xfail(f"known miss: {MISSES[name]}")
+    pytest.fail(f"{name} routes now: take it off the list of misses and signoff/pending")
+
+
+def test_graph_slots_and_layers(kit):
+    chosen, graph = graph_of("cinv2", kit)
+    assert len(graph.kinds) == 2 * len(chosen.columns) + 1
+    assert graph.kinds[0] == graph.kinds[-1] == "free"
+    assert "M2" not in graph.layer
+    _, second = graph_of("cinv2", kit, metal2=True)
+    slots = {second.place[node][0] for node, layer in enumerate(second.layer) if layer == "M2"}
+    assert slots and all(second.kinds[slot] == "free" for slot in slots)
+
+
+def test_every_gate_has_a_pad_on_each_side(kit):
+    chosen, graph = graph_of("cinv2", kit)
+    for index, column in enumerate(chosen.columns):
+        if column.kind == "gate":
+            for side, slot in (("left", 2 * index), ("right", 2 * index + 2)):
+                pad = graph.node(("pad", index, side))
+                assert graph.place[pad][0] == slot and graph.kinds[slot] == "free"
+
+
+def test_blocked_net_fails_with_its_name(kit):
+    _, graph = graph_of("cinv2", kit)
+    gate = graph.node(("gate", 1))
+    for neighbour, _ in graph.edges[gate]:
+        for node in [neighbour] + [n for n, _ in graph.edges[neighbour]]:
+            if graph.layer[node] == "M1":
+                graph.fixed[node] = "X"
+    with pytest.raises(search.SearchError, match="net A finds no path"):
+        search.route(graph)
+
+
+def test_iteration_cap_just_inside_and_past(kit):
+    _, graph = graph_of("keeper_cinv", kit)
+    needed = search.route(graph, free_pins=True).iterations
+    assert needed >= 2
+    assert search.route(graph, free_pins=True, iterations=needed).iterations == needed
+    with pytest.raises(search.SearchError, match=f"after {needed - 1} iterations nets .* still share"):
+        search.route(graph, free_pins=True, iterations=needed - 1)
+
+
+def _chain(costs):
+    """A four-node graph a-b-d and a-c-d with the given costs on the b and c sides."""
+    graph = routing.Graph("chain", [], ["free"], [0], 0, {}, False)
+    a, b, c, d = (graph.add((name,), "M1", (index, 0)) for index, name in enumerate("abcd"))
+    graph.join(a, b, costs[0])
+    graph.join(b, d, costs[0])
+    graph.join(a, c, costs[1])
+    graph.join(c, d, costs[1])
+    return graph, a, b, c, d
+
+
+@pytest.mark.parametrize("costs, through", [((10, 20), "b"), ((20, 10), "c"), ((10, 10), "b")])
+def test_cheapest_path_wins_in_both_orders(costs, through):
+    graph, a, b, c, d = _chain(costs)
+    graph.steps = None
+    cost, path = search._grow(graph, search._State(graph), "n", {a}, {d}, None)
+    assert path[1] == {"b": b, "c": c}[through]
+    assert cost == 2 * min(costs)
+
+
+def test_ranked_sticks_are_in_order(kit):
+    _, rows = kit
+    cell = spice.read(CASES / "aoi21.spice")
+    ranked = stick.candidates(cell, rows.max_pmos, rows.max_nmos)
+    supplies = {"VDD", "VSS"}
+    keys = [(s.width, s.density, stick.wire_length(s.columns, supplies)) for s in ranked]
+    assert keys == sorted(keys)
+    assert len({tuple(s.columns) for s in ranked}) == len(ranked)
+
+
+@pytest.mark.parametrize("spans, expected", [((1, 3), 2), ((3, 1), 2)])
+def test_wire_length_counts_spans(spans, expected):
+    from yardcells.stick import Column
+    columns = [Column("diff", None, None) for _ in range(4)]
+    columns[spans[0]] = Column("diff", "x", None)
+    columns[spans[1]] = Column("diff", None, "x")
+    assert stick.wire_length(columns, set()) == expected
+
+
+CAP_CASE = "nand2"
+
+
+def test_pin_search_cap(kit):
+    # with no trials left the depth-first search keeps the greedy runs; with enough it finds a narrower cell
+    table, rows = kit
+    chosen, graph = graph_of(CAP_CASE, kit)
+    free = search.route(graph, free_pins=True)
+    _, xs, width, _ = layout.arrange(chosen, graph, free, table, rows)
+
+    def quick(current, net, run):
+        trial = search.reroute(graph, current, net, run)
+        return None if trial is None else (*layout.arrange(chosen, graph, trial, table, rows)[2:], trial)
+
+    def measure(pins):
+        try:
+            trial = search.route(graph, pins=pins, free_pins=True, iterations=pin_search.TRIAL_ITERATIONS)
+        except search.SearchError:
+            return None
+        return (*layout.arrange(chosen, graph, trial, table, rows)[2:], trial)
+
+    widths = {}
+    for trials in (0, pin_search.TRIALS):
+        pins, greedy, _ = pin_search.assign(graph, free, xs, width, rows.site_width, quick, measure, trials=trials)
+        routed = greedy or search.route(graph, pins=pins)
+        widths[trials] = layout.arrange(chosen, graph, routed, table, rows)[2]
+    assert widths[pin_search.TRIALS] < widths[0]
+
+
+def test_port_with_no_device_fails(tmp_path, kit):
+    table, rows = kit
+    path = tmp_path / "loose.spice"
+    path.write_text(".SUBCKT loose A Y Z VDD VSS\n*.PININFO A:I Y:O Z:O VDD:B VSS:B\n"
+                    "MP1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u\n"
+                    "MN1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n.ENDS\n")
+    cell = spice.read(path)
+    chosen = stick.candidates(cell, rows.max_pmos, rows.max_nmos)[0]
+    with pytest.raises(routing.GraphError, match="port Z reaches no device"):
+        routing.build(chosen, rows, layout.Geometry(table))
+
+
+def test_truncated_netlist_fails(tmp_path):
+    path = tmp_path / "cut.spice"
+    text = (CASES / "nand2.spice").read_text()
+    path.write_text(text[: text.index(".ENDS")])
+    with pytest.raises(spice.SpiceError):
+        spice.read(path)
