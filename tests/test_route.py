@@ -192,3 +192,33 @@ def test_truncated_netlist_fails(tmp_path):
     path.write_text(text[: text.index(".ENDS")])
     with pytest.raises(spice.SpiceError):
         spice.read(path)
+
+
+def test_metal2_joins_a_net_cut_on_metal1(kit):
+    # with the middle track taken on the right, Y can join its P and N diffusions only on Metal2
+    import klayout.db as db
+    from yardcells import views
+    table, rows = kit
+    chosen, graph = graph_of("cinv2", kit, metal2=True)
+    for slot in range(7, 11):
+        graph.fixed[graph.node(("M1", slot, graph.middle))] = "X"
+    routed = search.route(graph)
+    assert any(graph.layer[node] == "M2" for node in routed.nets["Y"])
+    layout_db, drawing = layout.draw(chosen, graph, routed, table, rows)
+    g = layout.Geometry(table)
+    number, datatype = table.layer("Via1")
+    vias = list(drawing.cell.shapes(layout_db.layer(number, datatype)).each())
+    assert vias
+    metal1 = db.Region()
+    for box in drawing.boxes["Y"]:
+        metal1.insert(box)
+    for via in vias:
+        box = via.box
+        assert box.center().x % rows.site_width == 0
+        assert box.width() == box.height() == table["V1.a"]
+        assert metal1.merged().covering(db.Region(box.enlarged(table["V1.c1"], table["V1.c"]))).count() == 1
+    metal2 = db.Region()
+    for box in drawing.metal2["Y"]:
+        metal2.insert(box)
+    assert all(polygon.area() >= table["M2.d"] for polygon in metal2.merged().each())
+    assert "LAYER Metal2 ;" in views.lef(chosen.cell, drawing, rows)

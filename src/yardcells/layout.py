@@ -185,7 +185,7 @@ class Shapes:
             self.grid_slots.add(first)
             self.after.setdefault(last, []).append((first, self.template.site_width))
             for slot in (first, last):
-                self.add(slot, "Metal1", net, -g.landing_x, self.y(track) - g.landing_y, g.landing_x,
+                self.add(slot, "Access", net, -g.landing_x, self.y(track) - g.landing_y, g.landing_x,
                          self.y(track) + g.landing_y)
         return self
 
@@ -398,15 +398,13 @@ def draw(stick, graph, routed, rules, template, layout=None):
 
     # slot shapes
     layers = {"Activ": active, "GatPoly": poly, "Cont": cont, "PolyCont": cont, "Via1": via1}
-    landings = {(slot, track) for first, last, track in routed.pins.values() for slot in (first, last)}
     for slot, items in enumerate(shapes.slots):
         x = xs[slot]
         for shape in items:
             box = _box(*shape.shifted(x))
+            if shape.layer == "Access":
+                continue
             if shape.layer == "Metal1":
-                if box.width() == 2 * g.landing_x and any(s == slot and box.center().y == graph.tracks[t]
-                                                          for s, t in landings) and shape.net in routed.pins:
-                    continue   # a pin landing only keeps room for the block's via
                 metal.setdefault(shape.net, []).append(box)
             elif shape.layer == "Metal2":
                 second.setdefault(shape.net, []).append(box)
