@@ -39,7 +39,7 @@ First review
      - Only the middle track was left for routing, and the contacted gate pitch of 0.51 um is off the 0.48 um site grid.
      - high
      - Tracks over the device regions are used, with contacts only where no other net's metal comes near. Pins cover grid points of their own, and widths are whole sites.
-     - tests/test_tracks.py (AOI21 on Metal1 alone), tests/test_layout.py (two grid points per pin, whole sites), ``signoff run`` drc and lvs of ya_cinv2_x1
+     - tests/test_route.py (every routable case on poly and Metal1 alone), tests/test_layout.py (two neighbouring grid points per pin, whole sites), ``signoff run`` drc and lvs of ya_cinv2_x1
    * - 6
      - Double-height cells could not join their halves across the middle VDD rail and tie.
      - high
@@ -69,7 +69,7 @@ First review
      - Followpins on ya_dh rows were expected to put VDD over VSS rails.
      - not reproduced
      - None. On this machine's OpenROAD, pdngen drew each followpin at its own row.
-     - routed lvs of the block, when it exists
+     - routed lvs of the block in ``signoff run`` (single-height cells only so far)
 
 Second review
 -------------
@@ -108,3 +108,43 @@ Second review
      - medium
      - The fastest side state is characterised on the full grid too, and both are written as state-dependent arcs with ``when``.
      - not built: the characteriser probes for the slowest side state only; ya_cinv2_x1 has one side state per arc (pending: plan:review:fastest-side-state)
+
+Review of the router
+--------------------
+
+The grid router replaced the track assigner, which gave each net one horizontal Metal1 track and failed on five of eight ordinary gates. One reviewer read the routing plan against the kit's rules, the built ya_cinv2_x1 and the platform's power grid.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 17
+     - With column positions fixed before routing, ya_cinv2_x1 cannot be routed: A and B sit on uncontacted diffusion 0.31 um apart, so their poly pads are 0.01 um apart (Gat.b 0.18), and Y's strap comes 0.095 um from B's pad (M1.b 0.18).
+     - high
+     - The graph is topological in x. Each gate has a pad node on either side, and columns are placed after routing at the smallest x that the rules allow.
+     - tests/test_layout.py (poly of A and B in the C-element clear by Gat.b, gates closer than two contacted pitches); ``signoff run`` drc and lvs of ya_cinv2_x1
+   * - 18
+     - Via1 edges from stick columns to Metal2 on the 0.48 um grid never meet the grid, a one-track Metal2 hop is below M2.d, and a pad with only a via landing is below M1.d.
+     - high
+     - Vias sit in free columns placed on the 0.48 um grid, drawn with the kit's Via1 footprint, and every metal piece is grown to its minimum area.
+     - tests/test_route.py (a net cut on Metal1 joins on Metal2: vias on the grid, Metal1 enclosure, Metal2 area, OBS in the LEF); ya_acff_x1 through ``signoff run`` is not built (pending)
+   * - 19
+     - In the block, Metal2 that crosses a double-height cell's middle VDD rail meets the via stacks that the platform's grid puts under each TopMetal1 stripe of its own net, and is shorted to VDD.
+     - high
+     - The block's block/pdn.tcl ties the rails to the core ring only, and doc/block.rst gives the rail drop. Metal2 nodes lie on the tracks from 0.84 to 2.94 um, so in a single-height cell they keep more than M2.b from the rails' via landings.
+     - the routed block through ``signoff run`` routed (drc and lvs); the probe block with a double-height cell waits for the double-height template (pending)
+   * - 20
+     - A pin was counted by the grid points it covers, not by where a Via1 fits: both Via1 orientations at pin A of the old ya_cinv2_x1 came within M1.b of the VSS strap.
+     - medium
+     - Each port holds a run of Metal1 on one track whose first slot is placed on the 0.48 um grid and whose last slot lies at least one site further. The Via1 landing at both points is kept clear of other nets during placement.
+     - tests/test_layout.py (two neighbouring grid points on one track per pin, each holding a Via1 footprint clear of other nets by M1.b); ``signoff run`` lef and routed
+   * - 21
+     - Router run time had no budget, and a failing candidate runs to its cap.
+     - medium
+     - PathFinder rounds, pin trials and ranked sticks are capped by counts. A stick with a clash of fixed terminals, a net that cannot route alone, or a channel density over the track count is dropped before routing.
+     - tests/test_route.py (iteration cap just inside and just past, pin search cap), tests/test_layout.py (a stick over the track count dropped); ``make bench`` prints rounds, trials and CPU seconds per cell and case

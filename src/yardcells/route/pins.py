@@ -81,7 +81,7 @@ CHOICES = 12        # runs tried for each port at each step
 TRIALS = 1200       # routed and placed trials of the search for one cell width
 RANKED = 24         # runs of a port ranked by the quick measure at each step of the search
 SCANNED = 96        # runs tried with the quick measure for a port before the full one
-SEARCHED_PORTS = 4  # cells with more ports take the greedy choice alone
+SEARCHED_PORTS = 6  # cells with more ports take the greedy choice alone
 TRIAL_ITERATIONS = 12  # PathFinder rounds for one trial
 
 
