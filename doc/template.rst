@@ -49,11 +49,36 @@ middle     1.68
 PMOS       2.10, 2.52, 2.94
 =========  ======================
 
-Gate contacts sit on the middle track, centred on their gate. Two gates with contacts on shared, uncontacted diffusion are therefore 0.48 um apart (pad plus Gat.b), and a diffusion column whose strap crosses the middle is placed M1.b from the neighbouring gate pads. A diffusion contact is placed only where no other net's Metal1 comes within M1.b, and the contacts of each column lean towards the rail or track that its strap reaches.
+Gate contacts sit on the middle track, on the gate or on a pad beside it. A diffusion contact sits on the part of its finger nearest a track, and one that lies more than 0.03 um off its track claims the next track too, because its Metal1 would come within M1.b of a wire there.
 
 Edges and pins
 --------------
 
 Activ stays max(Act.b / 2, pSD.c - 0.07) = 0.11 um from a cell side, so two cells abut cleanly and the pSD overhang still encloses P+Activ by pSD.c. Metal1 and poly stay half their spacing from a side. Cell widths are rounded up to whole sites.
 
-Each signal pin covers at least two points of the routing grid, which is x = k x 0.48 um on the Metal1 tracks. A gate pad is moved to cover a grid line, then pins grow along a track or over their own gate column. A supply strap can give up contacts to make room for a pin, and where that is impossible a neighbouring contact column moves out by M1.b.
+Each signal pin is a run of Metal1 on one track that reaches two neighbouring points of the block's routing grid (x = k x 0.48 um). The Metal1 landing of the kit's Via1 (0.29 x 0.21 um) fits at both points clear of every other net by M1.b, and no cell Metal2 lies under them.
+
+Router
+------
+
+``yardcells.route`` routes a stick on a graph whose x is topological and whose y is exact. The slots in x are the stick's columns with a free slot between each pair and at both ends. The rows are the six tracks above.
+
+=========  ======================================================  =====================================
+layer      nodes                                                   edges
+=========  ======================================================  =====================================
+GatPoly    each gate, and a pad in the free slot on either side    gate to pad, pad or gate to Metal1
+Cont       each contact position of a diffusion that needs one     diffusion to position to Metal1
+Metal1     every slot on every track, and the two rails            along a track, along a slot, to a rail
+Metal2     free slots on every track, in cells that declare a      Via1 to Metal1, along the slot
+           flip-flop or latch
+=========  ======================================================  =====================================
+
+A diffusion needs a contact when its net is a port or a supply, or reaches another diffusion or a gate. Gates, diffusions and rails are terminals, fixed to their nets. A node's conflict set lists the nodes that may not carry another net while it is used; only off-track contacts have more than themselves in it.
+
+Each net grows as a tree from its first terminal, joining the nearest unreached terminal by a cheapest path, inside its terminals' slots plus two columns on either side, and over the whole cell when that fails. PathFinder then rips up and reroutes every net in a fixed order (supplies, then signals by span) with a rising cost on nodes that two nets share and a history cost on nodes shared before, until no node is shared or 60 rounds have passed. A step along a track costs 10, into a free slot 12, along a slot 25, a contact 10, a poly jog 15, a via 60 and a Metal2 step 30, and ties go to fewer bends, then to the lower node number, so a cell routes the same way on every run.
+
+Pins are chosen after a first routing without them. Each port's candidate runs join the grid point pair k, k + 1 on one track to slots that can be pushed onto them, and a run that would leave another net's terminal without a free Metal1 node is left out. The ports are taken in order of x. Each takes the run that leaves the placed cell narrowest when only its own net is routed again, and when no run fits that way, every net is routed again around the run. For a cell with up to six ports a depth-first search then tries each narrower width in whole sites, with at most 1,200 trials at each width.
+
+Columns are placed left to right after routing, each at the smallest x that keeps its shapes clear of those already placed by the rules (poly and contacts, Activ, Metal1 and Metal2 spacing, Cnt.f, Cnt.e and Gat.d). Shapes of one net, one gate or one diffusion chain may touch, but a gap between poly pieces of one gate is a full Gat.b. The first slot of each pin run is put on the 0.48 um grid and its last slot at least one site further, as is every slot that holds a Via1. A free slot that holds nothing takes the x of the slot before it. Metal1 of one net on neighbouring nodes is always joined, and every Metal1 and Metal2 piece is grown to M1.d and M2.d. Free tracks beside a used diffusion contact take further contacts.
+
+The sticks come ranked by width, channel density and wire length: every arrangement of the chains, each also mirrored. A stick whose channel density exceeds the six tracks, whose fixed terminals clash or which has a net that cannot route even alone is dropped, and the first stick that routes is drawn. Each cell's report in build/reports gives its width, the minimum from the Euler paths, and the kit's cell of the same function where one exists.

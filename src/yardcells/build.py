@@ -187,7 +187,7 @@ def benchmark(names, root=".", repeat=3):
         except (spice.SpiceError, ValueError) as error:
             print(f"case {path.stem}: not read ({error})")
     print(f"{'cell':<26} {'runs':>4} {'CPU-s per layout':>17} {'router rounds':>14} {'pin trials':>11} "
-          f"{'width um':>9} {'shapes':>7}")
+          f"{'width um':>9} {'columns':>8} {'minimum':>8}  kit cell of the same function")
     for name, model in items:
         started = time.process_time()
         try:
@@ -197,8 +197,10 @@ def benchmark(names, root=".", repeat=3):
             print(f"{name:<26} does not route: {error}")
             continue
         per_run = (time.process_time() - started) / repeat
+        match = kit_match(model)
+        same = f"{match[0]} {match[1] / 1000:.2f} um" if match else "-"
         print(f"{name:<26} {repeat:>4} {per_run:>17.3f} {routed.iterations:>14} {routed.trials:>11} "
-              f"{drawing.width / 1000:>9.2f} {drawing.shapes:>7}")
+              f"{drawing.width / 1000:>9.2f} {routed.stick.width:>8} {routed.stick.lower_bound:>8}  {same}")
 
 
 def main(argv):
