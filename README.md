@@ -1,6 +1,6 @@
 # yardcells
 
-yardcells is a standard-cell library for the IHP SG13G2 process and the Python synthesiser that draws it. Each cell is written once as an Hdl21 module in cells/. The synthesiser folds and orders its transistors into shared-diffusion chains, assigns the chains to columns and Metal1 tracks, and draws the layout with KLayout's database, using rule values read from the kit's KLayout DRC deck and LEF files. The cells are sized for the 1.2 V sg13_lv devices and abut the kit's sg13g2_stdcell rows.
+yardcells is a standard-cell library for the IHP SG13G2 process and the Python synthesiser that draws it. Each cell is written once as an Hdl21 module in cells/. The synthesiser folds and orders its transistors into shared-diffusion chains, routes the ranked chains on a grid of poly, Metal1 and Metal2 with PathFinder, places the columns after routing and draws the layout with KLayout's database, using rule values read from the kit's KLayout DRC deck and LEF files. The cells are sized for the 1.2 V sg13_lv devices and abut the kit's sg13g2_stdcell rows.
 
 ## Commands
 
@@ -9,7 +9,7 @@ yardcells is a standard-cell library for the IHP SG13G2 process and the Python s
 | `make` | sets up .venv and builds under build/ the netlist, layout and LEF of every cell, its extracted netlist (`signoff extract`), its Liberty at the tt and ss corners and its Verilog, then places and routes the block of block/ with OpenROAD-flow-scripts |
 | `make check` | builds, runs the unit tests, checks the characterisation's run count against the budget and runs `signoff run signoff/yardcells.toml`; this is the test command |
 
-Other targets: `make update` rebuilds every view and copies the built LEF, Liberty, schematics and Verilog over the committed ones in lef/, lib/, cells/ and verilog/ (run it by hand before a commit that changes them; the Verilog delays are taken from the Liberty it has just copied), `make layout CELLS=NAME` rebuilds only the netlist and GDS of the named cells, `make block` runs only the routed block (doc/block.rst), `make rules` and `make template` print the pitches and the row template derived from the kit, and `make bench` prints the layout time and shape count of each cell (five layouts a cell, CPU seconds) and the characterisation's runs and CPU seconds per table with the projection for the whole library. It also runs the routed block on two cores, pinned with taskset, and prints its wall time and largest process. The characteriser runs one ngspice process per table on every core; `YARDCELLS_JOBS=N` sets the number of workers, which does not change any result.
+Other targets: `make update` rebuilds every view and copies the built LEF, Liberty, schematics and Verilog over the committed ones in lef/, lib/, cells/ and verilog/ (run it by hand before a commit that changes them; the Verilog delays are taken from the Liberty it has just copied), `make layout CELLS=NAME` rebuilds only the netlist and GDS of the named cells, `make block` runs only the routed block (doc/block.rst), `make rules` and `make template` print the pitches and the row template derived from the kit, and `make bench` prints the layout time of each cell and of each case in tests/cases/stick (three layouts each, CPU seconds) with the router's rounds and pin trials, the width, the Euler minimum and the kit's cell of the same function, and the characterisation's runs and CPU seconds per table with the projection for the whole library. It also runs the routed block on two cores, pinned with taskset, and prints its wall time and largest process. The characteriser runs one ngspice process per table on every core; `YARDCELLS_JOBS=N` sets the number of workers, which does not change any result.
 
 ## Requirements
 
@@ -24,7 +24,7 @@ The machine must provide the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python
 | path | contents |
 |---|---|
 | cells/ | Hdl21 cell sources (NAME.py, one per family) and generated schematics (NAME_xN.spice) |
-| src/yardcells/ | rule table, netlist, stick, tracks, layout, views, characterisation (char, ngspice, logic), Liberty, the run budget and the block's platform copy and report |
+| src/yardcells/ | rule table, netlist, stick, router (route/: graph, search, pins), column placement (place), layout, kit cell lookup, views, characterisation (char, ngspice, logic), Liberty, the run budget and the block's platform copy and report |
 | lef/, verilog/ | committed views, written by yardcells.views |
 | lib/ | committed Liberty at tt and ss, written by yardcells.liberty from yardcells.char |
 | block/ | the routed block: RTL, SDC, OpenROAD-flow-scripts design configuration and power grid |
