@@ -82,3 +82,28 @@ Pins are chosen after a first routing without them. Each port's candidate runs j
 Columns are placed left to right after routing, each at the smallest x that keeps its shapes clear of those already placed by the rules (poly and contacts, Activ, Metal1 and Metal2 spacing, Cnt.f, Cnt.e and Gat.d). Shapes of one net, one gate or one diffusion chain may touch, but a gap between poly pieces of one gate is a full Gat.b. The first slot of each pin run is put on the 0.48 um grid and its last slot at least one site further, as is every slot that holds a Via1. A free slot that holds nothing takes the x of the slot before it. Metal1 of one net on neighbouring nodes is always joined, and every Metal1 and Metal2 piece is grown to M1.d and M2.d. Free tracks beside a used diffusion contact take further contacts.
 
 The sticks come ranked by width, channel density and wire length: every arrangement of the chains, each also mirrored. A stick whose channel density exceeds the six tracks, whose fixed terminals clash or which has a net that cannot route even alone is dropped, and the first stick that routes is drawn. Each cell's report in build/reports gives its width, the minimum from the Euler paths, and the kit's cell of the same function where one exists.
+
+Widths
+------
+
+The table was made by ``make bench`` (``yardcells bench``) at commit 449b4b2. Columns are the stick's gate columns plus diffusion breaks, and the minimum is the fewest that any Euler cover of the cell's diffusion graphs allows. The kit's cell is the narrowest of the same function under any renaming of the inputs, taken from the kit's typical Liberty and its LEF.
+
+=================  =========  =======  =======  ===========================  =========
+cell or case       width um   columns  minimum  kit cell                     width um
+=================  =========  =======  =======  ===========================  =========
+ya_cinv2_x1        1.92       2        2        none
+nand2              1.92       2        2        sg13g2_nand2_1               1.92
+nor2               2.40       2        2        sg13g2_nor2_1                1.92
+aoi21              2.88       3        3        sg13g2_a21oi_1               2.40
+oai21              2.88       3        3        sg13g2_o21ai_1               2.40
+aoi22              3.84       4        4        sg13g2_a22oi_1               2.88
+aoi211             3.36       4        4        none
+oai211             4.32       4        4        none
+aoi31              3.36       4        4        none
+aoi32              4.80       5        5        none
+mux2i              6.72       7        5        none
+keeper_cinv        5.28       4        4        none
+transmission       2.40       2        2        none
+=================  =========  =======  =======  ===========================  =========
+
+Every cell routes at its minimum column count except mux2i, whose select inverter adds two breaks. The widths above the kit's come from the pins: each takes two neighbouring grid points on one track, and the search for them stops at its trial cap. The cases crossing7 and oai22_x2 do not route and stand in signoff/pending. Each routed case of tests/cases/stick was run through the kit's KLayout deck (ihp-sg13g2.drc and sg13g2_maximal.drc, flat) at commit 449b4b2 and had no violation.
