@@ -111,10 +111,13 @@ def smallest(lower, intervals, grid):
     return x
 
 
-def place(slots, table, edge, grid, site, on_grid=(), after=None):
+def place(slots, table, edge, grid, site, on_grid=(), after=None, ahead=None):
     """x of every slot; slots is a list of shape lists, on_grid a set of slots to put on the site grid,
-    after maps a slot to the (earlier slot, distance) pairs that it must keep at least."""
+    after maps a slot to the (earlier slot, distance) pairs that it must keep at least, and ahead maps a
+    slot to shapes that stand at a fixed distance right of it (a pin's second access point), placed
+    with the slot and kept clear by every later one."""
     after = after or {}
+    ahead = ahead or {}
     placed = []
     reach = [0]          # greatest right edge among the first k placed shapes
     widest = max((space for space, _ in table.values()), default=0)
@@ -141,7 +144,7 @@ def place(slots, table, edge, grid, site, on_grid=(), after=None):
             else:
                 raise PlaceError(f"slot {index} finds no place on the {site} nm grid")
         xs.append(x)
-        for shape in shapes:
+        for shape in shapes + ahead.get(index, []):
             placed.append((shape.layer, shape.net, shape.tags, shape.shifted(x)))
             reach.append(max(reach[-1], placed[-1][3][2]))
     right = 0
