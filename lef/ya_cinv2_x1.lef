@@ -13,6 +13,7 @@ MACRO ya_cinv2_x1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.2418 ;
     PORT
       LAYER Metal1 ;
         RECT 0.435 1.55 0.595 2.02 ;
@@ -22,6 +23,7 @@ MACRO ya_cinv2_x1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.2418 ;
     PORT
       LAYER Metal1 ;
         RECT 0.88 0.76 1.52 0.92 ;
@@ -31,6 +33,7 @@ MACRO ya_cinv2_x1
   PIN Y
     DIRECTION OUTPUT TRISTATE ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.9858 ;
     PORT
       LAYER Metal1 ;
         RECT 1.36 1.13 1.52 3.07 ;

@@ -134,3 +134,12 @@ def test_candidate_over_the_track_count_is_dropped(kit):
     assert routed.candidate == 1 and "channel density 7 over 6 tracks" in routed.rejected[0]
     with pytest.raises(layout.RoutingError, match="no candidate routes.*channel density 7"):
         layout.route_cell([crowded], table, rows)
+
+
+@pytest.mark.parametrize("name", ["cinv2", "aoi21", "keeper_cinv", "mux2i"])
+def test_metal_and_poly_keep_their_widths(name, kit):
+    table, _ = kit
+    layout_db, drawing, _ = draw(name, kit)
+    for layer, rule in (("Metal1", "M1.a"), ("GatPoly", "Gat.a")):
+        shapes = region(layout_db, drawing.cell, layer, table)
+        assert shapes.width_check(table[rule], False, db.Metrics.Euclidian).is_empty(), (name, layer)

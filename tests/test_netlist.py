@@ -216,6 +216,7 @@ def test_missing_family_source_fails(kit, tmp_path):
     ("ya_nocritical_x1", r"ya_nocritical.py: CRITICAL is not declared"),
     ("ya_nodirection_x1", r"ya_nodirection.py: port A of ya_nodirection_x1 has no direction"),
     ("ya_badcritical_x1", r"ya_badcritical.py: CRITICAL entry \('Y',\) is not a pair"),
+    ("ya_emptycritical_x1", r"ya_emptycritical.py: CRITICAL entry \('', 'Y'\) is not a pair of net names"),
 ])
 def test_incomplete_source_fails(kit, tmp_path, cell_name, message):
     with pytest.raises(netlist.NetlistError, match=message):

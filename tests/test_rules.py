@@ -323,6 +323,26 @@ def test_main_prints_figures(capsys):
     lines = capsys.readouterr().out.splitlines()
     assert re.fullmatch(r"contacted gate pitch +0\.510 um  = Gat\.a \+ 2 Cnt\.f \+ Cnt\.a", lines[0])
     assert len(lines) == 3
+    # every name, the longest too, stands two spaces clear of its value, and the values line up
+    for line in lines:
+        assert re.fullmatch(r"[a-z ]*[a-z]  +\d\.\d{3} um  = .+", line), line
+    assert len({re.search(r"\d\.\d{3} um", line).start() for line in lines}) == 1
+
+
+def test_escaped_quote_stays_in_its_string():
+    code, strings, open_string = rules._blank_strings('x = "a\\"b" + y')
+    assert strings == ['a\\"b'] and not open_string
+    assert code.endswith("+ y")
+
+
+def test_only_datatype_zero_names_a_layer(tmp_path):
+    reader = rules._DeckReader(lambda name: None)
+    reader.read_blocks(tmp_path / "layers.drc", [
+        "metal_drw = source.polygons('8/0')",
+        "metal_pin = source.polygons('8/2')",
+        "via_pin = source.polygons('19/2')",
+    ])
+    assert reader.canonical == {8: "metal_drw"}
 
 
 def test_main_reports_missing_kit(tmp_path, capsys):

@@ -48,3 +48,31 @@ def test_lef_marks_three_state_output_and_supplies():
     assert "DIRECTION OUTPUT TRISTATE ;" in text
     assert "USE GROUND ;" in text and "USE POWER ;" in text
     assert text.count("SHAPE ABUTMENT ;") == 2
+
+
+def test_lef_antenna_areas_match_the_devices():
+    # A and B each drive a 1.12 um PMOS and a 0.74 um NMOS gate of 0.13 um length
+    table = rules.load()
+    rows = template.single(table)
+    cell = spice.read(ROOT / "cells" / "ya_cinv2_x1.spice")
+    routed = layout.route_cell(stick.candidates(cell, rows.max_pmos, rows.max_nmos), table, rows)
+    _, drawing = layout.draw(routed.stick, routed.graph, routed.route, table, rows)
+    text = views.lef(cell, drawing, rows)
+    gate = 1.12 * 0.13 + 0.74 * 0.13
+    for pin in ("A", "B"):
+        block = text[text.index(f"PIN {pin}"):text.index(f"END {pin}")]
+        value = float(block.split("ANTENNAGATEAREA")[1].split(";")[0])
+        assert value == pytest.approx(gate, rel=0.01)
+        assert "ANTENNADIFFAREA" not in block
+    # Y's drains run from the poly edge of B to the diffusion end beyond Y's contacts, in both fingers
+    block = text[text.index("PIN Y"):text.index("END Y")]
+    value = float(block.split("ANTENNADIFFAREA")[1].split(";")[0])
+    g = layout.Geometry(table)
+    length = (drawing.columns[4] + g.contact_column) - (drawing.columns[3] + table["Gat.a"] // 2)
+    assert value == pytest.approx(length / 1000 * (1.12 + 0.74), rel=0.01)
+    assert "ANTENNAGATEAREA" not in block
+
+
+def test_antenna_area_written_in_square_microns():
+    assert views._area(241800) == "0.2418"
+    assert views._area(1000000) == "1.0"

@@ -206,10 +206,6 @@ def benchmark(names, root=".", repeat=3):
 def main(argv):
     command = argv[0] if argv else "build"
     names = [a for a in argv[1:] if not a.startswith("-")] or CELLS
-    unknown = [n for n in names if n not in CELLS]
-    if unknown:
-        print(f"yardcells: unknown cells {unknown}", file=sys.stderr)
-        return 2
     if command == "build":
         build(names)
     elif command == "layout":
@@ -219,6 +215,7 @@ def main(argv):
     elif command == "bench":
         benchmark(names)
     else:
-        print(f"yardcells: unknown command {command}", file=sys.stderr)
+        print(f"yardcells: unknown command {command}; commands are build, layout, update, bench, rules, "
+              f"template, budget, block and netlist", file=sys.stderr)
         return 2
     return 0

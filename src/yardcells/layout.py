@@ -25,6 +25,8 @@ class Drawing:
     columns: list = field(default_factory=list)    # x of each stick column
     slots: list = field(default_factory=list)      # x of each routing slot
     shapes: int = 0
+    gate_area: dict = field(default_factory=dict)  # net -> nm2 of gate (poly over Activ) it drives
+    drain_area: dict = field(default_factory=dict)  # net -> nm2 of diffusion it connects
 
 
 class Geometry:
@@ -120,6 +122,7 @@ class Shapes:
         self.contact_ys = {}               # diffusion node -> [contact centre y]
         self.grid_slots = set()
         self.after = {}
+        self.ahead = {}
 
     def add(self, slot, layer, net, left, bottom, right, top, tags=()):
         self.slots[slot].append(placer.Shape(layer, net, frozenset(tags), int(left), int(bottom), int(right),
@@ -180,13 +183,17 @@ class Shapes:
                             self.add(graph.slot_of(index), "Activ", None, -g.contact_column, part[0],
                                      g.contact_column, part[1], {chain, ("finger", row, i)})
 
-        # pin access points: the first slot of each run on the grid, the second one site on
+        # pin access points: the first slot of each run on the grid, the second one site on, where the
+        # run must reach
+        site = self.template.site_width
         for net, (first, last, track) in sorted(self.routed.pins.items()):
             self.grid_slots.add(first)
-            self.after.setdefault(last, []).append((first, self.template.site_width))
-            for slot in (first, last):
-                self.add(slot, "Access", net, -g.landing_x, self.y(track) - g.landing_y, g.landing_x,
-                         self.y(track) + g.landing_y)
+            self.after.setdefault(last, []).append((first, site))
+            self.add(first, "Access", net, -g.landing_x, self.y(track) - g.landing_y, g.landing_x,
+                     self.y(track) + g.landing_y)
+            self.ahead.setdefault(first, []).append(placer.Shape(
+                "Access", net, frozenset(), site - g.landing_x, self.y(track) - g.landing_y,
+                site + g.landing_x, self.y(track) + g.landing_y))
         return self
 
     def neighbours(self, net):
@@ -346,7 +353,8 @@ def arrange(stick, graph, routed, rules, template):
     shapes = Shapes(graph, routed, template, g, stick.cell).build()
     site = template.site_width
     try:
-        xs, right = placer.place(shapes.slots, table, edges, g.grid, site, shapes.grid_slots, shapes.after)
+        xs, right = placer.place(shapes.slots, table, edges, g.grid, site, shapes.grid_slots, shapes.after,
+                                 shapes.ahead)
     except placer.PlaceError as error:
         raise LayoutError(f"{stick.cell.name}: {error}") from None
     for net, (first, _, _) in routed.pins.items():
@@ -480,7 +488,42 @@ def draw(stick, graph, routed, rules, template, layout=None):
                       columns=[xs[graph.slot_of(i)] for i in range(len(columns))], slots=xs)
     drawing.contacts = {(graph.keys[n][1], graph.keys[n][2]): len(ys) for n, ys in shapes.contact_ys.items()}
     drawing.shapes = sum(top.shapes(index).size() for index in layout.layer_indexes())
+    drawing.gate_area, drawing.drain_area = antenna_areas(top, active, poly, columns, xs, graph, template)
     return layout, drawing
+
+
+def antenna_areas(top, active, poly, columns, xs, graph, template):
+    """Gate area under each gate net's poly and diffusion area of each diffusion net, from the drawn
+    shapes: the channel is poly over Activ, and each diffusion is a piece of Activ outside the poly."""
+    diffusion = db.Region(top.shapes(active)).merged()
+    gates = db.Region(top.shapes(poly)).merged()
+    gate_area, drain_area = {}, {}
+    for index, column in enumerate(columns):
+        if column.kind != "gate":
+            continue
+        net = column.p if column.p is not None else column.n
+        x = xs[graph.slot_of(index)]
+        line = db.Region(db.Box(x - 1, template.nmos_bottom - 1, x + 1, template.pmos_top + 1))
+        channel = diffusion & gates.interacting(line)
+        channel = channel & db.Region(db.Box(x - template.site_width, 0, x + template.site_width, template.height))
+        # only the channel of this gate, not of a neighbour's poly reached through a shared pad
+        area = sum(polygon.area() for polygon in (channel.interacting(line)).each())
+        gate_area[net] = gate_area.get(net, 0) + area
+    pieces = (diffusion - gates).merged()
+    for index, column in enumerate(columns):
+        if column.kind != "diff":
+            continue
+        x = xs[graph.slot_of(index)]
+        for row in ("p", "n"):
+            net = getattr(column, row)
+            if net is None:
+                continue
+            low, high = (template.pmos_bottom, template.pmos_top) if row == "p" else \
+                (template.nmos_bottom, template.nmos_top)
+            probe = db.Region(db.Box(x - 1, low, x + 1, high))
+            for polygon in pieces.interacting(probe).each():
+                drain_area[net] = drain_area.get(net, 0) + polygon.area()
+    return gate_area, drain_area
 
 
 def _reach(xs, graph, columns, contacted, index, row, side, g):

@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import sys
+import traceback
 from pathlib import Path
 
 from . import spice
@@ -49,7 +50,12 @@ def _load_source(path):
         raise NetlistError(f"{path}: no such cell source")
     spec = importlib.util.spec_from_file_location(f"yardcells_cells_{path.stem}", path)
     source = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(source)
+    try:
+        spec.loader.exec_module(source)
+    except SyntaxError as error:
+        raise NetlistError(f"{path}:{error.lineno}: {error.msg}") from error
+    except Exception as error:
+        raise NetlistError(f"{path}:{_line_in(path, error)}: {type(error).__name__}: {error}") from error
 
     for item, kind in DECLARATIONS.items():
         if not hasattr(source, item):
@@ -59,6 +65,15 @@ def _load_source(path):
         if not valid:
             raise NetlistError(f"{path}: {item} is not a {getattr(kind, '__name__', kind)}")
     return source
+
+
+def _line_in(path, error):
+    """The last line of the cell source that the failure passed through."""
+    found = "?"
+    for frame in traceback.extract_tb(error.__traceback__):
+        if Path(frame.filename).resolve() == Path(path).resolve():
+            found = frame.lineno
+    return found
 
 
 def _expressions(declared, item, path, allowed):

@@ -22,6 +22,11 @@ def _rects(region):
     return sorted(rects, key=lambda r: (r[1], r[0], r[3], r[2]))
 
 
+def _area(nm2):
+    text = f"{nm2 / 1e6:.6f}".rstrip("0")
+    return text + "0" if text.endswith(".") else text
+
+
 def lef(cell_model, drawing, template):
     name = cell_model.name
     lines = [
@@ -45,6 +50,10 @@ def lef(cell_model, drawing, template):
         if port.use == "signal" and port.name in cell_model.three_state:
             direction = "OUTPUT TRISTATE"
         lines += [f"  PIN {port.name}", f"    DIRECTION {direction} ;", f"    USE {port.use.upper()} ;"]
+        if port.use == "signal" and port.direction == "input" and port.name in drawing.gate_area:
+            lines.append(f"    ANTENNAGATEAREA {_area(drawing.gate_area[port.name])} ;")
+        if port.use == "signal" and port.direction == "output" and port.name in drawing.drain_area:
+            lines.append(f"    ANTENNADIFFAREA {_area(drawing.drain_area[port.name])} ;")
         if port.use != "signal":
             lines.append("    SHAPE ABUTMENT ;")
         lines += ["    PORT", "      LAYER Metal1 ;"]
@@ -61,7 +70,7 @@ def lef(cell_model, drawing, template):
                 obstruction.insert(box)
     # every Metal2 shape is an obstruction, a port's too: the block's router lands on Metal1 only
     second = db.Region()
-    for boxes in getattr(drawing, "metal2", {}).values():
+    for boxes in drawing.metal2.values():
         for box in boxes:
             second.insert(box)
     if not obstruction.is_empty() or not second.is_empty():
