@@ -1,0 +1,304 @@
+"""Sizing runs of a flip-flop on its schematic: master write time and state retention."""
+
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import ngspice
+
+WRITE_LIMIT_PS = 500
+RETENTION_FRACTION = 0.10
+HOLD_US = 50
+
+# where each flip-flop keeps its state: the master pair, the slave pair, and the output
+STORAGE = {
+    "ya_acff": {"master": ("m", "mb"), "slave": ("s", "sb"), "output": "Q"},
+}
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Condition:
+    process: str
+    vdd: float
+    temp: float
+
+    @property
+    def section(self):
+        return f"mos_{self.process}"
+
+    @property
+    def label(self):
+        return f"{self.process} {self.vdd:.2f} V {self.temp:g} C"
+
+
+WRITE_CONDITIONS = [
+    Condition("tt", 1.20, 27),
+    Condition("ss", 1.08, -40), Condition("ss", 1.08, 125),
+    Condition("sf", 1.08, -40), Condition("sf", 1.08, 125),
+    Condition("fs", 1.08, -40), Condition("fs", 1.08, 125),
+]
+RETENTION_CONDITIONS = [Condition("ss", 1.08, 125), Condition("sf", 1.08, 125), Condition("fs", 1.08, 125)]
+
+# D steps up at RISE_AT and down at FALL_AT, with CK low throughout
+RISE_AT_NS = 2.0
+FALL_AT_NS = 6.0
+EDGE_PS = 20
+WRITE_STOP_NS = 10.0
+WRITE_STEP_PS = 1
+HOLD_STEP_NS = 5
+
+
+def storage(cell_name):
+    family = cell_name.rsplit("_x", 1)[0]
+    if family not in STORAGE:
+        raise SizingError(f"{cell_name}: no storage nodes are known for sizing runs")
+    return STORAGE[family]
+
+
+def schematic(cell_name, root="."):
+    path = Path(root) / "cells" / f"{cell_name}.spice"
+    if not path.is_file():
+        raise SizingError(f"{path}: no schematic; run yardcells netlist {cell_name} --update")
+    return path.read_text()
+
+
+def _header(title, condition, found_kit, netlist):
+    return [
+        f"* {title}",
+        f".lib '{found_kit.mos_library()}' {condition.section}",
+        f".temp {condition.temp:g}",
+        netlist,
+        f"vdd vdd 0 {condition.vdd:g}",
+        "vss vss 0 0",
+    ]
+
+
+def write_deck(cell_name, netlist, condition, found_kit):
+    nodes = storage(cell_name)
+    master, other = nodes["master"]
+    vdd = condition.vdd
+    rise, fall, edge = RISE_AT_NS, FALL_AT_NS, EDGE_PS / 1000
+    lines = _header(f"{cell_name} master write at {condition.label}", condition, found_kit, netlist)
+    lines += [
+        "vck ck 0 0",
+        f"vd d 0 pwl(0 0 {rise}n 0 {rise + edge:g}n {vdd:g} {fall}n {vdd:g} {fall + edge:g}n 0)",
+        f"xdut d ck q vdd vss {cell_name}",
+        "cq q 0 2f",
+        f".ic v(xdut.{master})=0 v(xdut.{other})={vdd:g}",
+        f".tran {WRITE_STEP_PS}p {WRITE_STOP_NS}n",
+        ".control",
+        "run",
+        f"wrdata write.txt v(d) v(xdut.{master})",
+        "echo yc done",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_samples(path):
+    """Time and the two written vectors from an ngspice wrdata file; a row that is not four numbers fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"{path}: ngspice wrote no samples")
+    times, first, second = [], [], []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise SizingError(f"{path}:{number}: unreadable sample '{line.strip()}'") from None
+        if len(values) != 4 or values[0] != values[2]:
+            raise SizingError(f"{path}:{number}: expected time, value, time, value")
+        times.append(values[0])
+        first.append(values[1])
+        second.append(values[3])
+    if len(times) < 2:
+        raise SizingError(f"{path}: fewer than two samples")
+    return times, first, second
+
+
+def crossing(times, values, level, rising, after):
+    """First time after AFTER at which VALUES passes LEVEL in the given sense, or None."""
+    for index in range(1, len(times)):
+        if times[index] < after:
+            continue
+        before, now = values[index - 1], values[index]
+        if (rising and before < level <= now) or (not rising and before > level >= now):
+            fraction = (level - before) / (now - before)
+            return times[index - 1] + fraction * (times[index] - times[index - 1])
+    return None
+
+
+def write_times(times, data, master, vdd):
+    """Delays in ps from D to the master node, rising and falling, at half the supply; None where the
+    master node never follows."""
+    half = vdd / 2
+    found = []
+    for rising, start in ((True, RISE_AT_NS * 1e-9), (False, FALL_AT_NS * 1e-9)):
+        cause = crossing(times, data, half, rising, start)
+        if cause is None:
+            raise SizingError(f"D never crosses {half:g} V after {start * 1e9:g} ns")
+        effect = crossing(times, master, half, rising, cause)
+        found.append(None if effect is None else (effect - cause) * 1e12)
+    return tuple(found)
+
+
+def hold_deck(cell_name, netlist, condition, found_kit, clock_high, stored):
+    """CK stopped high or low with D opposite to the stored value for HOLD_US."""
+    nodes = storage(cell_name)
+    vdd = condition.vdd
+    level = vdd if stored else 0.0
+    master, master_bar = nodes["master"]
+    slave, slave_bar = nodes["slave"]
+    watched = watched_nodes(cell_name, clock_high)
+    lines = _header(f"{cell_name} retention, CK {'high' if clock_high else 'low'}, {int(stored)} stored, "
+                    f"at {condition.label}", condition, found_kit, netlist)
+    lines += [
+        f"vck ck 0 {vdd if clock_high else 0:g}",
+        f"vd d 0 pwl(0 {level:g} 1n {level:g} 1.02n {vdd - level:g})",
+        f"xdut d ck q vdd vss {cell_name}",
+        "cq q 0 2f",
+        f".ic v(xdut.{master})={level:g} v(xdut.{master_bar})={vdd - level:g} "
+        f"v(xdut.{slave})={level:g} v(xdut.{slave_bar})={vdd - level:g} v(q)={level:g}",
+        f".tran 1n {HOLD_US}u 0 {HOLD_STEP_NS}n",
+        ".control",
+        "run",
+    ]
+    for index, node in enumerate(watched):
+        vector = "v(q)" if node == nodes["output"] else f"v(xdut.{node})"
+        lines += [f"meas tran low{index} min {vector} from=5n", f"meas tran high{index} max {vector} from=5n",
+                  f"echo yc node {node} $&low{index} $&high{index}"]
+    lines += ["echo yc done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def watched_nodes(cell_name, clock_high):
+    """Nodes that hold state: with CK high the master and the slave, with CK low the slave (the master
+    then follows D)."""
+    nodes = storage(cell_name)
+    found = list(nodes["slave"]) + [nodes["output"]]
+    return (list(nodes["master"]) + found) if clock_high else found
+
+
+def drifts(lines, cell_name, clock_high, stored, vdd):
+    """Largest move of each watched node from its stored level, in V."""
+    nodes = storage(cell_name)
+    expected = {}
+    for node in watched_nodes(cell_name, clock_high):
+        true_side = node in (nodes["master"][0], nodes["slave"][0], nodes["output"])
+        expected[node] = vdd if stored == true_side else 0.0
+    found = {}
+    for fields in lines:
+        if len(fields) != 4 or fields[0] != "node":
+            raise SizingError(f"unexpected output line {' '.join(fields)}")
+        node = fields[1]
+        if node not in expected:
+            raise SizingError(f"output names node {node}, which is not watched")
+        low, high = ngspice.number(fields[2], node), ngspice.number(fields[3], node)
+        found[node] = max(abs(low - expected[node]), abs(high - expected[node]))
+    missing = sorted(set(expected) - set(found))
+    if missing:
+        raise SizingError(f"no result for nodes {missing}")
+    return found
+
+
+@dataclass
+class WriteResult:
+    condition: Condition
+    rise_ps: float | None
+    fall_ps: float | None
+
+    @property
+    def met(self):
+        return all(value is not None and value <= WRITE_LIMIT_PS for value in (self.rise_ps, self.fall_ps))
+
+
+@dataclass
+class HoldResult:
+    condition: Condition
+    clock_high: bool
+    stored: bool
+    drift: dict
+
+    @property
+    def worst(self):
+        return max(self.drift.items(), key=lambda item: (item[1], item[0]))
+
+    @property
+    def met(self):
+        return self.worst[1] <= RETENTION_FRACTION * self.condition.vdd
+
+
+def run_write(cell_name, netlist, condition, found_kit, folder):
+    run = ngspice.run(write_deck(cell_name, netlist, condition, found_kit), folder, found_kit)
+    if run.lines:
+        raise SizingError(f"{folder}: unexpected output {run.lines[0]}")
+    times, data, master = read_samples(Path(folder) / "write.txt")
+    return WriteResult(condition, *write_times(times, data, master, condition.vdd))
+
+
+def run_hold(cell_name, netlist, condition, found_kit, folder, clock_high, stored):
+    run = ngspice.run(hold_deck(cell_name, netlist, condition, found_kit, clock_high, stored), folder, found_kit)
+    return HoldResult(condition, clock_high, stored,
+                      drifts(run.lines, cell_name, clock_high, stored, condition.vdd))
+
+
+def study(cell_name, root=".", jobs=None):
+    root = Path(root)
+    netlist = schematic(cell_name, root)
+    found_kit = ngspice.kit()
+    folder = root / "build" / "sizing" / cell_name
+    jobs = jobs or int(os.environ.get("YARDCELLS_JOBS") or os.cpu_count() or 1)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        writes = [pool.submit(run_write, cell_name, netlist, condition, found_kit,
+                              folder / f"write_{condition.process}_{condition.temp:g}")
+                  for condition in WRITE_CONDITIONS]
+        holds = [pool.submit(run_hold, cell_name, netlist, condition, found_kit,
+                             folder / f"hold_{condition.process}_{condition.temp:g}_{int(high)}{int(stored)}",
+                             high, stored)
+                 for condition in RETENTION_CONDITIONS for high in (True, False) for stored in (False, True)]
+        return [future.result() for future in writes], [future.result() for future in holds]
+
+
+def _ps(value):
+    return "never" if value is None else f"{value:.0f}"
+
+
+def table(writes, holds):
+    lines = [f"master write, D to the master node at half supply (limit {WRITE_LIMIT_PS} ps)",
+             f"{'condition':<22} {'D rise ps':>10} {'D fall ps':>10}  result"]
+    for result in writes:
+        lines.append(f"{result.condition.label:<22} {_ps(result.rise_ps):>10} {_ps(result.fall_ps):>10}  "
+                     f"{'met' if result.met else 'NOT MET'}")
+    lines += ["", f"retention over {HOLD_US} us, D opposite to the stored value "
+                  f"(limit {RETENTION_FRACTION:.0%} of the supply)",
+              f"{'condition':<22} {'CK':>4} {'stored':>6} {'worst node':>10} {'moved mV':>9}  result"]
+    for result in holds:
+        node, drift = result.worst
+        lines.append(f"{result.condition.label:<22} {'high' if result.clock_high else 'low':>4} "
+                     f"{int(result.stored):>6} {node:>10} {drift * 1000:>9.1f}  {'met' if result.met else 'NOT MET'}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    cell_name = argv[0] if argv else "ya_acff_x1"
+    writes, holds = study(cell_name)
+    text = table(writes, holds)
+    print(text, end="")
+    report = Path("build") / "reports" / f"{cell_name}_sizing.txt"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(text)
+    failed = [r for r in writes + holds if not r.met]
+    if failed:
+        print(f"yardcells: {cell_name}: {len(failed)} sizing rows not met", file=sys.stderr)
+        return 1
+    return 0

@@ -1,0 +1,124 @@
+from pathlib import Path
+
+import pytest
+
+from yardcells import ngspice, sizing
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "sizing"
+TT = sizing.Condition("tt", 1.20, 27)
+
+
+@pytest.mark.parametrize("values, rising, expected", [
+    ([0.0, 0.4, 0.8], True, 1.5),
+    ([0.8, 0.4, 0.0], False, 1.5),
+    ([0.0, 0.1, 0.2], True, None),
+    ([0.8, 0.4, 0.0], True, None),
+])
+def test_crossing(values, rising, expected):
+    found = sizing.crossing([0.0, 1.0, 2.0], values, 0.6 if rising else 0.2, rising, 0.0)
+    assert found == (None if expected is None else pytest.approx(expected))
+
+
+def test_crossing_ignores_what_comes_before():
+    times, values = [0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 0.0, 1.0]
+    assert sizing.crossing(times, values, 0.5, True, 1.5) == pytest.approx(2.5)
+
+
+def test_master_that_never_follows_is_a_failure_not_a_number():
+    times = [i * 1e-10 for i in range(120)]
+    data = [0.0 if t < 2.01e-9 else (1.2 if t < 6.01e-9 else 0.0) for t in times]
+    master = [0.1] * len(times)
+    rise, fall = sizing.write_times(times, data, master, 1.2)
+    assert rise is None
+    result = sizing.WriteResult(TT, rise, fall)
+    assert not result.met
+
+
+@pytest.mark.parametrize("rise, fall, met", [(500, 100, True), (501, 100, False), (100, 501, False),
+                                             (100, None, False)])
+def test_write_limit(rise, fall, met):
+    assert sizing.WriteResult(TT, rise, fall).met is met
+
+
+def test_data_that_never_steps_fails():
+    times = [i * 1e-10 for i in range(100)]
+    with pytest.raises(sizing.SizingError, match="D never crosses"):
+        sizing.write_times(times, [0.0] * 100, [0.0] * 100, 1.2)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("0 0 0 0\n1e-9 0.1 1e-9 nan?\n", "unreadable sample"),
+    ("0 0 0\n", "expected time, value"),
+    ("0 0 1 0\n", "expected time, value"),
+    ("0 0 0 0\n", "fewer than two samples"),
+])
+def test_garbled_samples_fail(tmp_path, text, message):
+    path = tmp_path / "write.txt"
+    path.write_text(text)
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.read_samples(path)
+
+
+def test_missing_samples_fail(tmp_path):
+    with pytest.raises(sizing.SizingError, match="no samples"):
+        sizing.read_samples(tmp_path / "write.txt")
+
+
+def test_drifts_from_the_stored_level():
+    lines = [["node", "m", "0.0", "0.01"], ["node", "mb", "1.05", "1.08"], ["node", "s", "-0.002", "0.0"],
+             ["node", "sb", "1.08", "1.08"], ["node", "Q", "0.0", "0.0"]]
+    found = sizing.drifts(lines, "ya_acff_x1", True, False, 1.08)
+    assert found["m"] == pytest.approx(0.01) and found["mb"] == pytest.approx(0.03)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_node_in_both_orders(order):
+    drift = dict(list({"m": 0.002, "mb": 0.120}.items())[::order])
+    result = sizing.HoldResult(sizing.Condition("ss", 1.08, 125), True, False, drift)
+    assert result.worst == ("mb", 0.120)
+    assert not result.met
+
+
+def test_retention_limit_just_past():
+    condition = sizing.Condition("ss", 1.08, 125)
+    assert sizing.HoldResult(condition, True, False, {"m": 0.108}).met
+    assert not sizing.HoldResult(condition, True, False, {"m": 0.1081}).met
+
+
+@pytest.mark.parametrize("lines, message", [
+    ([["node", "m", "0.0"]], "unexpected output line"),
+    ([["node", "zz", "0.0", "0.0"]], "not watched"),
+    ([["node", "m", "0.0", "0.0"]], "no result for nodes"),
+    ([["node", "m", "x", "0.0"]], "not a number"),
+])
+def test_garbled_hold_output_fails(lines, message):
+    with pytest.raises((sizing.SizingError, ngspice.SimulationError), match=message):
+        sizing.drifts(lines, "ya_acff_x1", True, False, 1.08)
+
+
+def test_unknown_flip_flop_fails():
+    with pytest.raises(sizing.SizingError, match="no storage nodes"):
+        sizing.storage("ya_cinv2_x1")
+
+
+def test_write_at_typical_against_a_second_simulation(tmp_path):
+    # the sizing run's own samples against ngspice's measure on a deck written apart, at a finer step
+    found_kit = ngspice.kit()
+    netlist = sizing.schematic("ya_acff_x1", ROOT)
+    result = sizing.run_write("ya_acff_x1", netlist, TT, found_kit, tmp_path / "sizing")
+    assert result.met
+    deck = (CASES / "write_tt.sp").read_text().replace(
+        ".temp 27", f".lib '{found_kit.mos_library()}' mos_tt\n.temp 27\n{netlist}")
+    second = ngspice.run(deck, tmp_path / "second", found_kit)
+    rise, fall = (ngspice.number(value, "write") * 1e12 for value in second.lines[0][1:])
+    assert result.rise_ps == pytest.approx(rise, rel=0.05)
+    assert result.fall_ps == pytest.approx(fall, rel=0.05)
+    assert rise < fall
+
+
+def test_garbled_deck_fails(tmp_path):
+    found_kit = ngspice.kit()
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run("* garbled\nxdut d ck q vdd vss nokit_cell\n.tran 1p 1n\n.control\nrun\necho yc done\n"
+                    ".endc\n.end\n", tmp_path, found_kit)
