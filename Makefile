@@ -5,7 +5,7 @@ YARDCELLS := PYTHONPATH=src $(PY) -m yardcells
 CELLS ?= ya_cinv2_x1
 CONFIG := signoff/yardcells.toml
 
-.PHONY: all block layout update check test signoff bench rules template clean
+.PHONY: all block layout update check test signoff bench sizing rules template clean
 
 all: $(VENV)/installed
 	$(YARDCELLS) build $(CELLS)
@@ -35,6 +35,9 @@ bench: all
 	$(YARDCELLS) bench $(CELLS)
 	$(YARDCELLS) budget
 	taskset -c 0,1 $(YARDCELLS) block --jobs 2
+
+sizing: $(VENV)/installed
+	$(YARDCELLS) sizing ya_acff_x1
 
 rules template: $(VENV)/installed
 	$(YARDCELLS) $@

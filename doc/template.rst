@@ -81,7 +81,7 @@ Pins are chosen after a first routing without them. Each port's candidate runs j
 
 Columns are placed left to right after routing, each at the smallest x that keeps its shapes clear of those already placed by the rules (poly and contacts, Activ, Metal1 and Metal2 spacing, Cnt.f, Cnt.e and Gat.d). Shapes of one net, one gate or one diffusion chain may touch, but a gap between poly pieces of one gate is a full Gat.b. The first slot of each pin run is put on the 0.48 um grid and its last slot at least one site further, as is every slot that holds a Via1. A free slot that holds nothing takes the x of the slot before it. Metal1 of one net on neighbouring nodes is always joined, and every Metal1 and Metal2 piece is grown to M1.d and M2.d. Free tracks beside a used diffusion contact take further contacts.
 
-The sticks come ranked by width, channel density and wire length: every arrangement of the chains, each also mirrored. A stick whose channel density exceeds the six tracks, whose fixed terminals clash or which has a net that cannot route even alone is dropped, and the first stick that routes is drawn. Each cell's report in build/reports gives its width, the minimum from the Euler paths, and the kit's cell of the same function where one exists.
+The sticks come ranked by width, channel density and wire length: every arrangement of the chains, each also mirrored. A stick in which more signal nets pass one column (spanning it with neither a diffusion nor a gate there) than there are tracks, whose fixed terminals clash, or which has a net that cannot route even alone is dropped, and the first stick that routes is drawn. Each cell's report in build/reports gives its width, the minimum from the Euler paths, and the kit's cell of the same function where one exists.
 
 Widths
 ------
@@ -106,4 +106,4 @@ keeper_cinv        5.28       4        4        none
 transmission       2.40       2        2        none
 =================  =========  =======  =======  ===========================  =========
 
-Every cell routes at its minimum column count except mux2i, whose select inverter adds two breaks. The widths above the kit's come from the pins: each takes two neighbouring grid points on one track, and the search for them stops at its trial cap. The cases crossing7 and oai22_x2 do not route and stand in signoff/pending. Each routed case of tests/cases/stick was run through the kit's KLayout deck (ihp-sg13g2.drc and sg13g2_maximal.drc, flat) at commit 449b4b2 and had no violation.
+Every cell routes at its minimum column count except mux2i, whose select inverter adds two breaks. The widths above the kit's come from the pins: each takes two neighbouring grid points on one track, and the search for them stops at its trial cap. The cases crossing7 and oai22_x2, and acff and acff_blocks (ya_acff_x1 flat and with its master and slave as sub-blocks), do not route and stand in signoff/pending. Each routed case of tests/cases/stick was run through the kit's KLayout deck (ihp-sg13g2.drc and sg13g2_maximal.drc, flat) at commit 449b4b2 and had no violation.

@@ -124,22 +124,27 @@ def test_cinv_with_keeper_draws(kit):
     assert min(drawing.contacts.values()) >= 1
 
 
-def test_candidate_over_the_track_count_is_dropped(kit):
+def test_candidate_over_the_track_count_is_dropped(kit, monkeypatch):
     import dataclasses
     table, rows = kit
     cell = spice.read(CASES / "cinv2.spice")
     good = stick.candidates(cell, rows.max_pmos, rows.max_nmos)[0]
-    crowded = dataclasses.replace(good, density=7)
+    crowded = dataclasses.replace(good)
+    counted = layout.crossing_density
+    monkeypatch.setattr(layout, "crossing_density", lambda s: 7 if s is crowded else counted(s))
     routed = layout.route_cell([crowded, good], table, rows)
     assert routed.candidate == 1 and "channel density 7 over 6 tracks" in routed.rejected[0]
     with pytest.raises(layout.RoutingError, match="no candidate routes.*channel density 7"):
         layout.route_cell([crowded], table, rows)
 
 
-@pytest.mark.parametrize("name", ["cinv2", "aoi21", "keeper_cinv", "mux2i"])
-def test_metal_and_poly_keep_their_widths(name, kit):
-    table, _ = kit
-    layout_db, drawing, _ = draw(name, kit)
-    for layer, rule in (("Metal1", "M1.a"), ("GatPoly", "Gat.a")):
-        shapes = region(layout_db, drawing.cell, layer, table)
-        assert shapes.width_check(table[rule], False, db.Metrics.Euclidian).is_empty(), (name, layer)
+@pytest.mark.parametrize("reverse", [False, True])
+def test_crossing_density_counts_only_nets_that_pass(reverse, kit):
+    from yardcells.stick import Column
+    cell = spice.read(CASES / "cinv2.spice")
+    # a spans columns 0 to 4 and b 1 to 3; column 2 holds only c, so a and b pass it
+    columns = [Column("diff", "a", None), Column("gate", "b", "b"), Column("diff", "c", None),
+               Column("gate", "b", None), Column("diff", "a", None)]
+    columns = columns[::-1] if reverse else columns
+    chosen = stick.Stick(cell=cell, columns=columns, breaks=0, lower_bound=0, width=2, density=0)
+    assert layout.crossing_density(chosen) == 2

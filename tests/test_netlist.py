@@ -226,3 +226,21 @@ def test_incomplete_source_fails(kit, tmp_path, cell_name, message):
 def test_bare_width_in_source_is_refused(kit, tmp_path):
     with pytest.raises(spice.SpiceError, match=r"ya_bare_x1.spice:\d+: size '0.74' is 740000000 nm"):
         netlist.load("ya_bare_x1", SOURCES, path="hdl21", build=tmp_path)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("* flip_flop IQ clocked_on CK", "cannot read flip_flop line"),
+    ("* flip_flop IQ clocked_on CK next_state E", "flip_flop IQ names E, which is not a pin"),
+])
+def test_garbled_flip_flop_line_fails(tmp_path, line, message):
+    text = (ROOT / "cells" / "ya_acff_x1.spice").read_text()
+    path = tmp_path / "ya_acff_x1.spice"
+    path.write_text(text.replace("* flip_flop IQ clocked_on CK next_state D", line))
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.read(path)
+
+
+def test_flip_flop_declaration_reaches_the_model():
+    cell = spice.read(ROOT / "cells" / "ya_acff_x1.spice")
+    assert cell.flip_flop == {"IQ": {"clocked_on": "CK", "next_state": "D"}}
+    assert cell.function == {"Q": "IQ"}

@@ -15,8 +15,12 @@ ROUTED = ["aoi21", "aoi211", "aoi22", "aoi31", "aoi32", "chain_p_star_n", "cinv2
           "transmission"]
 # known misses, listed in signoff/pending with their causes
 MISSES = {
+    "acff": "PathFinder still shares 47 nodes after 60 rounds: CK's six gates and the master nodes m and mb "
+            "are spread over the whole stick",
+    "acff_blocks": "PathFinder still shares 14 to 19 nodes after 60 rounds with the master and the slave as "
+                   "sub-blocks",
     "crossing7": "PathFinder does not converge: every pair of its inverter outputs crosses on Metal1 alone",
-    "oai22_x2": "every ranked stick has a channel density of 8 over the 6 tracks",
+    "oai22_x2": "every ranked stick has seven nets passing one column, over the 6 tracks",
 }
 # inputs of the stick tests that no template row can hold
 STICK_ONLY = ["nand2_wide", "nand4_x4", "uneven", "star_n", "two_stars_n"]

@@ -9,6 +9,8 @@ from pathlib import Path
 from . import char, kit, layout, liberty, netlist, rules as rule_table, spice, stick, template as rows, views
 
 CELLS = ["ya_cinv2_x1"]
+# cells with a schematic and no layout yet; their netlists are elaborated again with every build
+SCHEMATIC_ONLY = ["ya_acff_x1"]
 CONFIG = "signoff/yardcells.toml"
 TYPICAL = "tt"
 
@@ -61,6 +63,9 @@ def report(model, routed, drawing, template):
 def build(names, root=".", views_too=True):
     models = layouts(names, root, views_too)
     if views_too:
+        for name in SCHEMATIC_ONLY:
+            model = netlist.load(name, Path(root))
+            print(f"netlist: {name} via {model.path}, schematic only")
         extract(names, root)
         characterise(names, root, models)
         verilog(names, root, models)
@@ -160,6 +165,9 @@ def update(names, root="."):
             (root / "build" / "lef" / f"{name}.lef", root / "lef" / f"{name}.lef"),
             (root / "build" / "netlist" / f"{name}.spice", root / "cells" / f"{name}.spice"),
         ]
+    for name in SCHEMATIC_ONLY:
+        netlist.load(name, root)
+        copies.append((root / "build" / "netlist" / f"{name}.spice", root / "cells" / f"{name}.spice"))
     _copy(copies)
 
     # the Verilog delays come from the Liberty just committed

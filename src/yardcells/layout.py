@@ -597,9 +597,27 @@ class Routed:
     seconds: float = 0.0        # CPU time of stick, routing and drawing
 
 
+def crossing_density(stick):
+    """The most signal nets that must pass a column on a track: nets whose span covers the column and
+    that have neither a diffusion nor a gate there."""
+    supplies = {port.name for port in stick.cell.ports if port.use in ("power", "ground")}
+    first, last = {}, {}
+    for index, column in enumerate(stick.columns):
+        for net in (column.p, column.n):
+            if net is not None and net not in supplies:
+                first.setdefault(net, index)
+                last[net] = index
+    worst = 0
+    for index, column in enumerate(stick.columns):
+        here = {column.p, column.n}
+        passing = sum(1 for net in first if first[net] < index < last[net] and net not in here)
+        worst = max(worst, passing)
+    return worst
+
+
 def needs_metal2(cell_model):
-    """Metal2 is for sequential cells (those that declare a flip-flop or latch) and double-height cells."""
-    return any(key in cell_model.function for key in ("ff", "latch"))
+    """Metal2 is for sequential cells, those that declare a flip-flop (double-height cells will join them)."""
+    return bool(cell_model.flip_flop)
 
 
 def route_cell(sticks, rules, template, metal2=None):
@@ -614,8 +632,9 @@ def route_cell(sticks, rules, template, metal2=None):
     iterations = 0
     for rank, stick in enumerate(sticks):
         label = f"candidate {rank + 1}"
-        if stick.density > track_count:
-            rejected.append(f"{label}: channel density {stick.density} over {track_count} tracks")
+        crossing = crossing_density(stick)
+        if crossing > track_count:
+            rejected.append(f"{label}: channel density {crossing} over {track_count} tracks")
             continue
         allowed = needs_metal2(stick.cell) if metal2 is None else metal2
         graph = routing.build(stick, template, g, metal2=allowed)

@@ -34,6 +34,7 @@ class Cell:
     function: dict = field(default_factory=dict)
     three_state: dict = field(default_factory=dict)
     path: str = "direct"
+    flip_flop: dict = field(default_factory=dict)   # state -> {"clocked_on": pin, "next_state": expression}
 
     def port(self, name):
         for port in self.ports:

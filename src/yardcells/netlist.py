@@ -109,6 +109,12 @@ def _annotations(source, module, path):
     lines += [f"* function {pin} = {source.FUNCTION[pin]}" for pin in outputs]
     lines += [f"* three_state {pin} = {expression}" for pin, expression in source.THREE_STATE.items()]
     lines += [f"* critical {first} {second}" for first, second in source.CRITICAL]
+    for state, entry in getattr(source, "FLIP_FLOP", {}).items():
+        if (not isinstance(entry, dict) or set(entry) != {"clocked_on", "next_state"}
+                or any(" " in str(value) or not value for value in entry.values())):
+            raise NetlistError(f"{path}: FLIP_FLOP {state!r} needs a clocked_on pin and a next_state "
+                               f"expression without spaces")
+        lines.append(f"* flip_flop {state} clocked_on {entry['clocked_on']} next_state {entry['next_state']}")
     return [line + "\n" for line in lines]
 
 

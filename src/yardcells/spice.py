@@ -4,6 +4,7 @@ import re
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
+from .logic import names as logic_names
 from .model import Cell, Device, Port
 
 DEVICE_MODELS = {
@@ -78,6 +79,7 @@ class _Subckt:
         self.function = {}
         self.three_state = {}
         self.critical = []
+        self.flip_flop = {}
         self.elements = []
 
 
@@ -130,6 +132,12 @@ def _parse(text, source):
                 if len(pair) != 2:
                     raise SpiceError(f"{where}: a critical line names two nets")
                 current.critical.append(tuple(pair))
+            elif body.startswith("flip_flop "):
+                words = body.split()[1:]
+                if len(words) != 5 or words[1] != "clocked_on" or words[3] != "next_state":
+                    raise SpiceError(f"{where}: cannot read flip_flop line (flip_flop STATE clocked_on PIN "
+                                     f"next_state EXPRESSION)")
+                current.flip_flop[words[0]] = {"clocked_on": words[2], "next_state": words[4]}
             continue
         if lowered.startswith(".subckt"):
             tokens = stripped.split()
@@ -263,5 +271,10 @@ def parse(text, source, cell=None, netlist_path="direct"):
         unknown = [net for net in pair if net not in nets]
         if unknown:
             raise SpiceError(f"{source}: critical pair {' '.join(pair)} names no net {unknown}")
+    for state, entry in top.flip_flop.items():
+        for pin in logic_names(entry["clocked_on"]) + logic_names(entry["next_state"]):
+            if pin not in top.pins:
+                raise SpiceError(f"{source}: flip_flop {state} names {pin}, which is not a pin")
     return Cell(name=cell, ports=ports, devices=devices, critical=list(top.critical),
-                function=dict(top.function), three_state=dict(top.three_state), path=netlist_path)
+                function=dict(top.function), three_state=dict(top.three_state), path=netlist_path,
+                flip_flop=dict(top.flip_flop))

@@ -1,0 +1,107 @@
+Cells
+=====
+
+ya_acff_x1
+----------
+
+ya_acff_x1 is a rising-edge D flip-flop after the adaptive-coupling flip-flop (ACFF) of Teh, Fujita, Hara and Hamada, "A 77% energy-saving 22-transistor single-phase-clocking D-flip-flop with adaptive-coupling configuration in 40nm CMOS" (ISSCC 2011), on which the BCDMR-ACFF of the reference paper is built. It takes the raw clock with no local clock buffer. The master is written through PMOS pass transistors while CK is low, and the slave through NMOS pass transistors while CK is high. Each pull-down of the master's loop runs through an adaptive-coupling (AC) transistor that the new data turns off, so the PMOS pass transistor only has to charge the node that the loop no longer holds down.
+
+=======  ============================================================
+port     function
+=======  ============================================================
+D        data, loaded on the rising edge of CK
+CK       clock
+Q        output, the state loaded at the last rising edge
+=======  ============================================================
+
+The cell source is cells/ya_acff.py, and its schematic, written from it by ``yardcells netlist ya_acff_x1 --update``, is cells/ya_acff_x1.spice. The FUNCTION and FLIP_FLOP declarations (Q = IQ, IQ loaded from D on CK) are written by hand.
+
+Reconstruction
+~~~~~~~~~~~~~~
+
+The reference paper shows the ACFF only as a figure and describes it in words: single-phase clocking through pass transistors, no local clock buffer, PMOS pass transistors into the master, and two AC transistors that weaken the master's cross-coupled loop so that it can be overwritten. The following is reconstructed from that description and is not copied from a schematic:
+
+* the inverter that gives the master its complementary data (pdi, ndi);
+* the placement of the AC transistors in series with the master's NMOS pull-downs, each gated by the data that the other side must take;
+* the two hold transistors (nhm, nhmb), which are added here and are not in the original. With CK high the data can turn an AC transistor off and leave a master node held by charge alone, which leaks over within a microsecond at 125 C. Each hold transistor lies in parallel with an AC transistor and conducts while CK is high, so both master nodes stay driven in both clock phases;
+* the slave (NMOS pass transistors into a cross-coupled pair) and the output inverter.
+
+The cell has 20 transistors where the original has 22.
+
+Transistors
+~~~~~~~~~~~
+
+All devices are sg13_lv_nmos or sg13_lv_pmos with L = 0.13 um.
+
+======  ====  ======  ==========================  ==============================================
+device  type  W (um)  drain, gate, source         role
+======  ====  ======  ==========================  ==============================================
+pdi     P     0.60    dn, D, VDD                  data inverter
+ndi     N     0.40    dn, D, VSS                  data inverter
+ppm     P     0.45    m, CK, D                    master pass, true side
+ppmb    P     0.45    mb, CK, dn                  master pass, complement side
+plm     P     1.00    m, mb, VDD                  master loop pull-up
+nlm     N     0.80    m, mb, xm                   master loop pull-down
+nacm    N     0.80    xm, dn, VSS                 AC transistor of m
+nhm     N     0.30    xm, CK, VSS                 hold of m while CK is high
+plmb    P     1.00    mb, m, VDD                  master loop pull-up
+nlmb    N     0.80    mb, m, xmb                  master loop pull-down
+nacmb   N     0.80    xmb, D, VSS                 AC transistor of mb
+nhmb    N     0.30    xmb, CK, VSS                hold of mb while CK is high
+nps     N     0.50    s, CK, m                    slave pass, true side
+npsb    N     0.50    sb, CK, mb                  slave pass, complement side
+pls     P     0.30    s, sb, VDD                  slave loop pull-up
+nls     N     0.40    s, sb, VSS                  slave loop pull-down
+plsb    P     0.30    sb, s, VDD                  slave loop pull-up
+nlsb    N     0.40    sb, s, VSS                  slave loop pull-down
+pq      P     1.12    Q, sb, VDD                  output
+nq      N     0.74    Q, sb, VSS                  output
+======  ====  ======  ==========================  ==============================================
+
+The sizes follow from three demands on the master. The PMOS pass transistors write the node that rises, because a PMOS pass transistor pulls a node high well and low only to a threshold above VSS. With the AC transistor of that node off, nothing opposes it, and 0.45 um is enough for a write within 500 ps at every corner. The loop's pull-downs (0.80 um, with AC transistors of the same width) are then strong enough that, with an AC transistor taken out, the pass transistor cannot overcome the pull-down at ss −40 C, which is the planned acff_no_ac fault. The loop's pull-ups (1.00 um) hold the other node high against its pass transistor, which pulls low only weakly, so that the master cannot be written from that side either. The hold transistors only have to outrun leakage and are 0.30 um.
+
+The slave is written through its NMOS pass transistors against its own pull-ups, so the slave pull-ups are narrow (0.30 um) and the pass transistors wider (0.50 um). The output inverter has the drive of ya_cinv2_x1.
+
+Sizing runs
+~~~~~~~~~~~
+
+``yardcells sizing ya_acff_x1`` runs the schematic, with the kit's model sections, in ngspice. The write run holds CK low, steps D up and then down, and measures the delay from D to the master node m at half the supply. A master node that never crosses is a failed write. The retention run stops CK high or low for 50 us at 125 C with D opposite to the stored value, and reports how far each storage node moves from its stored level: with CK high the master (m, mb), the slave (s, sb) and Q, with CK low the slave and Q, since the master then follows D.
+
+The results below come from ``PYTHONPATH=src .venv/bin/python -m yardcells sizing ya_acff_x1`` at commit 843dff5. Every row is met.
+
+==================  =========  =========
+condition           D rise ps  D fall ps
+==================  =========  =========
+tt 1.20 V 27 C      71         190
+ss 1.08 V −40 C     100        307
+ss 1.08 V 125 C     106        299
+sf 1.08 V −40 C     72         214
+sf 1.08 V 125 C     77         208
+fs 1.08 V −40 C     91         264
+fs 1.08 V 125 C     96         256
+==================  =========  =========
+
+The falling write is the slower one: the master node m falls only after the complement side has risen and turned its pull-down on. In the retention runs below, the limit is 10 % of the supply, 108 mV.
+
+==================  ====  ======  ==========  ========
+condition           CK    stored  worst node  moved mV
+==================  ====  ======  ==========  ========
+ss 1.08 V 125 C     high  0       mb          0.5
+ss 1.08 V 125 C     high  1       sb          0.1
+ss 1.08 V 125 C     low   0       sb          0.0
+ss 1.08 V 125 C     low   1       s           0.0
+sf 1.08 V 125 C     high  0       mb          0.8
+sf 1.08 V 125 C     high  1       mb          0.3
+sf 1.08 V 125 C     low   0       s           0.0
+sf 1.08 V 125 C     low   1       s           0.0
+fs 1.08 V 125 C     high  0       m           1.1
+fs 1.08 V 125 C     high  1       mb          0.1
+fs 1.08 V 125 C     low   0       sb          0.0
+fs 1.08 V 125 C     low   1       s           0.1
+==================  ====  ======  ==========  ========
+
+The write time at tt is also measured by ngspice's own measure statement on a separately written deck (tests/cases/sizing/write_tt.sp) and agrees within 5 % in tests/test_sizing.py.
+
+A copy of the schematic with nacm taken out and its drain tied to VSS was run through the same write deck at ss 1.08 V −40 C, tt 1.20 V 27 C and ss 1.08 V 125 C, and its master never followed D rising within 10 ns. The acff_no_ac fault will plant that change as a patch on the write bench of the extracted netlist. The bench and the fault are not built yet and stand in signoff/pending.
+
+These are first runs on the schematic. The binding write and retention rows run on the extracted netlist in the write bench, and the layout, views and sign-off of ya_acff_x1 are not built yet (signoff/pending).
