@@ -60,15 +60,14 @@ def test_case_routes_on_poly_and_metal1_alone(name, kit):
     assert set(routed.route.pins) == set(graph.ports)
 
 
-@pytest.mark.parametrize("name", sorted(MISSES))
+@pytest.mark.parametrize("name", [
+    pytest.param(name, marks=pytest.mark.xfail(strict=True, raises=layout.RoutingError,
+                                               reason=f"known miss: {cause}"))
+    for name, cause in sorted(MISSES.items())])
 def test_known_miss(name, kit):
     table, rows = kit
     cell = spice.read(CASES / f"{name}.spice")
-    try:
-        layout.route_cell(stick.candidates(cell, rows.max_pmos, rows.max_nmos), table, rows)
-    except layout.RoutingError:
-        pytest.xfail(f"known miss: {MISSES[name]}")
-    pytest.fail(f"{name} routes now: take it off the list of misses and signoff/pending")
+    layout.route_cell(stick.candidates(cell, rows.max_pmos, rows.max_nmos), table, rows)
 
 
 def test_graph_slots_and_layers(kit):

@@ -38,12 +38,17 @@ def test_garbled_expression_fails(expression):
         views.verilog_expression(expression)
 
 
-def test_lef_marks_three_state_output_and_supplies():
+def drawn_cinv2():
     table = rules.load()
     rows = template.single(table)
     cell = spice.read(ROOT / "cells" / "ya_cinv2_x1.spice")
     routed = layout.route_cell(stick.candidates(cell, rows.max_pmos, rows.max_nmos), table, rows)
     _, drawing = layout.draw(routed.stick, routed.graph, routed.route, table, rows)
+    return cell, drawing, table, rows
+
+
+def test_lef_marks_three_state_output_and_supplies():
+    cell, drawing, _, rows = drawn_cinv2()
     text = views.lef(cell, drawing, rows)
     assert "DIRECTION OUTPUT TRISTATE ;" in text
     assert "USE GROUND ;" in text and "USE POWER ;" in text
@@ -52,11 +57,7 @@ def test_lef_marks_three_state_output_and_supplies():
 
 def test_lef_antenna_areas_match_the_devices():
     # A and B each drive a 1.12 um PMOS and a 0.74 um NMOS gate of 0.13 um length
-    table = rules.load()
-    rows = template.single(table)
-    cell = spice.read(ROOT / "cells" / "ya_cinv2_x1.spice")
-    routed = layout.route_cell(stick.candidates(cell, rows.max_pmos, rows.max_nmos), table, rows)
-    _, drawing = layout.draw(routed.stick, routed.graph, routed.route, table, rows)
+    cell, drawing, table, rows = drawn_cinv2()
     text = views.lef(cell, drawing, rows)
     gate = 1.12 * 0.13 + 0.74 * 0.13
     for pin in ("A", "B"):

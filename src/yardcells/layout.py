@@ -676,19 +676,20 @@ def route_cell(sticks, rules, template, metal2=None):
                 return None
 
         pins, routed, trials = pin_search.assign(graph, free, xs, width, site, quick, measure)
-        failures = []
-        # the chosen runs, then runs grown from each net's own tree
-        for chosen in ([pins] if pins is not None and routed is None else []) + [None]:
-            if routed is not None:
-                break
-            try:
-                routed = search.route(graph, pins=chosen)
-            except search.SearchError as error:
-                failures.append(str(error))
         if routed is None:
-            rejected.append(f"{label}: {'; '.join(failures)}")
-            continue
-        iterations += routed.iterations
+            # every net routed again around the chosen runs, or else with runs grown from each tree
+            failures = []
+            for chosen in ([pins] if pins is not None else []) + [None]:
+                try:
+                    routed = search.route(graph, pins=chosen)
+                except search.SearchError as error:
+                    failures.append(str(error))
+                    continue
+                iterations += routed.iterations
+                break
+            else:
+                rejected.append(f"{label}: {'; '.join(failures)}")
+                continue
         extend_straps(graph, routed)
         return Routed(stick, graph, routed, rank, iterations, trials, rejected)
     raise RoutingError(f"{sticks[0].cell.name}: no candidate routes; " + "; ".join(rejected))

@@ -42,9 +42,6 @@ class Graph:
     def node(self, key):
         return self.index[key]
 
-    def key(self, node):
-        return self.keys[node]
-
     def add(self, key, layer, place):
         if key in self.index:
             raise GraphError(f"{self.cell}: node {key} twice")

@@ -98,12 +98,13 @@ def assign(graph, routed, xs, width, site, quick, measure, choices=CHOICES, tria
     """One run for every port.
 
     The ports are taken in order of x. Each gets, of its cheapest runs, the one that leaves the right
-    edge furthest left when only its own net is routed again (quick(routed, net, run) returns the new
-    routing with its (width, right edge), or None). For a cell with few ports a depth-first search then
-    tries each narrower width in sites, rerouting every net for each trial (measure(pins) returns
-    (width, right edge) or None), and keeps a run only while the cell still fits.
-    Returns (pins or None, the greedy routing when the search found nothing narrower, trials used);
-    the greedy routing shares no node, because each step routes one net clear of all others."""
+    edge furthest left when only its own net is routed again; quick(routing, net, run) returns
+    (width, right edge, new routing) or None. Where no run fits that way, measure(pins) routes every
+    net again around the runs and returns the same or None. For a cell with few ports a depth-first
+    search then tries each narrower width in whole sites, each port's runs ranked by the quick step and
+    each trial checked by measure, keeping a run only while the cell still fits. Returns (pins or None,
+    the greedy routing when the search found nothing narrower, trials used); the greedy routing shares
+    no node, because each quick step routes one net clear of all the others."""
     def leftmost(net):
         places = [graph.place[node][0] for node in routed.nets[net] if graph.place[node] is not None]
         return (min(places) if places else 0, net)
