@@ -122,3 +122,21 @@ def test_garbled_deck_fails(tmp_path):
     with pytest.raises(ngspice.SimulationError):
         ngspice.run("* garbled\nxdut d ck q vdd vss nokit_cell\n.tran 1p 1n\n.control\nrun\necho yc done\n"
                     ".endc\n.end\n", tmp_path, found_kit)
+
+
+def test_retention_against_a_second_simulation(tmp_path):
+    # the largest move of the master node m from ngspice's samples of a deck written apart, with a finer
+    # step, against the sizing run's measure at the same point
+    found_kit = ngspice.kit()
+    netlist = sizing.schematic("ya_acff_x1", ROOT)
+    condition = sizing.Condition("fs", 1.08, 125)
+    result = sizing.run_hold("ya_acff_x1", netlist, condition, found_kit, tmp_path / "sizing", True, False)
+    deck = (CASES / "hold_fs_high.sp").read_text().replace(
+        ".temp 125", f".lib '{found_kit.mos_library()}' mos_fs\n.temp 125\n{netlist}")
+    ngspice.run(deck, tmp_path / "second", found_kit)
+    times, low_node, high_node = sizing.read_samples(tmp_path / "second" / "hold.txt")
+    late = [index for index, time in enumerate(times) if time > 5e-9]
+    # m sits at 0 V, where ngspice prints its measure to full precision
+    moved = max(abs(low_node[i]) for i in late)
+    assert moved > 1e-6
+    assert result.drift["m"] == pytest.approx(moved, rel=0.1)

@@ -169,6 +169,8 @@ def hold_deck(cell_name, netlist, condition, found_kit, clock_high, stored):
         "cq q 0 2f",
         f".ic v(xdut.{master})={level:g} v(xdut.{master_bar})={vdd - level:g} "
         f"v(xdut.{slave})={level:g} v(xdut.{slave_bar})={vdd - level:g} v(q)={level:g}",
+        # gear integration: the trapezoidal rule rings by about a millivolt at this step cap
+        ".options method=gear",
         f".tran 1n {HOLD_US}u 0 {HOLD_STEP_NS}n",
         ".control",
         "run",
