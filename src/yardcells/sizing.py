@@ -283,11 +283,11 @@ def table(writes, holds):
                      f"{'met' if result.met else 'NOT MET'}")
     lines += ["", f"retention over {HOLD_US} us, D opposite to the stored value "
                   f"(limit {RETENTION_FRACTION:.0%} of the supply)",
-              f"{'condition':<22} {'CK':>4} {'stored':>6} {'worst node':>10} {'moved mV':>9}  result"]
+              f"{'condition':<22} {'CK':>4} {'stored':>6} {'worst node':>10} {'moved uV':>9}  result"]
     for result in holds:
         node, drift = result.worst
         lines.append(f"{result.condition.label:<22} {'high' if result.clock_high else 'low':>4} "
-                     f"{int(result.stored):>6} {node:>10} {drift * 1000:>9.1f}  {'met' if result.met else 'NOT MET'}")
+                     f"{int(result.stored):>6} {node:>10} {drift * 1e6:>9.1f}  {'met' if result.met else 'NOT MET'}")
     return "\n".join(lines) + "\n"
 
 
