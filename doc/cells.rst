@@ -67,7 +67,7 @@ Sizing runs
 
 ``yardcells sizing ya_acff_x1`` runs the schematic, with the kit's model sections, in ngspice. The write run holds CK low, steps D up and then down, and measures the delay from D to the master node m at half the supply. A master node that never crosses is a failed write. The retention run stops CK high or low for 50 us at 125 C with D opposite to the stored value, and reports how far each storage node moves from its stored level: with CK high the master (m, mb), the slave (s, sb) and Q, with CK low the slave and Q, since the master then follows D.
 
-The results below come from ``PYTHONPATH=src .venv/bin/python -m yardcells sizing ya_acff_x1`` at commit 843dff5. Every row is met.
+The write results below come from ``PYTHONPATH=src .venv/bin/python -m yardcells sizing ya_acff_x1`` at commit 843dff5, and the retention results from the same command at commit 9ea0e4f, after the retention runs moved to gear integration. Every row is met.
 
 ==================  =========  =========
 condition           D rise ps  D fall ps
@@ -81,26 +81,26 @@ fs 1.08 V −40 C     91         264
 fs 1.08 V 125 C     96         256
 ==================  =========  =========
 
-The falling write is the slower one: the master node m falls only after the complement side has risen and turned its pull-down on. In the retention runs below, the limit is 10 % of the supply, 108 mV.
+The falling write is the slower one: the master node m falls only after the complement side has risen and turned its pull-down on. In the retention runs below, the limit is 10 % of the supply, 108 mV. ngspice prints the levels of nodes near the supply to 10 uV, so their moves are read to that step.
 
 ==================  ====  ======  ==========  ========
-condition           CK    stored  worst node  moved mV
+condition           CK    stored  worst node  moved uV
 ==================  ====  ======  ==========  ========
-ss 1.08 V 125 C     high  0       mb          0.5
-ss 1.08 V 125 C     high  1       sb          0.1
-ss 1.08 V 125 C     low   0       sb          0.0
-ss 1.08 V 125 C     low   1       s           0.0
-sf 1.08 V 125 C     high  0       mb          0.8
-sf 1.08 V 125 C     high  1       mb          0.3
-sf 1.08 V 125 C     low   0       s           0.0
-sf 1.08 V 125 C     low   1       s           0.0
-fs 1.08 V 125 C     high  0       m           1.1
-fs 1.08 V 125 C     high  1       mb          0.1
-fs 1.08 V 125 C     low   0       sb          0.0
-fs 1.08 V 125 C     low   1       s           0.1
+ss 1.08 V 125 C     high  0       m           2.0
+ss 1.08 V 125 C     high  1       mb          1.9
+ss 1.08 V 125 C     low   0       Q           0.7
+ss 1.08 V 125 C     low   1       sb          0.5
+sf 1.08 V 125 C     high  0       m           23.7
+sf 1.08 V 125 C     high  1       mb          23.5
+sf 1.08 V 125 C     low   0       Q           8.8
+sf 1.08 V 125 C     low   1       sb          5.8
+fs 1.08 V 125 C     high  0       sb          10.0
+fs 1.08 V 125 C     high  1       s           10.0
+fs 1.08 V 125 C     low   0       sb          20.0
+fs 1.08 V 125 C     low   1       s           20.0
 ==================  ====  ======  ==========  ========
 
-The write time at tt is also measured by ngspice's own measure statement on a separately written deck (tests/cases/sizing/write_tt.sp) and agrees within 5 % in tests/test_sizing.py.
+The write time at tt is also measured by ngspice's own measure statement on a separately written deck (tests/cases/sizing/write_tt.sp) and agrees within 5 % in tests/test_sizing.py. The retention move of m at fs 125 C with CK high is taken again from the samples of a separately written deck with a finer step (tests/cases/sizing/hold_fs_high.sp) and agrees within 10 %. That comparison found the first retention runs, with trapezoidal integration at a 5 ns step cap, ringing by about 1 mV; they now integrate with gear.
 
 A copy of the schematic with nacm taken out and its drain tied to VSS was run through the same write deck at ss 1.08 V −40 C, tt 1.20 V 27 C and ss 1.08 V 125 C, and its master never followed D rising within 10 ns. The acff_no_ac fault will plant that change as a patch on the write bench of the extracted netlist. The bench and the fault are not built yet and stand in signoff/pending.
 
