@@ -104,4 +104,4 @@ The write time at tt is also measured by ngspice's own measure statement on a se
 
 A copy of the schematic with nacm taken out and its drain tied to VSS was run through the same write deck at ss 1.08 V −40 C, tt 1.20 V 27 C and ss 1.08 V 125 C, and its master never followed D rising within 10 ns. The acff_no_ac fault will plant that change as a patch on the write bench of the extracted netlist. The bench and the fault are not built yet and stand in signoff/pending.
 
-These are first runs on the schematic. The binding write and retention rows run on the extracted netlist in the write bench, and the layout, views and sign-off of ya_acff_x1 are not built yet (signoff/pending).
+These are first runs on the schematic. The binding write and retention rows run on the extracted netlist in the write bench. The router does not yet route the cell (the routing cases tests/cases/stick/acff.spice and acff_blocks.spice), so its layout, views and sign-off are not built (signoff/pending).

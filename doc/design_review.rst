@@ -148,3 +148,38 @@ The grid router replaced the track assigner, which gave each net one horizontal 
      - medium
      - PathFinder rounds, pin trials and ranked sticks are capped by counts. A stick with a clash of fixed terminals, a net that cannot route alone, or a channel density over the track count is dropped before routing.
      - tests/test_route.py (iteration cap just inside and just past, pin search cap), tests/test_layout.py (a stick over the track count dropped); ``make bench`` prints rounds, trials and CPU seconds per cell and case
+
+Review of a trial: Metal2 along the tracks
+------------------------------------------
+
+ya_acff_x1 does not route with Metal2 only along the free slots. A trial let Metal2 also run along a track from one free slot to the next, in cells that declare a flip-flop. With it both routing cases of the cell routed, and the kit's KLayout deck found no violation in them. One reviewer read the trial against the kit's rules, the routed block and rows 17 to 21. The trial was not kept: Metal2 stays along the free slots as the plan has it, and the fixes that also hold for that Metal2 were kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 22
+     - The access points of D and CK lay under another net's Metal2, and Q's Metal2 landing came 0.175 um from mb (M2.b 0.21). Rerouting one net kept other nets on the Metal2 reserved over a pin, and placement did not check a landing within its own slot. Vertical Metal2 in a free slot inside a pin run can do the same.
+     - high
+     - The Metal2 and vias on a pin's track and the tracks beside it, from the free slot before the run to the one after it, are kept for no net. A run whose kept nodes another net uses is refused, and a run grown from a net's tree is checked for them.
+     - tests/test_route.py (a net whose only Metal2 path lies beside a pin fails; with the pin elsewhere, no Metal2 or via on the kept nodes and every access point's Metal2 landing M2.b clear of the cell's Metal2)
+   * - 23
+     - Metal2 along a track took two or three of the block's vertical Metal2 tracks for each hop, 30 of 40 over the flat ACFF and 27 of 32 with its master and slave as sub-blocks. The kit's sg13g2_dfrbpq_1 uses no Metal2.
+     - medium
+     - Not kept. Metal2 runs along the free slots only.
+     - the routing cases acff and acff_blocks stand as misses (pending)
+   * - 24
+     - Gap filling and metal growth ran after a stick was accepted, so a failure stopped the cell instead of trying the next stick.
+     - medium
+     - The router draws each stick that routes before accepting it, and a stick whose drawing fails is dropped with the reason. Gaps and notches below the spacing rule between shapes of one net are filled, and a Via1 landing that no Metal1 along its track joins is widened to M1.d before placement.
+     - tests/test_layout.py and tests/test_route.py (every routed case drawn); the kit's deck on every routed case
+   * - 25
+     - The shared-node test counted a node that no net used when two nets claimed it through their conflict sets, and conflict sets were not checked to be symmetric.
+     - low
+     - A node counts as shared only when a net uses it while another net uses or claims it, and the graph refuses a conflict set that is not returned.
+     - tests/test_route.py (claims checked on every routed case)

@@ -70,18 +70,18 @@ GatPoly    each gate, and a pad in the free slot on either side    gate to pad, 
 Cont       each contact position of a diffusion that needs one     diffusion to position to Metal1
 Metal1     every slot on every track, and the two rails            along a track, along a slot, to a rail
 Metal2     free slots on every track, in cells that declare a      Via1 to Metal1, along the slot
-           flip-flop or latch
+           flip-flop
 =========  ======================================================  =====================================
 
-A diffusion needs a contact when its net is a port or a supply, or reaches another diffusion or a gate. Gates, diffusions and rails are terminals, fixed to their nets. A node's conflict set lists the nodes that may not carry another net while it is used; only off-track contacts have more than themselves in it.
+A diffusion needs a contact when its net is a port or a supply, or reaches another diffusion or a gate. Gates, diffusions and rails are terminals, fixed to their nets. A node's conflict set lists the nodes that may not carry another net while it is used. An off-track contact claims the Metal1 of the next track, and a Via1, which is a node of its own, claims the Metal2 of the tracks beside it in its slot, because its 0.29 um landing would come within M2.b of a wire there. A node counts as shared when a net uses it while another net uses it or claims it.
 
 Each net grows as a tree from its first terminal, joining the nearest unreached terminal by a cheapest path, inside its terminals' slots plus two columns on either side, and over the whole cell when that fails. PathFinder then rips up and reroutes every net in a fixed order (supplies, then signals by span) with a rising cost on nodes that two nets share and a history cost on nodes shared before, until no node is shared or 60 rounds have passed. A step along a track costs 10, into a free slot 12, along a slot 25, a contact 10, a poly jog 15, a via 60 and a Metal2 step 30, and ties go to fewer bends, then to the lower node number, so a cell routes the same way on every run.
 
 Pins are chosen after a first routing without them. Each port's candidate runs join the grid point pair k, k + 1 on one track to slots that can be pushed onto them, and a run that would leave another net's terminal without a free Metal1 node is left out. The ports are taken in order of x. Each takes the run that leaves the placed cell narrowest when only its own net is routed again, and when no run fits that way, every net is routed again around the run. For a cell with up to six ports a depth-first search then tries each narrower width in whole sites, with at most 1,200 trials at each width.
 
-Columns are placed left to right after routing, each at the smallest x that keeps its shapes clear of those already placed by the rules (poly and contacts, Activ, Metal1 and Metal2 spacing, Cnt.f, Cnt.e and Gat.d). Shapes of one net, one gate or one diffusion chain may touch, but a gap between poly pieces of one gate is a full Gat.b. The first slot of each pin run is put on the 0.48 um grid and its last slot at least one site further, as is every slot that holds a Via1. A free slot that holds nothing takes the x of the slot before it. Metal1 of one net on neighbouring nodes is always joined, and every Metal1 and Metal2 piece is grown to M1.d and M2.d. Free tracks beside a used diffusion contact take further contacts.
+Columns are placed left to right after routing, each at the smallest x that keeps its shapes clear of those already placed by the rules (poly and contacts, Activ, Metal1 and Metal2 spacing, Cnt.f, Cnt.e and Gat.d). Shapes of one net, one gate or one diffusion chain may touch, but a gap between poly pieces of one gate is a full Gat.b. The first slot of each pin run is put on the 0.48 um grid and its last slot at least one site further, as is every slot that holds a Via1. A free slot that holds nothing takes the x of the slot before it. Metal1 or Metal2 of one net on neighbouring nodes is always joined, a gap or notch narrower than the spacing rule between shapes of one net is filled, and every Metal1 and Metal2 piece is grown to M1.d and M2.d. A Via1 landing that no Metal1 along its track joins is widened to M1.d before placement, where the room for it is still free. Free tracks beside a used diffusion contact take further contacts.
 
-The sticks come ranked by width, channel density and wire length: every arrangement of the chains, each also mirrored. A stick in which more signal nets pass one column (spanning it with neither a diffusion nor a gate there) than there are tracks, whose fixed terminals clash, or which has a net that cannot route even alone is dropped, and the first stick that routes is drawn. Each cell's report in build/reports gives its width, the minimum from the Euler paths, and the kit's cell of the same function where one exists.
+The sticks come ranked by width, channel density and wire length: every arrangement of the chains, each also mirrored. A stick in which more signal nets pass one column (spanning it with neither a diffusion nor a gate there) than there are tracks, whose fixed terminals clash, or which has a net that cannot route even alone is dropped, and so is a stick whose drawing cannot close its gaps or grow its metal. The first stick that routes and draws is kept. Each cell's report in build/reports gives its width, the minimum from the Euler paths, and the kit's cell of the same function where one exists.
 
 Widths
 ------

@@ -15,10 +15,9 @@ ROUTED = ["aoi21", "aoi211", "aoi22", "aoi31", "aoi32", "chain_p_star_n", "cinv2
           "transmission"]
 # known misses, listed in signoff/pending with their causes
 MISSES = {
-    "acff": "PathFinder still shares 47 nodes after 60 rounds: CK's six gates and the master nodes m and mb "
-            "are spread over the whole stick",
-    "acff_blocks": "PathFinder still shares 14 to 19 nodes after 60 rounds with the master and the slave as "
-                   "sub-blocks",
+    "acff": "PathFinder still shares nodes after 60 rounds with Metal2 only along the free slots: CK's gates "
+            "and the master nodes m and mb are spread over the whole stick",
+    "acff_blocks": "PathFinder still shares nodes after 60 rounds with the master and the slave as sub-blocks",
     "crossing7": "PathFinder does not converge: every pair of its inverter outputs crosses on Metal1 alone",
     "oai22_x2": "every ranked stick has seven nets passing one column, over the 6 tracks",
 }
@@ -45,18 +44,21 @@ def test_every_case_is_listed():
 
 
 @pytest.mark.parametrize("name", ROUTED)
-def test_case_routes_on_poly_and_metal1_alone(name, kit):
+def test_case_routes_without_a_shared_node(name, kit):
     table, rows = kit
     cell = spice.read(CASES / f"{name}.spice")
     routed = layout.route_cell(stick.candidates(cell, rows.max_pmos, rows.max_nmos), table, rows)
     graph = routed.graph
-    owner = {}
+    claims = {}
     for net, nodes in routed.route.nets.items():
         for node in nodes:
-            assert graph.layer[node] != "M2", name
+            # Metal2 only in cells that declare a flip-flop
+            assert graph.layer[node] not in ("M2", "via") or cell.flip_flop, name
             for claimed in graph.conflicts[node]:
-                assert owner.get(claimed, net) == net, f"{name}: {graph.describe(claimed)}"
-                owner[claimed] = net
+                claims.setdefault(claimed, set()).add(net)
+    for net, nodes in routed.route.nets.items():
+        for node in nodes:
+            assert claims[node] == {net}, f"{name}: {graph.describe(node)} of {net} is claimed by {claims[node]}"
     assert set(routed.route.pins) == set(graph.ports)
 
 
@@ -148,7 +150,7 @@ def test_wire_length_counts_spans(spans, expected):
     assert stick.wire_length(columns, set()) == expected
 
 
-CAP_CASE = "nand2"
+CAP_CASE = "aoi21"
 
 
 def test_pin_search_cap(kit):
@@ -197,6 +199,15 @@ def test_truncated_netlist_fails(tmp_path):
         spice.read(path)
 
 
+def test_metal2_stays_clear_of_a_pin(kit):
+    # with Y's pin on the track above its only Metal2 path, the path is kept for the block's via
+    _, graph = graph_of("cinv2", kit, metal2=True)
+    for slot in range(7, 11):
+        graph.fixed[graph.node(("M1", slot, graph.middle))] = "X"
+    with pytest.raises(search.SearchError, match="Y"):
+        search.route(graph, pins={"A": (2, 4, 3), "B": (4, 6, 0), "Y": (8, 10, 4)})
+
+
 def test_metal2_joins_a_net_cut_on_metal1(kit):
     # with the middle track taken on the right, Y can join its P and N diffusions only on Metal2
     import klayout.db as db
@@ -205,7 +216,8 @@ def test_metal2_joins_a_net_cut_on_metal1(kit):
     chosen, graph = graph_of("cinv2", kit, metal2=True)
     for slot in range(7, 11):
         graph.fixed[graph.node(("M1", slot, graph.middle))] = "X"
-    routed = search.route(graph)
+    pins = {"A": (2, 4, 3), "B": (6, 8, 4), "Y": (8, 10, 5)}
+    routed = search.route(graph, pins=pins)
     assert any(graph.layer[node] == "M2" for node in routed.nets["Y"])
     layout_db, drawing = layout.draw(chosen, graph, routed, table, rows)
     g = layout.Geometry(table)
@@ -225,3 +237,13 @@ def test_metal2_joins_a_net_cut_on_metal1(kit):
         metal2.insert(box)
     assert all(polygon.area() >= table["M2.d"] for polygon in metal2.merged().each())
     assert "LAYER Metal2 ;" in views.lef(chosen.cell, drawing, rows)
+    # no Metal2 or via on or beside a pin's track over its run, where the block's via lands
+    for run in pins.values():
+        kept = search.access_nodes(graph, run)
+        assert not any(kept & nodes for nodes in routed.nets.values())
+    for points in drawing.pins.values():
+        for x, y in points:
+            landing = db.Region(db.Box(x - g.metal2_half, y - g.metal2_reach, x + g.metal2_half, y + g.metal2_reach))
+            assert (landing & metal2).is_empty()
+            assert landing.separation_check(metal2.merged(), table["M2.b"], False,
+                                            db.Metrics.Euclidian).is_empty(), (x, y)

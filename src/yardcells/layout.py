@@ -189,22 +189,27 @@ class Shapes:
         for net, (first, last, track) in sorted(self.routed.pins.items()):
             self.grid_slots.add(first)
             self.after.setdefault(last, []).append((first, site))
-            self.add(first, "Access", net, -g.landing_x, self.y(track) - g.landing_y, g.landing_x,
-                     self.y(track) + g.landing_y)
-            self.ahead.setdefault(first, []).append(placer.Shape(
-                "Access", net, frozenset(), site - g.landing_x, self.y(track) - g.landing_y,
-                site + g.landing_x, self.y(track) + g.landing_y))
+            y = self.y(track)
+            self.add(first, "Access", net, -g.landing_x, y - g.landing_y, g.landing_x, y + g.landing_y)
+            self.add(first, "Access2", net, -g.metal2_half, y - g.metal2_reach, g.metal2_half, y + g.metal2_reach)
+            self.ahead.setdefault(first, []).extend([
+                placer.Shape("Access", net, frozenset(), site - g.landing_x, y - g.landing_y,
+                             site + g.landing_x, y + g.landing_y),
+                placer.Shape("Access2", net, frozenset(), site - g.metal2_half, y - g.metal2_reach,
+                             site + g.metal2_half, y + g.metal2_reach)])
         return self
 
     def neighbours(self, net):
-        """Metal1 of one net on neighbouring grid nodes is always joined, so no notch is left between."""
+        """Metal1 or Metal2 of one net on neighbouring grid nodes is always joined, so no notch is left."""
         graph = self.graph
         joined = set()
         for node in self.routed.nets[net]:
-            if graph.layer[node] != "M1":
+            layer = graph.layer[node]
+            if layer not in ("M1", "M2"):
                 continue
             slot, track = graph.place[node]
-            for key in (("M1", slot + 1, track), ("M1", slot, track + 1)):
+            step = 1 if layer == "M1" else 2
+            for key in ((layer, slot + step, track), (layer, slot, track + 1)):
                 other = graph.index.get(key)
                 if other is not None and other in self.routed.nets[net]:
                     joined.add((min(node, other), max(node, other)))
@@ -243,7 +248,9 @@ class Shapes:
                 self.add(slot_a, "Metal1", net, -half, low - g.metal_width // 2, half, high + g.metal_width // 2)
             return
         if kinds == ("M2", "M2"):
-            (slot, track_a), (_, track_b) = graph.place[a], graph.place[b]
+            (slot, track_a), (other_slot, track_b) = graph.place[a], graph.place[b]
+            if slot != other_slot:
+                return   # Metal2 along a track is drawn once the slots are placed
             low, high = sorted((self.y(track_a), self.y(track_b)))
             self.add(slot, "Metal2", net, -g.metal2_half, low - g.metal2_width // 2, g.metal2_half,
                      high + g.metal2_width // 2)
@@ -275,12 +282,22 @@ class Shapes:
             self.add(slot, "Metal1", net, -half, min(centre - g.contact_metal, y - g.metal_width // 2), half,
                      max(centre + g.contact_metal, y + g.metal_width // 2))
             return
-        if kinds in (("M1", "M2"), ("M2", "M1")):
+        if kinds in (("M1", "via"), ("via", "M1")):
             slot, track = graph.place[a]
             y = self.y(track)
             self.grid_slots.add(slot)
             self.add(slot, "Via1", net, -(g.via // 2), y - g.via // 2, g.via // 2, y + g.via // 2)
-            self.add(slot, "Metal1", net, -g.landing_x, y - g.landing_y, g.landing_x, y + g.landing_y)
+            # a landing that no Metal1 along its track joins is widened to M1.d now, while there is room
+            metal = a if kinds[0] == "M1" else b
+            reach = g.landing_x
+            if not any(graph.index.get(("M1", beside, track)) in self.routed.nets[net]
+                       for beside in (slot - 1, slot + 1)):
+                reach = max(reach, g.up(-(-g.metal_area // (4 * g.landing_y))))
+            self.add(slot, "Metal1", net, -reach, y - g.landing_y, reach, y + g.landing_y)
+            return
+        if kinds in (("via", "M2"), ("M2", "via")):
+            slot, track = graph.place[a]
+            y = self.y(track)
             self.add(slot, "Metal2", net, -g.metal2_half, y - g.metal2_reach, g.metal2_half, y + g.metal2_reach)
             return
         # poly: a gate contact on the gate, or a pad beside it
@@ -410,7 +427,7 @@ def draw(stick, graph, routed, rules, template, layout=None):
         x = xs[slot]
         for shape in items:
             box = _box(*shape.shifted(x))
-            if shape.layer == "Access":
+            if shape.layer in ("Access", "Access2"):
                 continue
             if shape.layer == "Metal1":
                 metal.setdefault(shape.net, []).append(box)
@@ -429,6 +446,13 @@ def draw(stick, graph, routed, rules, template, layout=None):
                     left, right_x = sorted((xs[slot_a], xs[slot_b]))
                     metal.setdefault(net, []).append(_box(left - g.metal_half, y - g.metal_width // 2,
                                                           right_x + g.metal_half, y + g.metal_width // 2))
+            if graph.layer[a] == graph.layer[b] == "M2":
+                (slot_a, track_a), (slot_b, track_b) = graph.place[a], graph.place[b]
+                if track_a == track_b and slot_a != slot_b:
+                    y = graph.tracks[track_a]
+                    left, right_x = sorted((xs[slot_a], xs[slot_b]))
+                    second.setdefault(net, []).append(_box(left - g.metal2_half, y - g.metal2_width // 2,
+                                                           right_x + g.metal2_half, y + g.metal2_width // 2))
             keys = graph.keys[a], graph.keys[b]
             if {keys[0][0], keys[1][0]} == {"gate", "pad"}:
                 gate_key = keys[0] if keys[0][0] == "gate" else keys[1]
@@ -454,8 +478,10 @@ def draw(stick, graph, routed, rules, template, layout=None):
             reach = [_reach(xs, graph, columns, contacted, index, row, side, g) for side in (-1, 1)]
             top.shapes(active).insert(_box(reach[0], low, reach[1], high))
 
+    _close_gaps(metal, g.metal_space, width, g, "Metal1")
     _minimum_area(metal, g.metal_area, g.metal_space, width, g, "Metal1")
     if second:
+        _close_gaps(second, rules["M2.b"], width, g, "Metal2")
         _minimum_area(second, g.metal2_area, rules["M2.b"], width, g, "Metal2")
 
     for net, boxes in metal.items():
@@ -538,6 +564,31 @@ def _reach(xs, graph, columns, contacted, index, row, side, g):
     # diffusion shared with the next gate and not contacted: each finger reaches halfway
     middle = (xs[graph.slot_of(index)] + xs[graph.slot_of(beyond)]) // 2
     return middle - middle % g.grid
+
+
+def _close_gaps(metal, space, width, g, name):
+    """Fill each gap or notch narrower than the spacing rule between shapes of one net, where the fill
+    keeps clear of every other net; a gap that cannot be filled fails."""
+    for net in sorted(metal):
+        own = db.Region()
+        for box in metal[net]:
+            own.insert(box)
+        own.merge()
+        others = db.Region()
+        for other, boxes in metal.items():
+            if other != net:
+                for box in boxes:
+                    others.insert(box)
+        others.merge()
+        for pair in own.space_check(space, False, db.Metrics.Projection).each():
+            fill = pair.bbox()
+            probe = db.Region(fill)
+            if (probe & others).is_empty() and probe.separation_check(
+                    others, space, False, db.Metrics.Euclidian).is_empty():
+                metal[net].append(_box(fill.left, fill.bottom, fill.right, fill.top))
+            else:
+                raise LayoutError(f"{name} of {net} leaves a gap below its spacing at {fill} that another "
+                                  f"net keeps from being filled")
 
 
 def _minimum_area(metal, minimum, space, width, g, name):
@@ -691,5 +742,11 @@ def route_cell(sticks, rules, template, metal2=None):
                 rejected.append(f"{label}: {'; '.join(failures)}")
                 continue
         extend_straps(graph, routed)
+        try:
+            # a drawing that cannot close its gaps or grow its metal drops the stick
+            draw(stick, graph, routed, rules, template)
+        except LayoutError as error:
+            rejected.append(f"{label}: {error}")
+            continue
         return Routed(stick, graph, routed, rank, iterations, trials, rejected)
     raise RoutingError(f"{sticks[0].cell.name}: no candidate routes; " + "; ".join(rejected))

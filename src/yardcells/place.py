@@ -10,8 +10,8 @@ class PlaceError(RuntimeError):
 
 @dataclass(frozen=True)
 class Shape:
-    layer: str          # Activ, GatPoly, Cont, PolyCont, Metal1, Via1, Metal2, or Access: the Metal1
-                        # landing of the block's via at a pin, kept clear but not drawn
+    layer: str          # Activ, GatPoly, Cont, PolyCont, Metal1, Via1, Metal2, or Access and Access2:
+                        # the Metal1 and Metal2 landings of the block's via at a pin, kept clear, not drawn
     net: str | None
     tags: frozenset     # ("gate", column), ("chain", row, number), ("finger", row, gate column)
     left: int           # relative to the slot's x
@@ -29,6 +29,7 @@ def spacing_table(rules):
         ("Metal1", "Metal1"): (rules["M1.b"], "net"),
         ("Access", "Metal1"): (rules["M1.b"], "net"),
         ("Access", "Access"): (rules["M1.b"], "net"),
+        ("Access2", "Metal2"): (rules["M2.b"], None),
         ("Metal2", "Metal2"): (rules["M2.b"], "net"),
         ("Via1", "Via1"): (rules["V1.b"], None),
         ("GatPoly", "GatPoly"): (rules["Gat.b"], "gate"),
@@ -46,7 +47,7 @@ def margins(rules, active_margin, grid):
     def half(space):
         return -(-math.ceil(space / 2) // grid) * grid
     return {
-        "Metal1": half(rules["M1.b"]), "Access": half(rules["M1.b"]), "Metal2": half(rules["M2.b"]), "Via1": half(rules["V1.b"]),
+        "Metal1": half(rules["M1.b"]), "Access": half(rules["M1.b"]), "Metal2": half(rules["M2.b"]), "Access2": half(rules["M2.b"]), "Via1": half(rules["V1.b"]),
         "GatPoly": half(rules["Gat.b"]), "Cont": half(rules["Cnt.b"]), "PolyCont": half(rules["Cnt.b"]),
         "Activ": active_margin,
     }

@@ -10,7 +10,7 @@ RAIL_STEP = 25           # Metal1 from the outer track to its rail
 CONTACT = 10             # diffusion or gate pad contact
 POLY_JOG = 15            # gate poly to a pad beside the gate
 VIA = 60                 # Via1
-METAL2_STEP = 30         # Metal2 along a free column, one track
+METAL2_STEP = 30         # Metal2 along a free slot, one track
 
 # a contact this far off its track needs no room on the next track
 CONTACT_SHIFT = 30
@@ -63,7 +63,7 @@ class Graph:
 
     def describe(self, node):
         key = self.keys[node]
-        if key[0] in ("M1", "M2"):
+        if key[0] in ("M1", "M2", "via"):
             return f"{key[0]} slot {key[1]} y {self.tracks[key[2]] / 1000:.2f}"
         if key[0] == "rail":
             return f"{key[1]} rail"
@@ -212,16 +212,33 @@ def build(stick, template, geometry, metal2=False):
             graph.join(gate, pad, POLY_JOG)
             graph.join(pad, graph.node(("M1", beside, middle)), CONTACT)
 
-    # metal2 in free slots
+    # metal2 in free slots, along the slot; a via's Metal2 landing reaches within M2.b of a wire on the
+    # next track, so a via claims those nodes too
     if metal2:
-        for slot in range(0, slots, 2):
+        free = [slot for slot in range(slots) if kinds[slot] == "free"]
+        for slot in free:
             for track in range(len(tracks)):
                 node = graph.add(("M2", slot, track), "M2", (slot, track))
-                graph.join(node, graph.node(("M1", slot, track)), VIA)
+                via = graph.add(("via", slot, track), "via", (slot, track))
+                graph.join(graph.node(("M1", slot, track)), via, VIA // 2)
+                graph.join(via, node, VIA - VIA // 2)
                 if track:
                     graph.join(node, graph.node(("M2", slot, track - 1)), METAL2_STEP)
+        for slot in free:
+            for track in range(len(tracks)):
+                via = graph.node(("via", slot, track))
+                for near in (track - 1, track + 1):
+                    if 0 <= near < len(tracks):
+                        wire = graph.node(("M2", slot, near))
+                        graph.conflicts[via] += (wire,)
+                        graph.conflicts[wire] += (via,)
 
     for net in ports:
         if net not in graph.terminals:
             raise GraphError(f"{cell.name}: port {net} reaches no device")
+    for node, claimed in enumerate(graph.conflicts):
+        for other in claimed:
+            if node not in graph.conflicts[other]:
+                raise GraphError(f"{cell.name}: {graph.describe(node)} claims {graph.describe(other)}, "
+                                 f"but not the other way round")
     return graph

@@ -287,14 +287,6 @@ def alone(graph, pins=None):
             if _route_net(graph, state, net, run=(pins or {}).get(net), free_pins=pins is None) is None]
 
 
-def _reserved(graph, pins):
-    reserved = {}
-    for net, run in (pins or {}).items():
-        for node in _run_nodes(graph, run)[0]:
-            reserved[node] = net
-    return reserved
-
-
 def clashes(graph):
     """Terminal nodes that two nets claim."""
     seen = {}
@@ -304,6 +296,34 @@ def clashes(graph):
             if node in seen and seen[node] != net:
                 found.append((node, seen[node], net))
             seen[node] = net
+    return found
+
+
+BLOCKED = "#access"   # owner of the Metal2 and vias kept free over a pin for the block's via
+
+
+def _reserved(graph, pins):
+    """Nodes that pin runs keep: their Metal1 for their nets, and for no net the Metal2 and the vias on
+    their track and the tracks beside, from the free slot before the run to the one after it, where the
+    block's via lands."""
+    reserved = {}
+    for net, run in (pins or {}).items():
+        for node in _run_nodes(graph, run)[0]:
+            reserved[node] = net
+        for node in access_nodes(graph, run):
+            reserved[node] = BLOCKED
+    return reserved
+
+
+def access_nodes(graph, run):
+    first, last, track = run
+    found = set()
+    for slot in range(first - 1, last + 2):
+        for near in (track - 1, track, track + 1):
+            for layer in ("M2", "via"):
+                node = graph.index.get((layer, slot, near))
+                if node is not None:
+                    found.add(node)
     return found
 
 
@@ -330,6 +350,12 @@ def route(graph, iterations=ITERATIONS, pins=None, free_pins=False):
                     result.pins[net] = pins[net]
                 elif not free_pins:
                     result.pins[net] = _pin_run(graph, trees[net], edges[net])
+                    # a run grown from the tree got no reservation, so its access must be checked here
+                    covered = [node for node in access_nodes(graph, result.pins[net])
+                               if any(node in nodes for nodes in trees.values())]
+                    if covered:
+                        raise SearchError(f"{graph.cell}: the pin of {net} lies under "
+                                          f"{graph.describe(covered[0])}")
             return result
         for node in shared:
             state.history[node] += HISTORY_STEP
@@ -348,9 +374,11 @@ def reroute(graph, routed, net, run):
     pins[net] = run
     state = _State(graph, _reserved(graph, pins))
     run_nodes = _run_nodes(graph, run)[0]
+    kept = access_nodes(graph, run)
     for other, nodes in routed.nets.items():
+        used = set(nodes)
         if other != net:
-            if run_nodes & set(nodes):
+            if (kept | run_nodes) & used:
                 return None
             state.occupy(other, nodes, 1)
     found = _route_net(graph, state, net, avoid_shared=True, run=run)
@@ -362,7 +390,13 @@ def reroute(graph, routed, net, run):
 
 
 def _shared(graph, state, trees):
-    return sorted(node for node in range(len(graph.layer)) if len(state.users[node]) > 1)
+    """Nodes that a net uses while another net uses them or a node in their conflict set."""
+    found = set()
+    for net, nodes in trees.items():
+        for node in nodes:
+            if any(user != net for user in state.users[node]):
+                found.add(node)
+    return sorted(found)
 
 
 def _pin_run(graph, nodes, edges):
