@@ -86,7 +86,7 @@ The sticks come ranked by width, channel density and wire length: every arrangem
 Widths
 ------
 
-The table was made by ``make bench`` (``yardcells bench``) at commit 449b4b2. Columns are the stick's gate columns plus diffusion breaks, and the minimum is the fewest that any Euler cover of the cell's diffusion graphs allows. The kit's cell is the narrowest of the same function under any renaming of the inputs, taken from the kit's typical Liberty and its LEF.
+The table was made by ``make bench`` (``yardcells bench``) at commit 1c7baec. Columns are the stick's gate columns plus diffusion breaks, and the minimum is the fewest that any Euler cover of the cell's diffusion graphs allows. The kit's cell is the narrowest of the same function under any renaming of the inputs, taken from the kit's typical Liberty and its LEF.
 
 =================  =========  =======  =======  ===========================  =========
 cell or case       width um   columns  minimum  kit cell                     width um
@@ -101,9 +101,9 @@ aoi211             3.36       4        4        none
 oai211             4.32       4        4        none
 aoi31              3.36       4        4        none
 aoi32              4.80       5        5        none
-mux2i              6.72       7        5        none
+mux2i              8.16       7        5        none
 keeper_cinv        5.28       4        4        none
 transmission       2.40       2        2        none
 =================  =========  =======  =======  ===========================  =========
 
-Every cell routes at its minimum column count except mux2i, whose select inverter adds two breaks. The widths above the kit's come from the pins: each takes two neighbouring grid points on one track, and the search for them stops at its trial cap. The cases crossing7 and oai22_x2, and acff and acff_blocks (ya_acff_x1 flat and with its master and slave as sub-blocks), do not route and stand in signoff/pending. Each routed case of tests/cases/stick was run through the kit's KLayout deck (ihp-sg13g2.drc and sg13g2_maximal.drc, flat) at commit 449b4b2 and had no violation.
+Every cell routes at its minimum column count except mux2i, whose select inverter adds two breaks, and whose first stick does not converge in 60 PathFinder rounds, so its second is drawn. The widths above the kit's come from the pins: each takes two neighbouring grid points on one track, and the search for them stops at its trial cap. The cases crossing7 and oai22_x2, and acff and acff_blocks (ya_acff_x1 flat and with its master and slave as sub-blocks), do not route and stand in signoff/pending. Each routed case of tests/cases/stick was run through the kit's KLayout deck (ihp-sg13g2.drc and sg13g2_maximal.drc, flat) at commit 1c7baec and had no violation.
