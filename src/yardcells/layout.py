@@ -208,8 +208,8 @@ class Shapes:
             if layer not in ("M1", "M2"):
                 continue
             slot, track = graph.place[node]
-            step = 1 if layer == "M1" else 2
-            for key in ((layer, slot + step, track), (layer, slot, track + 1)):
+            keys = [(layer, slot, track + 1)] + ([(layer, slot + 1, track)] if layer == "M1" else [])
+            for key in keys:
                 other = graph.index.get(key)
                 if other is not None and other in self.routed.nets[net]:
                     joined.add((min(node, other), max(node, other)))
@@ -248,9 +248,7 @@ class Shapes:
                 self.add(slot_a, "Metal1", net, -half, low - g.metal_width // 2, half, high + g.metal_width // 2)
             return
         if kinds == ("M2", "M2"):
-            (slot, track_a), (other_slot, track_b) = graph.place[a], graph.place[b]
-            if slot != other_slot:
-                return   # Metal2 along a track is drawn once the slots are placed
+            (slot, track_a), (_, track_b) = graph.place[a], graph.place[b]
             low, high = sorted((self.y(track_a), self.y(track_b)))
             self.add(slot, "Metal2", net, -g.metal2_half, low - g.metal2_width // 2, g.metal2_half,
                      high + g.metal2_width // 2)
@@ -446,13 +444,6 @@ def draw(stick, graph, routed, rules, template, layout=None):
                     left, right_x = sorted((xs[slot_a], xs[slot_b]))
                     metal.setdefault(net, []).append(_box(left - g.metal_half, y - g.metal_width // 2,
                                                           right_x + g.metal_half, y + g.metal_width // 2))
-            if graph.layer[a] == graph.layer[b] == "M2":
-                (slot_a, track_a), (slot_b, track_b) = graph.place[a], graph.place[b]
-                if track_a == track_b and slot_a != slot_b:
-                    y = graph.tracks[track_a]
-                    left, right_x = sorted((xs[slot_a], xs[slot_b]))
-                    second.setdefault(net, []).append(_box(left - g.metal2_half, y - g.metal2_width // 2,
-                                                           right_x + g.metal2_half, y + g.metal2_width // 2))
             keys = graph.keys[a], graph.keys[b]
             if {keys[0][0], keys[1][0]} == {"gate", "pad"}:
                 gate_key = keys[0] if keys[0][0] == "gate" else keys[1]
