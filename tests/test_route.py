@@ -119,13 +119,12 @@ def _chain(costs):
     graph.join(b, d, costs[0])
     graph.join(a, c, costs[1])
     graph.join(c, d, costs[1])
-    return graph, a, b, c, d
+    return graph.finish(), a, b, c, d
 
 
 @pytest.mark.parametrize("costs, through", [((10, 20), "b"), ((20, 10), "c"), ((10, 10), "b")])
 def test_cheapest_path_wins_in_both_orders(costs, through):
     graph, a, b, c, d = _chain(costs)
-    graph.steps = None
     cost, path = search._grow(graph, search._State(graph), "n", {a}, {d}, None)
     assert path[1] == {"b": b, "c": c}[through]
     assert cost == 2 * min(costs)

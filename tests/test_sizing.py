@@ -6,7 +6,7 @@ from yardcells import ngspice, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "sizing"
-TT = sizing.Condition("tt", 1.20, 27)
+TT = sizing.condition("tt", 1.20, 27)
 
 
 @pytest.mark.parametrize("values, rising, expected", [
@@ -75,13 +75,13 @@ def test_drifts_from_the_stored_level():
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_node_in_both_orders(order):
     drift = dict(list({"m": 0.002, "mb": 0.120}.items())[::order])
-    result = sizing.HoldResult(sizing.Condition("ss", 1.08, 125), True, False, drift)
+    result = sizing.HoldResult(sizing.condition("ss", 1.08, 125), True, False, drift)
     assert result.worst == ("mb", 0.120)
     assert not result.met
 
 
 def test_retention_limit_just_past():
-    condition = sizing.Condition("ss", 1.08, 125)
+    condition = sizing.condition("ss", 1.08, 125)
     assert sizing.HoldResult(condition, True, False, {"m": 0.108}).met
     assert not sizing.HoldResult(condition, True, False, {"m": 0.1081}).met
 
@@ -129,7 +129,7 @@ def test_retention_against_a_second_simulation(tmp_path):
     # step, against the sizing run's measure at the same point
     found_kit = ngspice.kit()
     netlist = sizing.schematic("ya_acff_x1", ROOT)
-    condition = sizing.Condition("fs", 1.08, 125)
+    condition = sizing.condition("fs", 1.08, 125)
     result = sizing.run_hold("ya_acff_x1", netlist, condition, found_kit, tmp_path / "sizing", True, False)
     deck = (CASES / "hold_fs_high.sp").read_text().replace(
         ".temp 125", f".lib '{found_kit.mos_library()}' mos_fs\n.temp 125\n{netlist}")

@@ -47,7 +47,8 @@ def margins(rules, active_margin, grid):
     def half(space):
         return -(-math.ceil(space / 2) // grid) * grid
     return {
-        "Metal1": half(rules["M1.b"]), "Access": half(rules["M1.b"]), "Metal2": half(rules["M2.b"]), "Access2": half(rules["M2.b"]), "Via1": half(rules["V1.b"]),
+        "Metal1": half(rules["M1.b"]), "Access": half(rules["M1.b"]),
+        "Metal2": half(rules["M2.b"]), "Access2": half(rules["M2.b"]), "Via1": half(rules["V1.b"]),
         "GatPoly": half(rules["Gat.b"]), "Cont": half(rules["Cnt.b"]), "PolyCont": half(rules["Cnt.b"]),
         "Activ": active_margin,
     }

@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ngspice
+from . import char, ngspice
 
 WRITE_LIMIT_PS = 500
 RETENTION_FRACTION = 0.10
@@ -22,28 +22,18 @@ class SizingError(RuntimeError):
     pass
 
 
-@dataclass(frozen=True)
-class Condition:
-    process: str
-    vdd: float
-    temp: float
-
-    @property
-    def section(self):
-        return f"mos_{self.process}"
-
-    @property
-    def label(self):
-        return f"{self.process} {self.vdd:.2f} V {self.temp:g} C"
+def condition(process, vdd, temp):
+    """A sizing condition as a corner of the characteriser, named by its process, supply and temperature."""
+    return char.Corner(f"{process} {vdd:.2f} V {temp:g} C", process, vdd, temp)
 
 
 WRITE_CONDITIONS = [
-    Condition("tt", 1.20, 27),
-    Condition("ss", 1.08, -40), Condition("ss", 1.08, 125),
-    Condition("sf", 1.08, -40), Condition("sf", 1.08, 125),
-    Condition("fs", 1.08, -40), Condition("fs", 1.08, 125),
+    condition("tt", 1.20, 27),
+    condition("ss", 1.08, -40), condition("ss", 1.08, 125),
+    condition("sf", 1.08, -40), condition("sf", 1.08, 125),
+    condition("fs", 1.08, -40), condition("fs", 1.08, 125),
 ]
-RETENTION_CONDITIONS = [Condition("ss", 1.08, 125), Condition("sf", 1.08, 125), Condition("fs", 1.08, 125)]
+RETENTION_CONDITIONS = [condition("ss", 1.08, 125), condition("sf", 1.08, 125), condition("fs", 1.08, 125)]
 
 # D steps up at RISE_AT and down at FALL_AT, with CK low throughout
 RISE_AT_NS = 2.0
@@ -84,7 +74,7 @@ def write_deck(cell_name, netlist, condition, found_kit):
     master, other = nodes["master"]
     vdd = condition.vdd
     rise, fall, edge = RISE_AT_NS, FALL_AT_NS, EDGE_PS / 1000
-    lines = _header(f"{cell_name} master write at {condition.label}", condition, found_kit, netlist)
+    lines = _header(f"{cell_name} master write at {condition.name}", condition, found_kit, netlist)
     lines += [
         "vck ck 0 0",
         f"vd d 0 pwl(0 0 {rise}n 0 {rise + edge:g}n {vdd:g} {fall}n {vdd:g} {fall + edge:g}n 0)",
@@ -161,7 +151,7 @@ def hold_deck(cell_name, netlist, condition, found_kit, clock_high, stored):
     slave, slave_bar = nodes["slave"]
     watched = watched_nodes(cell_name, clock_high)
     lines = _header(f"{cell_name} retention, CK {'high' if clock_high else 'low'}, {int(stored)} stored, "
-                    f"at {condition.label}", condition, found_kit, netlist)
+                    f"at {condition.name}", condition, found_kit, netlist)
     lines += [
         f"vck ck 0 {vdd if clock_high else 0:g}",
         f"vd d 0 pwl(0 {level:g} 1n {level:g} 1.02n {vdd - level:g})",
@@ -215,7 +205,7 @@ def drifts(lines, cell_name, clock_high, stored, vdd):
 
 @dataclass
 class WriteResult:
-    condition: Condition
+    condition: char.Corner
     rise_ps: float | None
     fall_ps: float | None
 
@@ -226,7 +216,7 @@ class WriteResult:
 
 @dataclass
 class HoldResult:
-    condition: Condition
+    condition: char.Corner
     clock_high: bool
     stored: bool
     drift: dict
@@ -279,14 +269,14 @@ def table(writes, holds):
     lines = [f"master write, D to the master node at half supply (limit {WRITE_LIMIT_PS} ps)",
              f"{'condition':<22} {'D rise ps':>10} {'D fall ps':>10}  result"]
     for result in writes:
-        lines.append(f"{result.condition.label:<22} {_ps(result.rise_ps):>10} {_ps(result.fall_ps):>10}  "
+        lines.append(f"{result.condition.name:<22} {_ps(result.rise_ps):>10} {_ps(result.fall_ps):>10}  "
                      f"{'met' if result.met else 'NOT MET'}")
     lines += ["", f"retention over {HOLD_US} us, D opposite to the stored value "
                   f"(limit {RETENTION_FRACTION:.0%} of the supply)",
               f"{'condition':<22} {'CK':>4} {'stored':>6} {'worst node':>10} {'moved uV':>9}  result"]
     for result in holds:
         node, drift = result.worst
-        lines.append(f"{result.condition.label:<22} {'high' if result.clock_high else 'low':>4} "
+        lines.append(f"{result.condition.name:<22} {'high' if result.clock_high else 'low':>4} "
                      f"{int(result.stored):>6} {node:>10} {drift * 1e6:>9.1f}  {'met' if result.met else 'NOT MET'}")
     return "\n".join(lines) + "\n"
 

@@ -77,6 +77,24 @@ class Graph:
 
     def __post_init__(self):
         self.keys = []
+        self.steps = None      # per node: (neighbour, base cost, direction), set by finish()
+        self.slot = None       # per node: its slot, or None
+        self.metal1 = None     # the Metal1 nodes
+
+    def finish(self):
+        """Work out what the search reads on every step, once the nodes and edges are complete."""
+        self.steps = [[(b, cost, self.direction(a, b)) for b, cost in self.edges[a]]
+                      for a in range(len(self.layer))]
+        self.slot = [place[0] if place is not None else None for place in self.place]
+        self.metal1 = frozenset(node for node, layer in enumerate(self.layer) if layer == "M1")
+        return self
+
+    def direction(self, a, b):
+        """0 along a track, 1 along a slot, 2 to another layer or a rail."""
+        pa, pb = self.place[a], self.place[b]
+        if pa is None or pb is None or self.layer[a] != self.layer[b]:
+            return 2
+        return 0 if pa[1] == pb[1] else 1
 
 
 def contacted(columns, ports, supplies):
@@ -241,4 +259,4 @@ def build(stick, template, geometry, metal2=False):
             if node not in graph.conflicts[other]:
                 raise GraphError(f"{cell.name}: {graph.describe(node)} claims {graph.describe(other)}, "
                                  f"but not the other way round")
-    return graph
+    return graph.finish()

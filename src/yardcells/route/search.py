@@ -51,7 +51,7 @@ class _State:
         return base * (1.0 + self.history[node]) * (1.0 + self.present * shared)
 
 
-def _window(graph, net, terminals, wide):
+def _window(graph, terminals, wide):
     if wide:
         return None
     slots = [graph.place[t][0] for t in terminals if graph.place[t] is not None]
@@ -70,25 +70,9 @@ def _allowed(state, node, net, window):
     return window[0] <= graph.place[node][0] <= window[1]
 
 
-def _direction(graph, a, b):
-    pa, pb = graph.place[a], graph.place[b]
-    if pa is None or pb is None or graph.layer[a] != graph.layer[b]:
-        return 2
-    return 0 if pa[1] == pb[1] else 1
-
-
-def _steps(graph):
-    """Per node: (neighbour, base cost, direction), direction 0 along a track, 1 along a column, 2 else."""
-    if getattr(graph, "steps", None) is None:
-        graph.steps = [[(b, cost, _direction(graph, a, b)) for b, cost in graph.edges[a]]
-                       for a in range(len(graph.layer))]
-        graph.slot = [place[0] if place is not None else None for place in graph.place]
-    return graph.steps
-
-
 def _grow(graph, state, net, tree, targets, window, avoid_shared=False):
     """Cheapest path from any tree node to any target; (cost, path) or None."""
-    steps = _steps(graph)
+    steps = graph.steps
     slots = graph.slot
     fixed = state.fixed
     users, history, present = state.users, state.history, state.present
@@ -137,7 +121,7 @@ def _grow(graph, state, net, tree, targets, window, avoid_shared=False):
 def _route_net(graph, state, net, avoid_shared=False, run=None, free_pins=False):
     terminals = graph.terminals[net]
     for wide in (False, True):
-        window = _window(graph, net, terminals, wide)
+        window = _window(graph, terminals, wide)
         if run is None:
             tree = {terminals[0]}
             edges = set()
@@ -162,7 +146,7 @@ def _route_net(graph, state, net, avoid_shared=False, run=None, free_pins=False)
             continue
         if net in graph.ports and not any(graph.layer[node] == "M1" for node in tree):
             # a port reached only on poly or diffusion keeps a Metal1 node for its pin
-            found = _grow(graph, state, net, tree, _metal1_nodes(graph), window, avoid_shared)
+            found = _grow(graph, state, net, tree, graph.metal1, window, avoid_shared)
             if found is None:
                 continue
             _, path = found
@@ -175,12 +159,6 @@ def _route_net(graph, state, net, avoid_shared=False, run=None, free_pins=False)
                 continue
         return tree, edges
     return None
-
-
-def _metal1_nodes(graph):
-    if getattr(graph, "metal1", None) is None:
-        graph.metal1 = frozenset(node for node, layer in enumerate(graph.layer) if layer == "M1")
-    return graph.metal1
 
 
 def _run_nodes(graph, run):
@@ -403,5 +381,4 @@ def _pin_run(graph, nodes, edges):
     for run in _runs(graph, nodes):
         if _horizontal(graph, edges, run):
             return run
-    # the run may be joined by Metal1 along the track without being one horizontal chain of edges
     raise SearchError(f"{graph.cell}: a port net has no Metal1 run along one track")
