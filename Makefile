@@ -2,7 +2,7 @@ PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
 YARDCELLS := PYTHONPATH=src $(PY) -m yardcells
-CELLS ?= ya_cinv2_x1
+CELLS ?= ya_cinv2_x1 ya_acff_x1
 CONFIG := signoff/yardcells.toml
 
 .PHONY: all block layout update check test signoff bench sizing rules template clean

@@ -1,7 +1,7 @@
 Routed block
 ============
 
-The routed block places every cell of the library in a real design, so that its DRC and LVS are judged after OpenROAD has abutted, flipped and connected it. The design is the shift register of Fig. 9 of "Low-Power Highly-Reliable Redundant Flip-Flop BCDMR-ACFF", ended by a 2C+K voter stage.
+The routed block places every cell of the library in a real design, so that its DRC and LVS are judged after OpenROAD has abutted, flipped and connected it. A cell without Liberty cannot be synthesised or timed, so ya_acff_x1 is left out until it is characterised (``WAITING`` in yardcells.block, and signoff/pending). The design is the shift register of Fig. 9 of "Low-Power Highly-Reliable Redundant Flip-Flop BCDMR-ACFF", ended by a 2C+K voter stage.
 
 Design
 ------
@@ -24,7 +24,7 @@ Flow
 
 ``make`` ends with ``yardcells block``, which copies the ihp-sg13g2 platform of OpenROAD-flow-scripts from $FLOW_HOME to build/block/platform and runs the flow there to the final GDS. The copy leaves out the SRAM macros and the pad ring and adds:
 
-* the built LEF, GDS and Liberty (tt as the typical library, ss as the slow one) of every cell in [library] of signoff/yardcells.toml, with lef/yardcells_sites.lef so that ``ADDITIONAL_SITES = ya_dh`` has its site before the first double-height cell;
+* the built LEF, GDS and Liberty (tt as the typical library, ss as the slow one) of every cell in [library] of signoff/yardcells.toml that is not left out, with lef/yardcells_sites.lef so that ``ADDITIONAL_SITES = ya_dh`` has its site before the first double-height cell;
 * routing tracks on Metal1 to Metal5 at 0.48 um in x and 0.42 um in y from the origin, on which every yardcells pin has its access points;
 * the block's own power grid (block/pdn.tcl), in which the Metal1 rails join the TopMetal1 and TopMetal2 core ring and nothing else.
 

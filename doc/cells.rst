@@ -104,4 +104,29 @@ The write time at tt is also measured by ngspice's own measure statement on a se
 
 A copy of the schematic with nacm taken out and its drain tied to VSS was run through the same write deck at ss 1.08 V −40 C, tt 1.20 V 27 C and ss 1.08 V 125 C, and its master never followed D rising within 10 ns. The acff_no_ac fault will plant that change as a patch on the write bench of the extracted netlist. The bench and the fault are not built yet and stand in signoff/pending.
 
-These are first runs on the schematic. The binding write and retention rows run on the extracted netlist in the write bench. The router does not yet route the cell (the routing cases tests/cases/stick/acff.spice and acff_blocks.spice), so its layout, views and sign-off are not built (signoff/pending).
+These are first runs on the schematic. The binding write and retention rows run on the extracted netlist in the write bench.
+
+Layout
+~~~~~~
+
+The cell is drawn by the synthesiser from its schematic. Neither exact stick routes, so the stick comes from the local search of the router (doc/template.rst). Its diffusion rows read as follows, with gates between bars and a diffusion break marked by a slash:
+
+.. code-block:: text
+
+   P: VDD |sb| Q / VDD |s| sb   .   .  .   s |sb| VDD  .   VDD |m| mb   .   m   |mb| VDD  .  m   |CK| D  .   mb |CK| dn   .   .   .   dn  |D| VDD
+   N: VSS |sb| Q / sb  |s| VSS |sb| s |CK| m  .   sb  |CK| mb  |m| xmb |CK| VSS  .   xmb |D| VSS  .   m |mb| xm  .   VSS |CK| xm |dn| VSS |D| dn
+
+The output stage sits at the left, then the slave, the two master halves and the data inverter. A net that must cross the Metal1 of others climbs to Metal2 in a free column, and the cell holds seven such vertical pieces, under OBS in the LEF. The figures below come from ``make`` at commit COMMIT (build/reports/ya_acff_x1.txt), and the area from ``signoff run signoff/yardcells.toml`` at the same commit.
+
+======================  ===========================================
+width                   19.68 um (41 sites)
+area                    74.39 um2
+stick                   17 columns with one break, against 13 from the Euler paths
+Metal2                  seven vertical pieces
+pins                    Q at x = 0.48 and 0.96 um, CK at 7.68 and 8.16 um, D at 17.28 and 17.76 um
+kit's flip-flop         sg13g2_dfrbpq_1, 12.96 um, with a reset
+======================  ===========================================
+
+The cell is half as wide again as the kit's flip-flop, and that figure stands in signoff/pending. Both exact sticks, of 13 columns, leave more nets to pass the middle of the master than the six Metal1 tracks carry. The two sticks of the local search with 16 columns did not route either, and the third, with 17, is drawn.
+
+In the same ``signoff run``, ya_acff_x1 passes drc, lvs, lef, pex, abutment, original and logic. It has no Liberty yet, so its liberty and arcs items, and its place in the routed block, stand in signoff/pending. Its Verilog model is a register loaded on the rising edge of CK, with no delays until the Liberty is committed.

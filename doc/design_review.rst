@@ -132,7 +132,7 @@ The grid router replaced the track assigner, which gave each net one horizontal 
      - Via1 edges from stick columns to Metal2 on the 0.48 um grid never meet the grid, a one-track Metal2 hop is below M2.d, and a pad with only a via landing is below M1.d.
      - high
      - Vias sit in free columns placed on the 0.48 um grid, drawn with the kit's Via1 footprint, and every metal piece is grown to its minimum area.
-     - tests/test_route.py (a net cut on Metal1 joins on Metal2: vias on the grid, Metal1 enclosure, Metal2 area, OBS in the LEF); ya_acff_x1 through ``signoff run`` is not built (pending)
+     - tests/test_route.py (a net cut on Metal1 joins on Metal2: vias on the grid, Metal1 enclosure, Metal2 area, OBS in the LEF; the flat ACFF's vias on the grid and its Metal2 under OBS); ``signoff run`` drc, lvs and lef of ya_acff_x1
    * - 19
      - In the block, Metal2 that crosses a double-height cell's middle VDD rail meets the via stacks that the platform's grid puts under each TopMetal1 stripe of its own net, and is shorted to VDD.
      - high
@@ -146,7 +146,7 @@ The grid router replaced the track assigner, which gave each net one horizontal 
    * - 21
      - Router run time had no budget, and a failing candidate runs to its cap.
      - medium
-     - PathFinder rounds, pin trials and ranked sticks are capped by counts. A stick with a clash of fixed terminals, a net that cannot route alone, or a channel density over the track count is dropped before routing.
+     - PathFinder rounds, pin trials and ranked sticks are capped by counts: 60 rounds, at most four exact sticks and the eight sticks of the local search (row 26). A stick with a clash of fixed terminals, a net that cannot route alone, or a channel density over the track count is dropped before routing.
      - tests/test_route.py (iteration cap just inside and just past, pin search cap), tests/test_layout.py (a stick over the track count dropped); ``make bench`` prints rounds, trials and CPU seconds per cell and case
 
 Review of a trial: Metal2 along the tracks
@@ -171,8 +171,8 @@ ya_acff_x1 does not route with Metal2 only along the free slots. A trial let Met
    * - 23
      - Metal2 along a track took two or three of the block's vertical Metal2 tracks for each hop, 30 of 40 over the flat ACFF and 27 of 32 with its master and slave as sub-blocks. The kit's sg13g2_dfrbpq_1 uses no Metal2.
      - medium
-     - Not kept. Metal2 runs along the free slots only.
-     - the routing cases acff and acff_blocks stand as misses (pending)
+     - Not kept. Metal2 runs along the free slots only. With the local search (row 26), ya_acff_x1 holds seven vertical Metal2 pieces, each on one of the 41 Metal2 tracks of the block over the cell.
+     - lef/ya_acff_x1.lef (its Metal2 under OBS); tests/test_route.py (the routing cases acff and acff_blocks route with Metal2 along the free slots only)
    * - 24
      - Gap filling and metal growth ran after a stick was accepted, so a failure stopped the cell instead of trying the next stick.
      - medium
@@ -183,3 +183,78 @@ ya_acff_x1 does not route with Metal2 only along the free slots. A trial let Met
      - low
      - A node counts as shared only when a net uses it while another net uses or claims it, and the graph refuses a conflict set that is not returned.
      - tests/test_route.py (claims checked on every routed case)
+
+Review of the local search for sticks
+-------------------------------------
+
+No exact stick of ya_acff_x1 routes: in both, more nets pass the middle of the master than the six tracks carry. The local search of ``yardcells.relax`` gives wider sticks in which fewer nets pass each column, and ``yardcells.layout.route_ranked`` routes them when every exact stick has failed. One reviewer read the change against the architecture, the routed cases and the kit's cells, and ran probes on the four cases that need it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 26
+     - The moves ignored sub-blocks. In acff_blocks the slave and master columns interleaved, and a column labelled master held the top-level data inverter, which ``stick.check`` did not see.
+     - medium
+     - Exchange, shift, reversal and pairing stay inside one sub-block's run, and a whole sub-block may change places with its neighbour. ``stick.check`` refuses a finger in a column of another block and a block whose gate columns are not side by side.
+     - tests/test_relax.py (every move on acff_blocks and split_blocks passes the check at the real lower bound; a block split in two runs fails), tests/test_stick.py (a column of the wrong block fails)
+   * - 27
+     - A stick of the local search below the lower bound raised StickError out of the layout and lost the reasons of the exact sticks.
+     - medium
+     - ``route_ranked`` takes a failure of the local search as one more reason and raises RoutingError with every reason.
+     - tests/test_relax.py (a local search that fails keeps the exact reasons, rounds and trials)
+   * - 28
+     - The report and ``make bench`` counted only the rounds of the stick that routed, 14 for ya_acff_x1 after two exact sticks had run 60 each.
+     - medium
+     - A failed PathFinder run reports its rounds. ``route_cell`` and ``route_ranked`` count the rounds and pin trials of every stick tried.
+     - tests/test_route.py (the flat ACFF's rounds exceed 60 for each exact stick)
+   * - 29
+     - The weights were set on acff alone, and the reason given for them (density 4 routes, density 5 does not) failed: a density-5 stick of acff routed at 15 columns.
+     - medium
+     - The weights were set again by routing all four cases that need the search. The width weight went from 3 to 20, which drew acff_blocks, crossing7 and oai22_x2 narrower and acff as wide. The code and doc/template.rst say that no case stands apart from that setting.
+     - tests/test_route.py (the columns and width of each of the four cases are pinned)
+   * - 30
+     - The four cases add about 40 CPU-s to unit tests that were already over their 3-minute line.
+     - medium
+     - Not fixed. The sticks of the local search are routed in rank and the first that routes is kept, rather than all eight.
+     - pending: plan:budget:unit-tests, with the time of the run
+   * - 31
+     - A cell that the committed Liberty lacked got a Verilog model without delays, with no warning, where the build used to stop.
+     - medium
+     - Only a flip-flop, which is not characterised yet, is written without delays, with a line saying so. Any other cell stops the build.
+     - tests/test_views.py (a flip-flop without delays; a combinational cell missing from the Liberty fails)
+   * - 32
+     - The tests of the four cases did not pin their sticks, and the seeded search was compared with itself in one process only.
+     - low
+     - Columns and width are pinned. A run of ya_acff_x1 under two values of PYTHONHASHSEED gave the same stick, routes and width; no test repeats it.
+     - tests/test_route.py; the hash-seed run was a probe of the review
+   * - 33
+     - The report's candidate number ran across both lists and did not say that the stick came from the local search, and those sticks kept the exact stick's slots.
+     - low
+     - The routed cell records its list, and the report says "candidate N of the local search sticks, after every exact stick failed". Sticks of the local search carry no slots.
+     - tests/test_relax.py (an exact stick that routes reports the exact list), tests/test_route.py (the four cases report the local search)
+   * - 34
+     - A seed that never improved gave back the failed exact stick, which would be routed to the round cap again.
+     - low
+     - A stick that the exact search gave, as it is or mirrored, is left out of the local search's list.
+     - tests/test_relax.py (no moves give no stick; the list holds no exact stick)
+   * - 35
+     - The local search ranks its sticks without the node-separation cost, which ya_acff_x1's critical pairs will need.
+     - low
+     - The cost ranks the sticks after width. It is zero until the central cells are signed off.
+     - not tested while the cost is zero (pending: plan:synth:separation-cost)
+   * - 36
+     - The flip-flop's Verilog accepted an output as its clock and had no tests. A clock that goes through X loads D as if it rose.
+     - low
+     - The clock must be an input. The model still loads D on every edge that Verilog counts as rising, X to 1 among them.
+     - tests/test_views.py (the model's register and clock, an output as clock fails, a Liberty path fails, Icarus run of the model), tests/test_kit.py (the kit's flip-flop for the report)
+   * - 37
+     - The review table, the pending rows and doc/template.rst did not follow the change: rows 18, 21 and 23 named misses that route now, the pending row gave 14 columns where the exact sticks have 13, and the temperature left out a factor of 10.
+     - low
+     - Rows 18, 21 and 23 name their new coverage, the pending row is corrected, and the temperature is given as it is used.
+     - this table; ``signoff run`` reads the pending rows

@@ -83,6 +83,20 @@ Columns are placed left to right after routing, each at the smallest x that keep
 
 The sticks come ranked by width, channel density and wire length: every arrangement of the chains, each also mirrored. A stick in which more signal nets pass one column (spanning it with neither a diffusion nor a gate there) than there are tracks, whose fixed terminals clash, or which has a net that cannot route even alone is dropped, and so is a stick whose drawing cannot close its gaps or grow its metal. The first stick that routes and draws is kept. Each cell's report in build/reports gives its width, the minimum from the Euler paths, and the kit's cell of the same function where one exists.
 
+When none of these sticks routes, ``yardcells.relax`` trades width for room. Starting from the first ranked stick, it moves the gate columns: it exchanges two, shifts one, reverses a run, turns one finger, parts a P and N finger pair that share a gate into two columns, pairs two parted fingers again, or lets a sub-block change places with its neighbour. Every move but the last stays inside one sub-block. Simulated annealing keeps each move that lowers a weighted sum, and one that raises it by d with probability exp(-d / T), where T falls in equal steps from 20 to 0.1 over the 6,000 moves of a search.
+
+=============================================================  ======
+term                                                           weight
+=============================================================  ======
+most signal nets passing one column                            100
+density                                                        50
+width, in gate columns and breaks                              20
+wire length, in columns                                        0.1
+sum over the columns of the square of the nets passing each    0.5
+=============================================================  ======
+
+The weights were set by routing the four cases that need the search (acff, acff_blocks, crossing7 and oai22_x2), so no case stands apart from that setting. Eight searches run with the seeds 1 to 8. Their sticks, less any that the exact search gave as they are or mirrored, are ranked by width, separation cost, passing nets and density, and routed in that order. The first that routes and draws is kept, and the report names it as a stick of the local search. The seeds and counts are fixed, so a cell gets the same stick on every run. The flip-flop ya_acff_x1 routes this way.
+
 Widths
 ------
 

@@ -30,3 +30,17 @@ def test_garbled_function_fails():
 def test_missing_kit_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         kit.cells(str(tmp_path / "nokit"))
+
+
+def test_flip_flop_finds_the_narrowest_kit_d_flip_flop():
+    # the scan flip-flops take a mux as next state and are left out
+    name, width, clear = kit.flip_flop()
+    assert (name, width, clear) == ("sg13g2_dfrbpq_1", 12960, "!RESET_B")
+    found = kit.flip_flops()
+    assert found["sg13g2_dfrbpq_2"][0] > width
+    assert found["sg13g2_sdfrbpq_1"][2] != "D"
+
+
+def test_flip_flop_of_a_missing_kit_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        kit.flip_flop(str(tmp_path / "nokit"))

@@ -13,14 +13,9 @@ CASES = Path(__file__).parent / "cases" / "stick"
 ROUTED = ["aoi21", "aoi211", "aoi22", "aoi31", "aoi32", "chain_p_star_n", "cinv2", "inverters12", "inverters13",
           "keeper_cinv", "mux2i", "nand13", "nand2", "nor2", "oai21", "oai211", "split_blocks", "star_p_chain_n",
           "transmission"]
-# known misses, listed in signoff/pending with their causes
-MISSES = {
-    "acff": "PathFinder still shares nodes after 60 rounds with Metal2 only along the free slots: CK's gates "
-            "and the master nodes m and mb are spread over the whole stick",
-    "acff_blocks": "PathFinder still shares nodes after 60 rounds with the master and the slave as sub-blocks",
-    "crossing7": "PathFinder does not converge: every pair of its inverter outputs crosses on Metal1 alone",
-    "oai22_x2": "every ranked stick has seven nets passing one column, over the 6 tracks",
-}
+# cases whose exact sticks do not route, and that route with a stick of the local search (yardcells.relax),
+# with the columns and width of that stick
+LOCAL = {"acff": (17, 19680), "acff_blocks": (17, 19200), "crossing7": (17, 14400), "oai22_x2": (9, 5760)}
 # inputs of the stick tests that no template row can hold
 STICK_ONLY = ["nand2_wide", "nand4_x4", "uneven", "star_n", "two_stars_n"]
 
@@ -39,15 +34,11 @@ def graph_of(name, kit, metal2=False, rank=0):
 
 
 def test_every_case_is_listed():
-    listed = set(ROUTED) | set(MISSES) | set(STICK_ONLY)
+    listed = set(ROUTED) | set(LOCAL) | set(STICK_ONLY)
     assert listed == {path.stem for path in CASES.glob("*.spice")}
 
 
-@pytest.mark.parametrize("name", ROUTED)
-def test_case_routes_without_a_shared_node(name, kit):
-    table, rows = kit
-    cell = spice.read(CASES / f"{name}.spice")
-    routed = layout.route_cell(stick.candidates(cell, rows.max_pmos, rows.max_nmos), table, rows)
+def assert_no_shared_node(name, cell, routed):
     graph = routed.graph
     claims = {}
     for net, nodes in routed.route.nets.items():
@@ -62,14 +53,61 @@ def test_case_routes_without_a_shared_node(name, kit):
     assert set(routed.route.pins) == set(graph.ports)
 
 
-@pytest.mark.parametrize("name", [
-    pytest.param(name, marks=pytest.mark.xfail(strict=True, raises=layout.RoutingError,
-                                               reason=f"known miss: {cause}"))
-    for name, cause in sorted(MISSES.items())])
-def test_known_miss(name, kit):
+@pytest.mark.parametrize("name", ROUTED)
+def test_case_routes_without_a_shared_node(name, kit):
     table, rows = kit
     cell = spice.read(CASES / f"{name}.spice")
-    layout.route_cell(stick.candidates(cell, rows.max_pmos, rows.max_nmos), table, rows)
+    routed = layout.route_cell(stick.candidates(cell, rows.max_pmos, rows.max_nmos), table, rows)
+    assert_no_shared_node(name, cell, routed)
+
+
+@pytest.fixture(scope="module")
+def local(kit):
+    table, rows = kit
+    found = {}
+
+    def routed(name):
+        if name not in found:
+            cell = spice.read(CASES / f"{name}.spice")
+            exact = stick.candidates(cell, rows.max_pmos, rows.max_nmos)
+            found[name] = (cell, exact, layout.route_ranked(cell, table, rows))
+        return found[name]
+    return routed
+
+
+@pytest.mark.parametrize("name", sorted(LOCAL))
+def test_local_search_case_routes_without_a_shared_node(name, local):
+    cell, exact, routed = local(name)
+    # every exact stick was tried and dropped before the local search's
+    assert routed.source == "local search"
+    assert sum(reason.startswith("exact candidate") for reason in routed.rejected) == len(exact)
+    assert_no_shared_node(name, cell, routed)
+    assert (routed.stick.width, routed.width) == LOCAL[name]
+
+
+def test_rounds_count_every_stick_tried(local):
+    # both exact sticks of the flat ACFF run to the round cap before the local search
+    _, exact, routed = local("acff")
+    assert routed.iterations >= search.ITERATIONS * len(exact) + 1
+
+
+def test_flip_flop_joins_on_metal2_with_vias_on_the_grid(kit, local):
+    # the flat ACFF needs Metal2: its vias sit on the 0.48 um grid, and the LEF puts the Metal2 under OBS
+    from yardcells import views
+    table, rows = kit
+    cell, _, routed = local("acff")
+    graph = routed.graph
+    used = [node for nodes in routed.route.nets.values() for node in nodes if graph.layer[node] == "via"]
+    assert used
+    layout_db, drawing = layout.draw(routed.stick, graph, routed.route, table, rows)
+    number, datatype = table.layer("Via1")
+    vias = list(drawing.cell.shapes(layout_db.layer(number, datatype)).each())
+    assert len(vias) >= len(used)
+    assert all(via.box.center().x % rows.site_width == 0 for via in vias)
+    text = views.lef(cell, drawing, rows)
+    obs = text[text.index("  OBS"):]
+    assert "LAYER Metal2 ;" in obs
+    assert "LAYER Metal2 ;" not in text[:text.index("  OBS")]
 
 
 def test_graph_slots_and_layers(kit):

@@ -354,3 +354,16 @@ def test_check_gate_columns_side_by_side():
     columns = [column for column in result.columns if column.kind == "gate"]
     with pytest.raises(StickError, match="nand2: columns must start and end"):
         stick.check(replace(result, columns=columns))
+
+
+def test_check_sub_blocks_side_by_side():
+    # split_blocks holds its sub-blocks in runs; moving one gate column of a block past another breaks one
+    cell = spice.read(CASES / "split_blocks.spice")
+    result = stick.synthesise(cell, MAX_P, MAX_N)
+    gates = [index for index, column in enumerate(result.columns) if column.kind == "gate"]
+    blocks = [result.columns[index].block for index in gates]
+    assert len(set(blocks)) > 1
+    index = gates[0]
+    other = next(block for block in blocks if block != blocks[0])
+    with pytest.raises(StickError, match=f"gate column {index} of block '{other}' holds"):
+        stick.check(broken(result, index, block=other))

@@ -77,3 +77,98 @@ def test_lef_antenna_areas_match_the_devices():
 def test_antenna_area_written_in_square_microns():
     assert views._area(241800) == "0.2418"
     assert views._area(1000000) == "1.0"
+
+
+# flip-flop model
+
+def test_flip_flop_is_a_register_loaded_on_the_rising_clock():
+    cell = spice.read(ROOT / "cells" / "ya_acff_x1.spice")
+    text = views.verilog(cell)
+    assert "  reg IQ;" in text
+    assert "  always @(posedge CK) IQ <= D;" in text
+    assert "  assign Q = IQ;" in text
+    assert "specify" not in text and "it has no delays" in text
+
+
+def test_flip_flop_clocked_on_an_output_fails():
+    cell = spice.read(ROOT / "cells" / "ya_acff_x1.spice")
+    cell.flip_flop["IQ"]["clocked_on"] = "Q"
+    with pytest.raises(ValueError, match="clocked on Q, which is not an input"):
+        views.verilog(cell)
+
+
+def test_flip_flop_state_named_as_a_pin_fails():
+    cell = spice.read(ROOT / "cells" / "ya_acff_x1.spice")
+    cell.flip_flop["D"] = cell.flip_flop.pop("IQ")
+    with pytest.raises(ValueError, match="state 'D' is not a name of its own"):
+        views.verilog(cell)
+
+
+def test_flip_flop_with_a_liberty_fails_until_its_arcs_exist():
+    cell = spice.read(ROOT / "cells" / "ya_acff_x1.spice")
+    with pytest.raises(ValueError, match="no specify block is written for a flip-flop"):
+        views.verilog(cell, ROOT / "lib" / "yardcells_tt_1p20V_27C.lib")
+
+
+def test_flip_flop_model_in_icarus(tmp_path):
+    # Q takes D at a rising edge of CK only
+    import subprocess
+    (tmp_path / "model.v").write_text(views.verilog(spice.read(ROOT / "cells" / "ya_acff_x1.spice")))
+    (tmp_path / "bench.v").write_text("""`timescale 1ns/1ps
+module bench;
+  reg D = 0, CK = 0;
+  wire Q;
+  integer errors = 0;
+  ya_acff_x1 dut (.D(D), .CK(CK), .Q(Q));
+  task want(input value); if (Q !== value) errors = errors + 1; endtask
+  initial begin
+    D = 1; #5 CK = 1; #1 want(1);
+    D = 0; #5 want(1);
+    CK = 0; #1 want(1);
+    #5 CK = 1; #1 want(0);
+    D = 1; CK = 0; #5 want(0);
+    $display("errors %0d", errors);
+  end
+endmodule
+""")
+    built = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "sim"), str(tmp_path / "bench.v"),
+                            str(tmp_path / "model.v")], capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    ran = subprocess.run(["vvp", "-n", str(tmp_path / "sim")], capture_output=True, text=True)
+    assert ran.returncode == 0 and "errors 0" in ran.stdout, ran.stdout + ran.stderr
+
+
+# models written by the build
+
+def _project(tmp_path):
+    import shutil
+    root = tmp_path / "project"
+    (root / "signoff").mkdir(parents=True)
+    shutil.copyfile(ROOT / "signoff" / "yardcells.limits.toml", root / "signoff" / "yardcells.limits.toml")
+    (root / "lib").mkdir()
+    shutil.copyfile(ROOT / "lib" / "yardcells_tt_1p20V_27C.lib", root / "lib" / "yardcells_tt_1p20V_27C.lib")
+    return root
+
+
+def test_build_writes_a_flip_flop_without_delays(tmp_path):
+    from yardcells import build
+    root = _project(tmp_path)
+    cell = spice.read(ROOT / "cells" / "ya_acff_x1.spice")
+    build.verilog(["ya_acff_x1"], root, {"ya_acff_x1": cell})
+    assert "it has no delays" in (root / "build" / "verilog" / "ya_acff_x1.v").read_text()
+
+
+def test_build_refuses_a_combinational_cell_the_liberty_lacks(tmp_path):
+    from yardcells import build
+    root = _project(tmp_path)
+    cell = spice.read(ROOT / "cells" / "ya_cinv2_x1.spice")
+    cell.name = "ya_other_x1"
+    with pytest.raises(RuntimeError, match="no cell ya_other_x1 for the Verilog delays"):
+        build.verilog(["ya_other_x1"], root, {"ya_other_x1": cell})
+
+
+def test_only_combinational_cells_are_characterised():
+    from yardcells import build
+    models = {"ya_acff_x1": spice.read(ROOT / "cells" / "ya_acff_x1.spice"),
+              "ya_cinv2_x1": spice.read(ROOT / "cells" / "ya_cinv2_x1.spice")}
+    assert build.combinational(["ya_acff_x1", "ya_cinv2_x1"], models) == ["ya_cinv2_x1"]

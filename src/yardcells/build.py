@@ -8,9 +8,9 @@ from pathlib import Path
 
 from . import char, kit, layout, liberty, netlist, rules as rule_table, spice, stick, template as rows, views
 
-CELLS = ["ya_cinv2_x1"]
+CELLS = ["ya_cinv2_x1", "ya_acff_x1"]
 # cells with a schematic and no layout yet; their netlists are elaborated again with every build
-SCHEMATIC_ONLY = ["ya_acff_x1"]
+SCHEMATIC_ONLY = []
 CONFIG = "signoff/yardcells.toml"
 TYPICAL = "tt"
 
@@ -18,15 +18,18 @@ TYPICAL = "tt"
 def synthesise(model, table, template):
     """Ranked sticks, the first that routes, and its drawing."""
     started = time.process_time()
-    sticks = stick.candidates(model, template.max_pmos, template.max_nmos)
-    routed = layout.route_cell(sticks, table, template)
+    routed = layout.route_ranked(model, table, template)
     layout_db, drawing = layout.draw(routed.stick, routed.graph, routed.route, table, template)
     routed.seconds = time.process_time() - started
     return routed, layout_db, drawing
 
 
 def kit_match(model):
-    """The kit's cell of the same function and three-state condition, or None."""
+    """The kit's cell of the same function and three-state condition, or None; for a flip-flop, the kit's
+    narrowest D flip-flop, whose clear the report names."""
+    if model.flip_flop:
+        found = kit.flip_flop()
+        return None if found is None else (found[0], found[1], found[2])
     outputs = [port.name for port in model.ports if port.direction == "output" and port.use == "signal"]
     if len(outputs) != 1 or outputs[0] not in model.function:
         return None
@@ -37,6 +40,8 @@ def report(model, routed, drawing, template):
     chosen = routed.stick
     match = kit_match(model)
     same = f"{match[0]}, {match[1] / 1000:.2f} um" if match else "none of the same function"
+    if match and len(match) > 2 and match[2]:
+        same += f" (it also has the clear {match[2]})"
     lines = [
         f"cell           {model.name}",
         f"netlist path   {model.path}",
@@ -45,7 +50,8 @@ def report(model, routed, drawing, template):
         f"columns        {chosen.width} drawn, {chosen.lower_bound} minimum from the Euler paths "
         f"(gate columns plus diffusion breaks)",
         f"breaks         {chosen.breaks}",
-        f"candidate      {routed.candidate + 1} of the ranked sticks",
+        f"candidate      {routed.candidate + 1} of the {routed.source} sticks"
+        + (", after every exact stick failed" if routed.source != "exact" else ""),
         f"router         {routed.iterations} PathFinder rounds, {routed.trials} pin trials, "
         f"{routed.seconds:.2f} CPU-s",
         f"shapes         {drawing.shapes}",
@@ -67,8 +73,13 @@ def build(names, root=".", views_too=True):
             model = netlist.load(name, Path(root))
             print(f"netlist: {name} via {model.path}, schematic only")
         extract(names, root)
-        characterise(names, root, models)
+        characterise(combinational(names, models), root, models)
         verilog(names, root, models)
+
+
+def combinational(names, models):
+    """The cells that the characteriser takes; a flip-flop waits for its clocked arcs (pending)."""
+    return [name for name in names if not models[name].flip_flop]
 
 
 def layouts(names, root=".", views_too=True):
@@ -146,18 +157,26 @@ def verilog(names, root=".", models=None):
     source = typical_library(root)
     if not source.is_file():
         raise RuntimeError(f"{source}: no committed typical Liberty for the Verilog delays; run make update")
+    held = {group.name for group in liberty.parse(source.read_text()).find("cell")}
     for name in names:
         model = (models or {}).get(name) or netlist.load(name, root)
         path = root / "build" / "verilog" / f"{name}.v"
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(views.verilog(model, source))
+        if name in held:
+            path.write_text(views.verilog(model, source))
+        elif model.flip_flop:
+            # a flip-flop is not characterised yet, so its model goes without delays
+            path.write_text(views.verilog(model))
+            print(f"verilog: {name} without delays, since {source} does not hold it")
+        else:
+            raise RuntimeError(f"{source}: no cell {name} for the Verilog delays; run make update")
 
 
 def update(names, root="."):
     root = Path(root)
     models = layouts(names, root)
     extract(names, root)
-    characterise(names, root, models)
+    characterise(combinational(names, models), root, models)
     copies = [(root / "build" / "lef" / "yardcells_sites.lef", root / "lef" / "yardcells_sites.lef")]
     copies += [(path, root / "lib" / path.name) for path in sorted((root / "build" / "lib").glob("*.lib"))]
     for name in names:

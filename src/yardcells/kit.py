@@ -41,6 +41,44 @@ def cells(root=None):
     return found
 
 
+@lru_cache(maxsize=None)
+def flip_flops(root=None):
+    """name -> (width in nm, clocked_on, next_state, clear or None) of every kit cell with one output and an
+    ff group whose state that output gives."""
+    root = Path(root) if root else _kit_root()
+    text = (root / LIBERTY).read_text()
+    found = {}
+    single = cells(root)
+    for match in re.finditer(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", text, re.M):
+        name = match.group(1)
+        if name not in single:
+            continue
+        end = text.find("\n  cell (", match.end())
+        body = text[match.end(): end if end > 0 else len(text)]
+        group = re.search(r"\bff\s*\(\s*\"?(\w+)\"?\s*,[^)]*\)\s*\{(.*?)\}", body, re.S)
+        if group is None:
+            continue
+        fields = dict(re.findall(r"(\w+)\s*:\s*\"([^\"]*)\"", group.group(2)))
+        width, outputs = single[name]
+        (function, _), = outputs.values()
+        if function.strip() != group.group(1) or "clocked_on" not in fields or "next_state" not in fields:
+            continue
+        found[name] = (width, fields["clocked_on"], fields["next_state"], fields.get("clear"))
+    return found
+
+
+def flip_flop(root=None):
+    """The narrowest kit flip-flop whose next state is one input taken on the rising edge of another, as
+    (name, width in nm, clear or None), or None."""
+    best = None
+    for name, (width, clocked_on, next_state, clear) in sorted(flip_flops(root).items()):
+        if not re.fullmatch(r"\w+", clocked_on) or not re.fullmatch(r"\w+", next_state):
+            continue
+        if best is None or (width, name) < (best[1], best[0]):
+            best = (name, width, clear)
+    return best
+
+
 def _plain(expression):
     # Liberty also writes AND as * and OR as +
     return expression.replace("*", "&").replace("+", "|")

@@ -624,7 +624,11 @@ def _minimum_area(metal, minimum, space, width, g, name):
 # routing of a cell: ranked sticks, the graph router and the pin search
 
 class RoutingError(RuntimeError):
-    pass
+    def __init__(self, message, rejected=(), iterations=0, trials=0):
+        super().__init__(message)
+        self.rejected = list(rejected)      # the reason each stick was dropped
+        self.iterations = iterations        # PathFinder rounds spent on them
+        self.trials = trials
 
 
 @dataclass
@@ -632,29 +636,22 @@ class Routed:
     stick: object
     graph: object
     route: object
-    candidate: int = 0          # rank of the stick that routed
+    candidate: int = 0          # rank of the stick that routed, in its list
+    source: str = "exact"       # the list: the exact search's or the local search's
     iterations: int = 0         # PathFinder rounds over every route and trial
     trials: int = 0             # pin trials routed and placed
     rejected: list = field(default_factory=list)
     seconds: float = 0.0        # CPU time of stick, routing and drawing
+    width: int = 0              # drawn width, nm
 
 
 def crossing_density(stick):
     """The most signal nets that must pass a column on a track: nets whose span covers the column and
     that have neither a diffusion nor a gate there."""
+    from . import relax
+
     supplies = {port.name for port in stick.cell.ports if port.use in ("power", "ground")}
-    first, last = {}, {}
-    for index, column in enumerate(stick.columns):
-        for net in (column.p, column.n):
-            if net is not None and net not in supplies:
-                first.setdefault(net, index)
-                last[net] = index
-    worst = 0
-    for index, column in enumerate(stick.columns):
-        here = {column.p, column.n}
-        passing = sum(1 for net in first if first[net] < index < last[net] and net not in here)
-        worst = max(worst, passing)
-    return worst
+    return relax.crossing(stick.columns, supplies)
 
 
 def needs_metal2(cell_model):
@@ -671,7 +668,7 @@ def route_cell(sticks, rules, template, metal2=None):
     site = template.site_width
     track_count = len(template.tracks["n"] + template.tracks["mid"] + template.tracks["p"])
     rejected = []
-    iterations = 0
+    iterations = trials = 0
     for rank, stick in enumerate(sticks):
         label = f"candidate {rank + 1}"
         crossing = crossing_density(stick)
@@ -691,6 +688,7 @@ def route_cell(sticks, rules, template, metal2=None):
         try:
             free = search.route(graph, free_pins=True)
         except search.SearchError as error:
+            iterations += error.rounds
             rejected.append(f"{label}: {error}")
             continue
         iterations += free.iterations
@@ -700,7 +698,8 @@ def route_cell(sticks, rules, template, metal2=None):
             nonlocal iterations
             try:
                 trial = search.route(graph, pins=pins, free_pins=True, iterations=pin_search.TRIAL_ITERATIONS)
-            except search.SearchError:
+            except search.SearchError as error:
+                iterations += error.rounds
                 return None
             iterations += trial.iterations
             try:
@@ -717,7 +716,8 @@ def route_cell(sticks, rules, template, metal2=None):
             except LayoutError:
                 return None
 
-        pins, routed, trials = pin_search.assign(graph, free, xs, width, site, quick, measure)
+        pins, routed, tried = pin_search.assign(graph, free, xs, width, site, quick, measure)
+        trials += tried
         if routed is None:
             # every net routed again around the chosen runs, or else with runs grown from each tree
             failures = []
@@ -725,6 +725,7 @@ def route_cell(sticks, rules, template, metal2=None):
                 try:
                     routed = search.route(graph, pins=chosen)
                 except search.SearchError as error:
+                    iterations += error.rounds
                     failures.append(str(error))
                     continue
                 iterations += routed.iterations
@@ -735,9 +736,46 @@ def route_cell(sticks, rules, template, metal2=None):
         extend_straps(graph, routed)
         try:
             # a drawing that cannot close its gaps or grow its metal drops the stick
-            draw(stick, graph, routed, rules, template)
+            _, drawing = draw(stick, graph, routed, rules, template)
         except LayoutError as error:
             rejected.append(f"{label}: {error}")
             continue
-        return Routed(stick, graph, routed, rank, iterations, trials, rejected)
-    raise RoutingError(f"{sticks[0].cell.name}: no candidate routes; " + "; ".join(rejected))
+        return Routed(stick, graph, routed, candidate=rank, iterations=iterations, trials=trials,
+                      rejected=rejected, width=drawing.width)
+    raise RoutingError(f"{sticks[0].cell.name}: no candidate routes; " + "; ".join(rejected), rejected,
+                       iterations, trials)
+
+
+def route_ranked(cell, rules, template):
+    """Route the exact search's ranked sticks, and when none routes, the sticks of the local search started
+    from the first of them (yardcells.relax), in their rank; the first that routes is drawn. The rounds and
+    trials count the work on every stick tried."""
+    from . import relax, stick as sticks
+
+    exact = sticks.candidates(cell, template.max_pmos, template.max_nmos)
+    try:
+        return route_cell(exact, rules, template)
+    except RoutingError as error:
+        rejected = [f"exact {reason}" for reason in error.rejected]
+        iterations, trials = error.iterations, error.trials
+    try:
+        spread = relax.candidates(cell, exact)
+    except sticks.StickError as error:
+        rejected.append(f"local search: {error}")
+        raise RoutingError(f"{cell.name}: no candidate routes; " + "; ".join(rejected), rejected, iterations,
+                           trials) from None
+    try:
+        routed = route_cell(spread, rules, template) if spread else None
+    except RoutingError as error:
+        rejected += [f"local search {reason}" for reason in error.rejected]
+        raise RoutingError(f"{cell.name}: no candidate routes; " + "; ".join(rejected), rejected,
+                           iterations + error.iterations, trials + error.trials) from None
+    if routed is None:
+        rejected.append("local search: no stick that the exact search did not give")
+        raise RoutingError(f"{cell.name}: no candidate routes; " + "; ".join(rejected), rejected, iterations,
+                           trials)
+    routed.rejected = rejected + [f"local search {reason}" for reason in routed.rejected]
+    routed.source = "local search"
+    routed.iterations += iterations
+    routed.trials += trials
+    return routed

@@ -775,6 +775,20 @@ def check(stick):
                 fail(f"finger {name} is placed twice")
             placed[name] = (device.name, width)
 
+    # sub-blocks: each gate column holds fingers of its own block, and a block's gate columns are one run
+    runs = []
+    for index, column in enumerate(columns):
+        if column.kind != "gate":
+            continue
+        for name in (column.p_device, column.n_device):
+            if name is not None and _device_of(devices, name).block != column.block:
+                fail(f"gate column {index} of block {column.block!r} holds {name} of another block")
+        if not runs or runs[-1] != column.block:
+            runs.append(column.block)
+    for block in set(runs):
+        if runs.count(block) > 1:
+            fail(f"the gate columns of block {block!r} are not side by side")
+
     for device in cell.devices:
         own = {name: width for name, (owner, width) in placed.items() if owner == device.name}
         count = len(own)

@@ -169,15 +169,18 @@ def path_delays(cell_model, library_path):
 
 
 def verilog(cell_model, library_path=None):
+    """The functional model of a cell; with a Liberty file, a specify block of its delays. A flip-flop's
+    state is a register loaded on the rising edge of its clock, as its source declares."""
     name = cell_model.name
     signals = [p for p in cell_model.ports if p.use == "signal"]
     outputs = [p.name for p in signals if p.direction == "output"]
     missing = [pin for pin in outputs if pin not in cell_model.function]
     if missing:
         raise ValueError(f"{name}: no declared function for {missing}")
+    source = (f" and the delays of {library_path.name}" if library_path is not None
+              else "; it has no delays, because no committed Liberty holds the cell yet")
     lines = [
-        f"// {name}: written by {GENERATOR} from the function declared in its source"
-        + (f" and the delays of {library_path.name}" if library_path is not None else "") + "; do not edit",
+        f"// {name}: written by {GENERATOR} from the function declared in its source{source}; do not edit",
         "`timescale 1ns/1ps",
         "",
         f"module {name} ({', '.join(p.name for p in signals)});",
@@ -185,6 +188,17 @@ def verilog(cell_model, library_path=None):
     for port in signals:
         lines.append(f"  {port.direction} {port.name};")
     lines.append("")
+    pins = {port.name for port in signals}
+    for state, entry in sorted(cell_model.flip_flop.items()):
+        if state in pins or not re.fullmatch(r"[A-Za-z_]\w*", state):
+            raise ValueError(f"{name}: flip-flop state {state!r} is not a name of its own")
+        clock = entry["clocked_on"]
+        inputs = {port.name for port in signals if port.direction == "input"}
+        if clock not in inputs:
+            raise ValueError(f"{name}: flip-flop {state} is clocked on {clock}, which is not an input")
+        lines.append(f"  reg {state};")
+        lines.append(f"  always @(posedge {clock}) {state} <= {verilog_expression(entry['next_state'])};")
+        lines.append("")
     for pin in outputs:
         function = verilog_expression(cell_model.function[pin])
         if pin in cell_model.three_state:
@@ -193,6 +207,8 @@ def verilog(cell_model, library_path=None):
         else:
             lines.append(f"  assign {pin} = {function};")
     if library_path is not None:
+        if cell_model.flip_flop:
+            raise ValueError(f"{name}: no specify block is written for a flip-flop yet")
         lines += ["", "  specify"]
         for related, output, delays in path_delays(cell_model, library_path):
             values = ", ".join(f"{value:.3f}" for value in delays)

@@ -11,7 +11,9 @@ HISTORY_STEP = 1.0
 
 
 class SearchError(RuntimeError):
-    pass
+    def __init__(self, message, rounds=0):
+        super().__init__(message)
+        self.rounds = rounds        # PathFinder rounds run before the failure
 
 
 @dataclass
@@ -317,7 +319,7 @@ def route(graph, iterations=ITERATIONS, pins=None, free_pins=False):
                 state.occupy(net, trees[net], -1)
             found = _route_net(graph, state, net, run=(pins or {}).get(net), free_pins=free_pins)
             if found is None:
-                raise SearchError(f"{graph.cell}: net {net} finds no path in iteration {iteration}")
+                raise SearchError(f"{graph.cell}: net {net} finds no path in iteration {iteration}", iteration)
             trees[net], edges[net] = found
             state.occupy(net, trees[net], 1)
         shared = _shared(graph, state, trees)
@@ -333,7 +335,7 @@ def route(graph, iterations=ITERATIONS, pins=None, free_pins=False):
                                if any(node in nodes for nodes in trees.values())]
                     if covered:
                         raise SearchError(f"{graph.cell}: the pin of {net} lies under "
-                                          f"{graph.describe(covered[0])}")
+                                          f"{graph.describe(covered[0])}", iteration)
             return result
         for node in shared:
             state.history[node] += HISTORY_STEP
@@ -342,7 +344,7 @@ def route(graph, iterations=ITERATIONS, pins=None, free_pins=False):
     names = sorted({net for node in shared for net in state.users[node]})
     places = ", ".join(graph.describe(node) for node in sorted(shared)[:6])
     raise SearchError(f"{graph.cell}: after {iterations} iterations nets {', '.join(names)} still share "
-                      f"{len(shared)} nodes ({places})")
+                      f"{len(shared)} nodes ({places})", iterations)
 
 
 def reroute(graph, routed, net, run):
