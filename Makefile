@@ -34,7 +34,7 @@ check: all
 bench: all
 	$(YARDCELLS) bench $(CELLS)
 	$(YARDCELLS) budget
-	taskset -c 0,1 $(YARDCELLS) block --jobs 2
+	taskset -c 0,1 env PYTHONPATH=src $(PY) -m yardcells block --jobs 2
 
 sizing: $(VENV)/installed
 	$(YARDCELLS) sizing ya_acff_x1

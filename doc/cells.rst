@@ -113,20 +113,20 @@ The cell is drawn by the synthesiser from its schematic. Neither exact stick rou
 
 .. code-block:: text
 
-   P: VDD |sb| Q / VDD |s| sb   .   .  .   s |sb| VDD  .   VDD |m| mb   .   m   |mb| VDD  .  m   |CK| D  .   mb |CK| dn   .   .   .   dn  |D| VDD
-   N: VSS |sb| Q / sb  |s| VSS |sb| s |CK| m  .   sb  |CK| mb  |m| xmb |CK| VSS  .   xmb |D| VSS  .   m |mb| xm  .   VSS |CK| xm |dn| VSS |D| dn
+   P: VDD |D| dn   .  D   |CK| m    .   .    .  VDD |m| mb   .   dn |CK| mb  / m  |mb| VDD  .   VDD |s| sb  .   .   .  s   |sb| VDD |sb| Q  .   .
+   N: dn  |D| VSS |D| xmb  .   VSS |CK| xmb |m| mb   .  VSS |dn| xm |CK| VSS / xm |mb| m   |CK| s    .  mb |CK| sb |s| VSS |sb| s    .   Q |sb| VSS
 
-The output stage sits at the left, then the slave, the two master halves and the data inverter. A net that must cross the Metal1 of others climbs to Metal2 in a free column, and the cell holds seven such vertical pieces, under OBS in the LEF. The figures below come from ``make`` at commit COMMIT (build/reports/ya_acff_x1.txt), and the area from ``signoff run signoff/yardcells.toml`` at the same commit.
+The data inverter sits at the left, then the two master halves, the slave and the output stage. A net that must cross the Metal1 of others climbs to Metal2 in a free column, and the cell holds eight such vertical pieces, under OBS in the LEF. The figures below come from ``make`` at commit COMMIT (build/reports/ya_acff_x1.txt), and the area from ``signoff run signoff/yardcells.toml`` at the same commit.
 
 ======================  ===========================================
-width                   19.68 um (41 sites)
-area                    74.39 um2
+width                   18.72 um (39 sites)
+area                    AREA um2
 stick                   17 columns with one break, against 13 from the Euler paths
-Metal2                  seven vertical pieces
-pins                    Q at x = 0.48 and 0.96 um, CK at 7.68 and 8.16 um, D at 17.28 and 17.76 um
+Metal2                  eight vertical pieces
+pins                    D at x = 0.96 and 1.44 um, CK at 9.60 and 10.08 um, Q at 16.32 and 16.80 um
 kit's flip-flop         sg13g2_dfrbpq_1, 12.96 um, with a reset
 ======================  ===========================================
 
-The cell is half as wide again as the kit's flip-flop, and that figure stands in signoff/pending. Both exact sticks, of 13 columns, leave more nets to pass the middle of the master than the six Metal1 tracks carry. The two sticks of the local search with 16 columns did not route either, and the third, with 17, is drawn.
+The cell is 44 % wider than the kit's flip-flop, and that figure stands in signoff/pending. Both exact sticks, of 13 columns, leave more nets to pass the middle of the master than the six Metal1 tracks carry. The two sticks of the local search with 16 columns did not route either. Three of those with 17 columns did, at 18.72, 19.68 and 21.60 um, and the narrowest is drawn.
 
 In the same ``signoff run``, ya_acff_x1 passes drc, lvs, lef, pex, abutment, original and logic. It has no Liberty yet, so its liberty and arcs items, and its place in the routed block, stand in signoff/pending. Its Verilog model is a register loaded on the rising edge of CK, with no delays until the Liberty is committed.

@@ -171,7 +171,7 @@ ya_acff_x1 does not route with Metal2 only along the free slots. A trial let Met
    * - 23
      - Metal2 along a track took two or three of the block's vertical Metal2 tracks for each hop, 30 of 40 over the flat ACFF and 27 of 32 with its master and slave as sub-blocks. The kit's sg13g2_dfrbpq_1 uses no Metal2.
      - medium
-     - Not kept. Metal2 runs along the free slots only. With the local search (row 26), ya_acff_x1 holds seven vertical Metal2 pieces, each on one of the 41 Metal2 tracks of the block over the cell.
+     - Not kept. Metal2 runs along the free slots only. With the local search (row 26), ya_acff_x1 holds eight vertical Metal2 pieces, each on one of the 39 Metal2 tracks of the block over the cell.
      - lef/ya_acff_x1.lef (its Metal2 under OBS); tests/test_route.py (the routing cases acff and acff_blocks route with Metal2 along the free slots only)
    * - 24
      - Gap filling and metal growth ran after a stick was accepted, so a failure stopped the cell instead of trying the next stick.
@@ -221,8 +221,8 @@ No exact stick of ya_acff_x1 routes: in both, more nets pass the middle of the m
    * - 30
      - The four cases add about 40 CPU-s to unit tests that were already over their 3-minute line.
      - medium
-     - Not fixed. The sticks of the local search are routed in rank and the first that routes is kept, rather than all eight.
-     - pending: plan:budget:unit-tests, with the time of the run
+     - Not fixed. After the review every stick of the local search is routed and the narrowest drawing kept, which draws ya_acff_x1 at 18.72 um instead of 19.68 um and costs more CPU time. The sticks are routed in parallel workers to hold the wall time.
+     - pending: plan:budget:unit-tests, with the time of the run; tests/test_relax.py (one and two workers give the same routing)
    * - 31
      - A cell that the committed Liberty lacked got a Verilog model without delays, with no warning, where the build used to stop.
      - medium
@@ -236,8 +236,8 @@ No exact stick of ya_acff_x1 routes: in both, more nets pass the middle of the m
    * - 33
      - The report's candidate number ran across both lists and did not say that the stick came from the local search, and those sticks kept the exact stick's slots.
      - low
-     - The routed cell records its list, and the report says "candidate N of the local search sticks, after every exact stick failed". Sticks of the local search carry no slots.
-     - tests/test_relax.py (an exact stick that routes reports the exact list), tests/test_route.py (the four cases report the local search)
+     - The routed cell records its list, and the report says "candidate N of the local search sticks, after every exact stick failed". Sticks of the local search carry no slots. A routed stick that was not kept is listed with its width.
+     - tests/test_relax.py (an exact stick that routes reports the exact list; the narrower of two drawings is kept in both orders, the first on a tie), tests/test_route.py (the four cases report the local search)
    * - 34
      - A seed that never improved gave back the failed exact stick, which would be routed to the round cap again.
      - low

@@ -95,7 +95,7 @@ wire length, in columns                                        0.1
 sum over the columns of the square of the nets passing each    0.5
 =============================================================  ======
 
-The weights were set by routing the four cases that need the search (acff, acff_blocks, crossing7 and oai22_x2), so no case stands apart from that setting. Eight searches run with the seeds 1 to 8. Their sticks, less any that the exact search gave as they are or mirrored, are ranked by width, separation cost, passing nets and density, and routed in that order. The first that routes and draws is kept, and the report names it as a stick of the local search. The seeds and counts are fixed, so a cell gets the same stick on every run. The flip-flop ya_acff_x1 routes this way.
+The weights were set by routing the four cases that need the search (acff, acff_blocks, crossing7 and oai22_x2), so no case stands apart from that setting. Eight searches run with the seeds 1 to 8. Their sticks, less any that the exact search gave as they are or mirrored, are ranked by width, separation cost, passing nets and density. Every one is routed and drawn, each in a worker of its own (as many as the characteriser uses, ``YARDCELLS_JOBS``), because sticks of one width draw up to 3 um apart once pins and vias are put on the grid. The narrowest drawing is kept, the first in rank winning a tie, and the report names it as a stick of the local search. The seeds and counts are fixed, so a cell gets the same stick on every run. The flip-flop ya_acff_x1 routes this way.
 
 Widths
 ------

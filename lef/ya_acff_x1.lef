@@ -7,7 +7,7 @@ MACRO ya_acff_x1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ya_acff_x1 0 0 ;
-  SIZE 19.68 BY 3.78 ;
+  SIZE 18.72 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN D
@@ -16,17 +16,12 @@ MACRO ya_acff_x1
     ANTENNAGATEAREA 0.234 ;
     PORT
       LAYER Metal1 ;
-        RECT 15.175 1.18 16.605 1.34 ;
-        RECT 15.175 1.34 15.335 2.18 ;
-        RECT 16.445 1.34 16.605 2.86 ;
-        RECT 12.325 1.55 12.485 1.76 ;
-        RECT 18.885 1.55 19.045 3.02 ;
-        RECT 12.485 1.6 13.36 1.76 ;
-        RECT 13.36 1.6 13.52 2.02 ;
-        RECT 12.325 1.76 12.485 1.81 ;
-        RECT 13.36 2.02 15.175 2.18 ;
-        RECT 14.78 2.18 14.94 2.34 ;
-        RECT 16.445 2.86 18.885 3.02 ;
+        RECT 0.52 1.55 0.68 1.6 ;
+        RECT 1.36 1.55 1.52 1.81 ;
+        RECT 0.52 1.6 1.36 1.76 ;
+        RECT 1.52 1.6 1.67 1.81 ;
+        RECT 1.67 1.6 1.83 2.34 ;
+        RECT 0.52 1.76 0.68 1.81 ;
     END
   END D
   PIN CK
@@ -35,41 +30,36 @@ MACRO ya_acff_x1
     ANTENNAGATEAREA 0.325 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.74 0.76 7.6 0.92 ;
-        RECT 7.6 0.76 7.76 1.18 ;
-        RECT 3.74 0.92 3.9 1.81 ;
-        RECT 5.945 0.92 6.105 1.81 ;
-        RECT 8.975 1.155 9.265 1.365 ;
-        RECT 7.6 1.18 8.975 1.34 ;
-        RECT 8.08 1.34 8.24 1.81 ;
-        RECT 13.7 1.55 13.86 1.6 ;
-        RECT 16.05 1.55 16.21 3.02 ;
-        RECT 16.84 1.55 17 1.6 ;
-        RECT 17.41 1.55 17.57 1.81 ;
-        RECT 14.255 1.575 14.545 1.785 ;
-        RECT 13.7 1.6 14.255 1.76 ;
-        RECT 16.84 1.6 17.41 1.76 ;
-        RECT 13.7 1.76 13.86 1.81 ;
-        RECT 16.84 1.76 17 1.81 ;
-        RECT 8.975 1.995 9.265 2.02 ;
-        RECT 11.855 1.995 12.145 2.205 ;
-        RECT 8.975 2.02 11.855 2.18 ;
-        RECT 8.975 2.18 9.265 2.205 ;
-        RECT 14.185 2.415 14.615 2.625 ;
-        RECT 14.32 2.625 14.48 2.86 ;
-        RECT 11.855 2.835 12.145 2.86 ;
-        RECT 11.855 2.86 12.145 3.045 ;
-        RECT 12.145 2.86 16.05 3.02 ;
+        RECT 10.34 0.76 14.36 0.92 ;
+        RECT 14.36 0.76 14.52 1.81 ;
+        RECT 10.34 0.92 10.5 1.76 ;
+        RECT 11.705 0.92 11.865 1.81 ;
+        RECT 2.635 1.18 4.155 1.34 ;
+        RECT 4.155 1.18 4.315 2.02 ;
+        RECT 2.635 1.34 2.795 1.81 ;
+        RECT 2.01 1.55 2.17 1.6 ;
+        RECT 8.56 1.55 8.72 1.6 ;
+        RECT 2.01 1.6 2.635 1.76 ;
+        RECT 7.525 1.6 10.34 1.76 ;
+        RECT 2.01 1.76 2.17 1.81 ;
+        RECT 7.525 1.76 7.685 2.18 ;
+        RECT 8.56 1.76 8.72 1.81 ;
+        RECT 4.155 2.02 7.525 2.18 ;
     END
   END CK
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.8277 ;
+    ANTENNADIFFAREA 0.6324 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.88 1.13 1.04 2.34 ;
-        RECT 0.4 2.02 0.88 2.18 ;
+        RECT 17.785 0.72 17.945 1.18 ;
+        RECT 17.785 1.18 18.38 1.34 ;
+        RECT 18.38 1.18 18.54 2.18 ;
+        RECT 17.785 1.34 17.945 1.39 ;
+        RECT 17.785 2.02 18.38 2.18 ;
+        RECT 17.785 2.18 17.945 3.07 ;
+        RECT 16.24 2.44 17.785 2.6 ;
     END
   END Q
   PIN VDD
@@ -78,15 +68,14 @@ MACRO ya_acff_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 1.39 2.02 1.55 3.56 ;
-        RECT 5.605 2.02 5.765 2.44 ;
-        RECT 19.225 2.38 19.385 3.56 ;
-        RECT 0.18 2.39 0.34 3.56 ;
-        RECT 6.285 2.39 6.445 2.65 ;
-        RECT 4.76 2.44 6.285 2.6 ;
-        RECT 4.76 2.6 4.92 3.56 ;
+        RECT 12.045 2.02 13.445 2.18 ;
+        RECT 12.045 2.18 12.205 2.34 ;
+        RECT 13.285 2.18 13.445 3.56 ;
+        RECT 0.18 2.38 0.34 3.56 ;
+        RECT 5.04 2.78 5.2 3.56 ;
         RECT 11.365 2.78 11.525 3.56 ;
-        RECT 0 3.56 19.68 4 ;
+        RECT 17.275 2.81 17.435 3.56 ;
+        RECT 0 3.56 18.72 4 ;
     END
   END VDD
   PIN VSS
@@ -95,118 +84,141 @@ MACRO ya_acff_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 19.68 0.22 ;
-        RECT 0.18 0.22 0.34 1.39 ;
-        RECT 2.07 0.22 2.23 0.76 ;
-        RECT 10.405 0.22 10.565 1.34 ;
-        RECT 12.325 0.22 12.485 0.71 ;
-        RECT 18.205 0.22 18.365 1.39 ;
-        RECT 12.325 0.71 12.58 0.92 ;
-        RECT 12.58 0.71 12.74 0.97 ;
-        RECT 2.07 0.76 2.485 0.92 ;
-        RECT 2.325 0.92 2.485 1.39 ;
-        RECT 9.445 1.16 9.605 1.18 ;
-        RECT 17.125 1.16 17.285 1.18 ;
-        RECT 9.445 1.18 9.605 1.42 ;
-        RECT 9.605 1.18 10.405 1.34 ;
-        RECT 17.125 1.18 18.205 1.34 ;
-        RECT 17.125 1.34 17.285 1.42 ;
+        RECT 0 -0.22 18.72 0.22 ;
+        RECT 0.88 0.22 1.04 1.18 ;
+        RECT 6.64 0.22 6.8 0.97 ;
+        RECT 10 0.22 10.16 1.34 ;
+        RECT 16.635 0.22 16.795 0.92 ;
+        RECT 18.38 0.22 18.54 0.98 ;
+        RECT 16.24 0.76 16.635 0.92 ;
+        RECT 16.24 0.92 16.4 1.18 ;
+        RECT 15.72 1.13 15.88 1.18 ;
+        RECT 2.295 1.16 2.455 1.42 ;
+        RECT 8.965 1.16 9.125 1.18 ;
+        RECT 0.88 1.18 2.295 1.34 ;
+        RECT 8.965 1.18 9.125 1.42 ;
+        RECT 9.125 1.18 10 1.34 ;
+        RECT 15.72 1.18 15.88 1.39 ;
+        RECT 15.88 1.18 16.4 1.34 ;
+        RECT 0.88 1.34 1.04 1.39 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 7.94 0.71 8.1 0.76 ;
-      RECT 11.365 0.71 11.525 1.39 ;
-      RECT 14.78 0.71 14.94 0.97 ;
-      RECT 15.57 0.71 15.73 0.76 ;
-      RECT 17.695 0.71 17.855 0.97 ;
-      RECT 9.935 0.735 10.225 0.945 ;
-      RECT 13.295 0.735 13.585 0.76 ;
-      RECT 0.52 0.76 1.38 0.92 ;
-      RECT 7.94 0.76 9.935 0.92 ;
-      RECT 13.295 0.76 14.78 0.92 ;
-      RECT 15.57 0.76 17.695 0.92 ;
-      RECT 0.52 0.92 0.68 1.81 ;
-      RECT 1.22 0.92 1.38 1.34 ;
-      RECT 7.94 0.92 8.1 0.97 ;
-      RECT 13.295 0.92 13.585 0.945 ;
-      RECT 15.57 0.92 15.73 0.97 ;
-      RECT 1.38 1.13 1.55 1.34 ;
-      RECT 3.4 1.13 3.56 2.02 ;
-      RECT 4.08 1.13 4.24 1.18 ;
-      RECT 5.605 1.13 5.765 1.76 ;
-      RECT 6.285 1.13 6.445 1.34 ;
-      RECT 19.225 1.13 19.385 1.39 ;
-      RECT 5.135 1.155 5.425 1.365 ;
+      RECT 1.67 0.71 1.83 0.76 ;
+      RECT 2.975 0.71 3.135 0.97 ;
+      RECT 7.86 0.71 8.02 0.76 ;
+      RECT 9.52 0.71 9.68 0.97 ;
+      RECT 3.695 0.735 3.985 0.92 ;
+      RECT 1.67 0.76 2.975 0.92 ;
+      RECT 3.985 0.76 5.68 0.92 ;
+      RECT 5.68 0.76 5.84 1.18 ;
+      RECT 7.86 0.76 9.52 0.92 ;
+      RECT 1.67 0.92 1.83 0.97 ;
+      RECT 3.695 0.92 3.985 0.945 ;
+      RECT 7.86 0.92 8.02 0.97 ;
+      RECT 0.18 1.13 0.34 2.18 ;
+      RECT 5.04 1.13 5.2 1.39 ;
+      RECT 11.365 1.13 11.525 1.39 ;
+      RECT 12.045 1.13 12.205 1.6 ;
+      RECT 14.02 1.13 14.18 1.39 ;
+      RECT 14.7 1.13 14.86 1.34 ;
+      RECT 17.275 1.13 17.435 1.39 ;
+      RECT 4.655 1.155 5.04 1.365 ;
+      RECT 6.575 1.155 6.865 1.18 ;
+      RECT 8.495 1.155 8.785 1.365 ;
       RECT 10.895 1.155 11.185 1.18 ;
-      RECT 1.55 1.18 1.89 1.34 ;
-      RECT 2.665 1.18 3.4 1.34 ;
-      RECT 4.08 1.18 5.135 1.34 ;
-      RECT 6.445 1.18 7.02 1.34 ;
-      RECT 7.02 1.18 7.18 2.02 ;
+      RECT 12.815 1.155 13.105 1.18 ;
+      RECT 5.68 1.18 6.085 1.34 ;
+      RECT 6.085 1.18 6.245 1.6 ;
+      RECT 6.575 1.18 8.495 1.34 ;
       RECT 10.895 1.18 11.365 1.34 ;
-      RECT 11.92 1.18 14.78 1.34 ;
-      RECT 14.78 1.18 14.94 1.81 ;
-      RECT 18.545 1.18 19.225 1.34 ;
-      RECT 1.39 1.34 1.55 1.39 ;
-      RECT 1.73 1.34 1.89 2.02 ;
-      RECT 2.665 1.34 2.825 1.76 ;
-      RECT 4.08 1.34 4.24 1.39 ;
-      RECT 6.285 1.34 6.445 1.39 ;
+      RECT 12.815 1.18 14.02 1.34 ;
+      RECT 14.86 1.18 15.38 1.34 ;
+      RECT 15.38 1.18 15.54 1.6 ;
+      RECT 16.635 1.18 17.275 1.34 ;
+      RECT 6.575 1.34 6.865 1.365 ;
       RECT 10.895 1.34 11.185 1.365 ;
-      RECT 11.92 1.34 12.08 1.76 ;
-      RECT 18.545 1.34 18.705 1.76 ;
-      RECT 2.07 1.55 2.23 1.6 ;
-      RECT 3.06 1.55 3.22 2.86 ;
-      RECT 4.76 1.55 4.92 1.6 ;
-      RECT 6.625 1.55 6.785 2.86 ;
-      RECT 10 1.55 10.16 1.81 ;
-      RECT 10.96 1.55 11.12 1.6 ;
-      RECT 15.57 1.55 15.73 2.34 ;
-      RECT 17.95 1.55 18.11 1.6 ;
-      RECT 2.07 1.6 2.23 1.81 ;
-      RECT 2.23 1.6 2.665 1.76 ;
-      RECT 4.76 1.6 4.92 2.02 ;
-      RECT 4.92 1.6 5.605 1.76 ;
-      RECT 8.475 1.6 10 1.76 ;
-      RECT 10.96 1.6 11.12 1.81 ;
-      RECT 11.12 1.6 11.92 1.76 ;
-      RECT 17.95 1.6 18.11 2.38 ;
-      RECT 18.11 1.6 18.545 1.76 ;
-      RECT 8.475 1.76 8.635 2.18 ;
-      RECT 1.73 2.02 3.06 2.18 ;
-      RECT 3.4 2.02 4.08 2.18 ;
-      RECT 4.08 2.02 4.24 2.34 ;
-      RECT 4.42 2.02 4.92 2.18 ;
-      RECT 7.02 2.02 8.475 2.18 ;
-      RECT 12.325 2.02 12.74 2.44 ;
-      RECT 2.325 2.18 2.485 2.34 ;
-      RECT 4.42 2.18 4.58 2.86 ;
-      RECT 7.94 2.18 8.1 2.34 ;
-      RECT 17.125 2.23 17.285 2.44 ;
-      RECT 17.95 2.38 18.365 2.44 ;
-      RECT 9.445 2.39 9.605 2.44 ;
-      RECT 13.295 2.415 13.585 2.625 ;
-      RECT 9.445 2.44 13.295 2.6 ;
-      RECT 17.125 2.44 18.205 2.6 ;
-      RECT 18.205 2.44 18.365 2.64 ;
-      RECT 9.445 2.6 9.605 3.04 ;
-      RECT 5.135 2.835 5.425 2.86 ;
-      RECT 9.935 2.835 10.225 2.86 ;
-      RECT 10.895 2.835 11.185 3.045 ;
-      RECT 3.06 2.86 4.58 3.02 ;
-      RECT 5.135 2.86 9.445 3.02 ;
-      RECT 9.935 2.86 10.895 3.02 ;
-      RECT 5.135 3.02 5.425 3.045 ;
-      RECT 9.935 3.02 10.225 3.045 ;
+      RECT 12.815 1.34 13.105 1.365 ;
+      RECT 14.7 1.34 14.86 2.18 ;
+      RECT 16.635 1.34 16.795 2.18 ;
+      RECT 3.76 1.55 3.92 1.81 ;
+      RECT 4.72 1.55 4.88 1.6 ;
+      RECT 5.68 1.55 5.84 1.81 ;
+      RECT 7.12 1.55 7.28 1.81 ;
+      RECT 10.96 1.55 11.12 2.02 ;
+      RECT 12.88 1.55 13.04 1.81 ;
+      RECT 13.68 1.55 13.84 2.86 ;
+      RECT 15.04 1.55 15.2 2.02 ;
+      RECT 16.24 1.55 16.4 1.81 ;
+      RECT 17.03 1.55 17.19 1.6 ;
+      RECT 17.53 1.55 17.69 1.6 ;
+      RECT 18.04 1.55 18.2 1.81 ;
+      RECT 5.615 1.575 5.68 1.785 ;
+      RECT 5.84 1.575 5.905 1.785 ;
+      RECT 7.055 1.575 7.12 1.785 ;
+      RECT 7.28 1.575 7.345 1.785 ;
+      RECT 2.975 1.6 3.76 1.76 ;
+      RECT 4.72 1.6 5.615 1.76 ;
+      RECT 6.085 1.6 7.055 1.76 ;
+      RECT 12.045 1.6 12.88 1.76 ;
+      RECT 15.38 1.6 16.24 1.76 ;
+      RECT 17.03 1.6 18.04 1.76 ;
+      RECT 2.975 1.76 3.135 2.44 ;
+      RECT 4.72 1.76 4.88 1.81 ;
+      RECT 17.03 1.76 17.19 1.81 ;
+      RECT 17.53 1.76 17.69 1.81 ;
+      RECT 8.495 1.995 8.785 2.02 ;
+      RECT 0.34 2.02 0.88 2.18 ;
+      RECT 0.88 2.02 1.04 2.44 ;
+      RECT 8.495 2.02 11.365 2.18 ;
+      RECT 11.365 2.02 11.525 2.6 ;
+      RECT 14.02 2.02 14.18 2.34 ;
+      RECT 14.18 2.02 14.7 2.18 ;
+      RECT 15.04 2.02 16.635 2.18 ;
+      RECT 8.495 2.18 8.785 2.205 ;
+      RECT 8.965 2.18 9.125 2.34 ;
+      RECT 15.04 2.18 15.2 3.02 ;
+      RECT 15.72 2.18 15.88 2.34 ;
+      RECT 2.295 2.23 2.455 2.44 ;
+      RECT 7.86 2.23 8.02 2.6 ;
+      RECT 6.64 2.39 6.8 2.65 ;
+      RECT 9.52 2.39 9.68 2.44 ;
+      RECT 3.625 2.415 4.055 2.625 ;
+      RECT 4.655 2.415 4.945 2.44 ;
+      RECT 6.575 2.415 6.64 2.625 ;
+      RECT 6.8 2.415 6.865 2.625 ;
+      RECT 7.055 2.415 7.345 2.44 ;
+      RECT 10.895 2.415 11.185 2.625 ;
+      RECT 0.88 2.44 1.36 2.6 ;
+      RECT 1.36 2.44 1.52 2.86 ;
+      RECT 2.295 2.44 3.135 2.6 ;
+      RECT 4.655 2.44 6.575 2.6 ;
+      RECT 7.055 2.44 7.345 2.625 ;
+      RECT 7.345 2.44 7.86 2.6 ;
+      RECT 9.52 2.44 10.895 2.6 ;
+      RECT 11.525 2.44 11.865 2.6 ;
+      RECT 0.88 2.6 1.04 2.64 ;
+      RECT 4.655 2.6 4.945 2.625 ;
+      RECT 9.52 2.6 9.68 3.04 ;
+      RECT 11.705 2.6 11.865 2.86 ;
+      RECT 3.76 2.625 3.92 3.02 ;
+      RECT 5.615 2.835 5.905 2.86 ;
+      RECT 12.815 2.835 13.105 3.045 ;
+      RECT 1.36 2.86 3.76 3.02 ;
+      RECT 5.615 2.86 9.52 3.02 ;
+      RECT 11.705 2.86 12.815 3.02 ;
+      RECT 13.68 2.86 15.04 3.02 ;
+      RECT 5.615 3.02 5.905 3.045 ;
     LAYER Metal2 ;
-      RECT 9.98 0.695 10.18 3.085 ;
-      RECT 13.34 0.695 13.54 2.665 ;
-      RECT 5.18 1.115 5.38 3.085 ;
-      RECT 9.02 1.115 9.22 2.245 ;
-      RECT 10.94 1.115 11.14 3.085 ;
-      RECT 14.3 1.535 14.5 2.665 ;
-      RECT 11.9 1.955 12.1 3.085 ;
+      RECT 3.74 0.695 3.94 2.665 ;
+      RECT 4.7 1.115 4.9 2.665 ;
+      RECT 6.62 1.115 6.82 2.665 ;
+      RECT 8.54 1.115 8.74 2.245 ;
+      RECT 10.94 1.115 11.14 2.665 ;
+      RECT 12.86 1.115 13.06 3.085 ;
+      RECT 5.66 1.535 5.86 3.085 ;
+      RECT 7.1 1.535 7.3 2.665 ;
   END
 END ya_acff_x1
 

@@ -162,3 +162,46 @@ def test_a_block_split_in_two_runs_fails_the_check(kit):
                        width=len(moved) + stick._breaks(columns), density=stick._density(columns, supplies))
     with pytest.raises(stick.StickError, match=f"block '{first}' are not side by side"):
         stick.check(made)
+
+
+def _fake_local(monkeypatch, outcomes):
+    """route_ranked with every exact stick refused and the local search's sticks routed as given."""
+    def refuse(sticks, *args, **kwargs):
+        raise layout.RoutingError("cell: no candidate routes; candidate 1: blocked", ["candidate 1: blocked"], 60, 0)
+
+    monkeypatch.setattr(layout, "route_cell", refuse)
+    monkeypatch.setattr(relax, "candidates", lambda cell, exact: list(range(len(outcomes))))
+    monkeypatch.setattr(layout, "_route_each", lambda sticks, rules, template: outcomes)
+
+
+@pytest.mark.parametrize("widths, kept", [((5760, 5280), 1), ((5280, 5760), 0), ((5280, 5280), 0)])
+def test_the_narrowest_drawing_of_the_local_search_is_kept(widths, kept, kit, monkeypatch):
+    table, rows = kit
+    cell = spice.read(CASES / "cinv2.spice")
+    outcomes = [layout.Routed(None, None, None, iterations=3, trials=1, width=width) for width in widths]
+    _fake_local(monkeypatch, outcomes)
+    routed = layout.route_ranked(cell, table, rows)
+    assert routed is outcomes[kept] and routed.candidate == kept and routed.source == "local search"
+    assert routed.iterations == 60 + 6 and routed.trials == 2
+    assert any("routed" in reason and "wider" in reason or "not narrower" in reason for reason in routed.rejected)
+
+
+def test_a_local_search_with_no_routed_stick_fails(kit, monkeypatch):
+    table, rows = kit
+    cell = spice.read(CASES / "cinv2.spice")
+    outcomes = [layout.RoutingError("cinv2: no candidate routes; candidate 1: shared", ["candidate 1: shared"], 60)]
+    _fake_local(monkeypatch, outcomes)
+    with pytest.raises(layout.RoutingError, match="local search candidate 1: shared") as caught:
+        layout.route_ranked(cell, table, rows)
+    assert caught.value.iterations == 120
+
+
+def test_workers_do_not_change_the_routing(kit, monkeypatch):
+    table, rows = kit
+    cell = spice.read(CASES / "oai22_x2.spice")
+    found = []
+    for jobs in ("1", "2"):
+        monkeypatch.setenv("YARDCELLS_JOBS", jobs)
+        routed = layout.route_ranked(cell, table, rows)
+        found.append((routed.candidate, routed.width, stick.describe(routed.stick), routed.iterations))
+    assert found[0] == found[1]

@@ -15,7 +15,7 @@ ROUTED = ["aoi21", "aoi211", "aoi22", "aoi31", "aoi32", "chain_p_star_n", "cinv2
           "transmission"]
 # cases whose exact sticks do not route, and that route with a stick of the local search (yardcells.relax),
 # with the columns and width of that stick
-LOCAL = {"acff": (17, 19680), "acff_blocks": (17, 19200), "crossing7": (17, 14400), "oai22_x2": (9, 5760)}
+LOCAL = {"acff": (17, 18720), "acff_blocks": (18, 17760), "crossing7": (17, 14400), "oai22_x2": (9, 5760)}
 # inputs of the stick tests that no template row can hold
 STICK_ONLY = ["nand2_wide", "nand4_x4", "uneven", "star_n", "two_stars_n"]
 

@@ -1,9 +1,9 @@
 """Build driver: netlist, stick, layout and views of each cell under build/."""
 
+import os
 import shutil
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 from . import char, kit, layout, liberty, netlist, rules as rule_table, spice, stick, template as rows, views
@@ -15,12 +15,18 @@ CONFIG = "signoff/yardcells.toml"
 TYPICAL = "tt"
 
 
+def cpu_seconds():
+    """CPU time of this process and of its finished workers, which route the sticks of the local search."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
 def synthesise(model, table, template):
     """Ranked sticks, the first that routes, and its drawing."""
-    started = time.process_time()
+    started = cpu_seconds()
     routed = layout.route_ranked(model, table, template)
     layout_db, drawing = layout.draw(routed.stick, routed.graph, routed.route, table, template)
-    routed.seconds = time.process_time() - started
+    routed.seconds = cpu_seconds() - started
     return routed, layout_db, drawing
 
 
@@ -89,7 +95,7 @@ def layouts(names, root=".", views_too=True):
     table = rule_table.load()
     template = rows.single(table)
     for name in names:
-        started = time.process_time()
+        started = cpu_seconds()
         model = netlist.load(name, root)
         routed, layout_db, drawing = synthesise(model, table, template)
         chosen = routed.stick
@@ -100,7 +106,7 @@ def layouts(names, root=".", views_too=True):
         gds = root / "build" / "gds" / f"{name}.gds"
         gds.parent.mkdir(parents=True, exist_ok=True)
         layout_db.write(str(gds))
-        elapsed = time.process_time() - started
+        elapsed = cpu_seconds() - started
         text = report(model, routed, drawing, template)
         reports = root / "build" / "reports"
         reports.mkdir(parents=True, exist_ok=True)
@@ -216,14 +222,14 @@ def benchmark(names, root=".", repeat=3):
     print(f"{'cell':<26} {'runs':>4} {'CPU-s per layout':>17} {'router rounds':>14} {'pin trials':>11} "
           f"{'width um':>9} {'columns':>8} {'minimum':>8}  kit cell of the same function")
     for name, model in items:
-        started = time.process_time()
+        started = cpu_seconds()
         try:
             for _ in range(repeat):
                 routed, _, drawing = synthesise(model, table, template)
         except (stick.StickError, layout.LayoutError, layout.RoutingError, ValueError) as error:
             print(f"{name:<26} does not route: {error}")
             continue
-        per_run = (time.process_time() - started) / repeat
+        per_run = (cpu_seconds() - started) / repeat
         match = kit_match(model)
         same = f"{match[0]} {match[1] / 1000:.2f} um" if match else "-"
         print(f"{name:<26} {repeat:>4} {per_run:>17.3f} {routed.iterations:>14} {routed.trials:>11} "

@@ -747,9 +747,9 @@ def route_cell(sticks, rules, template, metal2=None):
 
 
 def route_ranked(cell, rules, template):
-    """Route the exact search's ranked sticks, and when none routes, the sticks of the local search started
-    from the first of them (yardcells.relax), in their rank; the first that routes is drawn. The rounds and
-    trials count the work on every stick tried."""
+    """Route the exact search's ranked sticks, and when none routes, every stick of the local search started
+    from the first of them (yardcells.relax), keeping the narrowest drawing; the first in rank wins a tie.
+    The rounds and trials count the work on every stick tried."""
     from . import relax, stick as sticks
 
     exact = sticks.candidates(cell, template.max_pmos, template.max_nmos)
@@ -761,21 +761,57 @@ def route_ranked(cell, rules, template):
     try:
         spread = relax.candidates(cell, exact)
     except sticks.StickError as error:
+        spread = []
         rejected.append(f"local search: {error}")
-        raise RoutingError(f"{cell.name}: no candidate routes; " + "; ".join(rejected), rejected, iterations,
-                           trials) from None
-    try:
-        routed = route_cell(spread, rules, template) if spread else None
-    except RoutingError as error:
-        rejected += [f"local search {reason}" for reason in error.rejected]
-        raise RoutingError(f"{cell.name}: no candidate routes; " + "; ".join(rejected), rejected,
-                           iterations + error.iterations, trials + error.trials) from None
-    if routed is None:
+    if not spread and not rejected[-1].startswith("local search"):
         rejected.append("local search: no stick that the exact search did not give")
+    best = None
+    for rank, routed in enumerate(_route_each(spread, rules, template)):
+        label = f"local search candidate {rank + 1}"
+        if isinstance(routed, RoutingError):
+            iterations += routed.iterations
+            trials += routed.trials
+            rejected += [f"{label}: {reason.split(': ', 1)[1]}" for reason in routed.rejected]
+            continue
+        iterations += routed.iterations
+        trials += routed.trials
+        if best is None or routed.width < best[1].width:
+            if best is not None:
+                rejected.append(f"local search candidate {best[0] + 1}: routed, {best[1].width / 1000:.2f} um "
+                                f"wide, wider than candidate {rank + 1}")
+            best = (rank, routed)
+        else:
+            rejected.append(f"{label}: routed, {routed.width / 1000:.2f} um wide, not narrower than candidate "
+                            f"{best[0] + 1}")
+    if best is None:
         raise RoutingError(f"{cell.name}: no candidate routes; " + "; ".join(rejected), rejected, iterations,
                            trials)
-    routed.rejected = rejected + [f"local search {reason}" for reason in routed.rejected]
+    rank, routed = best
+    routed.candidate = rank
     routed.source = "local search"
-    routed.iterations += iterations
-    routed.trials += trials
+    routed.rejected = rejected
+    routed.iterations, routed.trials = iterations, trials
     return routed
+
+
+def _route_one(job):
+    candidate, rules, template = job
+    try:
+        return route_cell([candidate], rules, template)
+    except RoutingError as error:
+        return error
+
+
+def _route_each(sticks, rules, template):
+    """Each stick routed on its own, in order, by as many workers as the characteriser uses."""
+    from concurrent.futures import ProcessPoolExecutor
+    from multiprocessing import get_context
+
+    from .char import workers_default
+
+    jobs = [(candidate, rules, template) for candidate in sticks]
+    workers = min(workers_default(), len(jobs))
+    if workers <= 1:
+        return [_route_one(job) for job in jobs]
+    with ProcessPoolExecutor(max_workers=workers, mp_context=get_context("fork")) as pool:
+        return list(pool.map(_route_one, jobs))
