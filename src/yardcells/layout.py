@@ -760,11 +760,11 @@ def route_ranked(cell, rules, template):
         iterations, trials = error.iterations, error.trials
     try:
         spread = relax.candidates(cell, exact)
+        if not spread:
+            rejected.append("local search: no stick that the exact search did not give")
     except sticks.StickError as error:
         spread = []
         rejected.append(f"local search: {error}")
-    if not spread and not rejected[-1].startswith("local search"):
-        rejected.append("local search: no stick that the exact search did not give")
     best = None
     for rank, routed in enumerate(_route_each(spread, rules, template)):
         label = f"local search candidate {rank + 1}"
