@@ -199,9 +199,11 @@ def test_a_local_search_with_no_routed_stick_fails(kit, monkeypatch):
 def test_workers_do_not_change_the_routing(kit, monkeypatch):
     table, rows = kit
     cell = spice.read(CASES / "oai22_x2.spice")
+    spread = relax.candidates(cell, stick.candidates(cell, rows.max_pmos, rows.max_nmos), seeds=(1, 2))
     found = []
     for jobs in ("1", "2"):
         monkeypatch.setenv("YARDCELLS_JOBS", jobs)
-        routed = layout.route_ranked(cell, table, rows)
-        found.append((routed.candidate, routed.width, stick.describe(routed.stick), routed.iterations))
-    assert found[0] == found[1]
+        found.append([(routed.width, routed.iterations, stick.describe(routed.stick))
+                      if isinstance(routed, layout.Routed) else str(routed)
+                      for routed in layout._route_each(spread, table, rows)])
+    assert len(found[0]) == 2 and found[0] == found[1]
