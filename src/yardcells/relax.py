@@ -99,27 +99,10 @@ def measure(cell, order):
 
 
 def _nets(order):
-    """The (P net, N net) of each column that yardcells.stick builds from an order, and its breaks."""
-    def starts(place):
-        return tuple(row[1] if row else None for row in (place.p, place.n))
-
-    def ends(place):
-        return tuple(row[2] if row else None for row in (place.p, place.n))
-
-    columns, breaks = [starts(order[0])], 0
-    for index, place in enumerate(order):
-        columns.append((place.gate if place.p else None, place.gate if place.n else None))
-        left = ends(place)
-        if index + 1 == len(order):
-            columns.append(left)
-            continue
-        right = starts(order[index + 1])
-        if any(a is not None and b is not None and a != b for a, b in zip(left, right)):
-            columns += [left, right]
-            breaks += 1
-        else:
-            columns.append(tuple(a if a is not None else b for a, b in zip(left, right)))
-    return columns, breaks
+    """The (P net, N net) of each column that an order builds, and its breaks."""
+    built = sticks._column_nets(order)
+    breaks = sum(1 for left, right in zip(built, built[1:]) if left[0] == right[0] == "diff")
+    return [nets for _, _, nets in built], breaks
 
 
 def _score(key):

@@ -262,23 +262,28 @@ def _junction(left, right):
     return any(_clash(a, b) for a, b in zip(_ends(left), _starts(right)))
 
 
-def _build(places):
-    columns = [Column("diff", *_starts(places[0]), block=places[0].block)]
+def _column_nets(places):
+    """(kind, place, (P net, N net)) of each column that an order of places builds, where place is the
+    gate's own or the one whose diffusion the column holds."""
+    columns = [("diff", places[0], _starts(places[0]))]
     for index, place in enumerate(places):
-        columns.append(_gate_column(place))
+        columns.append(("gate", place, (place.gate if place.p else None, place.gate if place.n else None)))
         ends = _ends(place)
         if index + 1 == len(places):
-            columns.append(Column("diff", *ends, block=place.block))
+            columns.append(("diff", place, ends))
             continue
         following = places[index + 1]
         starts = _starts(following)
-        if _junction(place, following):
-            columns.append(Column("diff", *ends, block=place.block))
-            columns.append(Column("diff", *starts, block=following.block))
+        if any(_clash(a, b) for a, b in zip(ends, starts)):
+            columns += [("diff", place, ends), ("diff", following, starts)]
         else:
-            nets = [end if end is not None else start for end, start in zip(ends, starts)]
-            columns.append(Column("diff", *nets, block=place.block))
+            columns.append(("diff", place, tuple(a if a is not None else b for a, b in zip(ends, starts))))
     return columns
+
+
+def _build(places):
+    return [_gate_column(place) if kind == "gate" else Column("diff", *nets, block=place.block)
+            for kind, place, nets in _column_nets(places)]
 
 
 def _mirror(places):
