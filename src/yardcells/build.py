@@ -31,22 +31,22 @@ def synthesise(model, table, template):
 
 
 def kit_match(model):
-    """The kit's cell of the same function and three-state condition, or None; for a flip-flop, the kit's
-    narrowest D flip-flop, whose clear the report names."""
+    """(name, width, clear or None) of the kit's cell of the same function and three-state condition, or
+    None; for a flip-flop, the kit's narrowest D flip-flop, whose clear the report names."""
     if model.flip_flop:
-        found = kit.flip_flop()
-        return None if found is None else (found[0], found[1], found[2])
+        return kit.flip_flop()
     outputs = [port.name for port in model.ports if port.direction == "output" and port.use == "signal"]
     if len(outputs) != 1 or outputs[0] not in model.function:
         return None
-    return kit.equivalent(model.function[outputs[0]], model.three_state.get(outputs[0]))
+    found = kit.equivalent(model.function[outputs[0]], model.three_state.get(outputs[0]))
+    return None if found is None else (*found, None)
 
 
 def report(model, routed, drawing, template):
     chosen = routed.stick
     match = kit_match(model)
     same = f"{match[0]}, {match[1] / 1000:.2f} um" if match else "none of the same function"
-    if match and len(match) > 2 and match[2]:
+    if match and match[2]:
         same += f" (it also has the clear {match[2]})"
     lines = [
         f"cell           {model.name}",
