@@ -116,11 +116,11 @@ The cell is drawn by the synthesiser from its schematic. Neither exact stick rou
    P: VDD |D| dn   .  D   |CK| m    .   .    .  VDD |m| mb   .   dn |CK| mb  / m  |mb| VDD  .   VDD |s| sb  .   .   .  s   |sb| VDD |sb| Q  .   .
    N: dn  |D| VSS |D| xmb  .   VSS |CK| xmb |m| mb   .  VSS |dn| xm |CK| VSS / xm |mb| m   |CK| s    .  mb |CK| sb |s| VSS |sb| s    .   Q |sb| VSS
 
-The data inverter sits at the left, then the two master halves, the slave and the output stage. A net that must cross the Metal1 of others climbs to Metal2 in a free column, and the cell holds eight such vertical pieces, under OBS in the LEF. The figures below come from ``make`` at commit COMMIT (build/reports/ya_acff_x1.txt), and the area from ``signoff run signoff/yardcells.toml`` at the same commit.
+The data inverter sits at the left, then the two master halves, the slave and the output stage. A net that must cross the Metal1 of others climbs to Metal2 in a free column, and the cell holds eight such vertical pieces, under OBS in the LEF. The figures below come from ``make bench`` at commit 84c9b42 (the build's report, build/reports/ya_acff_x1.txt), and the area from ``signoff run signoff/yardcells.toml`` after it.
 
 ======================  ===========================================
 width                   18.72 um (39 sites)
-area                    AREA um2
+area                    70.76 um2
 stick                   17 columns with one break, against 13 from the Euler paths
 Metal2                  eight vertical pieces
 pins                    D at x = 0.96 and 1.44 um, CK at 9.60 and 10.08 um, Q at 16.32 and 16.80 um

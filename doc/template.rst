@@ -100,12 +100,13 @@ The weights were set by routing the four cases that need the search (acff, acff_
 Widths
 ------
 
-The table was made by ``make bench`` (``yardcells bench``) at commit 1c7baec. Columns are the stick's gate columns plus diffusion breaks, and the minimum is the fewest that any Euler cover of the cell's diffusion graphs allows. The kit's cell is the narrowest of the same function under any renaming of the inputs, taken from the kit's typical Liberty and its LEF.
+The table was made by ``make bench`` (``yardcells bench``) at commit 84c9b42. Columns are the stick's gate columns plus diffusion breaks, and the minimum is the fewest that any Euler cover of the cell's diffusion graphs allows. The kit's cell is the narrowest of the same function under any renaming of the inputs, taken from the kit's typical Liberty and its LEF, and for a flip-flop the kit's narrowest D flip-flop.
 
 =================  =========  =======  =======  ===========================  =========
 cell or case       width um   columns  minimum  kit cell                     width um
 =================  =========  =======  =======  ===========================  =========
 ya_cinv2_x1        1.92       2        2        none
+ya_acff_x1         18.72      17       13       sg13g2_dfrbpq_1 (with reset)  12.96
 nand2              1.92       2        2        sg13g2_nand2_1               1.92
 nor2               2.40       2        2        sg13g2_nor2_1                1.92
 aoi21              2.88       3        3        sg13g2_a21oi_1               2.40
@@ -118,6 +119,9 @@ aoi32              4.80       5        5        none
 mux2i              8.16       7        5        none
 keeper_cinv        5.28       4        4        none
 transmission       2.40       2        2        none
+crossing7          14.40      17       15       none
+oai22_x2           5.76       9        8        none
+acff_blocks        17.76      18       14       sg13g2_dfrbpq_1 (with reset)  12.96
 =================  =========  =======  =======  ===========================  =========
 
-Every cell routes at its minimum column count except mux2i, whose select inverter adds two breaks, and whose first stick does not converge in 60 PathFinder rounds, so its second is drawn. The widths above the kit's come from the pins: each takes two neighbouring grid points on one track, and the search for them stops at its trial cap. The cases crossing7 and oai22_x2, and acff and acff_blocks (ya_acff_x1 flat and with its master and slave as sub-blocks), do not route and stand in signoff/pending. Each routed case of tests/cases/stick was run through the kit's KLayout deck (ihp-sg13g2.drc and sg13g2_maximal.drc, flat) at commit 1c7baec and had no violation.
+Every gate routes at its minimum column count except mux2i, whose select inverter adds two breaks, and whose first stick does not converge in 60 PathFinder rounds, so its second is drawn. The widths above the kit's come from the pins: each takes two neighbouring grid points on one track, and the search for them stops at its trial cap. crossing7, oai22_x2, ya_acff_x1 and acff_blocks (the flip-flop with its master and slave as sub-blocks) route only with a stick of the local search. These four cases were drawn at commit e2f4055 and run through the kit's KLayout decks, ihp-sg13g2.drc (flat, without its off-grid, pin and forbidden-layer groups) and sg13g2_maximal.drc (flat), in a run made while working, and had no violation. The other routed cases of tests/cases/stick were run through the same decks at commit 1c7baec and had no violation. ya_acff_x1 itself is checked by ``signoff run`` drc.
