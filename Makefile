@@ -5,7 +5,7 @@ YARDCELLS := PYTHONPATH=src $(PY) -m yardcells
 CELLS ?= ya_cinv2_x1 ya_acff_x1
 CONFIG := signoff/yardcells.toml
 
-.PHONY: all block layout update check test signoff bench sizing rules template clean
+.PHONY: all block layout update check test signoff bench sizing sweep rules template clean
 
 all: $(VENV)/installed
 	$(YARDCELLS) build $(CELLS)
@@ -38,6 +38,9 @@ bench: all
 
 sizing: $(VENV)/installed
 	$(YARDCELLS) sizing ya_acff_x1
+
+sweep: $(VENV)/installed
+	$(YARDCELLS) sizing ya_acff_x1 --sweep
 
 rules template: $(VENV)/installed
 	$(YARDCELLS) $@

@@ -140,3 +140,74 @@ def test_retention_against_a_second_simulation(tmp_path):
     moved = max(abs(low_node[i]) for i in late)
     assert moved > 1e-6
     assert result.drift["m"] == pytest.approx(moved, rel=0.1)
+
+
+# the AC width study
+
+@pytest.mark.parametrize("threshold", [37.3, 0.6, 399.9])
+def test_smallest_flip_brackets_the_threshold(threshold):
+    tried = []
+
+    def flips(current):
+        tried.append(current)
+        return current >= threshold
+
+    found = sizing.smallest_flip(flips)
+    assert threshold <= found <= threshold + sizing.MARGIN_STEP_UA
+    assert len(tried) <= sizing.MARGIN_RUNS
+
+
+def test_smallest_flip_of_a_node_that_never_flips_is_none_not_a_number():
+    assert sizing.smallest_flip(lambda current: False) is None
+
+
+def test_smallest_flip_with_no_current_fails():
+    with pytest.raises(sizing.SizingError, match="flips with no current"):
+        sizing.smallest_flip(lambda current: True)
+
+
+def test_smallest_flip_past_its_run_count_fails():
+    with pytest.raises(sizing.SizingError, match="stopped after 4 runs"):
+        sizing.smallest_flip(lambda current: current >= 100.3, runs=4)
+
+
+def test_ac_width_changes_only_the_ac_transistors():
+    netlist = sizing.schematic("ya_acff_x1", ROOT)
+    changed = sizing.with_ac_width(netlist, 0.3)
+    import difflib
+    removed = [line for line in difflib.ndiff(netlist.splitlines(), changed.splitlines()) if line[:2] == "- "]
+    assert removed == ["- + w='0.8u' l='0.13u' ng='1' m='1' "] * 2
+    blocks = [block for block in changed.split("\n\n") if "w='0.3u'" in block]
+    assert sum(block.lstrip().startswith(("xnacm\n", "xnacmb\n")) for block in blocks) == 2
+    with pytest.raises(sizing.SizingError, match="no width of xnacm"):
+        sizing.with_ac_width(netlist.replace("xnacm\n", "xgone\n"), 0.3)
+
+
+@pytest.mark.parametrize("lines", [[], [["end"]], [["end", "x"]], [["level", "0.1"]]])
+def test_garbled_margin_output_fails(lines):
+    with pytest.raises((sizing.SizingError, ngspice.SimulationError)):
+        sizing.end_level(lines)
+
+
+def test_margin_against_a_dc_sweep(tmp_path):
+    # the transient bisection against the fold of a DC sweep that follows the stored 0 up to where it ends
+    found_kit = ngspice.kit()
+    netlist = sizing.schematic("ya_acff_x1", ROOT)
+    condition = sizing.condition("ss", 1.08, 125)
+    found = sizing.run_margin("ya_acff_x1", netlist, condition, found_kit, tmp_path / "search", True)
+    exposed = netlist.replace("+ D CK Q VDD VSS \n", "+ D CK Q VDD VSS m \n", 1)
+    assert exposed != netlist
+    deck = (ROOT / "tests" / "cases" / "sizing" / "margin_dc_ss125.sp").read_text().replace(
+        ".temp 125", f".lib '{found_kit.mos_library()}' mos_ss\n.temp 125\n{exposed}")
+    # the operating point needs gmin stepping, whose note ngspice prints on stderr
+    import subprocess
+    folder = tmp_path / "second"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text(ngspice.init_text(found_kit))
+    (folder / "deck.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          env=ngspice.environment(), timeout=300)
+    assert done.returncode == 0 and "yc done" in done.stdout, done.stdout[-2000:]
+    rows = [line.split() for line in (folder / "margin.txt").read_text().splitlines() if line.strip()]
+    fold = next(float(current) * 1e6 for current, level in rows if float(level) > 0.54)
+    assert found == pytest.approx(fold, rel=0.03)

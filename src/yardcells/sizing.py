@@ -1,6 +1,7 @@
 """Sizing runs of a flip-flop on its schematic: master write time and state retention."""
 
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -34,6 +35,15 @@ WRITE_CONDITIONS = [
     condition("fs", 1.08, -40), condition("fs", 1.08, 125),
 ]
 RETENTION_CONDITIONS = [condition("ss", 1.08, 125), condition("sf", 1.08, 125), condition("fs", 1.08, 125)]
+
+# the AC width study: widths from the kit's smallest NMOS, at 1.08 V in the slow and skewed sections
+AC_DEVICES = ("xnacm", "xnacmb")
+AC_WIDTHS_UM = (0.15, 0.30, 0.45, 0.60, 0.80, 1.00)
+SWEEP_CONDITIONS = [condition(process, 1.08, temp) for process in ("ss", "sf", "fs") for temp in (-40, 125)]
+MARGIN_MAX_UA = 400.0      # the search's upper end
+MARGIN_STEP_UA = 0.5       # it stops once the bracket is this narrow
+MARGIN_RUNS = 12           # and fails past this many runs
+MARGIN_STOP_NS = 10
 
 # D steps up at RISE_AT and down at FALL_AT, with CK low throughout
 RISE_AT_NS = 2.0
@@ -244,6 +254,126 @@ def run_hold(cell_name, netlist, condition, found_kit, folder, clock_high, store
                       drifts(run.lines, cell_name, clock_high, stored, condition.vdd))
 
 
+def with_ac_width(netlist, width_um):
+    """The schematic with both AC transistors at the given width."""
+    for device in AC_DEVICES:
+        pattern = re.compile(rf"(\n{device}\n(?:\+[^\n]*\n)*?\+ w=')[^']*(')")
+        netlist, count = pattern.subn(rf"\g<1>{width_um:g}u\g<2>", netlist)
+        if count != 1:
+            raise SizingError(f"the schematic has no width of {device} to change")
+    return netlist
+
+
+def margin_deck(cell_name, netlist, condition, found_kit, current_ua, same):
+    """CK high, 0 stored, D at the stored value (same) or opposite to it, and a DC current into the
+    master's low node from 1 ns on; the run reports where that node ends."""
+    master, master_bar = storage(cell_name)["master"]
+    vdd = condition.vdd
+    injected = netlist.replace(".ENDS", f"iinj VSS {master} dc 0 pwl(0 0 1n 0 1.2n {current_ua:g}u)\n.ENDS", 1)
+    lines = _header(f"{cell_name} master margin, {current_ua:g} uA into {master}, at {condition.name}",
+                    condition, found_kit, injected)
+    lines += [
+        f"vck ck 0 {vdd:g}",
+        f"vd d 0 {0 if same else vdd:g}",
+        f"xdut d ck q vdd vss {cell_name}",
+        "cq q 0 2f",
+        f".ic v(xdut.{master})=0 v(xdut.{master_bar})={vdd:g} v(q)=0",
+        f".tran 10p {MARGIN_STOP_NS}n",
+        ".control",
+        "run",
+        f"meas tran end find v(xdut.{master}) at={MARGIN_STOP_NS - 0.01:g}n",
+        "echo yc end $&end",
+        "echo yc done",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def end_level(lines):
+    if len(lines) != 1 or len(lines[0]) != 2 or lines[0][0] != "end":
+        raise SizingError(f"unexpected margin output {lines}")
+    return ngspice.number(lines[0][1], "end")
+
+
+def smallest_flip(flips, top=MARGIN_MAX_UA, step=MARGIN_STEP_UA, runs=MARGIN_RUNS):
+    """The smallest current in uA that flips the node, to within step, by bisection; None when even the
+    top current does not flip it. A node that flips with no current, or a search past its run count,
+    fails."""
+    if flips(0.0):
+        raise SizingError("the master flips with no current injected")
+    if not flips(top):
+        return None
+    low, high, used = 0.0, top, 2
+    while high - low > step:
+        if used >= runs:
+            raise SizingError(f"the margin search stopped after {runs} runs at {low:g} to {high:g} uA")
+        middle = (low + high) / 2
+        used += 1
+        if flips(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def run_margin(cell_name, netlist, condition, found_kit, folder, same):
+    count = 0
+
+    def flips(current_ua):
+        nonlocal count
+        count += 1
+        deck = margin_deck(cell_name, netlist, condition, found_kit, current_ua, same)
+        run = ngspice.run(deck, Path(folder) / f"run{count}", found_kit)
+        return end_level(run.lines) > condition.vdd / 2
+
+    return smallest_flip(flips)
+
+
+@dataclass
+class SweepPoint:
+    width_um: float
+    write: WriteResult
+    margin_opposite_ua: float | None
+    margin_same_ua: float | None
+
+
+def sweep(cell_name, root=".", jobs=None):
+    """Write times and master margins of the schematic at each AC width and sweep condition."""
+    root = Path(root)
+    netlist = schematic(cell_name, root)
+    found_kit = ngspice.kit()
+    folder = root / "build" / "sizing" / f"{cell_name}_ac"
+    jobs = jobs or int(os.environ.get("YARDCELLS_JOBS") or os.cpu_count() or 1)
+
+    def point(width, condition):
+        changed = with_ac_width(netlist, width)
+        where = folder / f"{width:g}_{condition.process}_{condition.temp:g}"
+        write = run_write(cell_name, changed, condition, found_kit, where / "write")
+        opposite = run_margin(cell_name, changed, condition, found_kit, where / "opposite", False)
+        same = run_margin(cell_name, changed, condition, found_kit, where / "same", True)
+        return SweepPoint(width, write, opposite, same)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(point, width, condition) for condition in SWEEP_CONDITIONS
+                   for width in AC_WIDTHS_UM]
+        return [future.result() for future in futures]
+
+
+def _ua(value):
+    return f">{MARGIN_MAX_UA:g}" if value is None else f"{value:.1f}"
+
+
+def sweep_table(points):
+    lines = [f"AC transistor width against master write (ps) and the DC current into m that flips it (uA), CK high",
+             f"{'condition':<22} {'AC um':>6} {'D rise':>7} {'D fall':>7} {'D opposite':>11} {'D same':>7}"]
+    for found in points:
+        lines.append(f"{found.write.condition.name:<22} {found.width_um:>6.2f} {_ps(found.write.rise_ps):>7} "
+                     f"{_ps(found.write.fall_ps):>7} {_ua(found.margin_opposite_ua):>11} "
+                     f"{_ua(found.margin_same_ua):>7}")
+    return "\n".join(lines) + "\n"
+
+
 def study(cell_name, root=".", jobs=None):
     root = Path(root)
     netlist = schematic(cell_name, root)
@@ -282,7 +412,15 @@ def table(writes, holds):
 
 
 def main(argv):
-    cell_name = argv[0] if argv else "ya_acff_x1"
+    names = [arg for arg in argv if not arg.startswith("-")]
+    cell_name = names[0] if names else "ya_acff_x1"
+    if "--sweep" in argv:
+        text = sweep_table(sweep(cell_name))
+        print(text, end="")
+        report = Path("build") / "reports" / f"{cell_name}_ac_sweep.txt"
+        report.parent.mkdir(parents=True, exist_ok=True)
+        report.write_text(text)
+        return 0
     writes, holds = study(cell_name)
     text = table(writes, holds)
     print(text, end="")
