@@ -59,7 +59,7 @@ First review
      - A planted patch was lost on one netlist path, and a broad fault build rewrote the Verilog.
      - medium
      - Cell patches edit cells/NAME.py and cells/NAME.spice alike, the hdl21 path writes only build/netlist, and fault builds are ``make layout CELLS=...``.
-     - tests/test_netlist.py (both paths give one model, committed netlist equals the rebuilt one); rule_shift fault built with ``make layout``
+     - tests/test_netlist.py (both paths give one model, committed netlist equals the rebuilt one); rule_shift and acff_no_ac faults built with ``make layout``, acff_no_ac editing cells/ya_acff.py and cells/ya_acff_x1.spice alike
    * - 10
      - The upset bench and its fault exceeded the sign-off budget.
      - medium
@@ -92,7 +92,7 @@ Second review
      - The ratioed master write was never run with slow PMOS and fast NMOS, where the pass device is weakest against the latch.
      - high
      - The write bench and ac_sweep also run at the kit's mos_sf and mos_fs sections, 1.08 V, -40 C and 125 C, both data values, with the write result binding.
-     - not built: write bench and ac_sweep (pending: plan:review:skewed-write)
+     - ``signoff run`` spec rows write_rise and write_fall at the corners sf and fs; ``make sweep`` at sf and fs (doc/cells.rst)
    * - 14
      - Setup and hold bisected on the captured value alone find the edge of metastability, where clock-to-Q grows without bound.
      - high
