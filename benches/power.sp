@@ -64,7 +64,7 @@ vpin_ff vpin_ff 0 {vdd}
 xpin_a 0 pin_a qpin_a vpin_ff vss ya_acff_x1
 xpin_k qpin_k pin_k 0 vpin_ff vpin_ff vss sg13g2_dfrbpq_1
 
-.tran 2p 48n
+.tran 10p 48n
 
 .control
 run

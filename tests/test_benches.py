@@ -90,14 +90,14 @@ def test_write_bench_on_the_extracted_cell_against_a_second_deck(tmp_path):
 
 def test_retention_bench_sees_a_slave_held_by_charge_alone(tmp_path):
     # with the slave's pull-down of s gone, s floats while CK is low and leaks over within the 50 us
-    held = run_bench("retention", schematic(), "mos_ss", 1.08, 125, tmp_path / "held")
-    assert 0 <= held["hold_high_pct"] < 1 and 0 <= held["hold_low_pct"] < 1
-    lost = run_bench("retention", without(schematic(), "xnls"), "mos_ss", 1.08, 125, tmp_path / "lost")
-    assert lost["hold_low_pct"] > 10
+    # either side of the slave, so the deck's largest move is taken in both orders
+    for device in ("xnls", "xnlsb"):
+        lost = run_bench("retention", without(schematic(), device), "mos_ss", 1.08, 125, tmp_path / device)
+        assert lost["hold_low_pct"] > 10, device
 
 
 def test_the_master_holds_without_its_hold_transistors(tmp_path):
     # while CK is high the slave's pull-down holds the low master node through its open pass transistor,
     # so the retention bench does not need nhm and nhmb (doc/cells.rst)
     figures = run_bench("retention", without(schematic(), "xnhm", "xnhmb"), "mos_ss", 1.08, 125, tmp_path)
-    assert figures["hold_high_pct"] < 1
+    assert 0 <= figures["hold_high_pct"] < 1 and 0 <= figures["hold_low_pct"] < 1
