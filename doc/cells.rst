@@ -58,7 +58,7 @@ pq      P     1.12    Q, sb, VDD                  output
 nq      N     0.74    Q, sb, VSS                  output
 ======  ====  ======  ==========================  ==============================================
 
-The sizes follow from three demands on the master. The PMOS pass transistors write the node that rises, because a PMOS pass transistor pulls a node high well and low only to a threshold above VSS. With the AC transistor of that node off, nothing opposes it, and 0.45 um is enough for a write within 500 ps at every corner. The loop's pull-downs (0.80 um, with AC transistors of the same width) are then strong enough that, with an AC transistor taken out, the pass transistor cannot overcome the pull-down at ss −40 C, which is the planned acff_no_ac fault. The loop's pull-ups (1.00 um) hold the other node high against its pass transistor, which pulls low only weakly, so that the master cannot be written from that side either. The hold transistors only have to outrun leakage and are 0.30 um.
+The sizes follow from three demands on the master. The PMOS pass transistors write the node that rises, because a PMOS pass transistor pulls a node high well and low only to a threshold above VSS. With the AC transistor of that node off, nothing opposes it, and 0.45 um is enough for a write within 500 ps at every corner. The loop's pull-downs (0.80 um, with AC transistors of the same width) are then strong enough that, with an AC transistor taken out, the pass transistor cannot overcome the pull-down at ss −40 C, which is what the acff_no_ac fault plants. The loop's pull-ups (1.00 um) hold the other node high against its pass transistor, which pulls low only weakly, so that the master cannot be written from that side either. The hold transistors only have to outrun leakage and are 0.30 um.
 
 The slave is written through its NMOS pass transistors against its own pull-ups, so the slave pull-ups are narrow (0.30 um) and the pass transistors wider (0.50 um). The output inverter has the drive of ya_cinv2_x1.
 
@@ -129,6 +129,31 @@ The cell is 44 % wider than the kit's flip-flop, and that figure stands in signo
 
 In the same ``signoff run``, ya_acff_x1 passes drc, lvs, lef, pex, abutment, original and logic. It has no Liberty yet, so its liberty and arcs items, and its place in the routed block, stand in signoff/pending. Its Verilog model is a register loaded on the rising edge of CK, with no delays until the Liberty is committed.
 
+Write and retention on the extracted cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The binding rows of signoff/yardcells.toml run two decks on the netlist of ``signoff extract``. benches/write.sp holds CK low, steps D up at 2 ns and down at 6 ns, and gives the delay from D to the master node m at half the supply. A master that never follows gives no figure, and the row fails. benches/retention.sp stops CK high and then low for 50 us each with D opposite to the stored value, for 0 and then 1 stored, and gives the largest move of the master, the slave and Q while CK is high, and of the slave and Q while it is low, in percent of the supply. The sf and fs sections at 1.08 V are corners of the project's configuration. The figures below come from ``signoff run signoff/yardcells.toml`` at commit d97330b, and every row is met.
+
+================  =============  =============  ==================  ==================
+condition         D rise ps      D fall ps      CK high, % of VDD   CK low, % of VDD
+================  =============  =============  ==================  ==================
+tt 1.20 V 27 C    103            280
+ss 1.08 V −40 C   150            470
+ss 1.08 V 125 C   161            454            0.0002              0.0001
+sf 1.08 V −40 C   105            320
+sf 1.08 V 125 C   114            310            0.0022              0.0008
+fs 1.08 V −40 C   132            391
+fs 1.08 V 125 C   141            379            0.0008              0.0018
+================  =============  =============  ==================  ==================
+
+With mismatch (30 samples with fixed seeds) at ss −40 C the falling write ranges from 446 to 487 ps.
+
+The falling write at ss −40 C takes most of the 500 ps limit on the extracted cell, against 307 ps on the schematic, and with mismatch its worst sample comes within 13 ps of the limit. The moves in the retention rows are a few thousandths of a percent of the supply.
+
+The write time at tt on the extracted cell is also taken from the samples of a separately written deck (tests/cases/benches/write_samples_tt.sp) and agrees with the bench within 5 % in tests/test_benches.py. There, the write deck run on the schematic agrees with the sizing run within 5 %, and it gives no figure when the AC transistor of m is taken out. The retention deck gives a move of the whole supply when either pull-down of the slave is taken out.
+
+The acff_no_ac fault (tests/faults/acff_no_ac.patch) takes nacm out of cells/ya_acff.py and cells/ya_acff_x1.spice alike and ties its drain to VSS. It is built with ``make layout CELLS=ya_acff_x1``, and the write_rise row catches it: at ss −40 C the master never follows D rising, so the run gives no figure.
+
 AC transistor width
 ~~~~~~~~~~~~~~~~~~~
 
@@ -177,4 +202,18 @@ fs 1.08 V 125 C    1.00    101      264      105.1         170.7
 
 The write times are in ps. With D opposite to the stored value the AC transistor of the low node is off, and the margin does not depend on its width: the node is held through the hold transistor and through the slave. With D equal to the stored value the AC transistor conducts, and the margin grows with its width, by 37 % from 0.15 to 1.00 um at ss −40 C. The write times grow only slowly with the width, because the AC transistor of the rising node is off during its write and adds only the capacitance of its drain. Every width writes well within 500 ps on the schematic, and the acff_no_ac fault, where the AC transistor of m is replaced by a short, does not write at all.
 
-The chosen 0.80 um gives 30 % more margin than the smallest width at ss −40 C, for 16 ps more on the falling write. Beyond it the margin gains 5 % for another 9 ps. On the extracted cell the margin to the write limit is much smaller than on the schematic: at ss −40 C the write bench gives WRITE_RISE ps rising and WRITE_FALL ps falling, against 100 and 307 ps here, because the drawn master nodes carry the wiring of the 18.72 um cell, so a wider AC transistor would cost write time where it is scarce.
+The chosen 0.80 um gives 30 % more margin than the smallest width at ss −40 C, for 16 ps more on the falling write. Beyond it the margin gains 5 % for another 9 ps. On the extracted cell the margin to the write limit is much smaller than on the schematic: at ss −40 C the write bench gives 150 ps rising and 470 ps falling, against 100 and 307 ps here, because the drawn master nodes carry the wiring of the 18.72 um cell, so a wider AC transistor would cost write time where it is scarce.
+
+Power
+~~~~~
+
+benches/power.sp clocks eight ya_acff_x1 through one sg13g2_buf_2 and, in the same run, eight sg13g2_dfrbpq_1 with their reset held off through another, both extracted, at tt 1.20 V 27 C and 500 MHz. Each group and its clock buffer have supplies of their own, and the power is averaged over 20 cycles. At 10 % activity each D toggles once in ten cycles, staggered across the eight, and at 100 % in every cycle. The figures below come from ``signoff run signoff/yardcells.toml`` at commit d97330b. The reference paper's Table I compares the ACFF with a transmission-gate flip-flop. The kit's flip-flop has a reset and its own clock inverters, so its ratios are given beside the paper's for comparison only.
+
+=========  ========  ===================  =====  ====================
+activity   ACFF uW   kit's flip-flop uW   ratio  Table I of the paper
+=========  ========  ===================  =====  ====================
+10 %       68.5      127.1                0.54   0.51
+100 %      214.3     231.4                0.93   1.21
+=========  ========  ===================  =====  ====================
+
+The ACFF has no clock inverter of its own, so the clock buffer drives six gates in each flip-flop, and its CK pin is 7.31 fF against 3.30 fF for the kit's CLK. Its clock power therefore sits in the shared buffer, 52.4 uW against 29.1 uW for the kit's group. At 10 % activity the kit's flip-flops draw 97.9 uW from their own supply against 16.1 uW for the ACFFs, since the kit's flip-flop inverts the clock inside and the ACFF does not. As a hand calculation, eight CK pins at 7.31 fF switched at 500 MHz from 1.20 V take 8 x 7.31 fF x (1.20 V)^2 x 500 MHz = 42.1 uW. The buffer's supply delivers 52.4 uW, 1.25 times as much, the rest being the buffer's own switching and short-circuit current.
