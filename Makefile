@@ -1,7 +1,7 @@
 PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
-YARDCELLS := PYTHONPATH=src $(PY) -m yardcells
+YARDCELLS := env PYTHONPATH=src $(PY) -m yardcells
 CELLS ?= ya_cinv2_x1 ya_acff_x1
 CONFIG := signoff/yardcells.toml
 
@@ -34,7 +34,7 @@ check: all
 bench: all
 	$(YARDCELLS) bench $(CELLS)
 	$(YARDCELLS) budget
-	taskset -c 0,1 env PYTHONPATH=src $(PY) -m yardcells block --jobs 2
+	taskset -c 0,1 $(YARDCELLS) block --jobs 2
 
 sizing: $(VENV)/installed
 	$(YARDCELLS) sizing ya_acff_x1

@@ -42,7 +42,7 @@ def test_measure_agrees_with_the_stick_module_after_every_move(name, kit):
         stick.check(stick.Stick(cell=cell, columns=columns, breaks=stick._breaks(columns),
                                 lower_bound=start.lower_bound, width=width,
                                 density=stick._density(columns, supplies)))
-        counts = relax.passing(columns, supplies)
+        counts = stick.passing(columns, supplies)
         slow = (max(counts), stick._density(columns, supplies), width, stick.wire_length(columns, supplies),
                 sum(count * count for count in counts))
         assert relax.measure(cell, order) == slow
@@ -58,10 +58,10 @@ def test_crossing_counts_only_nets_that_pass():
     columns = [Column("diff", "a", None), Column("gate", "g", "g"), Column("diff", None, "a"),
                Column("gate", "h", None), Column("diff", "a", None)]
     # a has a diffusion at columns 0, 2 and 4: it passes the gate columns only
-    assert relax.passing(columns, set()) == [0, 1, 0, 1, 0]
-    assert relax.crossing(columns, set()) == 1
+    assert stick.passing(columns, set()) == [0, 1, 0, 1, 0]
+    assert stick.crossing(columns, set()) == 1
     # a supply never counts
-    assert relax.crossing(columns, {"a"}) == 0
+    assert stick.crossing(columns, {"a"}) == 0
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -72,9 +72,9 @@ def test_crossing_takes_the_worst_column_in_both_orders(reverse):
     # two nets pass column 1, one passes column 5
     if reverse:
         columns = columns[::-1]
-    counts = relax.passing(columns, set())
+    counts = stick.passing(columns, set())
     assert sorted(counts) == [0, 0, 0, 0, 0, 1, 2]
-    assert relax.crossing(columns, set()) == 2
+    assert stick.crossing(columns, set()) == 2
 
 
 def test_a_search_is_fixed_by_its_seed_and_never_worse_than_its_start(kit):
@@ -92,7 +92,7 @@ def test_candidates_come_narrowest_first_and_once(kit):
     ranked = stick.candidates(cell, rows.max_pmos, rows.max_nmos)
     found = relax.candidates(cell, ranked, seeds=(1, 2, 3, 1), moves=1500)
     supplies = stick._supplies(cell)
-    keys = [(s.width, relax.crossing(s.columns, supplies), s.density) for s in found]
+    keys = [(s.width, stick.crossing(s.columns, supplies), s.density) for s in found]
     assert keys == sorted(keys)
     given = {tuple(s.columns) for s in ranked} | {tuple(s.columns[::-1]) for s in ranked}
     assert len({tuple(s.columns) for s in found} | given) == len(found) + len(given)

@@ -648,10 +648,10 @@ class Routed:
 def crossing_density(stick):
     """The most signal nets that must pass a column on a track: nets whose span covers the column and
     that have neither a diffusion nor a gate there."""
-    from . import relax
+    from .stick import crossing
 
     supplies = {port.name for port in stick.cell.ports if port.use in ("power", "ground")}
-    return relax.crossing(stick.columns, supplies)
+    return crossing(stick.columns, supplies)
 
 
 def needs_metal2(cell_model):

@@ -15,28 +15,6 @@ END = 0.1
 WEIGHTS = (100.0, 50.0, 20.0, 0.1, 0.5)
 
 
-def crossing(columns, supplies):
-    """The most signal nets that must pass one column on a track: nets whose span covers the column and
-    that have neither a diffusion nor a gate there."""
-    return max(passing(columns, supplies))
-
-
-def passing(columns, supplies):
-    """For each column, the signal nets whose span covers it and that have neither a diffusion nor a gate
-    there."""
-    first, last = {}, {}
-    for index, column in enumerate(columns):
-        for net in (column.p, column.n):
-            if net is not None and net not in supplies:
-                first.setdefault(net, index)
-                last[net] = index
-    counts = []
-    for index, column in enumerate(columns):
-        here = (column.p, column.n)
-        counts.append(sum(1 for net, start in first.items() if start < index < last[net] and net not in here))
-    return counts
-
-
 def places(cell, columns):
     """The gate columns of a stick as places: gate net, and for each row the finger with its left and
     right diffusion nets."""

@@ -210,6 +210,28 @@ def _net_density(columns, supplies):
     return best
 
 
+def crossing(columns, supplies):
+    """The most signal nets that must pass one column on a track: nets whose span covers the column and
+    that have neither a diffusion nor a gate there."""
+    return max(passing(columns, supplies))
+
+
+def passing(columns, supplies):
+    """For each column, the signal nets whose span covers it and that have neither a diffusion nor a gate
+    there."""
+    first, last = {}, {}
+    for index, column in enumerate(columns):
+        for net in (column.p, column.n):
+            if net is not None and net not in supplies:
+                first.setdefault(net, index)
+                last[net] = index
+    counts = []
+    for index, column in enumerate(columns):
+        here = (column.p, column.n)
+        counts.append(sum(1 for net, start in first.items() if start < index < last[net] and net not in here))
+    return counts
+
+
 def separation_cost(cell, columns):
     return 0.0
 
