@@ -101,3 +101,57 @@ def test_the_master_holds_without_its_hold_transistors(tmp_path):
     # so the retention bench does not need nhm and nhmb (doc/cells.rst)
     figures = run_bench("retention", without(schematic(), "xnhm", "xnhmb"), "mos_ss", 1.08, 125, tmp_path)
     assert 0 <= figures["hold_high_pct"] < 1 and 0 <= figures["hold_low_pct"] < 1
+
+
+def with_kit_cells(netlist):
+    """The netlist with the kit's standard cells, which signoff supplies to a deck."""
+    cells = ngspice.kit().root / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    assert cells.is_file(), cells
+    return f"{netlist}\n.include '{cells}'\n"
+
+
+def widened(netlist, device, width_um):
+    """The schematic with the named device at another width."""
+    netlist, count = re.subn(rf"(\n{device}\n(\+[^\n]*\n)*?\+ w=')[^']*'", rf"\g<1>{width_um}u'", netlist)
+    assert count == 1, device
+    return netlist
+
+
+def test_slow_clock_bench_on_the_extracted_cell(tmp_path):
+    extracted = ROOT / "build" / "extracted" / "ya_acff_x1.spice"
+    assert extracted.is_file(), "run make first"
+    figures = run_bench("slow_clock", with_kit_cells(extracted.read_text()), "mos_tt", 1.2, 27, tmp_path)
+    assert 0 <= figures["slow_fall_q_pct"] < 1
+
+
+@pytest.mark.parametrize("variant", [
+    # plsb out and npsb at 1.5 um: with 0 stored, npsb pulls the floating sb down towards mb during the
+    # fall, and Q rises by about 12 % of the supply (10 % with npsb at 1.4 um)
+    ("xplsb", "xnpsb", 1.5),
+    # pls out and nps at 1.25 um: with 1 stored, nps pulls the floating s down with m, and Q falls to VSS
+    ("xpls", "xnps", 1.25),
+], ids=["stored_0", "stored_1"])
+def test_slow_clock_bench_sees_data_race_through_the_slave(tmp_path, variant):
+    removed, pass_device, width_um = variant
+    netlist = widened(without(schematic(), removed), pass_device, width_um)
+    figures = run_bench("slow_clock", with_kit_cells(netlist), "mos_tt", 1.2, 27, tmp_path)
+    assert figures["slow_fall_q_pct"] > 10
+
+
+@pytest.mark.parametrize("removed", ["xppm", "xppmb"])
+def test_slow_clock_bench_gives_no_number_when_the_master_keeps_its_value(tmp_path, removed):
+    # without ppm the master does not rise in the fall with 0 stored, and without ppmb it does not fall
+    # with 1 stored
+    figures = run_bench("slow_clock", with_kit_cells(without(schematic(), removed)), "mos_tt", 1.2, 27, tmp_path)
+    assert "slow_fall_q_pct" in figures and figures["slow_fall_q_pct"] is None
+
+
+def test_slow_clock_bench_gives_no_number_without_a_master_node(tmp_path):
+    # the master node m renamed in every device's terminals
+    def terminals(line):
+        return line.startswith("+ ") and "=" not in line
+
+    lines = [re.sub(r"\bm\b", "master", line) if terminals(line) else line for line in schematic().splitlines()]
+    assert not [line for line in lines if terminals(line) and re.search(r"\bm\b", line)]
+    figures = run_bench("slow_clock", with_kit_cells("\n".join(lines)), "mos_tt", 1.2, 27, tmp_path)
+    assert "slow_fall_q_pct" in figures and figures["slow_fall_q_pct"] is None
