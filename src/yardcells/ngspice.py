@@ -10,6 +10,7 @@ KIT = "ihp-sg13g2"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 MOS_LIBRARY = "cornerMOSlv.lib"
 TAG = "yc"
+PROBLEM = re.compile(r"\b(error|failed|could not|not found|aborted)\b", re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):
@@ -92,6 +93,85 @@ def run(deck, folder, found_kit):
     return Run(folder, lines, usage.ru_utime + usage.ru_stime)
 
 
+class Session:
+    """One ngspice process in pipe mode, which takes its commands one batch at a time, so that a search can
+    choose each run from the result of the last while the models load once."""
+
+    def __init__(self, deck, folder, found_kit):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        for old in ("deck.sp", "commands.txt", "stdout.txt", "stderr.txt"):
+            (self.folder / old).unlink(missing_ok=True)
+        (self.folder / ".spiceinit").write_text(init_text(found_kit))
+        (self.folder / "deck.sp").write_text(deck)
+        self.runs = 0
+        self.cpu_seconds = 0.0
+        self._log = open(self.folder / "commands.txt", "w")
+        self._out = open(self.folder / "stdout.txt", "w")
+        self._err = open(self.folder / "stderr.txt", "w+")
+        self._process = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=self.folder, stdin=subprocess.PIPE,
+                                         stdout=subprocess.PIPE, stderr=self._err, text=True,
+                                         env=environment())
+
+    def ask(self, *commands):
+        """Send COMMANDS and return the tagged lines that they print; anything doubtful is an error."""
+        for command in commands:
+            if command.split()[:1] in (["tran"], ["op"]):
+                self.runs += 1
+        text = "\n".join(commands + (f'echo "{TAG} done"',)) + "\n"
+        self._log.write(text)
+        try:
+            self._process.stdin.write(text)
+            self._process.stdin.flush()
+        except BrokenPipeError:
+            self._fail("ngspice stopped taking commands")
+        lines = []
+        while True:
+            line = self._process.stdout.readline()
+            if not line:
+                self._fail("ngspice stopped before the end of its commands")
+            self._out.write(line)
+            if line.split() == [TAG, "done"]:
+                break
+            lines.append(line.rstrip("\n"))
+        self._check(lines)
+        return [line.split()[1:] for line in lines if line.split()[:1] == [TAG]]
+
+    def _check(self, lines):
+        self._err.flush()
+        self._err.seek(0)
+        problems = [line for line in self._err.read().splitlines() if line.strip()]
+        problems += [line for line in lines if PROBLEM.search(line)]
+        if problems:
+            self._fail(problems[0].strip())
+
+    def _fail(self, message):
+        self.close(quietly=True)
+        raise SimulationError(f"{self.folder}: {message}")
+
+    def close(self, quietly=False):
+        if self._process.returncode is None:
+            try:
+                self._process.stdin.write("quit\n")
+                self._process.stdin.close()
+            except (BrokenPipeError, ValueError):
+                pass
+            _, status, usage = os.wait4(self._process.pid, 0)
+            self._process.returncode = os.waitstatus_to_exitcode(status)
+            self.cpu_seconds = usage.ru_utime + usage.ru_stime
+            self._process.stdout.close()
+            for stream in (self._log, self._out, self._err):
+                stream.close()
+            if self._process.returncode != 0 and not quietly:
+                raise SimulationError(f"{self.folder}: ngspice exited with status {self._process.returncode}")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        self.close(quietly=kind is not None)
+
+
 _NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 
@@ -100,8 +180,7 @@ def parse(stdout, stderr, returncode, where="ngspice"):
     if returncode != 0:
         raise SimulationError(f"{where}: ngspice exited with status {returncode}")
     problems = [line for line in stderr.splitlines() if line.strip()]
-    problems += [line for line in stdout.splitlines()
-                 if re.search(r"\b(error|failed|could not|not found|aborted)\b", line, re.IGNORECASE)]
+    problems += [line for line in stdout.splitlines() if PROBLEM.search(line)]
     if problems:
         raise SimulationError(f"{where}: {problems[0].strip()}")
     tagged = [line.split()[1:] for line in stdout.splitlines() if line.split()[:1] == [TAG]]
