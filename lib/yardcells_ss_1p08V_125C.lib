@@ -43,6 +43,20 @@ library (yardcells_ss_1p08V_125C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
+  lu_table_template (constraint_3x3) {
+    variable_1 : constrained_pin_transition ;
+    variable_2 : related_pin_transition ;
+    index_1 ("0.0186, 0.3294, 2.5074");
+    index_2 ("0.0186, 0.3294, 2.5074");
+  }
+  lu_table_template (pulse_3) {
+    variable_1 : related_pin_transition ;
+    index_1 ("0.0186, 0.3294, 2.5074");
+  }
+  power_lut_template (passive_3) {
+    variable_1 : input_transition_time ;
+    index_1 ("0.0186, 0.3294, 2.5074");
+  }
   cell (ya_cinv2_x1) {
     area : 7.2576 ;
     cell_leakage_power : 248.724 ;
@@ -367,6 +381,334 @@ library (yardcells_ss_1p08V_125C) {
             "0.000658119, 0.000645624, 0.000643037, 0.000640826, 0.000639098, 0.00063787, 0.000637006", \
             "0.000689116, 0.000668541, 0.000663245, 0.000658245, 0.000653834, 0.00065026, 0.000647543", \
             "0.000717216, 0.00069365, 0.00068666, 0.000679521, 0.000672589, 0.000666326, 0.000661027" \
+          );
+        }
+      }
+    }
+  }
+  cell (ya_acff_x1) {
+    area : 70.7616 ;
+    ff (IQ,IQN) {
+      clocked_on : "CK" ;
+      next_state : "D" ;
+    }
+    cell_leakage_power : 1831.61 ;
+    leakage_power () {
+      when : "!CK & !D & !Q" ;
+      value : 1269.15 ;
+    }
+    leakage_power () {
+      when : "!CK & !D & Q" ;
+      value : 1073.18 ;
+    }
+    leakage_power () {
+      when : "!CK & D & !Q" ;
+      value : 1609.96 ;
+    }
+    leakage_power () {
+      when : "!CK & D & Q" ;
+      value : 1120.24 ;
+    }
+    leakage_power () {
+      when : "CK & !D & !Q" ;
+      value : 1370.33 ;
+    }
+    leakage_power () {
+      when : "CK & !D & Q" ;
+      value : 1294.5 ;
+    }
+    leakage_power () {
+      when : "CK & D & !Q" ;
+      value : 1831.61 ;
+    }
+    leakage_power () {
+      when : "CK & D & Q" ;
+      value : 1221.43 ;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD ;
+      pg_type : primary_power ;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS ;
+      pg_type : primary_ground ;
+    }
+    pin (CK) {
+      direction : input ;
+      related_power_pin : "VDD" ;
+      related_ground_pin : "VSS" ;
+      clock : true ;
+      capacitance : 0.00775675 ;
+      rise_capacitance : 0.00731391 ;
+      fall_capacitance : 0.00775675 ;
+      max_transition : 2.5074 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : min_pulse_width ;
+        rise_constraint (pulse_3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.14417, 0.4872, 2.21805" \
+          );
+        }
+        fall_constraint (pulse_3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.52825, 0.62384, 1.61684" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!D & !Q" ;
+        rise_power (passive_3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "-0.00370326, -0.00369847, -0.00369725" \
+          );
+        }
+        fall_power (passive_3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.00369422, 0.00369753, 0.00369739" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!D & Q" ;
+        fall_power (passive_3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.0278986, 0.0259987, 0.0275661" \
+          );
+        }
+      }
+      internal_power () {
+        when : "D & !Q" ;
+        fall_power (passive_3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.00658704, 0.00675, 0.00983666" \
+          );
+        }
+      }
+      internal_power () {
+        when : "D & Q" ;
+        rise_power (passive_3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "-0.00228944, -0.00220756, -0.0022042" \
+          );
+        }
+        fall_power (passive_3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.00210831, 0.00220055, 0.00220432" \
+          );
+        }
+      }
+    }
+    pin (D) {
+      direction : input ;
+      related_power_pin : "VDD" ;
+      related_ground_pin : "VSS" ;
+      capacitance : 0.0159362 ;
+      rise_capacitance : 0.0159362 ;
+      fall_capacitance : 0.0154345 ;
+      max_transition : 2.5074 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_rising ;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.34864, 0.37004, 1.02604", \
+            "0.52601, 0.54766, 1.20766", \
+            "1.75553, 1.74087, 2.52987" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.53686, 0.52596, 1.21696", \
+            "0.6613, 0.65015, 1.32965", \
+            "1.28914, 1.24278, 1.85428" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_rising ;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "-0.016, 0.10719, 1.04246", \
+            "-0.12988, 0.00364, 0.94641", \
+            "-0.79252, -0.38636, 0.73682" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.08237, 0.21808, 1.16478", \
+            "0.20229, 0.28702, 1.23694", \
+            "1.25269, 0.83661, 1.87247" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CK & !Q" ;
+        rise_power (passive_3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.00405026, 0.00634243, 0.0287737" \
+          );
+        }
+        fall_power (passive_3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.029694, 0.0389986, 0.0977274" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CK & Q" ;
+        rise_power (passive_3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.0042145, 0.00648821, 0.0289172" \
+          );
+        }
+        fall_power (passive_3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.0291094, 0.0384049, 0.0968853" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CK & !Q" ;
+        rise_power (passive_3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.00139504, 0.00124406, 0.0024544" \
+          );
+        }
+        fall_power (passive_3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.00542642, 0.00530223, 0.00648524" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CK & Q" ;
+        rise_power (passive_3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.00114077, 0.000991034, 0.00220317" \
+          );
+        }
+        fall_power (passive_3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.0056772, 0.00555306, 0.00673607" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : output ;
+      related_power_pin : "VDD" ;
+      related_ground_pin : "VSS" ;
+      function : "IQ" ;
+      max_capacitance : 0.3 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_sense : non_unate ;
+        timing_type : rising_edge ;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.163577, 0.287886, 0.35638, 0.467776, 0.653991, 0.964416, 1.48133", \
+            "0.198005, 0.322047, 0.390553, 0.501983, 0.688228, 0.998682, 1.51572", \
+            "0.239203, 0.362894, 0.43141, 0.542878, 0.729175, 1.03967, 1.55683", \
+            "0.326128, 0.449203, 0.517713, 0.629213, 0.815569, 1.12614, 1.64348", \
+            "0.49317, 0.618628, 0.687125, 0.798533, 0.984842, 1.29543, 1.81295", \
+            "0.788707, 0.921659, 0.990287, 1.10162, 1.28765, 1.59809, 2.11565", \
+            "1.32231, 1.46544, 1.53365, 1.64435, 1.83025, 2.14089, 2.65832" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.05065, 0.17305, 0.26335, 0.41892, 0.68424, 1.12865, 1.86982", \
+            "0.05047, 0.1731, 0.26337, 0.41892, 0.68424, 1.12865, 1.86982", \
+            "0.05009, 0.17312, 0.26339, 0.41894, 0.68424, 1.12865, 1.86982", \
+            "0.04981, 0.17323, 0.26348, 0.41897, 0.68424, 1.12865, 1.86982", \
+            "0.05664, 0.175, 0.26433, 0.41925, 0.68429, 1.12866, 1.86981", \
+            "0.06979, 0.18021, 0.26727, 0.42049, 0.68468, 1.12866, 1.86981", \
+            "0.08659, 0.18634, 0.26992, 0.42147, 0.68554, 1.12951, 1.8703" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.245128, 0.36317, 0.424169, 0.520622, 0.679768, 0.944055, 1.38406", \
+            "0.28383, 0.401857, 0.462847, 0.559297, 0.718442, 0.982732, 1.42274", \
+            "0.327083, 0.445049, 0.506034, 0.602481, 0.761633, 1.02593, 1.46594", \
+            "0.416592, 0.534373, 0.595345, 0.691796, 0.850961, 1.11527, 1.5553", \
+            "0.5923, 0.709807, 0.770761, 0.867219, 1.0264, 1.29074, 1.73079", \
+            "0.899105, 1.01606, 1.07675, 1.17312, 1.3323, 1.59666, 2.03674", \
+            "1.44094, 1.5583, 1.6191, 1.71531, 1.8741, 2.13785, 2.57791" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.05845, 0.15648, 0.22725, 0.3492, 0.5589, 0.9123, 1.5027", \
+            "0.05847, 0.15648, 0.22726, 0.3492, 0.5589, 0.9123, 1.5028", \
+            "0.05835, 0.15645, 0.22728, 0.3493, 0.5589, 0.9123, 1.5028", \
+            "0.05796, 0.15635, 0.2272, 0.3492, 0.5589, 0.9122, 1.5028", \
+            "0.0575, 0.1564, 0.2272, 0.3492, 0.5589, 0.9123, 1.5028", \
+            "0.0573, 0.1557, 0.2267, 0.3488, 0.5588, 0.9122, 1.5028", \
+            "0.058, 0.1562, 0.2269, 0.3485, 0.5576, 0.9113, 1.5022" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0100053, 0.0102873, 0.0103442, 0.0103843, 0.0104104, 0.0104271, 0.0104469", \
+            "0.010401, 0.0106534, 0.0107123, 0.0107581, 0.0107894, 0.0108103, 0.0108485", \
+            "0.0113049, 0.0115224, 0.0115822, 0.0116339, 0.0116737, 0.0117012, 0.0117566", \
+            "0.0133861, 0.0135491, 0.0136061, 0.0136627, 0.0137124, 0.0137518, 0.0138342", \
+            "0.0174844, 0.0175602, 0.0176065, 0.0176589, 0.0177121, 0.0177612, 0.0178749", \
+            "0.0248394, 0.0247898, 0.0248172, 0.0248561, 0.0249026, 0.0249538, 0.025087", \
+            "0.0380721, 0.0378433, 0.037844, 0.0378605, 0.0378892, 0.0379307, 0.0380661" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00879447, 0.00886964, 0.00891697, 0.00892207, 0.00895546, 0.00897898, 0.00899446", \
+            "0.00925463, 0.00932925, 0.00937576, 0.00942492, 0.00945826, 0.00947487, 0.00949072", \
+            "0.0102253, 0.0103078, 0.0103533, 0.010399, 0.0104288, 0.0104535, 0.0104702", \
+            "0.0123493, 0.0124268, 0.01247, 0.0125135, 0.0125489, 0.0125737, 0.0125946", \
+            "0.0164095, 0.016475, 0.0165132, 0.0165538, 0.0165925, 0.0166231, 0.0166447", \
+            "0.0236323, 0.0236792, 0.0237143, 0.0237515, 0.0237895, 0.0238219, 0.0238484", \
+            "0.0366438, 0.0366736, 0.0367038, 0.0367382, 0.0367735, 0.0368063, 0.036835" \
           );
         }
       }

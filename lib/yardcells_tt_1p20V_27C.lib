@@ -43,6 +43,20 @@ library (yardcells_tt_1p20V_27C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
+  lu_table_template (constraint_3x3) {
+    variable_1 : constrained_pin_transition ;
+    variable_2 : related_pin_transition ;
+    index_1 ("0.0186, 0.3294, 2.5074");
+    index_2 ("0.0186, 0.3294, 2.5074");
+  }
+  lu_table_template (pulse_3) {
+    variable_1 : related_pin_transition ;
+    index_1 ("0.0186, 0.3294, 2.5074");
+  }
+  power_lut_template (passive_3) {
+    variable_1 : input_transition_time ;
+    index_1 ("0.0186, 0.3294, 2.5074");
+  }
   cell (ya_cinv2_x1) {
     area : 7.2576 ;
     cell_leakage_power : 64.2611 ;
@@ -367,6 +381,334 @@ library (yardcells_tt_1p20V_27C) {
             "0.00072814, 0.000706768, 0.000701826, 0.000697328, 0.000693529, 0.000690678, 0.000688835", \
             "0.000756147, 0.000730672, 0.000723869, 0.000717101, 0.000710716, 0.000705191, 0.000700849", \
             "0.000781176, 0.000755135, 0.000747475, 0.000739425, 0.000731264, 0.00072347, 0.00071651" \
+          );
+        }
+      }
+    }
+  }
+  cell (ya_acff_x1) {
+    area : 70.7616 ;
+    ff (IQ,IQN) {
+      clocked_on : "CK" ;
+      next_state : "D" ;
+    }
+    cell_leakage_power : 402.01 ;
+    leakage_power () {
+      when : "!CK & !D & !Q" ;
+      value : 282.089 ;
+    }
+    leakage_power () {
+      when : "!CK & !D & Q" ;
+      value : 262.042 ;
+    }
+    leakage_power () {
+      when : "!CK & D & !Q" ;
+      value : 334.561 ;
+    }
+    leakage_power () {
+      when : "!CK & D & Q" ;
+      value : 265.185 ;
+    }
+    leakage_power () {
+      when : "CK & !D & !Q" ;
+      value : 318.734 ;
+    }
+    leakage_power () {
+      when : "CK & !D & Q" ;
+      value : 329.491 ;
+    }
+    leakage_power () {
+      when : "CK & D & !Q" ;
+      value : 402.01 ;
+    }
+    leakage_power () {
+      when : "CK & D & Q" ;
+      value : 301.83 ;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD ;
+      pg_type : primary_power ;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS ;
+      pg_type : primary_ground ;
+    }
+    pin (CK) {
+      direction : input ;
+      related_power_pin : "VDD" ;
+      related_ground_pin : "VSS" ;
+      clock : true ;
+      capacitance : 0.00787976 ;
+      rise_capacitance : 0.0074263 ;
+      fall_capacitance : 0.00787976 ;
+      max_transition : 2.5074 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : min_pulse_width ;
+        rise_constraint (pulse_3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.09168, 0.40289, 1.98146" \
+          );
+        }
+        fall_constraint (pulse_3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.32121, 0.46163, 1.21713" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!D & !Q" ;
+        rise_power (passive_3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "-0.00461583, -0.00460846, -0.00460788" \
+          );
+        }
+        fall_power (passive_3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.00460187, 0.00460613, 0.00460571" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!D & Q" ;
+        fall_power (passive_3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.0342302, 0.0319738, 0.0385186" \
+          );
+        }
+      }
+      internal_power () {
+        when : "D & !Q" ;
+        fall_power (passive_3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.00844224, 0.00886632, 0.0152958" \
+          );
+        }
+      }
+      internal_power () {
+        when : "D & Q" ;
+        rise_power (passive_3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "-0.00281346, -0.00273141, -0.00272885" \
+          );
+        }
+        fall_power (passive_3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.00264255, 0.00272526, 0.00272827" \
+          );
+        }
+      }
+    }
+    pin (D) {
+      direction : input ;
+      related_power_pin : "VDD" ;
+      related_ground_pin : "VSS" ;
+      capacitance : 0.0159318 ;
+      rise_capacitance : 0.0157691 ;
+      fall_capacitance : 0.0159318 ;
+      max_transition : 2.5074 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_rising ;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.21523, 0.27831, 0.77431", \
+            "0.38967, 0.45105, 0.96105", \
+            "1.47728, 1.5077, 2.2817" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.32837, 0.36437, 0.92137", \
+            "0.44152, 0.47702, 1.02702", \
+            "0.91639, 0.90513, 1.45213" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_rising ;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "-0.01625, 0.10598, 0.96691", \
+            "-0.12152, 0.02737, 0.89746", \
+            "-0.73261, -0.23167, 0.77655" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.05021, 0.18926, 1.05753", \
+            "0.16629, 0.24821, 1.12647", \
+            "1.09705, 0.70287, 1.73577" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CK & !Q" ;
+        rise_power (passive_3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.00528849, 0.0108783, 0.0603287" \
+          );
+        }
+        fall_power (passive_3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.0370239, 0.0545873, 0.159961" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CK & Q" ;
+        rise_power (passive_3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.00549148, 0.0110568, 0.0605063" \
+          );
+        }
+        fall_power (passive_3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.0362928, 0.0538083, 0.158946" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CK & !Q" ;
+        rise_power (passive_3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.00156662, 0.00155285, 0.00526642" \
+          );
+        }
+        fall_power (passive_3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.0067006, 0.00676964, 0.010564" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CK & Q" ;
+        rise_power (passive_3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.00124933, 0.00124065, 0.00495518" \
+          );
+        }
+        fall_power (passive_3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.00700869, 0.00707968, 0.0108745" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : output ;
+      related_power_pin : "VDD" ;
+      related_ground_pin : "VSS" ;
+      function : "IQ" ;
+      max_capacitance : 0.3 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_sense : non_unate ;
+        timing_type : rising_edge ;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.100347, 0.178848, 0.222547, 0.29377, 0.412794, 0.611171, 0.941785", \
+            "0.137981, 0.216067, 0.259783, 0.331047, 0.450122, 0.648536, 0.979187", \
+            "0.180171, 0.25782, 0.301532, 0.372815, 0.49193, 0.69039, 1.02108", \
+            "0.262413, 0.340932, 0.384611, 0.455847, 0.574952, 0.773433, 1.10416", \
+            "0.408205, 0.490744, 0.534484, 0.605572, 0.724527, 0.922942, 1.25367", \
+            "0.669231, 0.757065, 0.800469, 0.871305, 0.990221, 1.18863, 1.51928", \
+            "1.14947, 1.24349, 1.28645, 1.35672, 1.47512, 1.67329, 2.00411" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.03205, 0.11071, 0.16963, 0.27082, 0.4429, 0.73087, 1.21108", \
+            "0.03158, 0.11076, 0.16968, 0.27084, 0.44289, 0.73087, 1.21109", \
+            "0.0314, 0.11077, 0.16969, 0.27084, 0.4429, 0.73087, 1.21109", \
+            "0.03459, 0.11155, 0.17008, 0.27097, 0.44291, 0.73087, 1.21108", \
+            "0.04207, 0.11448, 0.17157, 0.27155, 0.44302, 0.73087, 1.21109", \
+            "0.05166, 0.11781, 0.17305, 0.27224, 0.44359, 0.73128, 1.21122", \
+            "0.06286, 0.12218, 0.17472, 0.27247, 0.44359, 0.73159, 1.21174" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.146904, 0.219919, 0.256948, 0.315027, 0.410449, 0.568736, 0.832208", \
+            "0.18771, 0.260658, 0.297679, 0.355758, 0.451183, 0.609476, 0.872951", \
+            "0.231419, 0.304268, 0.341286, 0.399366, 0.4948, 0.653101, 0.916584", \
+            "0.318488, 0.391112, 0.428121, 0.486206, 0.581656, 0.739977, 1.00348", \
+            "0.471637, 0.543727, 0.580672, 0.638741, 0.734196, 0.892531, 1.15605", \
+            "0.73755, 0.809842, 0.846735, 0.904639, 0.999803, 1.1579, 1.42142", \
+            "1.22, 1.2925, 1.32945, 1.38744, 1.48274, 1.64083, 1.90395" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0363, 0.09604, 0.13858, 0.2117, 0.338, 0.5512, 0.9077", \
+            "0.03619, 0.09603, 0.13856, 0.2118, 0.338, 0.5511, 0.9077", \
+            "0.03593, 0.09597, 0.13854, 0.2118, 0.338, 0.5512, 0.9078", \
+            "0.03567, 0.09594, 0.1385, 0.2117, 0.338, 0.5511, 0.9078", \
+            "0.03537, 0.0956, 0.1383, 0.2117, 0.3379, 0.5512, 0.9077", \
+            "0.0357, 0.0958, 0.1382, 0.2111, 0.3373, 0.5507, 0.9075", \
+            "0.0362, 0.096, 0.1384, 0.2115, 0.3375, 0.5503, 0.9068" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0126398, 0.0129707, 0.0130454, 0.0130993, 0.0131354, 0.0131577, 0.0131729", \
+            "0.0140396, 0.0143004, 0.014379, 0.0144465, 0.0144974, 0.0145329, 0.0145589", \
+            "0.0161962, 0.0163844, 0.0164597, 0.0165336, 0.0165973, 0.0166448, 0.0166829", \
+            "0.0205533, 0.0206217, 0.0206811, 0.0207502, 0.0208201, 0.0208808, 0.0209332", \
+            "0.028533, 0.0283915, 0.0284217, 0.0284703, 0.0285311, 0.0285955, 0.0286611", \
+            "0.0427719, 0.042347, 0.0423322, 0.0423432, 0.0423765, 0.0424264, 0.0424921", \
+            "0.0688107, 0.0680132, 0.0679341, 0.0678883, 0.0678772, 0.0678923, 0.0679376" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0110782, 0.0111394, 0.011197, 0.0112025, 0.0112426, 0.0112709, 0.0112896", \
+            "0.012645, 0.012707, 0.012763, 0.0128229, 0.0128639, 0.0128848, 0.0129048", \
+            "0.0148446, 0.0149146, 0.0149689, 0.0150253, 0.0150635, 0.0150957, 0.0151181", \
+            "0.019171, 0.0192226, 0.0192736, 0.0193281, 0.0193748, 0.0194093, 0.0194388", \
+            "0.0269394, 0.0269656, 0.0270096, 0.0270591, 0.0271084, 0.0271499, 0.0271806", \
+            "0.0408366, 0.040838, 0.0408783, 0.0409228, 0.0409696, 0.0410116, 0.0410475", \
+            "0.066436, 0.0664117, 0.0664461, 0.0664875, 0.0665305, 0.0665712, 0.0666082" \
           );
         }
       }

@@ -219,7 +219,42 @@ def test_results_do_not_depend_on_the_worker_count(tmp_path):
             cell.inputs_job(corner, "inputs")]
     one = char.execute(jobs, tmp_path / "one", found_kit, 1)
     three = char.execute(jobs, tmp_path / "three", found_kit, 3)
-    assert {key: rows for key, (rows, _) in one.items()} == {key: rows for key, (rows, _) in three.items()}
+    assert {key: rows for key, (rows, _, _) in one.items()} == {key: rows for key, (rows, _, _) in three.items()}
+
+
+# sessions in pipe mode
+
+def _inverter_netlist(found):
+    text = INVERTER.format(library=found.mos_library())
+    return text[:text.index(".control")] + ".end\n"
+
+
+def test_session_answers_each_batch_and_counts_its_runs(tmp_path):
+    found = ngspice.kit()
+    with ngspice.Session(_inverter_netlist(found), tmp_path / "run", found) as session:
+        assert session.ask("op", 'echo "yc out $&v(out)"')[0][0] == "out"
+        fields = session.ask("alter vin 0", "op", 'echo "yc out $&v(out)"')
+        assert float(fields[0][1]) == pytest.approx(1.2, abs=0.01)
+        session.ask("tran 1p 10p", "destroy all")
+    assert session.runs == 3 and session.cpu_seconds > 0
+
+
+def test_session_refuses_an_error_and_an_unmet_measurement(tmp_path):
+    found = ngspice.kit()
+    with ngspice.Session(_inverter_netlist(found), tmp_path / "run", found) as session:
+        with pytest.raises(ngspice.SimulationError, match="measure"):
+            session.ask("tran 1p 10p", "meas tran cross when v(out)=5", 'echo "yc cross $&cross"')
+    with ngspice.Session(_inverter_netlist(found), tmp_path / "other", found) as session:
+        with pytest.raises(ngspice.SimulationError):
+            session.ask("nokit_command")
+
+
+def test_session_of_a_garbled_deck_fails(tmp_path):
+    found = ngspice.kit()
+    broken = _inverter_netlist(found).replace("sg13_lv_nmos", "nokit_nmos")
+    with pytest.raises(ngspice.SimulationError):
+        with ngspice.Session(broken, tmp_path / "run", found) as session:
+            session.ask("op", 'echo "yc out $&v(out)"')
 
 
 def test_workers_come_from_the_environment(monkeypatch):

@@ -151,3 +151,92 @@ def test_verilog_delays_need_every_transition(tmp_path):
                       function={"Y": "!A"}, three_state={"Y": "A ^ B"})
     with pytest.raises(ValueError, match="no delay for 0z"):
         views.path_delays(cell, path)
+
+
+# flip-flops
+
+def _flop(setup_rise=None):
+    axis = [0.1, 0.2]
+    square = lambda base: [[base, base + 0.01], [base + 0.02, base + 0.03]]
+    arcs = [{"kind": "rising_edge", "pin": "CK", "edge": "rise", "out_edge": edge, "when": "1",
+             "delay": _grid(base), "slew": _grid(base + 1), "energy": _grid(base + 2)}
+            for edge, base in (("rise", 1), ("fall", 4))]
+    return {
+        "cell": "f", "area": 50.0, "slews": [0.1, 0.2], "loads": [0.01, 0.02], "constraint_slews": axis,
+        "cell_leakage_power": 30.0, "leakage": [{"when": "!CK & !D & !Q", "value": 30.0}],
+        "ff": {"state": "IQ", "clocked_on": "CK", "next_state": "D"},
+        "pins": {
+            "CK": {"direction": "input", "clock": True, "capacitance": 7e-3, "rise_capacitance": 7e-3,
+                   "fall_capacitance": 6e-3, "max_transition": 0.2, "pulse": {"rise": [0.09, 0.4], "fall": [0.3, 0.5]},
+                   "energy": [{"edge": "fall", "when": "D & Q", "slews": axis, "value": [2e-3, 3e-3]}]},
+            "D": {"direction": "input", "capacitance": 4e-3, "rise_capacitance": 4e-3, "fall_capacitance": 3e-3,
+                  "max_transition": 0.2, "energy": [],
+                  "constraints": [{"type": "setup_rising", "related": "CK", "rise": setup_rise or square(0.2),
+                                   "fall": square(0.3)},
+                                  {"type": "hold_rising", "related": "CK", "rise": square(-0.02),
+                                   "fall": square(0.05)}]},
+            "Q": {"direction": "output", "function": "IQ", "max_capacitance": 0.02, "arcs": arcs, "disable": []},
+        },
+    }
+
+
+def test_flip_flop_reads_back_with_its_state_constraints_and_pulses():
+    top = liberty.parse(liberty.library("small_tt", Corner(), Setup(), [_flop()], "test library"))
+    cell = top.one("cell", "f")
+    state = cell.one("ff", "IQ,IQN")
+    assert (state.attribute("clocked_on"), state.attribute("next_state")) == ("CK", "D")
+    assert cell.one("pin", "CK").attribute("clock") == "true"
+    timing = cell.one("pin", "Q").one("timing")
+    assert (timing.attribute("timing_type"), timing.attribute("timing_sense")) == ("rising_edge", "non_unate")
+    assert liberty.table(timing.one("cell_rise"), "rise")[2] == _grid(1)
+    assert liberty.table(timing.one("cell_fall"), "fall")[2] == _grid(4)
+    setup, hold = cell.one("pin", "D").find("timing")
+    assert setup.attribute("timing_type") == "setup_rising" and hold.attribute("timing_type") == "hold_rising"
+    first, second, rows = liberty.table(hold.one("rise_constraint"), "hold")
+    assert first == second == [0.1, 0.2] and rows == [[-0.02, -0.01], [0, 0.01]]
+    pulse = [t for t in cell.one("pin", "CK").find("timing") if t.attribute("timing_type") == "min_pulse_width"]
+    assert liberty.table(pulse[0].one("fall_constraint"), "pulse")[2] == [[0.3, 0.5]]
+    power = cell.one("pin", "CK").one("internal_power")
+    assert power.attribute("when") == "D & Q"
+    assert liberty.table(power.one("fall_power"), "passive") == ([0.1, 0.2], [], [[2e-3, 3e-3]])
+    assert top.one("lu_table_template", "constraint_2x2").attribute("variable_2") == "related_pin_transition"
+
+
+def test_flip_flops_on_two_constraint_axes_are_refused():
+    other = _flop()
+    other["cell"] = "g"
+    other["constraint_slews"] = [0.1, 0.3]
+    with pytest.raises(liberty.LibertyError, match="different constraint axes"):
+        liberty.library("small_tt", Corner(), Setup(), [_flop(), other], "test library")
+
+
+def _flop_model():
+    return model.Cell("f", [model.Port("CK", "input"), model.Port("D", "input"), model.Port("Q", "output")], [],
+                      function={"Q": "IQ"}, flip_flop={"IQ": {"clocked_on": "CK", "next_state": "D"}})
+
+
+def test_flip_flop_verilog_takes_the_worse_constraint_nearest_the_delay_slew(tmp_path):
+    # the delays are taken at the second slew, 0.2 ns, so the constraints at the axis point 0.2 ns; setup
+    # is the larger of rise (0.23) and fall (0.33), hold of rise (0.01) and fall (0.08)
+    path = tmp_path / "small_tt.lib"
+    path.write_text(liberty.library("small_tt", Corner(), Setup(), [_flop()], "test library"))
+    text = views.verilog(_flop_model(), path)
+    assert "(posedge CK => (Q +: D)) = (2.100, 5.100);" in text
+    assert "$setuphold(posedge CK, D, 0.330, 0.080);" in text
+    assert "$width(posedge CK, 0.400);" in text and "$width(negedge CK, 0.500);" in text
+
+
+def test_flip_flop_verilog_takes_the_larger_setup_in_either_order(tmp_path):
+    swapped = _flop(setup_rise=[[0.9, 0.9], [0.9, 0.95]])
+    path = tmp_path / "small_tt.lib"
+    path.write_text(liberty.library("small_tt", Corner(), Setup(), [swapped], "test library"))
+    assert "$setuphold(posedge CK, D, 0.950, 0.080);" in views.verilog(_flop_model(), path)
+
+
+def test_flip_flop_verilog_without_pulse_widths_fails(tmp_path):
+    cell = _flop()
+    del cell["pins"]["CK"]["pulse"]
+    path = tmp_path / "small_tt.lib"
+    path.write_text(liberty.library("small_tt", Corner(), Setup(), [cell], "test library"))
+    with pytest.raises(ValueError, match="no min_pulse_width"):
+        views.verilog(_flop_model(), path)

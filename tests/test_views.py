@@ -104,16 +104,19 @@ def test_flip_flop_state_named_as_a_pin_fails():
         views.verilog(cell)
 
 
-def test_flip_flop_with_a_liberty_fails_until_its_arcs_exist():
+def test_flip_flop_model_carries_its_delays_and_checks():
     cell = spice.read(ROOT / "cells" / "ya_acff_x1.spice")
-    with pytest.raises(ValueError, match="no specify block is written for a flip-flop"):
-        views.verilog(cell, ROOT / "lib" / "yardcells_tt_1p20V_27C.lib")
+    text = views.verilog(cell, ROOT / "lib" / "yardcells_tt_1p20V_27C.lib")
+    assert "(posedge CK => (Q +: D)) = (" in text
+    assert "$setuphold(posedge CK, D, " in text and "$width(negedge CK, " in text
 
 
-def test_flip_flop_model_in_icarus(tmp_path):
-    # Q takes D at a rising edge of CK only
+@pytest.mark.parametrize("library", [None, "yardcells_tt_1p20V_27C.lib"], ids=["bare", "timed"])
+def test_flip_flop_model_in_icarus(tmp_path, library):
+    # Q takes D at a rising edge of CK only; the timed model holds its negative and positive limits
     import subprocess
-    (tmp_path / "model.v").write_text(views.verilog(spice.read(ROOT / "cells" / "ya_acff_x1.spice")))
+    cell = spice.read(ROOT / "cells" / "ya_acff_x1.spice")
+    (tmp_path / "model.v").write_text(views.verilog(cell, ROOT / "lib" / library if library else None))
     (tmp_path / "bench.v").write_text("""`timescale 1ns/1ps
 module bench;
   reg D = 0, CK = 0;
@@ -150,12 +153,13 @@ def _project(tmp_path):
     return root
 
 
-def test_build_writes_a_flip_flop_without_delays(tmp_path):
+def test_build_refuses_a_flip_flop_the_liberty_lacks(tmp_path):
     from yardcells import build
     root = _project(tmp_path)
     cell = spice.read(ROOT / "cells" / "ya_acff_x1.spice")
-    build.verilog(["ya_acff_x1"], root, {"ya_acff_x1": cell})
-    assert "it has no delays" in (root / "build" / "verilog" / "ya_acff_x1.v").read_text()
+    cell.name = "ya_other_x1"
+    with pytest.raises(RuntimeError, match="no cell ya_other_x1 for the Verilog delays"):
+        build.verilog(["ya_other_x1"], root, {"ya_other_x1": cell})
 
 
 def test_build_refuses_a_combinational_cell_the_liberty_lacks(tmp_path):
@@ -165,10 +169,3 @@ def test_build_refuses_a_combinational_cell_the_liberty_lacks(tmp_path):
     cell.name = "ya_other_x1"
     with pytest.raises(RuntimeError, match="no cell ya_other_x1 for the Verilog delays"):
         build.verilog(["ya_other_x1"], root, {"ya_other_x1": cell})
-
-
-def test_only_combinational_cells_are_characterised():
-    from yardcells import build
-    models = {"ya_acff_x1": spice.read(ROOT / "cells" / "ya_acff_x1.spice"),
-              "ya_cinv2_x1": spice.read(ROOT / "cells" / "ya_cinv2_x1.spice")}
-    assert build.combinational(["ya_acff_x1", "ya_cinv2_x1"], models) == ["ya_cinv2_x1"]

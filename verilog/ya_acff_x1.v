@@ -1,4 +1,4 @@
-// ya_acff_x1: written by yardcells.views from the function declared in its source; it has no delays, because no committed Liberty holds the cell yet; do not edit
+// ya_acff_x1: written by yardcells.views from the function declared in its source and the delays of yardcells_tt_1p20V_27C.lib; do not edit
 `timescale 1ns/1ps
 
 module ya_acff_x1 (D, CK, Q);
@@ -10,5 +10,12 @@ module ya_acff_x1 (D, CK, Q);
   always @(posedge CK) IQ <= D;
 
   assign Q = IQ;
+
+  specify
+    (posedge CK => (Q +: D)) = (0.216, 0.261);
+    $setuphold(posedge CK, D, 0.328, 0.050);
+    $width(posedge CK, 0.092);
+    $width(negedge CK, 0.321);
+  endspecify
 
 endmodule

@@ -79,13 +79,8 @@ def build(names, root=".", views_too=True):
             model = netlist.load(name, Path(root))
             print(f"netlist: {name} via {model.path}, schematic only")
         extract(names, root)
-        characterise(combinational(names, models), root, models)
+        characterise(names, root, models)
         verilog(names, root, models)
-
-
-def combinational(names, models):
-    """The cells that the characteriser takes; a flip-flop waits for its clocked arcs (pending)."""
-    return [name for name in names if not models[name].flip_flop]
 
 
 def layouts(names, root=".", views_too=True):
@@ -168,21 +163,16 @@ def verilog(names, root=".", models=None):
         model = (models or {}).get(name) or netlist.load(name, root)
         path = root / "build" / "verilog" / f"{name}.v"
         path.parent.mkdir(parents=True, exist_ok=True)
-        if name in held:
-            path.write_text(views.verilog(model, source))
-        elif model.flip_flop:
-            # a flip-flop is not characterised yet, so its model goes without delays
-            path.write_text(views.verilog(model))
-            print(f"verilog: {name} without delays, since {source} does not hold it")
-        else:
+        if name not in held:
             raise RuntimeError(f"{source}: no cell {name} for the Verilog delays; run make update")
+        path.write_text(views.verilog(model, source))
 
 
 def update(names, root="."):
     root = Path(root)
     models = layouts(names, root)
     extract(names, root)
-    characterise(combinational(names, models), root, models)
+    characterise(names, root, models)
     copies = [(root / "build" / "lef" / "yardcells_sites.lef", root / "lef" / "yardcells_sites.lef")]
     copies += [(path, root / "lib" / path.name) for path in sorted((root / "build" / "lib").glob("*.lib"))]
     for name in names:

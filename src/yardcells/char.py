@@ -152,8 +152,9 @@ class Job:
     corner: Corner
     kind: str
     deck: str
-    points: int
+    points: int         # runs of a table run as it stands; a steered table counts its own
     meta: dict
+    steer: object = None   # a search that chooses each run in an ngspice session: function(session) -> rows
 
 
 def _net(name):
@@ -199,6 +200,9 @@ class Deck:
 
     def do(self, *lines):
         self.control.extend(lines)
+
+    def netlist(self):
+        return "\n".join(self.lines + [".end", ""])
 
     def text(self):
         return "\n".join(self.lines + [".control"] + self.control + [f"echo \"{ngspice.TAG} done\"",
@@ -458,16 +462,21 @@ def _collect(run, job):
 
 
 def execute(jobs, folder, found_kit, workers):
-    """Run every job, each in its own folder; return {(cell, corner, table): (rows, cpu_seconds)}."""
+    """Run every job, each in its own folder; return {(cell, corner, table): (rows, cpu_seconds, runs)}."""
 
     def one(job):
-        run = ngspice.run(job.deck, Path(folder) / job.cell / job.corner.name / job.name, found_kit)
-        return (job.cell, job.corner.name, job.name), _collect(run, job), run.cpu_seconds
+        where = Path(folder) / job.cell / job.corner.name / job.name
+        if job.steer is not None:
+            with ngspice.Session(job.deck, where, found_kit) as session:
+                rows = job.steer(session)
+            return (job.cell, job.corner.name, job.name), rows, session.cpu_seconds, session.runs
+        run = ngspice.run(job.deck, where, found_kit)
+        return (job.cell, job.corner.name, job.name), _collect(run, job), run.cpu_seconds, job.points
 
     results = {}
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        for key, rows, seconds in pool.map(one, jobs):
-            results[key] = (rows, seconds)
+        for key, rows, seconds, runs in pool.map(one, jobs):
+            results[key] = (rows, seconds, runs)
     return results
 
 
@@ -509,7 +518,7 @@ def chosen_sides(cell, corner, results):
         elif len(arc.sides) == 1:
             chosen[arc.key] = arc.sides[0]
         else:
-            rows, _ = results[f"probe_{arc.key}"]
+            rows = results[f"probe_{arc.key}"][0]
             chosen[arc.key] = slowest([(side, row[0]) for side, row in zip(arc.sides, rows)])
     return chosen
 
@@ -538,7 +547,7 @@ def assemble(cell, corner, jobs, results):
 
     # leakage
     leakage_job = by_name["leakage"]
-    rows, _ = results["leakage"]
+    rows = results["leakage"][0]
     leakage = []
     supply_leakage = {}
     for state, (drawn, supply) in zip(leakage_job.meta["states"], rows):
@@ -555,7 +564,7 @@ def assemble(cell, corner, jobs, results):
     # input pins
     pins = {}
     inputs_job = by_name["inputs"]
-    rows, _ = results["inputs"]
+    rows = results["inputs"][0]
     capacitance = {pin: {"rise": [], "fall": []} for pin in cell.inputs}
     energy = {pin: [] for pin in cell.inputs}
     quiet = set(logic.quiet_events(cell.inputs, cell.evaluate))
@@ -577,7 +586,7 @@ def assemble(cell, corner, jobs, results):
     # output pins
     floating = {}
     if "outputs" in by_name:
-        rows, _ = results["outputs"]
+        rows = results["outputs"][0]
         for (output, state, edge), (charge,) in zip(by_name["outputs"].meta["events"], rows):
             value = (-charge if edge == "rise" else charge) / vdd
             if value <= 0:
@@ -596,7 +605,7 @@ def assemble(cell, corner, jobs, results):
     # arcs
     for arc in cell.arcs:
         job = by_name.get(f"timing_{arc.key}") or by_name[f"disable_{arc.key}"]
-        rows, _ = results[job.name]
+        rows = results[job.name][0]
         side = job.meta["side"]
         record = {"kind": arc.kind, "pin": arc.pin, "edge": arc.edge, "out_edge": arc.out_edge,
                   "when": logic.condition(side)}
@@ -660,6 +669,8 @@ def area(root, name):
 # whole runs
 
 def characterise(names, root=".", workers=None, pdk_root=None, models=None):
+    from . import clocked
+
     root = Path(root)
     found_kit = ngspice.kit(pdk_root)
     found = setup(pdk_root)
@@ -667,15 +678,23 @@ def characterise(names, root=".", workers=None, pdk_root=None, models=None):
     folder = root / "build" / "char"
     chosen_corners = corners(root)
     models = models or {}
-    cells = {name: Cell(name, root, found, found_kit, models.get(name)) for name in names}
+    cells, stages = {}, {}
+    for name in names:
+        model = models.get(name) or netlist.load(name, root)
+        if model.flip_flop:
+            cells[name] = clocked.Flop(name, root, found, found_kit, model)
+            stages[name] = (clocked.first_jobs, clocked.second_jobs, clocked.assemble)
+        else:
+            cells[name] = Cell(name, root, found, found_kit, model)
+            stages[name] = (first_jobs, lambda cell, corner, results: second_jobs(
+                cell, corner, chosen_sides(cell, corner, results)), assemble)
 
-    first = [job for name in names for corner in chosen_corners for job in first_jobs(cells[name], corner)]
+    first = [job for name in names for corner in chosen_corners for job in stages[name][0](cells[name], corner)]
     done = _run_keyed(first, folder, found_kit, workers)
     second = []
     for name in names:
         for corner in chosen_corners:
-            chosen = chosen_sides(cells[name], corner, done[(name, corner.name)])
-            second += second_jobs(cells[name], corner, chosen)
+            second += stages[name][1](cells[name], corner, done[(name, corner.name)])
     more = _run_keyed(second, folder, found_kit, workers)
 
     counts = []
@@ -685,10 +704,10 @@ def characterise(names, root=".", workers=None, pdk_root=None, models=None):
             key = (name, corner.name)
             merged = {**done[key], **more[key]}
             jobs = [job for job in first + second if (job.cell, job.corner.name) == key]
-            results[key] = assemble(cells[name], corner, jobs, merged)
+            results[key] = stages[name][2](cells[name], corner, jobs, merged)
             for job in jobs:
                 counts.append({"cell": name, "corner": corner.name, "table": job.name, "kind": job.kind,
-                               "runs": job.points, "cpu_seconds": round(merged[job.name][1], 3)})
+                               "runs": merged[job.name][2], "cpu_seconds": round(merged[job.name][1], 3)})
             (folder / name).mkdir(parents=True, exist_ok=True)
             (folder / name / f"{corner.name}.json").write_text(json.dumps(results[key], indent=1) + "\n")
     (folder / "runs.json").write_text(json.dumps({"workers": workers, "tables": counts}, indent=1) + "\n")

@@ -200,6 +200,14 @@ class Writer:
 def _senses(records, where):
     """Timing groups of one related pin: (timing_type, sense, {out_edge: record})."""
     groups = []
+    clocked = [r for r in records if r["kind"] == "rising_edge"]
+    if clocked:
+        by_out = {}
+        for record in clocked:
+            if record["out_edge"] in by_out:
+                raise LibertyError(f"{where}: two clock arcs for one output edge")
+            by_out[record["out_edge"]] = record
+        groups.append(("rising_edge", "non_unate", by_out))
     combinational = [r for r in records if r["kind"] == "combinational"]
     if combinational:
         by_out = {}
@@ -259,6 +267,15 @@ def library(name, corner, setup, cells, comment):
     _template(out, "lu_table_template", "delay_7x7", [transition, load])
     _template(out, "lu_table_template", "delay_7", [transition])
     _template(out, "power_lut_template", "energy_7x7", [("input_transition_time", slews), load])
+    axes = {tuple(cell["constraint_slews"]) for cell in cells if "constraint_slews" in cell}
+    if len(axes) > 1:
+        raise LibertyError(f"{name}: the flip-flops have different constraint axes")
+    for axis in axes:
+        size = len(axis)
+        _template(out, "lu_table_template", f"constraint_{size}x{size}",
+                  [("constrained_pin_transition", axis), ("related_pin_transition", axis)])
+        _template(out, "lu_table_template", f"pulse_{size}", [("related_pin_transition", axis)])
+        _template(out, "power_lut_template", f"passive_{size}", [("input_transition_time", axis)])
     for cell in cells:
         _cell(out, cell)
     out.close()
@@ -274,9 +291,33 @@ def _template(out, kind, name, variables):
     out.close()
 
 
+def _constraints(out, cell, pin, entry):
+    axis = cell.get("constraint_slews", [])
+    size = len(axis)
+    for constraint in entry.get("constraints", []):
+        out.open("timing")
+        out.attribute("related_pin", constraint["related"], quoted=True)
+        out.attribute("timing_type", constraint["type"])
+        for edge in ("rise", "fall"):
+            out.table(f"{edge}_constraint", f"constraint_{size}x{size}", axis, constraint[edge], axis)
+        out.close()
+    if "pulse" in entry:
+        out.open("timing")
+        out.attribute("related_pin", pin, quoted=True)
+        out.attribute("timing_type", "min_pulse_width")
+        for edge in ("rise", "fall"):
+            out.table(f"{edge}_constraint", f"pulse_{size}", axis, entry["pulse"][edge])
+        out.close()
+
+
 def _cell(out, cell):
     out.open("cell", cell["cell"])
     out.attribute("area", float(cell["area"]))
+    if "ff" in cell:
+        out.open("ff", f"{cell['ff']['state']},{cell['ff']['state']}N")
+        out.attribute("clocked_on", cell["ff"]["clocked_on"], quoted=True)
+        out.attribute("next_state", cell["ff"]["next_state"], quoted=True)
+        out.close()
     out.attribute("cell_leakage_power", float(cell["cell_leakage_power"]))
     for entry in cell["leakage"]:
         out.open("leakage_power")
@@ -295,20 +336,28 @@ def _cell(out, cell):
         out.attribute("related_power_pin", "VDD", quoted=True)
         out.attribute("related_ground_pin", "VSS", quoted=True)
         if entry["direction"] == "input":
+            if entry.get("clock"):
+                out.attribute("clock", "true")
             out.attribute("capacitance", float(entry["capacitance"]))
             out.attribute("rise_capacitance", float(entry["rise_capacitance"]))
             out.attribute("fall_capacitance", float(entry["fall_capacitance"]))
             out.attribute("max_transition", float(entry["max_transition"]))
+            _constraints(out, cell, pin, entry)
             by_when = {}
             for event in entry["energy"]:
-                by_when.setdefault(event["when"], {})[event["edge"]] = event["value"]
+                by_when.setdefault(event["when"], {})[event["edge"]] = event
             for when, edges in sorted(by_when.items()):
                 out.open("internal_power")
                 out.attribute("when", when, quoted=True)
                 for edge in ("rise", "fall"):
-                    if edge in edges:
+                    if edge not in edges:
+                        continue
+                    event = edges[edge]
+                    if "slews" in event:
+                        out.table(f"{edge}_power", f"passive_{len(event['slews'])}", event["slews"], event["value"])
+                    else:
                         out.open(f"{edge}_power", "scalar")
-                        out.put(f'values ("{_number(edges[edge])}");')
+                        out.put(f'values ("{_number(event["value"])}");')
                         out.close()
                 out.close()
             out.close()

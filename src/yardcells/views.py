@@ -143,7 +143,7 @@ def path_delays(cell_model, library_path):
                 if not tables:
                     continue
                 where = f"{library_path}: {cell_model.name} {related} to {pin.name} {kind} cell_{edge}"
-                key = {"combinational": {"rise": "01", "fall": "10"},
+                key = {"combinational": {"rise": "01", "fall": "10"}, "rising_edge": {"rise": "01", "fall": "10"},
                        "three_state_enable": {"rise": "z1", "fall": "z0"},
                        "three_state_disable": {"rise": "0z", "fall": "1z"}}.get(kind, {}).get(edge)
                 if key is None:
@@ -166,6 +166,59 @@ def path_delays(cell_model, library_path):
     if not paths:
         raise ValueError(f"{library_path}: {cell_model.name} has no timing arcs")
     return paths
+
+
+def _clocking(cell_model, pin):
+    for entry in cell_model.flip_flop.values():
+        if entry["clocked_on"] == pin:
+            return entry
+    return None
+
+
+def _nearest(values, target):
+    return min(range(len(values)), key=lambda index: (abs(values[index] - target), index))
+
+
+def timing_checks(cell_model, library_path):
+    """$setuphold and $width lines of a flip-flop from its constraint tables, each the larger of its rise
+    and fall entries at the axis point nearest the slew of the path delays."""
+    if not cell_model.flip_flop:
+        return []
+    cell = liberty.parse(library_path.read_text()).one("cell", cell_model.name)
+    checks = []
+    for entry in cell_model.flip_flop.values():
+        clock, data = entry["clocked_on"], entry["next_state"]
+        where = f"{library_path}: {cell_model.name}"
+        delay = [group for pin in cell.find("pin") for group in pin.find("timing")
+                 if group.attributes.get("timing_type") == "rising_edge"]
+        if not delay or not delay[0].find("cell_rise"):
+            raise ValueError(f"{where}: no clock-to-output table")
+        slews, _, _ = liberty.table(delay[0].find("cell_rise")[0], where)
+        target = slews[SPECIFY_POINT[0]]
+        found = {}
+        for pin, kinds in ((data, ("setup_rising", "hold_rising")), (clock, ("min_pulse_width",))):
+            for group in cell.one("pin", pin).find("timing"):
+                kind = group.attributes.get("timing_type")
+                if kind not in kinds:
+                    continue
+                values = {}
+                for edge in ("rise", "fall"):
+                    tables = group.find(f"{edge}_constraint")
+                    if len(tables) != 1:
+                        raise ValueError(f"{where}: {kind} has no {edge}_constraint")
+                    first, second, rows = liberty.table(tables[0], f"{where} {kind}")
+                    row = _nearest(first, target)
+                    values[edge] = rows[row][_nearest(second, target)] if second else rows[0][row]
+                found[kind] = values
+        missing = [kind for kind in ("setup_rising", "hold_rising", "min_pulse_width") if kind not in found]
+        if missing:
+            raise ValueError(f"{where}: no {', '.join(missing)} tables")
+        setup = max(found["setup_rising"].values())
+        hold = max(found["hold_rising"].values())
+        checks += [f"$setuphold(posedge {clock}, {data}, {setup:.3f}, {hold:.3f});",
+                   f"$width(posedge {clock}, {found['min_pulse_width']['rise']:.3f});",
+                   f"$width(negedge {clock}, {found['min_pulse_width']['fall']:.3f});"]
+    return checks
 
 
 def verilog(cell_model, library_path=None):
@@ -207,12 +260,16 @@ def verilog(cell_model, library_path=None):
         else:
             lines.append(f"  assign {pin} = {function};")
     if library_path is not None:
-        if cell_model.flip_flop:
-            raise ValueError(f"{name}: no specify block is written for a flip-flop yet")
         lines += ["", "  specify"]
         for related, output, delays in path_delays(cell_model, library_path):
             values = ", ".join(f"{value:.3f}" for value in delays)
-            lines.append(f"    ({related} => {output}) = ({values});")
+            entry = _clocking(cell_model, related)
+            if entry is None:
+                lines.append(f"    ({related} => {output}) = ({values});")
+            else:
+                polarity = "-" if cell_model.function[output].strip().startswith("!") else "+"
+                lines.append(f"    (posedge {related} => ({output} {polarity}: {entry['next_state']})) = ({values});")
+        lines += [f"    {check}" for check in timing_checks(cell_model, library_path)]
         lines.append("  endspecify")
     lines += ["", "endmodule", ""]
     return "\n".join(lines)

@@ -1,0 +1,328 @@
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from yardcells import char, clocked, liberty, ngspice, spice
+from yardcells.clocked import Outcome
+
+ROOT = Path(__file__).parent.parent
+PS = 1e-12
+
+
+def exponential(boundary_ps, fail_ps, calls=None):
+    """A capture whose push-out decays by e every 20 ps and meets its limit at BOUNDARY_PS, and that takes
+    the wrong value below FAIL_PS."""
+    def trial(value):
+        if calls is not None:
+            calls.append(value)
+        if value < fail_ps * PS:
+            return Outcome(False)
+        return Outcome(True, clocked.PUSHOUT * math.exp(-(value - boundary_ps * PS) / (20 * PS)))
+    return trial
+
+
+def cliff(boundary_ps, calls=None):
+    """A capture that is right and on time from BOUNDARY_PS up and wrong below it."""
+    def trial(value):
+        if calls is not None:
+            calls.append(value)
+        return Outcome(True, 0.0) if value >= boundary_ps * PS else Outcome(False)
+    return trial
+
+
+# outcomes and searches
+
+def test_push_out_just_past_the_limit_fails():
+    assert Outcome(True, 0.10).passed
+    assert not Outcome(True, 0.1001).passed
+    assert not Outcome(False).passed
+    assert not Outcome(True, None).passed
+
+
+@pytest.mark.parametrize("seed_ps", [-300, 0, 150, 214, 300, 900])
+def test_boundary_of_a_push_out_from_either_side(seed_ps):
+    value, runs = clocked.boundary(exponential(214.6, 175), seed_ps * PS)
+    assert 214.6 * PS <= value <= 215.6 * PS
+    assert runs <= clocked.SEARCH_CAP
+
+
+@pytest.mark.parametrize("seed_ps", [-500, 773, 774, 2000])
+def test_boundary_of_a_cliff_from_either_side(seed_ps):
+    value, _ = clocked.boundary(cliff(774.3), seed_ps * PS)
+    assert 774.3 * PS <= value <= 775.3 * PS
+
+
+def test_a_capture_late_by_more_than_the_limit_is_a_failed_point():
+    # right value from 100 ps up, but more than 10 % late below 180 ps
+    def trial(value):
+        if value < 100 * PS:
+            return Outcome(False)
+        return Outcome(True, 0.12 if value < 180 * PS else 0.05)
+
+    value, _ = clocked.boundary(trial, 120 * PS)
+    assert 180 * PS <= value <= 181 * PS
+
+
+def test_a_search_that_never_passes_stops_at_its_cap():
+    calls = []
+    with pytest.raises(clocked.SearchError, match=f"made its {clocked.SEARCH_CAP} runs"):
+        clocked.boundary(lambda value: calls.append(value) or Outcome(False), 0.0)
+    assert len(calls) == clocked.SEARCH_CAP
+
+
+def test_a_search_within_its_cap_passes_at_the_cap():
+    calls = []
+    clocked.boundary(cliff(2000, calls), 0.0, cap=clocked.SEARCH_CAP)
+    with pytest.raises(clocked.SearchError):
+        clocked.boundary(cliff(2000), 0.0, cap=len(calls) - 1)
+
+
+def test_a_seed_on_the_boundary_closes_in_two_runs_and_is_kept():
+    # a value from the committed Liberty is found again exactly, so that a rebuilt Liberty equals it
+    first, _ = clocked.boundary(exponential(451.07, 300), 200 * PS)
+    calls = []
+    again, runs = clocked.boundary(exponential(451.07, 300, calls), first, step=clocked.RESOLUTION)
+    assert again == first and runs == 2
+    assert calls == [first, pytest.approx(first - clocked.RESOLUTION, abs=clocked.GRID / 2)]
+
+
+def test_search_values_lie_on_the_grid():
+    calls = []
+    clocked.boundary(exponential(214.6, 175, calls), 3.3333 * PS)
+    assert all(abs(value / clocked.GRID - round(value / clocked.GRID)) < 1e-6 for value in calls)
+
+
+def test_known_outcomes_are_not_run_again():
+    calls = []
+    known = {500 * PS: Outcome(False)}
+    value, runs = clocked.boundary(cliff(520, calls), 500 * PS, known=known)
+    assert 500 * PS not in calls and runs == len(calls)
+    assert 520 * PS <= value <= 521 * PS
+
+
+def test_a_pulse_never_goes_below_its_floor():
+    calls = []
+    value, _ = clocked.boundary(cliff(-50, calls), 20 * PS, floor=clocked.RESOLUTION)
+    assert value == pytest.approx(clocked.RESOLUTION)
+    assert min(calls) >= clocked.RESOLUTION - 1e-18
+
+
+def test_seeds_from_neighbours():
+    steps = [[0.0, 0.0, 0.0], [0.0, 5.0, 50.0]]
+    assert clocked.seed_for({}, 0, 0, steps) is None
+    assert clocked.seed_for({(0, 0): 10.0}, 0, 1, steps) == 15.0
+    assert clocked.seed_for({(0, 0): 10.0}, 1, 0, steps) == 10.0
+    assert clocked.seed_for({(0, 0): 10.0, (0, 1): 20.0, (1, 0): 40.0}, 1, 1, steps) == 50.0
+
+
+# waveforms
+
+def test_wave_flips_at_each_edge_with_its_ramp():
+    points = clocked.wave(0, [(1e-9, 0.2e-9), (3e-9, 0.4e-9)], 1.2)
+    expected = [(0.0, 0.0), (0.9e-9, 0.0), (1.1e-9, 1.2), (2.8e-9, 1.2), (3.2e-9, 0.0), (1.0, 0.0)]
+    assert [(pytest.approx(t, abs=1e-18), level) for t, level in expected] == points
+
+
+def test_overlapping_ramps_meet_where_their_lines_cross():
+    # a 0.1 ns pulse of 0.4 ns ramps peaks at 1.05 ns, five eighths of the way up
+    points = clocked.wave(0, [(1e-9, 0.4e-9), (1.1e-9, 0.4e-9)], 1.2)
+    assert points[2][0] == pytest.approx(1.05e-9)
+    assert points[2][1] == pytest.approx(1.2 * 0.625)
+    assert points[3] == (pytest.approx(1.3e-9), 0.0)
+
+
+def test_a_ramp_that_starts_before_the_last_one_fails():
+    with pytest.raises(char.CharError, match="overlaps"):
+        clocked.wave(0, [(1e-9, 0.4e-9), (0.9e-9, 0.4e-9)], 1.2)
+
+
+def test_a_wave_past_its_end_fails():
+    with pytest.raises(char.CharError, match="runs past"):
+        clocked.wave(0, [(1.0, 0.1e-9)], 1.2)
+
+
+# sequences of the flip-flop
+
+@pytest.fixture(scope="module")
+def flop():
+    assert (ROOT / "build" / "extracted" / "ya_acff_x1.spice").is_file(), "run make first"
+    return clocked.Flop("ya_acff_x1", ROOT, char.setup(), ngspice.kit())
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return next(corner for corner in char.corners(ROOT) if corner.name == "tt")
+
+
+def crossings(points, level):
+    """Times at which a PWL waveform passes LEVEL."""
+    found = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 - level) * (v1 - level) < 0:
+            found.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return found
+
+
+def test_setup_puts_the_data_edge_before_the_clock_edge(flop, typical):
+    stimulus = flop.capture(1, 0.3294, 0.001, typical, data_slew=0.0186, setup=451e-12)
+    data = crossings(stimulus.data, 0.6)
+    clock = crossings(stimulus.clock, 0.6)
+    assert len(data) == 1 and len(clock) == 3
+    assert clock[-1] - data[0] == pytest.approx(451e-12)
+    assert clock[-1] == pytest.approx(stimulus.edge)
+    assert (stimulus.old, stimulus.new) == (0, 1)
+    assert stimulus.data[0][1] == 0 and stimulus.data[-1][1] == pytest.approx(1.2)
+
+
+def test_hold_moves_the_data_away_from_the_captured_value_after_the_edge(flop, typical):
+    stimulus = flop.capture(0, 0.0186, 0.001, typical, data_slew=0.3294, hold=-120e-12)
+    data = crossings(stimulus.data, 0.6)
+    assert len(data) == 2
+    assert data[1] - stimulus.edge == pytest.approx(-120e-12)
+    # the value 0 is relaxed before the edge and D rises again, so Q falls from the 1 loaded first
+    assert stimulus.data[0][1] == pytest.approx(1.2) and stimulus.data[-1][1] == pytest.approx(1.2)
+    assert data[0] < stimulus.edge - clocked.RELAXED
+
+
+@pytest.mark.parametrize("keyword, expected", [("high", 1), ("low", -1)])
+def test_pulses_of_the_clock(flop, typical, keyword, expected):
+    stimulus = flop.capture(1, 0.0186, 0.001, typical, **{keyword: 300e-12})
+    clock = crossings(stimulus.clock, 0.6)
+    if expected > 0:
+        assert clock[-1] - clock[-2] == pytest.approx(300e-12) and clock[-2] == pytest.approx(stimulus.edge)
+    else:
+        assert clock[-1] - clock[-2] == pytest.approx(300e-12) and clock[-1] == pytest.approx(stimulus.edge)
+
+
+def test_flip_flop_declarations_that_are_not_characterised(tmp_path, flop):
+    root = tmp_path / "project"
+    (root / "build" / "extracted").mkdir(parents=True)
+    shutil.copyfile(flop.extracted, root / "build" / "extracted" / "ya_acff_x1.spice")
+    found, found_kit = char.setup(), ngspice.kit()
+
+    def model():
+        return spice.read(ROOT / "cells" / "ya_acff_x1.spice")
+
+    two = model()
+    two.flip_flop["IQ2"] = dict(two.flip_flop["IQ"])
+    with pytest.raises(char.CharError, match="one state"):
+        clocked.Flop("ya_acff_x1", root, found, found_kit, two)
+    clocked_on_data = model()
+    clocked_on_data.flip_flop["IQ"] = {"clocked_on": "D", "next_state": "D"}
+    with pytest.raises(char.CharError, match="clock and one data pin"):
+        clocked.Flop("ya_acff_x1", root, found, found_kit, clocked_on_data)
+    other = model()
+    other.function["Q"] = "D"
+    with pytest.raises(char.CharError, match="neither IQ nor its complement"):
+        clocked.Flop("ya_acff_x1", root, found, found_kit, other)
+    inverted = model()
+    inverted.function["Q"] = "!IQ"
+    assert clocked.Flop("ya_acff_x1", root, found, found_kit, inverted).level(1) == 0
+
+
+def test_a_net_the_extraction_lost_fails(tmp_path, flop):
+    root = tmp_path / "project"
+    (root / "build" / "extracted").mkdir(parents=True)
+    text = flop.extracted.read_text().replace(" xmb ", " xmb_renamed ")
+    (root / "build" / "extracted" / "ya_acff_x1.spice").write_text(text)
+    lost = clocked.Flop("ya_acff_x1", root, char.setup(), ngspice.kit(), flop.model)
+    with pytest.raises(char.CharError, match="no net xmb of the schematic"):
+        lost.internal_nets()
+
+
+# picks of the largest
+
+class Judge:
+    """A stand-in for the simulator: the boundary of each stored value at every point."""
+
+    def __init__(self, flop, boundaries):
+        self.flop = flop
+        self.boundaries = boundaries
+
+    def capture(self, new, clock_slew, load, corner, **keywords):
+        return new, clock_slew, next(value for value in keywords.values() if value is not None)
+
+    def outcome(self, session, stimulus, corner, reference):
+        new, slew, value = stimulus
+        return Outcome(True, 0.0) if value >= self.boundaries[new][slew] * PS else Outcome(False)
+
+
+@pytest.mark.parametrize("worse", [0, 1])
+def test_a_pulse_takes_the_wider_of_the_two_values_in_either_order(flop, typical, monkeypatch, worse):
+    slews = flop.constraint_slews
+    boundaries = {worse: dict(zip(slews, (320, 460, 1220))), 1 - worse: dict(zip(slews, (210, 370, 1010)))}
+    judge = Judge(flop, boundaries)
+    monkeypatch.setattr(flop, "capture", judge.capture)
+    monkeypatch.setattr(flop, "outcome", judge.outcome)
+    references = {(edge, column): 100 * PS for edge in ("rise", "fall") for column in range(3)}
+    rows = flop.search(None, typical, "pulse_high", (0, 1), references, "pulse_high")
+    for (value, _), expected in zip(rows, (320, 460, 1220)):
+        assert expected * PS <= value <= (expected + 1) * PS
+
+
+@pytest.mark.parametrize("worse", [0, 1])
+def test_a_committed_pulse_is_found_again_in_three_runs_a_point(flop, typical, monkeypatch, worse):
+    # the value that sets the last point is not the one that set the point before
+    slews = flop.constraint_slews
+    boundaries = {worse: dict(zip(slews, (320, 460, 1200))), 1 - worse: dict(zip(slews, (210, 370, 1300)))}
+    judge = Judge(flop, boundaries)
+    monkeypatch.setattr(flop, "capture", judge.capture)
+    monkeypatch.setattr(flop, "outcome", judge.outcome)
+    references = {(edge, column): 100 * PS for edge in ("rise", "fall") for column in range(3)}
+    first = flop.search(None, typical, "pulse_low", (0, 1), references, "pulse_low")
+    again = flop.search(None, typical, "pulse_low", (0, 1), references, "pulse_low", [row[0] for row in first])
+    assert [row[0] for row in again] == [row[0] for row in first]
+    assert [row[1] for row in again] == [3, 3, 3]
+
+
+@pytest.mark.parametrize("moves", [(0.3, 0.01), (0.01, 0.3)])
+def test_the_slow_clock_takes_the_larger_move_of_the_two_values(flop, typical, monkeypatch, moves):
+    # both values must hold at a slew: at 2.5074 ns one of them moves by 0.3 V, at 1.263 ns neither does
+    def fall(session, corner, slew, stored):
+        return moves[stored] if slew == flop.setup.slews[-1] else 0.001
+
+    monkeypatch.setattr(flop, "slow_fall", fall)
+    rows = flop.slow_clock(None, typical)
+    assert rows == [[2.5074, 0.3], [1.263, 0.001]]
+
+
+def test_a_clock_that_never_holds_fails(flop, typical, monkeypatch):
+    monkeypatch.setattr(flop, "slow_fall", lambda session, corner, slew, stored: 0.5)
+    with pytest.raises(char.CharError, match="even at the fastest slew"):
+        flop.slow_clock(None, typical)
+
+
+# seeds from the committed Liberty
+
+def test_committed_seeds_follow_the_search_order(tmp_path, flop, typical):
+    root = tmp_path / "project"
+    (root / "lib").mkdir(parents=True)
+    (root / "build" / "extracted").mkdir(parents=True)
+    shutil.copyfile(flop.extracted, root / "build" / "extracted" / "ya_acff_x1.spice")
+    found = clocked.Flop("ya_acff_x1", root, char.setup(), ngspice.kit(), flop.model)
+    assert clocked.committed(found, typical) == {}
+    axis = ", ".join(f"{slew:g}" for slew in flop.constraint_slews)
+    rows = '"0.1, 0.2, 0.3", "0.4, 0.5, 0.6", "0.7, 0.8, 0.9"'
+    square = f'index_1 ("{axis}"); index_2 ("{axis}"); values ({rows});'
+    text = f"""library (x) {{
+  cell (ya_acff_x1) {{
+    pin (D) {{ timing () {{ related_pin : "CK"; timing_type : setup_rising;
+      rise_constraint (c) {{ {square} }} fall_constraint (c) {{ {square} }} }} }}
+    pin (CK) {{ timing () {{ related_pin : "CK"; timing_type : min_pulse_width;
+      rise_constraint (p) {{ index_1 ("{axis}"); values ("0.09, 0.4, 2.0"); }}
+      fall_constraint (p) {{ index_1 ("0.0186, 0.3, 2.5074"); values ("0.3, 0.46, 1.2"); }} }} }}
+  }}
+}}
+"""
+    (root / "lib" / f"{typical.library}.lib").write_text(text)
+    seeds = clocked.committed(found, typical)
+    assert sorted(seeds) == ["pulse_high", "setup_fall", "setup_rise"]
+    assert seeds["setup_rise"][1] == pytest.approx(0.2e-9) and seeds["setup_rise"][3] == pytest.approx(0.4e-9)
+    assert seeds["pulse_high"] == [pytest.approx(v * 1e-9) for v in (0.09, 0.4, 2.0)]
+    (root / "lib" / f"{typical.library}.lib").write_text(text.replace("cell (ya_acff_x1)", "cell (other)"))
+    assert clocked.committed(found, typical) == {}
+    (root / "lib" / f"{typical.library}.lib").write_text(text[:-10])
+    with pytest.raises(liberty.LibertyError):
+        clocked.committed(found, typical)
