@@ -35,6 +35,6 @@ module yardcells_block (
     block_reg copy_b (.CLK(CLK), .D(q[N-1]), .Q(qb));
     ya_cinv2_x1 voter_n (.A(qa), .B(qb), .Y(vote_n));
     ya_cinv2_x1 voter (.A(~qa), .B(~qb), .Y(vote));
-    // vote_n needs a load, or synthesis removes voter_n
-    assign SO = vote & ~vote_n;
+    // the voted bit is registered in a ya_acff_x1; vote_n needs a load, or synthesis removes voter_n
+    ya_acff_x1 out_reg (.D(vote & ~vote_n), .CK(CLK), .Q(SO));
 endmodule

@@ -122,10 +122,7 @@ def test_rtl_instantiates_every_cell_of_the_block():
     text = (ROOT / "block" / "yardcells_block.v").read_text()
     text = re.sub(r"//.*", "", text)
     used = set(re.findall(r"^\s*(ya_\w+)\s+\w+\s*\(", text, re.M))
-    assert used == set(block.block_cells(ROOT))
-    # a cell left out has its reason, and is still a cell of the library
-    assert set(block.WAITING) <= set(block.library_cells(ROOT))
-    assert all(reason for reason in block.WAITING.values())
+    assert used == set(block.library_cells(ROOT))
 
 
 # the block report: the flow's figures, counted again from the final DEF

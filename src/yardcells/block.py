@@ -50,15 +50,6 @@ class Overlay:
     copied: list         # paths, relative to the platform copy, taken from $FLOW_HOME
 
 
-# cells of the library that the block leaves out, each with its reason; signoff/pending lists them too
-WAITING = {"ya_acff_x1": "it has no Liberty yet, which synthesis and timing of the block need"}
-
-
-def block_cells(root="."):
-    """The cells of the library that the block uses: all but those waiting."""
-    return [cell for cell in library_cells(root) if cell not in WAITING]
-
-
 def library_cells(root="."):
     """The cells of the sign-off configuration, which the block must all use."""
     path = Path(root) / CONFIG
@@ -114,7 +105,7 @@ def overlay(root=".", flow_home=None, dest=None, cells=None):
     source = flow_home / "platforms" / PLATFORM
     if not (source / "config.mk").is_file():
         raise BlockError(f"{source}: no {PLATFORM} platform of OpenROAD-flow-scripts (is FLOW_HOME set?)")
-    cells = cells or block_cells(root)
+    cells = cells or library_cells(root)
     wanted, libraries = views(cells, root)
     for cell in cells:
         lef_text = (root / "build" / "lef" / f"{cell}.lef").read_text()
@@ -408,7 +399,5 @@ def main(argv):
         print(f"yardcells: block: {error}", file=sys.stderr)
         return 1
     print(f"block: build/block/{FINAL[0]} and build/block/{FINAL[1]}")
-    for cell, reason in sorted(WAITING.items()):
-        print(f"block: {cell} is left out: {reason}")
     print(describe(figures), end="")
     return 0

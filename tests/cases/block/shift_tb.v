@@ -11,13 +11,13 @@ module shift_tb;
   reg [7:0] ring;
 
   initial begin
-    // sixteen registers and the voter copy: SO follows SI sixteen edges later
+    // sixteen registers, the voter copy and the output register: SO follows SI seventeen edges later
     for (k = 0; k < 64; k = k + 1) begin
       SI = pattern[k];
       @(posedge CLK); #2;
-      if (k >= 16 && SO !== pattern[k - 16]) begin
+      if (k >= 17 && SO !== pattern[k - 17]) begin
         errors = errors + 1;
-        $display("shift %0d: SO %b, expected %b", k, SO, pattern[k - 16]);
+        $display("shift %0d: SO %b, expected %b", k, SO, pattern[k - 17]);
       end
     end
 
