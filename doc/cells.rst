@@ -127,7 +127,37 @@ kit's flip-flop         sg13g2_dfrbpq_1, 12.96 um, with a reset
 
 The cell is 44 % wider than the kit's flip-flop, and that figure stands in signoff/pending. Both exact sticks, of 13 columns, leave more nets to pass the middle of the master than the six Metal1 tracks carry. The two sticks of the local search with 16 columns did not route either. Three of those with 17 columns did, at 18.72, 19.68 and 21.60 um, and the narrowest is drawn.
 
-In the same ``signoff run``, ya_acff_x1 passes drc, lvs, lef, pex, abutment, original and logic. It has no Liberty yet, so its liberty and arcs items, and its place in the routed block, stand in signoff/pending. Its Verilog model is a register loaded on the rising edge of CK, with no delays until the Liberty is committed.
+In the same ``signoff run``, ya_acff_x1 passed drc, lvs, lef, pex, abutment, original and logic.
+
+Liberty
+~~~~~~~
+
+The flip-flop is characterised on its extracted netlist at tt and ss as doc/characterisation.rst describes, with an ``ff`` group (IQ loaded from D on the rising edge of CK) and Q = IQ. Its Verilog model is a register loaded on the rising edge of CK, with a specify block that takes the clock-to-Q delays at the second slew and load of the typical Liberty and, at the nearest point of the constraint axis, the larger of the rise and fall setup and hold in a ``$setuphold`` and the two pulse widths in ``$width``. The routed block registers its voted bit in a ya_acff_x1 (doc/block.rst).
+
+The table below sets it beside the kit's sg13g2_dfrbpq_1, the narrowest flip-flop of the kit, which also has a reset. It is printed by ``PYTHONPATH=src .venv/bin/python -m yardcells compare ya_acff_x1`` from the Liberty that ``make update`` committed at e7bba97 and from the kit's own Liberty files. The kit's typical library is at 25 C, and ours at 27 C.
+
+===========================  ==================  ==================  ==================  ==================
+figure                       ya_acff_x1 tt       sg13g2_dfrbpq_1 tt  ya_acff_x1 ss       sg13g2_dfrbpq_1 ss
+===========================  ==================  ==================  ==================  ==================
+area (um2)                   70.76               48.99               70.76               48.99
+clock to Q rising (ps) [1]   216.1               259.6               322.0               387.9
+clock to Q falling (ps) [1]  260.7               246.8               401.9               374.9
+setup, D rising (ps) [2]     215.2               112.5               348.6               190.7
+setup, D falling (ps) [2]    328.4               112.5               536.9               178.5
+hold, D rising (ps) [2]      -16.2               -58.7               -16.0               -97.8
+hold, D falling (ps) [2]     50.2                -34.2               82.4                -48.9
+clock pin capacitance (fF)   7.88                2.77                7.76                2.59
+D capacitance (fF)           15.93               1.42                15.94               1.35
+leakage, largest state (pW)  402.0               593.7               1831.6              2900.6
+===========================  ==================  ==================  ==================  ==================
+
+[1] at a CK slew of 0.0966 ns and 23.4 fF. [2] at a D slew of 0.0186 ns and a CK slew of 0.0186 ns.
+
+The sources are yardcells_tt_1p20V_27C.lib, sg13g2_stdcell_typ_1p20V_25C.lib, yardcells_ss_1p08V_125C.lib, sg13g2_stdcell_slow_1p08V_125C.lib.
+
+ya_acff_x1 is faster than the kit's flip-flop from CK to Q rising and slightly slower falling. Its setup time is two to three times the kit's, and the falling write of the master, the slower one, sets the setup of D falling. Its hold time for D falling is positive, where the kit's is negative. The CK pin is 2.8 times the kit's, because CK drives six gates directly (see Power below). The D pin is eleven times the kit's, because D drives the source of the pass transistor ppm and overwrites the master's loop while CK is low. Its largest leakage state is lower than the kit's.
+
+The constraints grow fast with a slow clock (doc/characterisation.rst, Constraint tables). With D at the fastest slew, the window in which D must be still (the larger setup plus the larger hold) is 0.38 ns at the fastest CK slew and 1.98 ns at a CK slew of 2.5074 ns, against 0.08 and 0.18 ns for the kit's flip-flop, which buffers its clock inside. A block must keep the slews on CK fast.
 
 Write and retention on the extracted cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

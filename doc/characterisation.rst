@@ -125,12 +125,75 @@ ss      240    311      41.9    0.175
 
 Each corner has four 7 x 7 tables of 49 runs, four disable tables of 7, 8 input edges, 4 edges of the floating output and 4 leakage states. The projection for the whole library takes every other gate at its full 311 runs and the measured 0.165 CPU-s a run, and the flip-flops at the plan's figures. It comes to 21.5 minutes on 2 cores, over the 20 of the budget, and stands in signoff/pending. The plan's flip-flop figures alone give 14 minutes, where the plan states about 9.
 
-Flip-flop constraints
----------------------
+Flip-flops
+----------
 
-A setup or hold point passes only if the flip-flop captures the right value and its clock-to-Q delay is within 10 % of the delay measured with relaxed data timing. Bisecting on the captured value alone would publish the edge of metastability, where clock-to-Q grows without limit.
+A cell that declares a flip-flop (ya_acff_x1) is characterised by yardcells.clocked from the same extracted netlist, corners, thresholds and simulator settings. Its state is set by its own operation: every run starts from zero node voltages (``uic``), because the operating point of a latch alone is bistable and ngspice can settle on its metastable point, and a clock pulse at the fastest slew then loads the old value. Data that is relaxed has settled 2 ns before the measured clock edge starts to move. The output carries the table load, and the constraint runs carry the smallest load (1 fF).
 
-Both flip-flops take the raw single-phase clock, and master and slave conduct together while CK passes between the two thresholds. A binding row therefore starts with D opposite to Q and lets CK fall at the slowest slew of the tables, for both data values at every corner. Q must hold. The CK pin's max_transition is set to the slowest slew at which that row was met.
+=============  ======================================================================  ==========================================
+table          runs                                                                    Liberty
+=============  ======================================================================  ==========================================
+clock to Q     7 x 7 over CK slew and load; each run captures 1 and then 0, and each      rising_edge arc of Q, cell_rise, cell_fall,
+               capture is measured over its own window                                  transitions and internal_power on CK
+setup          3 x 3 over D slew and CK slew, D rising and D falling                     setup_rising on D
+hold           3 x 3, D moving away from the captured value after the edge               hold_rising on D
+pulse width    3 CK slews, high and low pulses, both stored values, the wider kept       min_pulse_width on CK
+inputs         every edge of D and CK in every state of the other input and of the       capacitance, internal_power over the slew
+               stored value, at the three slews of the constraint axis
+leakage        the eight states of CK, D and the stored value                            leakage_power with when on CK, D and Q
+slow clock     CK falling with D against the stored value, from the slowest slew down    max_transition of CK
+=============  ======================================================================  ==========================================
+
+The constraint axis is the first, middle and last slew of the delay axis: 0.0186, 0.3294 and 2.5074 ns.
+
+Constraints
+~~~~~~~~~~~
+
+A setup, hold or pulse-width point passes only if Q takes the value it should and its clock-to-Q delay is within 10 % of the value with relaxed data timing, which is the clock-to-Q table's entry at the same CK slew and the smallest load. Bisecting on the captured value alone would publish the edge of metastability, where clock-to-Q grows without limit. The setup time runs from D's 50 % crossing to CK's, the hold time from CK's crossing to D's, and a pulse width between the two 50 % crossings of CK. A pulse narrower than its ramps is a triangle whose ramps meet where their lines cross.
+
+Each table is one ngspice process in pipe mode (yardcells.ngspice.Session), which takes its commands batch by batch, so that every run is chosen from the result of the last while the models load once. A search brackets the boundary and closes it to 1 ps. The bracket grows from a seed until one run passes and one fails, and it is then split where the push-out, taken as exponential between its two ends, meets 10 %, or halved where one end took the wrong value. Near most boundaries in the slow columns the capture fails with no push-out before it, so those points are closed by halving alone. A search stops with an error once it has made 32 runs, which is enough to bracket a boundary 4 ns from its seed and close it. Points with several stored values (the pulse widths) take the widest: the value that was worst at the last point is searched, and every other value is run once at its result and searched only where it fails there.
+
+The seed of each point is its value in the committed Liberty of the same corner, with a first step of 1 ps, so that a rebuild runs two trials a point and finds the committed value again exactly. Every trial lies on a 10 fs grid, which the Liberty prints without rounding. Where the committed Liberty lacks the cell or the table, the seed is the sum of the changes along both axes from the three neighbours already found, or the nearest neighbour, with a first step of 16 ps.
+
+Pins, energy and leakage
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+While CK is low, D drives the master through its pass transistor and overwrites the master's loop, and the current of that fight makes D's charge grow with its slew (from 15.7 fF over the swing at 0.0186 ns to 28.2 fF at 0.3294 ns, tt). The capacitance of a flip-flop's inputs is therefore the charge over swing at the fastest slew, where the fight adds least, and the energy of an input edge that leaves Q still is written as a table over the slew (template passive_3). An edge of CK that moves Q has its energy in the clock-to-Q arc.
+
+Leakage is the power from every source at the operating point of each state. A transient reaches the state, and its last node voltages set the operating point of one copy of the cell per state through ``.nodeset``, all eight in one ``op``. Every net of the schematic must be in the extracted netlist by name. A node that floats in a state (xmb with CK and D low) settles only by leakage, so a transient a few nanoseconds long gave 758 pW for that state where the operating point gives 282 pW.
+
+Slow falling clock
+~~~~~~~~~~~~~~~~~~
+
+Both flip-flops take the raw single-phase clock, and master and slave conduct together while CK passes between the two thresholds. The characteriser lets CK fall at each slew from the slowest down, with D turned against the stored value while CK was high, for both values, and the CK pin's max_transition is the slowest slew at which Q moved by no more than 10 % of VDD. The binding rows slow_clock_tt and slow_clock of signoff/yardcells.toml run the same case in benches/slow_clock.sp at the slowest slew, with D from an sg13g2_buf_1 and Q into an sg13g2_inv_1, at tt and at ss, sf and fs at -40 C and 125 C.
+
+Constraint tables
+~~~~~~~~~~~~~~~~~
+
+The constraints below come from lib/yardcells_tt_1p20V_27C.lib and lib/yardcells_ss_1p08V_125C.lib as ``make update`` committed them at e7bba97. Every value is in ps.
+
+=========================  ==========  ===============  ===============  ===============
+constraint, corner         D slew, ns  CK 0.0186 ns     CK 0.3294 ns     CK 2.5074 ns
+=========================  ==========  ===============  ===============  ===============
+setup, D rising, tt        0.0186      215.2            278.3            774.3
+setup, D rising, tt        0.3294      389.7            451.1            961.0
+setup, D rising, tt        2.5074      1477.3           1507.7           2281.7
+setup, D falling, tt       0.0186      328.4            364.4            921.4
+setup, D falling, tt       0.3294      441.5            477.0            1027.0
+setup, D falling, tt       2.5074      916.4            905.1            1452.1
+hold, D rising, tt         0.0186      -16.2            106.0            966.9
+hold, D rising, tt         0.3294      -121.5           27.4             897.5
+hold, D rising, tt         2.5074      -732.6           -231.7           776.5
+hold, D falling, tt        0.0186      50.2             189.3            1057.5
+hold, D falling, tt        0.3294      166.3            248.2            1126.5
+hold, D falling, tt        2.5074      1097.1           702.9            1735.8
+pulse high, tt                         91.7             402.9            1981.5
+pulse low, tt                          321.2            461.6            1217.1
+pulse high, ss                         144.2            487.2            2218.0
+pulse low, ss                          528.2            623.8            1616.8
+=========================  ==========  ===============  ===============  ===============
+
+With a slow clock the window in which D must be still grows from 0.38 ns at the fastest CK slew to 1.98 ns at 2.5074 ns (D at the fastest slew, tt), because master and slave conduct together for much of a slow rising edge. In the slow falling clock Q held at the slowest slew at both corners (it moved by 1.4 mV at tt), so max_transition of CK is 2.5074 ns. doc/cells.rst sets the flip-flop beside the kit's.
 
 Side states
 -----------

@@ -3,7 +3,7 @@ import traceback
 
 COMMANDS = {
     "rules": "rules", "template": "template", "budget": "budget", "block": "block", "netlist": "netlist",
-    "sizing": "sizing",
+    "sizing": "sizing", "compare": "compare",
 }
 
 
