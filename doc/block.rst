@@ -1,7 +1,7 @@
 Routed block
 ============
 
-The routed block places every cell of the library in a real design, so that its DRC and LVS are judged after OpenROAD has abutted, flipped and connected it. A cell without Liberty cannot be synthesised or timed, so ya_acff_x1 is left out until it is characterised (``WAITING`` in yardcells.block, and signoff/pending). The design is the shift register of Fig. 9 of "Low-Power Highly-Reliable Redundant Flip-Flop BCDMR-ACFF", ended by a 2C+K voter stage.
+The routed block places every cell of the library in a real design, so that its DRC and LVS are judged after OpenROAD has abutted, flipped and connected it. The design is the shift register of Fig. 9 of "Low-Power Highly-Reliable Redundant Flip-Flop BCDMR-ACFF", ended by a 2C+K voter stage.
 
 Design
 ------
@@ -12,10 +12,10 @@ port       direction  function
 CLK        input      clock of every register
 SI         input      shift input of the first register
 LOOP       input      low: all registers in series; high: the last eight form a ring
-SO         output     the voted copy of the last register, one cycle later
+SO         output     the voted copy of the last register, registered in a ya_acff_x1
 =========  =========  ==================================================================
 
-Sixteen register places form the chain. With LOOP high the ninth register takes the sixteenth's output instead of the eighth's, so the last eight hold their pattern while the first eight keep shifting. Two more registers take the sixteenth bit. One ya_cinv2_x1 sees their outputs and drives vote_n, and a second sees their complements and drives vote. The two voter nodes are complementary, and ya_keep_x1 will sit between them once it is drawn. SO is vote and not vote_n, which gives vote_n a load so that synthesis keeps its C-element. The unit tests run the RTL in Icarus Verilog with the kit's flip-flop models and check that SO follows SI sixteen clock edges later and that the ring repeats its eight bits with LOOP high.
+Sixteen register places form the chain. With LOOP high the ninth register takes the sixteenth's output instead of the eighth's, so the last eight hold their pattern while the first eight keep shifting. Two more registers take the sixteenth bit. One ya_cinv2_x1 sees their outputs and drives vote_n, and a second sees their complements and drives vote. The two voter nodes are complementary, and ya_keep_x1 will sit between them once it is drawn. A ya_acff_x1 registers vote and not vote_n as SO, which gives vote_n a load so that synthesis keeps its C-element. The unit tests run the RTL in Icarus Verilog with the kit's flip-flop models and the library's own Verilog, and check that SO follows SI seventeen clock edges later and that the ring repeats its eight bits with LOOP high.
 
 The register places are the module block_reg. Until ya_bcdmr_acff_x1 is drawn, block/block_reg_kit.v fills them with the kit's sg13g2_dfrbpq_1 with its reset tied off, and BLOCK_REG in block/config.mk selects that file. Each cell of the library is instantiated by name in block/yardcells_block.v, because the routed check builds the block's schematic from every master in it and a cell that synthesis had dropped would not be judged.
 
@@ -24,7 +24,7 @@ Flow
 
 ``make`` ends with ``yardcells block``, which copies the ihp-sg13g2 platform of OpenROAD-flow-scripts from $FLOW_HOME to build/block/platform and runs the flow there to the final GDS. The copy leaves out the SRAM macros and the pad ring and adds:
 
-* the built LEF, GDS and Liberty (tt as the typical library, ss as the slow one) of every cell in [library] of signoff/yardcells.toml that is not left out, with lef/yardcells_sites.lef so that ``ADDITIONAL_SITES = ya_dh`` has its site before the first double-height cell;
+* the built LEF, GDS and Liberty (tt as the typical library, ss as the slow one) of every cell in [library] of signoff/yardcells.toml, with lef/yardcells_sites.lef so that ``ADDITIONAL_SITES = ya_dh`` has its site before the first double-height cell;
 * routing tracks on Metal1 to Metal5 at 0.48 um in x and 0.42 um in y from the origin, on which every yardcells pin has its access points;
 * the block's own power grid (block/pdn.tcl), in which the Metal1 rails join the TopMetal1 and TopMetal2 core ring and nothing else.
 

@@ -34,7 +34,7 @@ First review
      - Characterisation with 4 x 4 constraint tables did not fit CI.
      - high
      - 3 x 3 constraint tables, seeded bisection to 1 ps, a fixed step cap, side states by probe and one ngspice process per table.
-     - ``yardcells budget`` in ``make check`` (run count per cell and corner); constraint tables wait for the flip-flops (pending)
+     - ``yardcells budget`` in ``make check`` (run count per cell and corner): ya_acff_x1 takes 199 runs at tt and 198 at ss, seeded from the committed Liberty, and 508 and 499 without seeds (pending: plan:budget:flop-unseeded)
    * - 5
      - Only the middle track was left for routing, and the contacted gate pitch of 0.51 um is off the 0.48 um site grid.
      - high
@@ -87,7 +87,7 @@ Second review
      - Both flip-flops use the raw single-phase clock, so a slow falling CK edge opens master and slave together and D can race through to Q. No row measured it.
      - high
      - A binding row with D opposite to Q and CK falling at the slowest table slew, for both data values at every corner: Q must hold. The CK pin's max_transition is the slowest slew proven.
-     - not built: flip-flops and characterisation (pending: plan:review:slow-clock)
+     - spec rows slow_clock_tt and slow_clock of ``signoff run`` (benches/slow_clock.sp at tt, and at ss, sf and fs at -40 C and 125 C); the characteriser sets CK's max_transition from the same case (yardcells.clocked); tests/test_benches.py (a race through a weakened slave, a master that keeps its value), tests/test_clocked.py (the larger move of both values, a clock that never holds)
    * - 13
      - The ratioed master write was never run with slow PMOS and fast NMOS, where the pass device is weakest against the latch.
      - high
@@ -97,7 +97,7 @@ Second review
      - Setup and hold bisected on the captured value alone find the edge of metastability, where clock-to-Q grows without bound.
      - high
      - A setup or hold point passes only if the right value is captured and clock-to-Q is within 10 % of its value with relaxed data timing.
-     - not built: constraint search of the flip-flops (pending: plan:review:setup-pushout)
+     - tests/test_clocked.py (a push-out just past 10 %, a capture that is right but more than 10 % late, a search that hits its cap); tests/test_char_second.py (one setup point against a separately written deck); arcs of ``signoff run`` (the cell works at each setup, hold and pulse width)
    * - 15
      - The Verilog function was derived from the transistors it is meant to check, so a swapped cell source would rewrite its own reference.
      - high
@@ -226,8 +226,8 @@ No exact stick of ya_acff_x1 routes: in both, more nets pass the middle of the m
    * - 31
      - A cell that the committed Liberty lacked got a Verilog model without delays, with no warning, where the build used to stop.
      - medium
-     - Only a flip-flop, which is not characterised yet, is written without delays, with a line saying so. Any other cell stops the build.
-     - tests/test_views.py (a flip-flop without delays; a combinational cell missing from the Liberty fails)
+     - Only a flip-flop that was not characterised yet was written without delays, with a line saying so. Since ya_acff_x1 has its Liberty, every cell that the committed typical Liberty lacks stops the build.
+     - tests/test_views.py (a flip-flop and a combinational cell missing from the Liberty both fail)
    * - 32
      - The tests of the four cases did not pin their sticks, and the seeded search was compared with itself in one process only.
      - low

@@ -39,9 +39,10 @@ def project(tmp_path):
 def test_overlay_file_list(tmp_path):
     root = project(tmp_path)
     made = block.overlay(root, FLOW_HOME)
+    cells = block.library_cells(ROOT)
     assert sorted(made.added) == sorted(
-        ["yardcells/lef/yardcells_sites.lef", "yardcells/lef/ya_cinv2_x1.lef", "yardcells/gds/ya_cinv2_x1.gds",
-         f"yardcells/lib/{TT}.lib", f"yardcells/lib/{SS}.lib"])
+        ["yardcells/lef/yardcells_sites.lef", f"yardcells/lib/{TT}.lib", f"yardcells/lib/{SS}.lib"]
+        + [f"yardcells/{kind}/{cell}.{kind}" for cell in cells for kind in ("lef", "gds")])
     for needed in ("config.mk", "lef/sg13g2_tech.lef", "lef/sg13g2_stdcell.lef", "gds/sg13g2_stdcell.gds",
                    "lib/sg13g2_stdcell_typ_1p20V_25C.lib", "lib/sg13g2_stdcell_slow_1p08V_125C.lib",
                    "tapcell.tcl", "fastroute.tcl", "sg13g2.lyt"):

@@ -21,14 +21,15 @@ module shift_tb;
       end
     end
 
-    // the last eight registers circulate their pattern whatever SI does
+    // the last eight registers circulate their pattern whatever SI does; the voter and output stages
+    // still hold bits from before the loop closed for the first edges, so the ring is taken from the ninth
     LOOP = 1;
-    for (k = 0; k < 40; k = k + 1) begin
+    for (k = 0; k < 48; k = k + 1) begin
       SI = k[0];
       @(posedge CLK); #2;
-      if (k < 8)
-        ring[k] = SO;
-      else if (SO !== ring[k % 8]) begin
+      if (k >= 8 && k < 16)
+        ring[k % 8] = SO;
+      else if (k >= 16 && SO !== ring[k % 8]) begin
         errors = errors + 1;
         $display("loop %0d: SO %b, expected %b", k, SO, ring[k % 8]);
       end
