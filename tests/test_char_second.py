@@ -10,6 +10,12 @@ ROOT = Path(__file__).parent.parent
 CASES = ROOT / "tests" / "cases" / "char"
 CELL = "ya_cinv2_x1"
 FLIP_FLOP = "ya_acff_x1"
+HOLD_MISS = ("The published hold time of rising D at 0.3294 ns and CK at 0.0186 ns (-121.52 ps) fails at a 1 ps "
+             "step, where Q falls 162.08 ps after CK against 1.1 x 147.33 ps. The deck passes it at 5 ps, the "
+             "characteriser's step.")
+PULSE_MISS = ("The published high pulse at 0.3294 ns (402.89 ps) fails at a 2 ps step for a 0 over a stored 1, "
+              "where Q falls 350.51 ps after CK against 1.1 x 318.45 ps. The deck passes it at 5 ps, the "
+              "characteriser's step.")
 
 
 def _corner(corner_name):
@@ -52,21 +58,52 @@ def _timing(cell, related, timing_type, sense=None, pin="Y"):
     return found[0]
 
 
-def _setup_passes(final, delay, relaxed, vdd):
-    """A setup time passes when Q ends at the new value, above 90 % of VDD, and its clock-to-Q is at
-    most 10 % over the clock-to-Q with D changed long before."""
-    if final < 0.9 * vdd:
+def _captures(value, final, delay, relaxed, vdd):
+    """A constraint point passes when Q ends at VALUE, within 10 % of VDD from its rail, and its
+    clock-to-Q is at most 10 % over the clock-to-Q with relaxed data timing."""
+    if value not in (0, 1):
+        raise ValueError(f"{value!r} is not a logic value")
+    if (final if value else vdd - final) < 0.9 * vdd:
         return False
     if delay is None:
-        raise ValueError("Q ends at the new value, but no clock-to-Q was measured")
+        raise ValueError("Q ends at the expected value, but no clock-to-Q was measured")
     return delay <= 1.1 * relaxed
 
 
-def _energy(corner_name, table):
-    power = [p for p in _library(corner_name).one("pin", "Y").find("internal_power")
-             if p.attribute("related_pin") == "A"]
+def _setup_passes(final, delay, relaxed, vdd):
+    return _captures(1, final, delay, relaxed, vdd)
+
+
+def _pulse_passes(figures, shape, vdd):
+    """A clock pulse passes when it captures both values, a 1 over a stored 0 and a 0 over a stored 1."""
+    results = [_captures(value, figures[f"{edge}_{shape}_final"], figures.get(f"{edge}_{shape}_delay"),
+                         figures[f"{edge}_relaxed_delay"], vdd)
+               for value, edge in ((1, "rise"), (0, "fall"))]
+    return all(results)
+
+
+def _rise_energy(figures, vdd, leakage):
+    """Energy (J) that VDD delivers over the window, less the final state's leakage (W) and the energy
+    stored on the load from the level at which Q started."""
+    if figures["window"] <= 0:
+        raise ValueError("the window is empty")
+    if -figures["last"] * vdd > 2 * leakage:
+        raise ValueError("the supply current has not settled by the end of the window")
+    stored = figures["load"] * vdd * (vdd - figures["before"])
+    return -figures["charge"] * vdd - leakage * figures["window"] - stored
+
+
+def _energy(corner_name, table, cell_name=CELL, pin="Y", related="A"):
+    power = [p for p in _library(corner_name, cell_name).one("pin", pin).find("internal_power")
+             if p.attribute("related_pin") == related]
     assert len(power) == 1
     return liberty.table(power[0].one(table), table)
+
+
+def _leakage(cell, when):
+    values = [float(g.attribute("value")) for g in cell.find("leakage_power") if g.attribute("when") == when]
+    assert len(values) == 1, f"{len(values)} leakage_power groups when {when}"
+    return values[0]
 
 
 def test_enable_delay_and_slew_at_one_point(tmp_path):
@@ -150,6 +187,76 @@ def test_setup_of_rising_data_at_one_point(tmp_path):
     assert not _setup_passes(measured["early_final"], measured.get("early_delay"), relaxed, vdd)
 
 
+@pytest.fixture(scope="module")
+def hold_point(tmp_path_factory):
+    # D at 0.3294 ns, CK at 0.0186 ns, 1 fF on Q; D rises after a stored 1 and a 0 set up long before
+    timing = _timing(_library("tt", FLIP_FLOP), "CK", "hold_rising", pin="D")
+    data_slews, clock_slews, hold = liberty.table(timing.one("rise_constraint"), "rise_constraint")
+    assert (data_slews[1], clock_slews[0]) == (0.3294, 0.0186)
+    seconds = f"{hold[1][0] * 1e-9:.6e}"
+    folder = tmp_path_factory.mktemp("hold")
+    measured = _simulate("acff_hold_rise.sp", folder, FLIP_FLOP, {"hold": seconds})
+    vdd = _corner("tt").vdd
+    assert measured["hold_before"] > 0.9 * vdd and measured["early_before"] > 0.9 * vdd
+    return measured, vdd
+
+
+def _hold_passes(measured, name, vdd):
+    return _captures(0, measured[f"{name}_final"], measured.get(f"{name}_delay"), measured["relaxed"], vdd)
+
+
+def test_hold_of_rising_data_fails_2_ps_earlier(hold_point):
+    measured, vdd = hold_point
+    assert not _hold_passes(measured, "early", vdd)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=HOLD_MISS)
+def test_published_hold_of_rising_data_passes(hold_point):
+    measured, vdd = hold_point
+    assert _hold_passes(measured, "hold", vdd)
+
+
+@pytest.fixture(scope="module")
+def pulse_point(tmp_path_factory):
+    # CK at 0.3294 ns, 1 fF on Q; the deck draws a triangle, so the width must stay under the 0.549 ns ramp
+    timing = _timing(_library("tt", FLIP_FLOP), "CK", "min_pulse_width", pin="CK")
+    slews, _, widths = liberty.table(timing.one("rise_constraint"), "rise_constraint")
+    assert slews[1] == 0.3294
+    width = widths[0][1]
+    assert 0 < width < 0.3294 / 0.6
+    folder = tmp_path_factory.mktemp("pulse")
+    measured = _simulate("acff_pulse_high.sp", folder, FLIP_FLOP, {"width": f"{width * 1e-9:.6e}"})
+    vdd = _corner("tt").vdd
+    for shape in ("relaxed", "width", "narrow"):
+        assert measured[f"rise_{shape}_before"] < 0.1 * vdd and measured[f"fall_{shape}_before"] > 0.9 * vdd
+    assert _pulse_passes(measured, "relaxed", vdd)
+    return measured, vdd
+
+
+def test_high_pulse_2_ps_narrower_fails(pulse_point):
+    measured, vdd = pulse_point
+    assert not _pulse_passes(measured, "narrow", vdd)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=PULSE_MISS)
+def test_published_high_pulse_passes(pulse_point):
+    measured, vdd = pulse_point
+    assert _pulse_passes(measured, "width", vdd)
+
+
+def test_clock_to_q_rise_energy_at_one_point(tmp_path):
+    # CK rises at 0.174 ns into 39 fF with D risen long before
+    slews, loads, energy = _energy("tt", "rise_power", FLIP_FLOP, "Q", "CK")
+    assert (slews[2], loads[2]) == (0.174, 0.039)
+    leakage = _leakage(_library("tt", FLIP_FLOP), "CK & D & Q") * 1e-12
+    measured = _simulate("acff_energy_rise.sp", tmp_path, FLIP_FLOP)
+    vdd = _corner("tt").vdd
+    assert measured["load"] == pytest.approx(loads[2] * 1e-12)
+    assert measured["before"] < 0.1 * vdd
+    assert measured["final"] == pytest.approx(vdd, abs=1e-3)
+    assert energy[2][2] == pytest.approx(_rise_energy(measured, vdd, leakage) * 1e12, rel=0.10)
+
+
 # the setup criterion and the readers
 
 @pytest.mark.parametrize("delay, passes", [(109.9, True), (110.1, False), (90.0, True)])
@@ -189,3 +296,69 @@ def _flip_flop_library(groups):
 def test_missing_or_doubled_timing_group_fails(groups):
     with pytest.raises(AssertionError, match="setup_rising groups"):
         _timing(_flip_flop_library(groups), "CK", "setup_rising", pin="D")
+
+
+# the hold, pulse and energy figures
+
+@pytest.mark.parametrize("final, delay, passes", [(0.11, 100.0, True), (0.13, 100.0, False),
+                                                  (0.0, 109.9, True), (0.0, 110.1, False)])
+def test_capture_of_a_0_on_either_side_of_its_limits(final, delay, passes):
+    assert _captures(0, final, delay, 100.0, 1.2) is passes
+
+
+def test_capture_of_a_garbled_value_fails():
+    with pytest.raises(ValueError, match="not a logic value"):
+        _captures(2, 1.2, 100.0, 100.0, 1.2)
+
+
+def _pulse_figures(rise_delay, fall_delay):
+    figures = {"rise_relaxed_delay": 100.0, "fall_relaxed_delay": 100.0,
+               "rise_width_final": 1.2, "rise_width_delay": rise_delay,
+               "fall_width_final": 0.0, "fall_width_delay": fall_delay}
+    return {key: value for key, value in figures.items() if value is not None}
+
+
+@pytest.mark.parametrize("rise_delay, fall_delay, passes", [(105.0, 105.0, True), (105.0, 115.0, False),
+                                                            (115.0, 105.0, False)])
+def test_pulse_passes_only_for_both_values(rise_delay, fall_delay, passes):
+    assert _pulse_passes(_pulse_figures(rise_delay, fall_delay), "width", 1.2) is passes
+
+
+def test_pulse_with_a_missing_figure_fails():
+    with pytest.raises(ValueError, match="no clock-to-Q"):
+        _pulse_passes(_pulse_figures(115.0, None), "width", 1.2)
+    figures = _pulse_figures(105.0, 105.0)
+    del figures["fall_width_final"]
+    with pytest.raises(KeyError):
+        _pulse_passes(figures, "width", 1.2)
+
+
+def _energy_figures(**changes):
+    figures = {"charge": -6e-14, "window": 2e-9, "before": 0.0, "load": 39e-15, "last": -200e-12}
+    return {**figures, **changes}
+
+
+def test_rise_energy_takes_off_leakage_and_load():
+    energy = _rise_energy(_energy_figures(before=0.1), 1.2, 300e-12)
+    assert energy == pytest.approx(72e-15 - 0.6e-18 - 39e-15 * 1.2 * 1.1)
+
+
+def test_rise_energy_on_either_side_of_the_settling_limit():
+    # twice 300 pW of leakage is 500 pA from 1.2 V
+    assert _rise_energy(_energy_figures(last=-499e-12), 1.2, 300e-12) > 0
+    with pytest.raises(ValueError, match="not settled"):
+        _rise_energy(_energy_figures(last=-501e-12), 1.2, 300e-12)
+
+
+@pytest.mark.parametrize("figures", [_energy_figures(window=0.0),
+                                     {key: value for key, value in _energy_figures().items() if key != "charge"}])
+def test_rise_energy_from_an_empty_window_or_a_missing_charge_fails(figures):
+    with pytest.raises((ValueError, KeyError)):
+        _rise_energy(figures, 1.2, 300e-12)
+
+
+@pytest.mark.parametrize("groups", ["", 'leakage_power () { when : "CK & D & Q" ; value : 1 ; }' * 2])
+def test_missing_or_doubled_leakage_state_fails(groups):
+    cell = liberty.parse(f"library (x) {{ cell (ff) {{ {groups} }} }}").one("cell", "ff")
+    with pytest.raises(AssertionError, match="leakage_power groups"):
+        _leakage(cell, "CK & D & Q")
