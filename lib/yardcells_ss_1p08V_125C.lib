@@ -448,13 +448,13 @@ library (yardcells_ss_1p08V_125C) {
         rise_constraint (pulse_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.14417, 0.4872, 2.21805" \
+            "0.1451, 0.48818, 2.21904" \
           );
         }
         fall_constraint (pulse_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.52825, 0.62384, 1.61684" \
+            "0.52925, 0.625, 1.618" \
           );
         }
       }
@@ -522,18 +522,18 @@ library (yardcells_ss_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.34864, 0.37004, 1.02604", \
-            "0.52601, 0.54766, 1.20766", \
-            "1.75553, 1.74087, 2.52987" \
+            "0.34964, 0.37079, 1.02679", \
+            "0.52701, 0.54905, 1.20905", \
+            "1.75653, 1.74187, 2.53087" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.53686, 0.52596, 1.21696", \
-            "0.6613, 0.65015, 1.32965", \
-            "1.28914, 1.24278, 1.85428" \
+            "0.53786, 0.52696, 1.21796", \
+            "0.6623, 0.65115, 1.33115", \
+            "1.29014, 1.24368, 1.85568" \
           );
         }
       }
@@ -544,18 +544,18 @@ library (yardcells_ss_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "-0.016, 0.10719, 1.04246", \
-            "-0.12988, 0.00364, 0.94641", \
-            "-0.79252, -0.38636, 0.73682" \
+            "-0.015, 0.10822, 1.04349", \
+            "-0.12865, 0.00463, 0.94741", \
+            "-0.79191, -0.38518, 0.73755" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.08237, 0.21808, 1.16478", \
-            "0.20229, 0.28702, 1.23694", \
-            "1.25269, 0.83661, 1.87247" \
+            "0.08309, 0.21912, 1.16596", \
+            "0.20302, 0.28802, 1.23794", \
+            "1.25355, 0.83766, 1.8735" \
           );
         }
       }

@@ -448,13 +448,13 @@ library (yardcells_tt_1p20V_27C) {
         rise_constraint (pulse_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.09168, 0.40289, 1.98146" \
+            "0.09287, 0.40428, 1.9829" \
           );
         }
         fall_constraint (pulse_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.32121, 0.46163, 1.21713" \
+            "0.32221, 0.46221, 1.21821" \
           );
         }
       }
@@ -522,18 +522,18 @@ library (yardcells_tt_1p20V_27C) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.21523, 0.27831, 0.77431", \
-            "0.38967, 0.45105, 0.96105", \
-            "1.47728, 1.5077, 2.2817" \
+            "0.21623, 0.27923, 0.77523", \
+            "0.39067, 0.45167, 0.96167", \
+            "1.47803, 1.50868, 2.28268" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.32837, 0.36437, 0.92137", \
-            "0.44152, 0.47702, 1.02702", \
-            "0.91639, 0.90513, 1.45213" \
+            "0.32937, 0.36537, 0.92237", \
+            "0.44252, 0.47852, 1.02852", \
+            "0.9174, 0.90613, 1.45313" \
           );
         }
       }
@@ -544,18 +544,18 @@ library (yardcells_tt_1p20V_27C) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "-0.01625, 0.10598, 0.96691", \
-            "-0.12152, 0.02737, 0.89746", \
-            "-0.73261, -0.23167, 0.77655" \
+            "-0.01525, 0.10733, 0.96808", \
+            "-0.12098, 0.02815, 0.89845", \
+            "-0.73132, -0.23045, 0.77756" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.05021, 0.18926, 1.05753", \
-            "0.16629, 0.24821, 1.12647", \
-            "1.09705, 0.70287, 1.73577" \
+            "0.05094, 0.19031, 1.05863", \
+            "0.16736, 0.24921, 1.12747", \
+            "1.09836, 0.70388, 1.73673" \
           );
         }
       }

@@ -48,6 +48,16 @@ def test_projection_takes_measured_seconds_per_run(tmp_path):
     assert minutes == pytest.approx((gates + flops) / 60 / 2)
 
 
+@pytest.mark.parametrize("per_run, over", [(1.19, False), (1.21, True)])
+def test_a_projection_just_past_its_line_fails(tmp_path, per_run, over):
+    # the gates at their budget, 839.7 CPU-s; both flip-flops' 1,300 runs at PER_RUN against the line's 2,400
+    path = _counts(tmp_path, [_table("ya_acff_x1", "tt", 300, 300 * per_run),
+                              _table("ya_acff_x1", "ss", 300, 300 * per_run)])
+    minutes, _ = budget.project(budget.judge(budget.read(path))[0])
+    assert (minutes > budget.CHARACTERISATION_MINUTES) == over
+    assert budget.main([str(path), str(tmp_path / "report.txt")]) == (1 if over else 0)
+
+
 @pytest.mark.parametrize("text, message", [
     (None, "no run counts"),
     ("{", "cannot read"),

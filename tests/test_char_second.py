@@ -10,12 +10,6 @@ ROOT = Path(__file__).parent.parent
 CASES = ROOT / "tests" / "cases" / "char"
 CELL = "ya_cinv2_x1"
 FLIP_FLOP = "ya_acff_x1"
-HOLD_MISS = ("The published hold time of rising D at 0.3294 ns and CK at 0.0186 ns (-121.52 ps) fails at a 1 ps "
-             "step, where Q falls 162.08 ps after CK against 1.1 x 147.33 ps. The deck passes it at 5 ps, the "
-             "characteriser's step.")
-PULSE_MISS = ("The published high pulse at 0.3294 ns (402.89 ps) fails at a 2 ps step for a 0 over a stored 1, "
-              "where Q falls 350.51 ps after CK against 1.1 x 318.45 ps. The deck passes it at 5 ps, the "
-              "characteriser's step.")
 
 
 def _corner(corner_name):
@@ -210,7 +204,6 @@ def test_hold_of_rising_data_fails_2_ps_earlier(hold_point):
     assert not _hold_passes(measured, "early", vdd)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=HOLD_MISS)
 def test_published_hold_of_rising_data_passes(hold_point):
     measured, vdd = hold_point
     assert _hold_passes(measured, "hold", vdd)
@@ -238,7 +231,6 @@ def test_high_pulse_2_ps_narrower_fails(pulse_point):
     assert not _pulse_passes(measured, "narrow", vdd)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=PULSE_MISS)
 def test_published_high_pulse_passes(pulse_point):
     measured, vdd = pulse_point
     assert _pulse_passes(measured, "width", vdd)

@@ -110,11 +110,32 @@ def test_a_pulse_never_goes_below_its_floor():
 
 
 def test_seeds_from_neighbours():
-    steps = [[0.0, 0.0, 0.0], [0.0, 5.0, 50.0]]
-    assert clocked.seed_for({}, 0, 0, steps) is None
-    assert clocked.seed_for({(0, 0): 10.0}, 0, 1, steps) == 15.0
-    assert clocked.seed_for({(0, 0): 10.0}, 1, 0, steps) == 10.0
-    assert clocked.seed_for({(0, 0): 10.0, (0, 1): 20.0, (1, 0): 40.0}, 1, 1, steps) == 50.0
+    assert clocked.seed_for({}, 0, 0) is None
+    assert clocked.seed_for({(0, 0): 10.0}, 0, 1) == 10.0
+    assert clocked.seed_for({(0, 0): 10.0}, 1, 0) == 10.0
+    assert clocked.seed_for({(0, 0): 10.0, (0, 1): 20.0, (1, 0): 40.0}, 1, 1) == 50.0
+
+
+def test_a_plateau_of_push_out_does_not_creep_to_the_cap():
+    # a push-out of 0.392 that rises by 8.7e-6 a ps as the value falls, as a slow clock gives, above its
+    # boundary at 1058 ps
+    def trial(value):
+        if value < 1058 * PS:
+            return Outcome(True, 0.392 + 8.7e-6 * (1058 - value / PS))
+        return Outcome(True, 0.05)
+
+    value, runs = clocked.boundary(trial, 189.26 * PS)
+    assert 1058 * PS <= value <= 1059 * PS and runs <= 20
+
+
+def test_a_guess_that_keeps_moving_one_end_is_halved():
+    # a push-out that is far from exponential: the interpolation keeps landing on the failing side
+    def trial(value):
+        ps = value / PS
+        return Outcome(True, 0.1 + (50.21 - ps) * 0.02) if ps < 50.21 else Outcome(True, 0.1 - (ps - 50.21) * 0.5)
+
+    value, runs = clocked.boundary(trial, 20 * PS)
+    assert 50.21 * PS <= value <= 51.21 * PS and runs <= 10
 
 
 # waveforms
@@ -232,6 +253,18 @@ def test_a_net_the_extraction_lost_fails(tmp_path, flop):
         lost.internal_nets()
 
 
+@pytest.mark.parametrize("before, after, held", [
+    (1.2, 1.09, True), (1.2, 1.07, False), (0.0, 0.11, True), (0.0, 0.13, False), (0.6, 0.0, True),
+])
+def test_an_operating_point_keeps_the_rails_of_the_transient(before, after, held):
+    # 10 % of 1.2 V is 0.12 V; the slave at 0.569 V, as ngspice settles without node sets, is far from both
+    if held:
+        clocked.kept(["s"], [before], [after], 1.2, "state 0")
+    else:
+        with pytest.raises(char.CharError, match="s is at"):
+            clocked.kept(["s"], [before], [after], 1.2, "state 0")
+
+
 # picks of the largest
 
 class Judge:
@@ -256,10 +289,11 @@ def test_a_pulse_takes_the_wider_of_the_two_values_in_either_order(flop, typical
     judge = Judge(flop, boundaries)
     monkeypatch.setattr(flop, "capture", judge.capture)
     monkeypatch.setattr(flop, "outcome", judge.outcome)
-    references = {(edge, column): 100 * PS for edge in ("rise", "fall") for column in range(3)}
-    rows = flop.search(None, typical, "pulse_high", (0, 1), references, "pulse_high")
+    monkeypatch.setattr(flop, "relaxed", lambda session, corner, new, slew: 100 * PS)
+    rows = flop.search(None, typical, "pulse_high", (0, 1), "pulse_high")
+    # the table holds the boundary plus one resolution step
     for (value, _), expected in zip(rows, (320, 460, 1220)):
-        assert expected * PS <= value <= (expected + 1) * PS
+        assert expected * PS + clocked.GUARD <= value <= (expected + 1) * PS + clocked.GUARD
 
 
 @pytest.mark.parametrize("worse", [0, 1])
@@ -270,11 +304,12 @@ def test_a_committed_pulse_is_found_again_in_three_runs_a_point(flop, typical, m
     judge = Judge(flop, boundaries)
     monkeypatch.setattr(flop, "capture", judge.capture)
     monkeypatch.setattr(flop, "outcome", judge.outcome)
-    references = {(edge, column): 100 * PS for edge in ("rise", "fall") for column in range(3)}
-    first = flop.search(None, typical, "pulse_low", (0, 1), references, "pulse_low")
-    again = flop.search(None, typical, "pulse_low", (0, 1), references, "pulse_low", [row[0] for row in first])
+    monkeypatch.setattr(flop, "relaxed", lambda session, corner, new, slew: 100 * PS)
+    first = flop.search(None, typical, "pulse_low", (0, 1), "pulse_low")
+    again = flop.search(None, typical, "pulse_low", (0, 1), "pulse_low", [row[0] for row in first])
     assert [row[0] for row in again] == [row[0] for row in first]
-    assert [row[1] for row in again] == [3, 3, 3]
+    # the first point also runs the relaxed reference of both values
+    assert [row[1] for row in again] == [5, 5, 5]
 
 
 @pytest.mark.parametrize("moves", [(0.3, 0.01), (0.01, 0.3)])

@@ -215,9 +215,9 @@ def _flop_model():
                       function={"Q": "IQ"}, flip_flop={"IQ": {"clocked_on": "CK", "next_state": "D"}})
 
 
-def test_flip_flop_verilog_takes_the_worse_constraint_nearest_the_delay_slew(tmp_path):
-    # the delays are taken at the second slew, 0.2 ns, so the constraints at the axis point 0.2 ns; setup
-    # is the larger of rise (0.23) and fall (0.33), hold of rise (0.01) and fall (0.08)
+def test_flip_flop_verilog_takes_the_worse_constraint_at_the_delay_slew(tmp_path):
+    # the delays are taken at the second slew, 0.2 ns, which is the constraint axis's last point; setup is
+    # the larger of rise (0.23) and fall (0.33), hold of rise (0.01) and fall (0.08)
     path = tmp_path / "small_tt.lib"
     path.write_text(liberty.library("small_tt", Corner(), Setup(), [_flop()], "test library"))
     text = views.verilog(_flop_model(), path)
@@ -226,11 +226,39 @@ def test_flip_flop_verilog_takes_the_worse_constraint_nearest_the_delay_slew(tmp
     assert "$width(posedge CK, 0.400);" in text and "$width(negedge CK, 0.500);" in text
 
 
-def test_flip_flop_verilog_takes_the_larger_setup_in_either_order(tmp_path):
-    swapped = _flop(setup_rise=[[0.9, 0.9], [0.9, 0.95]])
+@pytest.mark.parametrize("rise, fall, setup, hold", [
+    ([[0.9, 0.9], [0.9, 0.95]], [[0.3, 0.31], [0.32, 0.33]], "0.950", "0.080"),
+    ([[0.2, 0.21], [0.22, 0.23]], [[0.9, 0.9], [0.9, 0.95]], "0.950", "0.080"),
+])
+def test_flip_flop_verilog_takes_the_larger_setup_in_either_order(tmp_path, rise, fall, setup, hold):
+    cell = _flop()
+    cell["pins"]["D"]["constraints"][0].update(rise=rise, fall=fall)
     path = tmp_path / "small_tt.lib"
-    path.write_text(liberty.library("small_tt", Corner(), Setup(), [swapped], "test library"))
-    assert "$setuphold(posedge CK, D, 0.950, 0.080);" in views.verilog(_flop_model(), path)
+    path.write_text(liberty.library("small_tt", Corner(), Setup(), [cell], "test library"))
+    assert f"$setuphold(posedge CK, D, {setup}, {hold});" in views.verilog(_flop_model(), path)
+
+
+@pytest.mark.parametrize("rise, fall", [
+    ([[0.5, 0.5], [0.5, 0.6]], [[-0.1, -0.1], [-0.1, -0.1]]),
+    ([[-0.1, -0.1], [-0.1, -0.1]], [[0.5, 0.5], [0.5, 0.6]]),
+])
+def test_flip_flop_verilog_takes_the_larger_hold_in_either_order(tmp_path, rise, fall):
+    cell = _flop()
+    cell["pins"]["D"]["constraints"][1].update(rise=rise, fall=fall)
+    path = tmp_path / "small_tt.lib"
+    path.write_text(liberty.library("small_tt", Corner(), Setup(), [cell], "test library"))
+    assert "$setuphold(posedge CK, D, 0.330, 0.600);" in views.verilog(_flop_model(), path)
+
+
+def test_tables_are_interpolated_at_the_slew_on_every_axis():
+    rows = [[0.0, 1.0, 3.0], [2.0, 3.0, 5.0], [10.0, 11.0, 13.0]]
+    axis = [0.0, 1.0, 3.0]
+    # at 0.5 on both axes: 0.5 across the columns of the first two rows, then half way between them
+    assert views.interpolate(axis, axis, rows, 0.5, "t") == pytest.approx(1.5)
+    assert views.interpolate(axis, axis, rows, 2.0, "t") == pytest.approx(8.0)
+    assert views.interpolate(axis, [], [[0.0, 1.0, 3.0]], 2.0, "t") == pytest.approx(2.0)
+    with pytest.raises(ValueError, match="outside the axis"):
+        views.interpolate(axis, axis, rows, 3.5, "t")
 
 
 def test_flip_flop_verilog_without_pulse_widths_fails(tmp_path):

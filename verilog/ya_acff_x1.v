@@ -13,9 +13,9 @@ module ya_acff_x1 (D, CK, Q);
 
   specify
     (posedge CK => (Q +: D)) = (0.216, 0.261);
-    $setuphold(posedge CK, D, 0.328, 0.050);
-    $width(posedge CK, 0.092);
-    $width(negedge CK, 0.321);
+    $setuphold(posedge CK, D, 0.367, 0.112);
+    $width(posedge CK, 0.171);
+    $width(negedge CK, 0.357);
   endspecify
 
 endmodule

@@ -130,7 +130,7 @@ def main(argv):
     path = Path(argv[0]) if argv else Path("build/char/runs.json")
     out = Path(argv[1]) if len(argv) > 1 else Path("build/reports/char_budget.txt")
     try:
-        text, over, _ = report(read(path))
+        text, over, minutes = report(read(path))
     except BudgetError as problem:
         print(f"budget: {problem}")
         return 1
@@ -140,5 +140,8 @@ def main(argv):
     if over:
         print("budget: over the run count: " + "; ".join(over))
         return 1
-    print(f"budget: every cell within its run count; report in {out}")
+    if minutes > CHARACTERISATION_MINUTES:
+        print(f"budget: the projection of {minutes:.1f} min is over the line of {CHARACTERISATION_MINUTES} min")
+        return 1
+    print(f"budget: every cell within its run count and the projection within its line; report in {out}")
     return 0

@@ -133,9 +133,9 @@ def extract(names, root="."):
     print(f"extract: {' '.join(names)}")
 
 
-def characterise(names, root=".", models=None):
+def characterise(names, root=".", models=None, seeded=True):
     root = Path(root)
-    found, corners, results = char.characterise(names, root, models=models)
+    found, corners, results = char.characterise(names, root, models=models, seeded=seeded)
     folder = root / "build" / "lib"
     folder.mkdir(parents=True, exist_ok=True)
     for corner in corners:
@@ -172,7 +172,8 @@ def update(names, root="."):
     root = Path(root)
     models = layouts(names, root)
     extract(names, root)
-    characterise(names, root, models)
+    # the committed Liberty must not depend on the one before it, so its searches start from their neighbours
+    characterise(names, root, models, seeded=False)
     copies = [(root / "build" / "lef" / "yardcells_sites.lef", root / "lef" / "yardcells_sites.lef")]
     copies += [(path, root / "lib" / path.name) for path in sorted((root / "build" / "lib").glob("*.lib"))]
     for name in names:

@@ -155,6 +155,7 @@ class Job:
     points: int         # runs of a table run as it stands; a steered table counts its own
     meta: dict
     steer: object = None   # a search that chooses each run in an ngspice session: function(session) -> rows
+    captures: int = 1      # budget runs a point counts for, where one transient holds several captures
 
 
 def _net(name):
@@ -471,7 +472,7 @@ def execute(jobs, folder, found_kit, workers):
                 rows = job.steer(session)
             return (job.cell, job.corner.name, job.name), rows, session.cpu_seconds, session.runs
         run = ngspice.run(job.deck, where, found_kit)
-        return (job.cell, job.corner.name, job.name), _collect(run, job), run.cpu_seconds, job.points
+        return (job.cell, job.corner.name, job.name), _collect(run, job), run.cpu_seconds, job.points * job.captures
 
     results = {}
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
@@ -668,7 +669,9 @@ def area(root, name):
 
 # whole runs
 
-def characterise(names, root=".", workers=None, pdk_root=None, models=None):
+def characterise(names, root=".", workers=None, pdk_root=None, models=None, seeded=True):
+    """Liberty records of NAMES at every corner. SEEDED lets the searches of a flip-flop start from the
+    committed Liberty."""
     from . import clocked
 
     root = Path(root)
@@ -683,7 +686,9 @@ def characterise(names, root=".", workers=None, pdk_root=None, models=None):
         model = models.get(name) or netlist.load(name, root)
         if model.flip_flop:
             cells[name] = clocked.Flop(name, root, found, found_kit, model)
-            stages[name] = (clocked.first_jobs, clocked.second_jobs, clocked.assemble)
+            # every table of a flip-flop runs in the first stage, since its searches take their own references
+            stages[name] = (lambda cell, corner: clocked.first_jobs(cell, corner, seeded),
+                            lambda cell, corner, results: [], clocked.assemble)
         else:
             cells[name] = Cell(name, root, found, found_kit, model)
             stages[name] = (first_jobs, lambda cell, corner, results: second_jobs(
@@ -702,7 +707,7 @@ def characterise(names, root=".", workers=None, pdk_root=None, models=None):
     for name in names:
         for corner in chosen_corners:
             key = (name, corner.name)
-            merged = {**done[key], **more[key]}
+            merged = {**done[key], **more.get(key, {})}
             jobs = [job for job in first + second if (job.cell, job.corner.name) == key]
             results[key] = stages[name][2](cells[name], corner, jobs, merged)
             for job in jobs:

@@ -15,9 +15,12 @@ DATA_CHANGE = 1.2e-9
 RELAXED = 2e-9
 GAP = 0.2e-9
 
-# constraint searches
+# constraint searches. A table holds the boundary found at the 5 ps step cap plus one resolution step, since
+# a 0.7 ps cap moved three boundaries of four later by up to 1 ps; finer caps cost 7.6 times the CPU and a
+# 2 ps cap stopped ngspice with a timestep too small at a PWL corner.
 PUSHOUT = 0.10
 RESOLUTION = 1e-12
+GUARD = RESOLUTION
 GRID = 1e-14
 FIRST_STEP = 16e-12
 SEARCH_CAP = 32
@@ -92,27 +95,31 @@ def boundary(trial, seed, step=FIRST_STEP, resolution=RESOLUTION, cap=SEARCH_CAP
             return high, len(results) - before
         guess = _log_root(previous, value, results) if previous is not None else None
         previous = value
+        # at least the growing width, since two push-outs on a plateau put the guess just behind the value
         if low is None:
-            target = value - width if guess is None else min(guess - resolution, value - resolution)
+            target = value - width if guess is None else min(guess - resolution, value - width)
             target = max(target, value - 4 * width)
             if floor is not None:
                 target = max(target, floor)
         else:
-            target = value + width if guess is None else max(guess + resolution, value + resolution)
+            target = value + width if guess is None else max(guess + resolution, value + width)
             target = min(target, value + 4 * width)
         width = max(2 * width, abs(target - value))
         value = target
 
-    below = True
+    below, streak = True, 0
     while round((high - low) / GRID) > round(resolution / GRID):
         guess = _log_root(low, high, results)
-        if guess is None:
+        # a guess that has moved the same end twice is halved instead, since the push-out is not exponential
+        if guess is None or streak >= 2:
             value = (low + high) / 2
         else:
             # half a step either side of the guess, so that a good guess closes in two runs
             value = guess - resolution / 2 if below else guess + resolution / 2
             value = min(max(value, low + resolution / 4), high - resolution / 4)
-        value, below = run(value)
+        value, passed = run(value)
+        streak = streak + 1 if passed == below else 1
+        below = passed
         if below:
             high = value
         else:
@@ -124,16 +131,16 @@ def on_grid(value):
     return round(value / GRID) * GRID
 
 
-def seed_for(found, row, column, steps):
+def seed_for(found, row, column):
     """The seed of table point (ROW, COLUMN) from the points found so far (FOUND, keyed by index): the sum
-    of the changes along both axes where three neighbours are known, else the nearest neighbour moved by
-    STEPS (the change that the axis alone is taken to make), else None."""
+    of the changes along both axes where three neighbours are known, else the nearest neighbour, else
+    None."""
     if (row - 1, column) in found and (row, column - 1) in found and (row - 1, column - 1) in found:
         return found[(row - 1, column)] + found[(row, column - 1)] - found[(row - 1, column - 1)]
     if (row, column - 1) in found:
-        return found[(row, column - 1)] + steps[1][column]
+        return found[(row, column - 1)]
     if (row - 1, column) in found:
-        return found[(row - 1, column)] + steps[0][row]
+        return found[(row - 1, column)]
     return None
 
 
@@ -285,8 +292,8 @@ class Flop:
                         clock_full, old, new)
 
     def state_stimulus(self, clock, data, stored, corner, settle):
-        """Inputs that leave CLOCK and DATA at the given levels with STORED in the flip-flop; returns the
-        stimulus and the time at which every input has settled."""
+        """Inputs that leave CLOCK and DATA at the given levels with STORED in the flip-flop, SETTLE after
+        every input has settled, which is the stimulus's edge."""
         fast = self.fast
         clock_edges = [(LOAD_RISE, fast)] + ([] if clock else [(LOAD_FALL, fast)])
         data_edges = [] if data == stored else [(DATA_CHANGE, fast)]
@@ -305,9 +312,9 @@ class Flop:
 
     # searches: one capture judged at a time
 
-    def outcome(self, session, stimulus, corner, reference):
-        """Run one capture and judge it: Q must start at the old value, end at the new one and keep its
-        clock-to-Q within PUSHOUT of REFERENCE."""
+    def delay(self, session, stimulus, corner):
+        """Run one capture: its clock-to-Q (s), or None where Q does not end at the new value. Q must start
+        at the old value."""
         output = char._net(self.output)
         fields = session.ask(
             "destroy all", *self._alter(stimulus.data, stimulus.clock), self._tran(stimulus.stop),
@@ -320,7 +327,7 @@ class Flop:
             raise char.CharError(f"{session.folder}: Q is at {before:.3g} V before the measured edge, so the "
                                  f"loading pulse did not store {stimulus.old}")
         if abs(after - self.level(stimulus.new) * corner.vdd) > share:
-            return Outcome(False)
+            return None
         out_edge = self.out_edge(stimulus.new)
         start = stimulus.start() - 1e-12
         fields = session.ask(
@@ -329,29 +336,44 @@ class Flop:
             f"td={start:.6g} {out_edge}=last",
             'echo "yc cq $&cq"')
         delay, = _numbers(fields, "cq", 1, session)
-        return Outcome(True, delay / reference - 1)
+        return delay
 
-    def search(self, session, corner, kind, values, references, table_name, committed=None):
+    def outcome(self, session, stimulus, corner, reference):
+        """One capture judged: Q must take the new value with its clock-to-Q within PUSHOUT of REFERENCE."""
+        delay = self.delay(session, stimulus, corner)
+        return Outcome(False) if delay is None else Outcome(True, delay / reference - 1)
+
+    def relaxed(self, session, corner, new, clock_slew):
+        """Clock-to-Q (s) of a capture of NEW with relaxed data, the reference of a search's push-out."""
+        delay = self.delay(session, self.capture(new, clock_slew, self.loads[0], corner), corner)
+        if delay is None:
+            raise char.CharError(f"{session.folder}: Q does not take {new} with relaxed data at a clock slew of "
+                                 f"{clock_slew} ns")
+        return delay
+
+    def search(self, session, corner, kind, values, table_name, committed=None):
         """Every point of one constraint table, in the order that lets each point seed the next; returns rows
-        of (value in s, runs) in the table's order. With several stored VALUES the point takes the largest:
-        the value that was worst at the last point is searched and every other one is run once at its
-        result, and searched upwards only where it fails there. COMMITTED holds the values of the committed
-        Liberty, which seed each point within one resolution step."""
+        of (boundary plus GUARD in s, runs) in the table's order, the runs of the relaxed references included.
+        With several stored VALUES the point takes the largest: the value that was worst at the last point is
+        searched and every other one is run once at its result, and searched upwards only where it fails
+        there. COMMITTED holds the values of the committed Liberty, which seed each point within one
+        resolution step."""
         slews = self.constraint_slews
         pulse = kind.startswith("pulse")
         if pulse:
             points = [(0, column) for column in range(len(slews))]
         else:
             points = [(row, column) for row in range(len(slews)) for column in range(len(slews))]
-        steps = [[0.0] * len(slews), [0.0] * len(slews)]
-        if pulse:
-            # a pulse must at least grow with its own ramps
-            steps[1] = [0.0] + [self.full(b) - self.full(a) for a, b in zip(slews, slews[1:])]
         order = list(values)
-        found, rows = {}, []
+        found, rows, references = {}, [], {}
         for index, (row, column) in enumerate(points):
             clock_slew = slews[column]
-            references_here = {new: references[(self.out_edge(new), column)] for new in values}
+            runs = 0
+            for new in values:
+                if (new, column) not in references:
+                    references[(new, column)] = self.relaxed(session, corner, new, clock_slew)
+                    runs += 1
+            references_here = {new: references[(new, column)] for new in values}
 
             def judge(new):
                 def trial(value):
@@ -362,9 +384,8 @@ class Flop:
 
             trials = {new: judge(new) for new in values}
             known = {new: {} for new in values}
-            runs = 0
             if committed is not None:
-                seed, step = committed[index], RESOLUTION
+                seed, step = committed[index] - GUARD, RESOLUTION
                 if len(order) > 1:
                     # the value that fails just below the committed point is the one that sets it
                     probe = on_grid(seed - RESOLUTION)
@@ -376,7 +397,7 @@ class Flop:
                         order.remove(failing[0])
                         order.insert(0, failing[0])
             else:
-                seed, step = seed_for(found, row, column, steps), FIRST_STEP
+                seed, step = seed_for(found, row, column), FIRST_STEP
             if seed is None:
                 seed = 0.0 if kind == "hold" else references_here[order[0]]
             worst = None
@@ -399,16 +420,15 @@ class Flop:
                                       f"clock slew {clock_slew} ns, {new} stored: {problem}") from None
                 runs += used
             found[(row, column)] = worst
-            rows.append([worst, runs])
+            rows.append([worst + GUARD, runs])
         return rows
 
-    def search_job(self, corner, kind, values, references, table_name, committed=None):
+    def search_job(self, corner, kind, values, table_name, committed=None):
         deck = self.deck(table_name, corner, self.loads[0])
         count = len(self.constraint_slews) if kind.startswith("pulse") else len(self.constraint_slews) ** 2
         return char.Job(table_name, self.name, corner, "search", deck.netlist(), count,
                         {"kind": kind, "values": values, "seeded": committed is not None},
-                        steer=lambda session: self.search(session, corner, kind, values, references, table_name,
-                                                          committed))
+                        steer=lambda session: self.search(session, corner, kind, values, table_name, committed))
 
     def slow_clock_job(self, corner, table_name):
         deck = self.deck("slow falling clock", corner, self.loads[0])
@@ -467,7 +487,7 @@ class Flop:
                 windows.append(stimulus.stop - stimulus.start())
             deck.do(f'echo "yc point {number} {" ".join(values)}"')
         return char.Job(table_name, self.name, corner, "clock", deck.text(), len(points),
-                        {"points": points, "windows": windows})
+                        {"points": points, "windows": windows}, captures=2)
 
     def _arc_measures(self, part, stimulus, offset, corner):
         output = char._net(self.output)
@@ -577,23 +597,39 @@ class Flop:
         for copy in range(len(states)):
             supply = f"v({char._net(power)}{copy})*i(vvdd{copy})"
             inputs = [f"v({char._net(pin)}{copy})*i(v{char._net(pin)}{copy})" for pin in self.inputs]
-            commands += [f"let drawn{copy} = -({' + '.join([supply] + inputs)})", f"let supply{copy} = -{supply}",
-                         f"let level{copy} = v({char._net(self.output)}{copy})",
-                         f'echo "yc state {copy} $&drawn{copy} $&supply{copy} $&level{copy}"']
+            probes = [f"v(xdut{copy}.{net})" for net in nets[:-1]] + [f"v({char._net(self.output)}{copy})"]
+            commands += [f"let drawn{copy} = -({' + '.join([supply] + inputs)})", f"let supply{copy} = -{supply}"]
+            commands += [f"let n{copy}_{number} = {probe}" for number, probe in enumerate(probes)]
+            commands.append(f'echo "yc state {copy} $&drawn{copy} $&supply{copy} '
+                            + " ".join(f"$&n{copy}_{number}" for number in range(len(probes))) + '"')
         rows = {}
         for fields in session.ask(*commands):
-            if fields[:1] != ["state"] or len(fields) != 5:
+            if fields[:1] != ["state"] or len(fields) != 4 + len(nets):
                 raise char.CharError(f"{session.folder}: unexpected line '{' '.join(fields)}'")
             rows[int(fields[1])] = [char.ngspice.number(value, str(session.folder)) for value in fields[2:]]
         if sorted(rows) != list(range(len(states))):
             raise char.CharError(f"{session.folder}: {len(rows)} of {len(states)} operating points printed")
-        return [rows[copy] for copy in range(len(states))]
+
+        for copy, levels in enumerate(reached):
+            kept(nets, levels, rows[copy][2:], corner.vdd, f"{session.folder}: state {copy}")
+        return [rows[copy][:2] + rows[copy][-1:] for copy in range(len(states))]
 
     def leakage_job(self, corner, table_name):
         deck = self.deck("states for leakage", corner, self.loads[0])
         states = [(clock, data, stored) for clock in (0, 1) for data in (0, 1) for stored in (0, 1)]
         return char.Job(table_name, self.name, corner, "leakage", deck.netlist(), len(states), {"states": states},
                         steer=lambda session: self.leakage(session, corner))
+
+
+def kept(nets, before, after, vdd, where):
+    """Every net that a transient left within HOLD_SHARE of a rail is still there at the operating point,
+    which a latch that settled on its metastable point is not."""
+    share = HOLD_SHARE * vdd
+    for net, start, end in zip(nets, before, after):
+        for rail in (0.0, vdd):
+            if abs(start - rail) <= share and abs(end - rail) > share:
+                raise char.CharError(f"{where}: {net} is at {end:.3g} V at the operating point, where the "
+                                     f"transient left it at {start:.3g} V")
 
 
 KEYWORDS = {"setup": "setup", "hold": "hold", "pulse_high": "high", "pulse_low": "low"}
@@ -619,9 +655,11 @@ TABLES = (
 )
 
 
-def first_jobs(flop, corner):
+def first_jobs(flop, corner, seeded=True):
+    seeds = committed(flop, corner) if seeded else {}
     return [flop.clock_to_q(corner, "clock_to_q"), flop.inputs_job(corner, "inputs"),
-            flop.leakage_job(corner, "leakage"), flop.slow_clock_job(corner, "slow_clock")]
+            flop.leakage_job(corner, "leakage"), flop.slow_clock_job(corner, "slow_clock")] + [
+        flop.search_job(corner, kind, values, name, seeds.get(name)) for name, kind, values in TABLES]
 
 
 def _parts(values):
@@ -629,16 +667,6 @@ def _parts(values):
     if len(values) != 2 * size:
         raise char.CharError(f"a clock-to-Q point has {len(values)} values, not {2 * size}")
     return values[:size], values[size:]
-
-
-def references(flop, rows):
-    """Relaxed clock-to-Q (s) at the smallest load, by (Q's edge, column of the constraint axis)."""
-    found = {}
-    for column, index in enumerate(CONSTRAINT_POINTS):
-        first, second = _parts(rows[index * len(flop.loads)])
-        found[(flop.out_edge(1), column)] = first[0]
-        found[(flop.out_edge(0), column)] = second[0]
-    return found
 
 
 def committed(flop, corner):
@@ -670,13 +698,6 @@ def committed(flop, corner):
                 continue
             found[name] = [value * 1e-9 for row in rows for value in row]
     return found
-
-
-def second_jobs(flop, corner, results):
-    found = references(flop, results["clock_to_q"][0])
-    seeds = committed(flop, corner)
-    return [flop.search_job(corner, kind, values, found, name, seeds.get(name))
-            for name, kind, values in TABLES]
 
 
 def _square(values, size, where):

@@ -175,13 +175,29 @@ def _clocking(cell_model, pin):
     return None
 
 
-def _nearest(values, target):
-    return min(range(len(values)), key=lambda index: (abs(values[index] - target), index))
+def _between(axis, target, where):
+    """(index, weight) of the axis interval that holds TARGET, for a linear interpolation."""
+    if not axis[0] <= target <= axis[-1]:
+        raise ValueError(f"{where}: {target} ns lies outside the axis {axis[0]} to {axis[-1]} ns")
+    index = max(0, min(len(axis) - 2, next(i for i in range(len(axis)) if axis[i + 1] >= target)))
+    return index, (target - axis[index]) / (axis[index + 1] - axis[index])
+
+
+def interpolate(first, second, rows, target, where):
+    """A table's value with every one of its axes at TARGET."""
+    row, row_share = _between(first, target, where)
+    if not second:
+        values = rows[0]
+        return values[row] + row_share * (values[row + 1] - values[row])
+    column, column_share = _between(second, target, where)
+    upper = rows[row][column] + column_share * (rows[row][column + 1] - rows[row][column])
+    lower = rows[row + 1][column] + column_share * (rows[row + 1][column + 1] - rows[row + 1][column])
+    return upper + row_share * (lower - upper)
 
 
 def timing_checks(cell_model, library_path):
     """$setuphold and $width lines of a flip-flop from its constraint tables, each the larger of its rise
-    and fall entries at the axis point nearest the slew of the path delays."""
+    and fall tables interpolated at the slew of the path delays on every axis."""
     if not cell_model.flip_flop:
         return []
     cell = liberty.parse(library_path.read_text()).one("cell", cell_model.name)
@@ -207,8 +223,7 @@ def timing_checks(cell_model, library_path):
                     if len(tables) != 1:
                         raise ValueError(f"{where}: {kind} has no {edge}_constraint")
                     first, second, rows = liberty.table(tables[0], f"{where} {kind}")
-                    row = _nearest(first, target)
-                    values[edge] = rows[row][_nearest(second, target)] if second else rows[0][row]
+                    values[edge] = interpolate(first, second, rows, target, f"{where} {kind}")
                 found[kind] = values
         missing = [kind for kind in ("setup_rising", "hold_rising", "min_pulse_width") if kind not in found]
         if missing:
