@@ -246,7 +246,10 @@ def test_clock_to_q_rise_energy_at_one_point(tmp_path):
     assert measured["load"] == pytest.approx(loads[2] * 1e-12)
     assert measured["before"] < 0.1 * vdd
     assert measured["final"] == pytest.approx(vdd, abs=1e-3)
-    assert energy[2][2] == pytest.approx(_rise_energy(measured, vdd, leakage) * 1e12, rel=0.10)
+    # 3 %, since the fall entry at this point lies 9 % from the rise entry and a swap must show
+    _, _, other = _energy("tt", "fall_power", FLIP_FLOP, "Q", "CK")
+    assert abs(other[2][2] / energy[2][2] - 1) > 0.06
+    assert energy[2][2] == pytest.approx(_rise_energy(measured, vdd, leakage) * 1e12, rel=0.03)
 
 
 # the setup criterion and the readers
