@@ -132,9 +132,9 @@ In the same ``signoff run``, ya_acff_x1 passed drc, lvs, lef, pex, abutment, ori
 Liberty
 ~~~~~~~
 
-The flip-flop is characterised on its extracted netlist at tt and ss as doc/characterisation.rst describes, with an ``ff`` group (IQ loaded from D on the rising edge of CK) and Q = IQ. Its Verilog model is a register loaded on the rising edge of CK, with a specify block that takes the clock-to-Q delays at the second slew and load of the typical Liberty and, at the nearest point of the constraint axis, the larger of the rise and fall setup and hold in a ``$setuphold`` and the two pulse widths in ``$width``. The routed block registers its voted bit in a ya_acff_x1 (doc/block.rst).
+The flip-flop is characterised on its extracted netlist at tt and ss as doc/characterisation.rst describes, with an ``ff`` group (IQ loaded from D on the rising edge of CK) and Q = IQ. Its Verilog model is a register loaded on the rising edge of CK, with a specify block that takes the clock-to-Q delays at the second slew and load of the typical Liberty. At the same slew, interpolated on every axis, it takes the larger of the rise and fall setup and hold in a ``$setuphold`` and the two pulse widths in ``$width``. The routed block registers its voted bit in a ya_acff_x1 (doc/block.rst).
 
-The table below sets it beside the kit's sg13g2_dfrbpq_1, the narrowest flip-flop of the kit, which also has a reset. It is printed by ``PYTHONPATH=src .venv/bin/python -m yardcells compare ya_acff_x1`` from the Liberty that ``make update`` committed at e7bba97 and from the kit's own Liberty files. The kit's typical library is at 25 C, and ours at 27 C.
+The table below sets it beside the kit's sg13g2_dfrbpq_1, the narrowest flip-flop of the kit, which also has a reset. It is printed by ``PYTHONPATH=src .venv/bin/python -m yardcells compare ya_acff_x1`` from the Liberty that ``make update`` committed at cbb2b38 and from the kit's own Liberty files. The kit's typical library is at 25 C, and ours at 27 C.
 
 ===========================  ==================  ==================  ==================  ==================
 figure                       ya_acff_x1 tt       sg13g2_dfrbpq_1 tt  ya_acff_x1 ss       sg13g2_dfrbpq_1 ss
@@ -142,10 +142,10 @@ figure                       ya_acff_x1 tt       sg13g2_dfrbpq_1 tt  ya_acff_x1 
 area (um2)                   70.76               48.99               70.76               48.99
 clock to Q rising (ps) [1]   216.1               259.6               322.0               387.9
 clock to Q falling (ps) [1]  260.7               246.8               401.9               374.9
-setup, D rising (ps) [2]     215.2               112.5               348.6               190.7
-setup, D falling (ps) [2]    328.4               112.5               536.9               178.5
-hold, D rising (ps) [2]      -16.2               -58.7               -16.0               -97.8
-hold, D falling (ps) [2]     50.2                -34.2               82.4                -48.9
+setup, D rising (ps) [2]     216.2               112.5               349.6               190.7
+setup, D falling (ps) [2]    329.4               112.5               537.9               178.5
+hold, D rising (ps) [2]      -15.2               -58.7               -15.0               -97.8
+hold, D falling (ps) [2]     50.9                -34.2               83.1                -48.9
 clock pin capacitance (fF)   7.88                2.77                7.76                2.59
 D capacitance (fF)           15.93               1.42                15.94               1.35
 leakage, largest state (pW)  402.0               593.7               1831.6              2900.6

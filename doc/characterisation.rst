@@ -109,6 +109,20 @@ Y capacitance, floating          tt                                      factor 
 
 The small-signal capacitance is averaged over the pin's bias from rail to rail. It leaves out the Miller charge that a switching output adds, so it can differ from charge over swing by more than a few per cent, and the tolerance is a factor of 1.35, well inside a factor of 2.
 
+For ya_acff_x1, ``signoff run`` also simulates the clock-to-Q tables, the pin capacitance, the energy of each pin and three leakage states, and runs each kind of constraint at one grid point, where the cell must work at the published value and be disturbed 30 % short of it. It passes liberty, logic and arcs for the flip-flop at both corners. The decks below, written apart from yardcells.clocked, set the state by a loading clock pulse and judge a constraint by the criterion of the characteriser: Q takes the right value within 10 % of the clock-to-Q of a copy with relaxed data. A constraint deck must pass at the published value and fail 2 ps short of it. The hold and pulse decks step at 1 and 2 ps, finer than the characteriser's 5 ps, and the setup deck at 5 ps with reltol 1e-5.
+
+===============================  ======================================  ================  ===================
+figure                           point                                   tolerance         second simulation
+===============================  ======================================  ================  ===================
+clock-to-Q delay and slew        tt, CK rises at 0.174 ns, 39 fF         3 %               acff_clock_to_q.sp
+setup, D rising                  tt, D and CK at 0.3294 ns               2 ps, 5 ps step   acff_setup_rise.sp
+hold, D rising                   tt, D at 0.3294 ns, CK at 0.0186 ns     2 ps, 1 ps step   acff_hold_rise.sp
+high pulse, both stored values   tt, CK at 0.3294 ns                     2 ps, 2 ps step   acff_pulse_high.sp
+clock-to-Q energy, Q rising      tt, CK at 0.174 ns, 39 fF               3 %               acff_energy_rise.sp
+===============================  ======================================  ================  ===================
+
+The fall entry of the energy table at that point lies 9 % from the rise entry, so the 3 % catches a swap of the two tables as well as a factor of 2.
+
 Budget
 ------
 
@@ -149,18 +163,20 @@ The constraint axis is the first, middle and last slew of the delay axis: 0.0186
 Constraints
 ~~~~~~~~~~~
 
-A setup, hold or pulse-width point passes only if Q takes the value it should and its clock-to-Q delay is within 10 % of the value with relaxed data timing, which is the clock-to-Q table's entry at the same CK slew and the smallest load. Bisecting on the captured value alone would publish the edge of metastability, where clock-to-Q grows without limit. The setup time runs from D's 50 % crossing to CK's, the hold time from CK's crossing to D's, and a pulse width between the two 50 % crossings of CK. A pulse narrower than its ramps is a triangle whose ramps meet where their lines cross.
+A setup, hold or pulse-width point passes only if Q takes the value it should and its clock-to-Q delay is within 10 % of the value with relaxed data timing, which each search measures in its own deck at the same CK slew and load. Bisecting on the captured value alone would publish the edge of metastability, where clock-to-Q grows without limit. The setup time runs from D's 50 % crossing to CK's, the hold time from CK's crossing to D's, and a pulse width between the two 50 % crossings of CK. A pulse narrower than its ramps is a triangle whose ramps meet where their lines cross.
 
-Each table is one ngspice process in pipe mode (yardcells.ngspice.Session), which takes its commands batch by batch, so that every run is chosen from the result of the last while the models load once. A search brackets the boundary and closes it to 1 ps. The bracket grows from a seed until one run passes and one fails, and it is then split where the push-out, taken as exponential between its two ends, meets 10 %, or halved where one end took the wrong value. Near most boundaries in the slow columns the capture fails with no push-out before it, so those points are closed by halving alone. A search stops with an error once it has made 32 runs, which is enough to bracket a boundary 4 ns from its seed and close it. Points with several stored values (the pulse widths) take the widest: the value that was worst at the last point is searched, and every other value is run once at its result and searched only where it fails there.
+Each table is one ngspice process in pipe mode (yardcells.ngspice.Session), which takes its commands batch by batch, so that every run is chosen from the result of the last while the models load once. A search brackets the boundary and closes it to 1 ps. The bracket grows from a seed by a width that doubles with every run until one run passes and one fails, and it is then split where the push-out, taken as exponential between its two ends, meets 10 %. It is halved instead where one end took the wrong value, or where the guess has moved the same end twice in a row. Near most boundaries in the slow columns the capture fails with no push-out before it, so those points are closed by halving alone. A search stops with an error once it has made 32 runs at one point. Points with several stored values (the pulse widths) take the widest: the value that was worst at the last point is searched, and every other value is run once at its result and searched only where it fails there.
 
-The seed of each point is its value in the committed Liberty of the same corner, with a first step of 1 ps, so that a rebuild runs two trials a point and finds the committed value again exactly. Every trial lies on a 10 fs grid, which the Liberty prints without rounding. Where the committed Liberty lacks the cell or the table, the seed is the sum of the changes along both axes from the three neighbours already found, or the nearest neighbour, with a first step of 16 ps.
+Every run steps at the 5 ps cap of the other tables. A run of four points at a 0.7 ps cap moved three boundaries later by up to 1 ps and left the fourth where it was, and a 2 ps cap stopped ngspice with a timestep too small at a corner of the clock's ramp, while a 0.7 ps cap costs 7.6 times the CPU. A table therefore holds the boundary found plus 1 ps, so that a finer simulation passes at the published value.
+
+``make update``, which writes the Liberty that is committed, seeds each point from the points already found: the sum of the changes along both axes where three neighbours are known, or else the nearest neighbour, with a first step of 16 ps. Every other build seeds each point from its value in the committed Liberty of the same corner less that 1 ps, with a first step of 1 ps, so that it runs two trials a point and finds the committed value again exactly, and the committed Liberty does not depend on the one before it. Every trial lies on a 10 fs grid, which the Liberty prints without rounding.
 
 Pins, energy and leakage
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-While CK is low, D drives the master through its pass transistor and overwrites the master's loop, and the current of that fight makes D's charge grow with its slew (from 15.7 fF over the swing at 0.0186 ns to 28.2 fF at 0.3294 ns, tt). The capacitance of a flip-flop's inputs is therefore the charge over swing at the fastest slew, where the fight adds least, and the energy of an input edge that leaves Q still is written as a table over the slew (template passive_3). An edge of CK that moves Q has its energy in the clock-to-Q arc.
+While CK is low, D drives the master through its pass transistor and overwrites the master's loop, and the current of that fight makes D's charge grow with its slew: for D falling it is 15.93, 28.47 and 98.46 fF over the swing at the three slews of the constraint axis (tt). The capacitance of a flip-flop's inputs is the charge over swing at the fastest slew, where the fight adds least. ``signoff run`` measures the pin at 50 ps and finds up to 17.14 fF, within its factor of 1.35 of that value, where the middle slew of the plan (28.47 fF) is not. ya_cinv2_x1 keeps the middle slew of the plan. The Liberty therefore understates the load of a slow edge on D: an sg13g2_inv_1 whose input has a 1.263 ns edge drives D in 399.3 ps, and a capacitor of 15.93 fF in 317.3 ps (tt, a probe of the flip-flop's review). The gate-only D input of the flip-flop's repair removes the fight. The energy of an input edge that leaves Q still is written as a table over the slew (template passive_3), and an edge of CK that moves Q has its energy in the clock-to-Q arc.
 
-Leakage is the power from every source at the operating point of each state. A transient reaches the state, and its last node voltages set the operating point of one copy of the cell per state through ``.nodeset``, all eight in one ``op``. Every net of the schematic must be in the extracted netlist by name. A node that floats in a state (xmb with CK and D low) settles only by leakage, so a transient a few nanoseconds long gave 758 pW for that state where the operating point gives 282 pW.
+Leakage is the power from every source at the operating point of each state. A transient reaches the state, and its last node voltages set the operating point of one copy of the cell per state through ``.nodeset``, all eight in one ``op``. Every net of the schematic must be in the extracted netlist by name, and every net that the transient left within 10 % of a rail must still be there at the operating point. Without node sets, ngspice put the slave of one state on its metastable point, 0.569 V, with Q at 1.069 V and 24.5 uW drawn. A node that floats in a state (xmb with CK and D low) settles only by leakage, so a transient a few nanoseconds long gave 758 pW for that state where the operating point gives 282 pW.
 
 Slow falling clock
 ~~~~~~~~~~~~~~~~~~
@@ -170,27 +186,27 @@ Both flip-flops take the raw single-phase clock, and master and slave conduct to
 Constraint tables
 ~~~~~~~~~~~~~~~~~
 
-The constraints below come from lib/yardcells_tt_1p20V_27C.lib and lib/yardcells_ss_1p08V_125C.lib as ``make update`` committed them at e7bba97. Every value is in ps.
+The constraints below come from lib/yardcells_tt_1p20V_27C.lib and lib/yardcells_ss_1p08V_125C.lib as ``make update`` committed them at cbb2b38. Every value is in ps.
 
 =========================  ==========  ===============  ===============  ===============
 constraint, corner         D slew, ns  CK 0.0186 ns     CK 0.3294 ns     CK 2.5074 ns
 =========================  ==========  ===============  ===============  ===============
-setup, D rising, tt        0.0186      215.2            278.3            774.3
-setup, D rising, tt        0.3294      389.7            451.1            961.0
-setup, D rising, tt        2.5074      1477.3           1507.7           2281.7
-setup, D falling, tt       0.0186      328.4            364.4            921.4
-setup, D falling, tt       0.3294      441.5            477.0            1027.0
-setup, D falling, tt       2.5074      916.4            905.1            1452.1
-hold, D rising, tt         0.0186      -16.2            106.0            966.9
-hold, D rising, tt         0.3294      -121.5           27.4             897.5
-hold, D rising, tt         2.5074      -732.6           -231.7           776.5
-hold, D falling, tt        0.0186      50.2             189.3            1057.5
-hold, D falling, tt        0.3294      166.3            248.2            1126.5
-hold, D falling, tt        2.5074      1097.1           702.9            1735.8
-pulse high, tt                         91.7             402.9            1981.5
-pulse low, tt                          321.2            461.6            1217.1
-pulse high, ss                         144.2            487.2            2218.0
-pulse low, ss                          528.2            623.8            1616.8
+setup, D rising, tt        0.0186      216.2            279.2            775.2
+setup, D rising, tt        0.3294      390.7            451.7            961.7
+setup, D rising, tt        2.5074      1478.0           1508.7           2282.7
+setup, D falling, tt       0.0186      329.4            365.4            922.4
+setup, D falling, tt       0.3294      442.5            478.5            1028.5
+setup, D falling, tt       2.5074      917.4            906.1            1453.1
+hold, D rising, tt         0.0186      -15.2            107.3            968.1
+hold, D rising, tt         0.3294      -121.0           28.2             898.4
+hold, D rising, tt         2.5074      -731.3           -230.4           777.6
+hold, D falling, tt        0.0186      50.9             190.3            1058.6
+hold, D falling, tt        0.3294      167.4            249.2            1127.5
+hold, D falling, tt        2.5074      1098.4           703.9            1736.7
+pulse high, tt                         92.9             404.3            1982.9
+pulse low, tt                          322.2            462.2            1218.2
+pulse high, ss                         145.1            488.2            2219.0
+pulse low, ss                          529.2            625.0            1618.0
 =========================  ==========  ===============  ===============  ===============
 
 With a slow clock the window in which D must be still grows from 0.38 ns at the fastest CK slew to 1.98 ns at 2.5074 ns (D at the fastest slew, tt), because master and slave conduct together for much of a slow rising edge. In the slow falling clock Q held at the slowest slew at both corners (it moved by 1.4 mV at tt), so max_transition of CK is 2.5074 ns. doc/cells.rst sets the flip-flop beside the kit's.

@@ -258,3 +258,63 @@ No exact stick of ya_acff_x1 routes: in both, more nets pass the middle of the m
      - low
      - Rows 18, 21 and 23 name their new coverage, the pending row is corrected, and the temperature is given as it is used.
      - this table; ``signoff run`` reads the pending rows
+
+Review of the flip-flop characterisation
+----------------------------------------
+
+The characterisation of flip-flops (yardcells.clocked) departs from the plan's Characterisation section in its search, its seeds, the way its runs are counted and its pin capacitance. One reviewer, given issue 11 and the plan, read the change at 79d4f6a, ran the build, the unit tests and ``signoff run`` on it, and probed the search, the pins and the leakage with ngspice, reproducing rows 42, 44, 45, 46 and 48 by runs and row 47 from the committed Liberty. Row 43 came from the separately written decks of tests/test_char_second.py, written at the same time. Rows 38 to 41 are those of the plan's review of the router's density, so these rows start at 42.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 42
+     - ``signoff run`` failed on the pending rows of ya_acff_x1's liberty, arcs and routed use, under which nothing failed any more, and two block tests still expected the block without the flip-flop.
+     - high
+     - The rows went, and the block tests take every cell's views and the ring once the stages after it hold bits of the loop (f069aa5).
+     - ``signoff run`` with no row to remove; tests/test_block.py
+   * - 43
+     - At the 5 ps step cap of every deck, the published hold of D rising at 0.3294 ns and CK at 0.0186 ns, and the high pulse at 0.3294 ns, failed a simulation at a 1 ps and a 2 ps cap, by 0.02 and 0.21 ps of clock-to-Q over the 10 % limit.
+     - medium
+     - A table holds the boundary plus 1 ps. A run of four points at a 0.7 ps cap moved three boundaries later by up to 1 ps, and a 2 ps cap stopped ngspice with a timestep too small at a corner of the clock's ramp, so the searches keep the 5 ps cap.
+     - tests/test_char_second.py (the hold and the high pulse at the published value and 2 ps short of it, at a 1 ps and a 2 ps cap)
+   * - 44
+     - On a plateau of the push-out (0.392, rising by 8.7e-6 a ps, with a slow clock) the growing bracket moved 1 ps a run, and a longer plateau ran the search to its cap, which stops the whole characterisation.
+     - medium
+     - The bracket grows by at least its doubling width, and a guess that has moved the same end twice is halved.
+     - tests/test_clocked.py (the plateau closes within 20 runs; a push-out far from exponential closes within 10)
+   * - 45
+     - The run count met the plan's 350 only with seeds from the committed Liberty, which every CI build has, so a characterisation from scratch was never counted. The clock-to-Q table counted 49 runs for 98 captures, the projection was printed but never enforced, and the pulse seeds grown by the clock's ramps overshot by a factor of 2.
+     - medium
+     - ``make update`` characterises without seeds, so the budget after it gives the count from scratch. Clock-to-Q counts two runs a point, ``yardcells budget`` fails when the projection passes its line, and the pulse seeds come from their neighbours.
+     - tests/test_budget.py (a projection just past its line); pending: plan:budget:flop-unseeded
+   * - 46
+     - The D capacitance is taken at the fastest slew, so it understates the load of a slow edge (an sg13g2_inv_1 with a 1.263 ns input edge drives D in 399.3 ps, and 15.93 fF in 317.3 ps), and the library has two definitions, since ya_cinv2_x1 keeps the middle slew.
+     - medium
+     - Not changed. The middle slew gives 28.47 fF, which ``signoff run`` refuses against the 17.14 fF that it measures at 50 ps. doc/characterisation.rst states the understatement, which goes with the fight between D and the master.
+     - arcs of ``signoff run`` (capacitance of D); pending: plan:char:d-pin-fight
+   * - 47
+     - The Verilog's ``$setuphold`` took the constraint axis point nearest the delay slew (0.0186 ns), where the delays are at 0.0966 ns: 0.328 and 0.050 ns where the tables give 0.366 and 0.111 ns there.
+     - low
+     - Each check interpolates its tables at the delay slew on every axis and takes the larger of rise and fall.
+     - tests/test_liberty.py (interpolation, the larger setup and hold in either order)
+   * - 48
+     - The committed Liberty depended on the one before it: a characterisation from scratch differed from it by up to 0.5 ps at six points.
+     - low
+     - ``make update`` characterises without seeds, and a seeded build finds its values again exactly.
+     - rebuilt of ``signoff run``
+   * - 49
+     - Leakage rests on ``.nodeset`` alone. Without it ngspice put one state's slave on its metastable point (24.5 uW), and the only guard was Q within 10 % of its rail, which a point 11 mV further would pass.
+     - low
+     - Every net that the transient left within 10 % of a rail must still be there at the operating point.
+     - tests/test_clocked.py (a net on either side of 10 %)
+   * - 50
+     - README still named the Liberty as combinational only, the budget paragraph gave the plan's flip-flop figures, and the manual claimed that 32 runs reach any boundary 4 ns away.
+     - low
+     - Rewritten.
+     - this manual and README
