@@ -40,15 +40,15 @@ The figures below are the flow's own, from its metrics. ``yardcells block`` coun
 =====================  ==========================================================
 figure                 value
 =====================  ==========================================================
-cells                  52 (18 sg13g2_dfrbpq_1, 18 sg13g2_tiehi, 2 ya_cinv2_x1, 14 other kit cells), 326 fill
+cells                  54 (18 sg13g2_dfrbpq_1, 18 sg13g2_tiehi, 2 ya_cinv2_x1, 1 ya_acff_x1, 15 other kit cells), 297 fill
 core area              2286.1 um2
-utilisation            50.0 %
-wire length            724 um
-worst rail drop        3.78 mV on VDD, 2.31 mV on VSS (the flow's estimate at 0.51 mW)
-flow run time          61.4 s wall on 2 cores, pinned to two CPUs with taskset
+utilisation            54.3 %
+wire length            742 um
+worst rail drop        3.32 mV on VDD, 2.04 mV on VSS (the flow's estimate)
+flow run time          57.6 s wall on 2 cores, pinned to two CPUs with taskset
 largest process        579 MB resident
 =====================  ==========================================================
 
-All figures come from ``taskset -c 0,1 env PYTHONPATH=src .venv/bin/python -m yardcells block --jobs 2`` at commit 84c9b42, the block step of ``make bench``. The run time is inside the 8 minutes that the plan gives the routed block on 2 cores. In ``signoff run signoff/yardcells.toml`` after it, routed passed three of its four items (ya_cinv2_x1 as now drawn, KLayout DRC with no violation, and LVS), and the fourth, the use of ya_acff_x1, stands open in signoff/pending.
+All figures come from ``taskset -c 0,1 env PYTHONPATH=src .venv/bin/python -m yardcells block --jobs 2`` at commit 674cc23, the block step of ``make bench``. The run time is inside the 8 minutes that the plan gives the routed block on 2 cores. In ``signoff run signoff/yardcells.toml`` on the same block (commit f069aa5), routed passed all four of its items: both yardcells cells used as now drawn, KLayout DRC with no violation, and LVS.
 
-The rail drop has no second calculation yet. A hand estimate with the whole current spread evenly over the six VDD rails (0.135 ohm per square of Metal1 over about 64 um of 0.44 um rail, and a 12-cut stack of 20 ohm vias at each end) gives about 0.4 mV, nine times below the flow's figure. The difference is not explained, and the item is open in signoff/pending.
+The rail drop has no second calculation yet. At 84c9b42 a hand estimate with the whole current of that run (0.51 mW) spread evenly over the six VDD rails (0.135 ohm per square of Metal1 over about 64 um of 0.44 um rail, and a 12-cut stack of 20 ohm vias at each end) gave about 0.4 mV, nine times below the flow's 3.78 mV of the same run. The difference is not explained, and the item is open in signoff/pending.

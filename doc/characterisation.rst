@@ -126,18 +126,22 @@ The fall entry of the energy table at that point lies 9 % from the rise entry, s
 Budget
 ------
 
-The characterisation line of the budget is 20 minutes on 2 cores for 11 cells at 2 corners. The plan takes 350 runs a corner for a flip-flop at 1.2 CPU-s a run, and 7 minutes for the 9 gates at 0.15 CPU-s a run. This gives each gate 311 runs a corner, and ``yardcells budget``, run by ``make check``, fails when a cell at a corner counts more. The counts do not depend on the machine.
+The characterisation line of the budget is 20 minutes on 2 cores for 11 cells at 2 corners. The plan takes 350 runs a corner for a flip-flop at 1.2 CPU-s a run, and 7 minutes for the 9 gates at 0.15 CPU-s a run. This gives each gate 311 runs a corner. ``yardcells budget``, run by ``make check``, fails when a cell at a corner counts more runs than its kind is allowed, or when the projection for the whole library passes the line. A transient that holds two captures (the clock-to-Q table of a flip-flop) counts as two runs, and a search counts every transient that it makes. The counts do not depend on the machine.
 
-``YARDCELLS_JOBS=2 make bench`` at 462cae7 counted these runs and CPU seconds for ya_cinv2_x1.
+``YARDCELLS_JOBS=2 make bench`` at 674cc23 counted these runs and CPU seconds.
 
-======  =====  =======  ======  =========
-corner  runs   allowed  CPU-s   CPU-s/run
-======  =====  =======  ======  =========
-tt      240    311      37.4    0.156
-ss      240    311      41.9    0.175
-======  =====  =======  ======  =========
+===========  ======  =====  =======  ======  =========
+cell         corner  runs   allowed  CPU-s   CPU-s/run
+===========  ======  =====  =======  ======  =========
+ya_cinv2_x1  tt      240    311      23.1    0.096
+ya_cinv2_x1  ss      240    311      25.8    0.107
+ya_acff_x1   tt      272    350      124.4   0.457
+ya_acff_x1   ss      271    350      143.5   0.529
+===========  ======  =====  =======  ======  =========
 
-Each corner has four 7 x 7 tables of 49 runs, four disable tables of 7, 8 input edges, 4 edges of the floating output and 4 leakage states. The projection for the whole library takes every other gate at its full 311 runs and the measured 0.165 CPU-s a run, and the flip-flops at the plan's figures. It comes to 21.5 minutes on 2 cores, over the 20 of the budget, and stands in signoff/pending. The plan's flip-flop figures alone give 14 minutes, where the plan states about 9.
+ya_cinv2_x1 has at each corner four 7 x 7 tables of 49 runs, four disable tables of 7, 8 input edges, 4 edges of the floating output and 4 leakage states. ya_acff_x1 has 98 runs of clock to Q, 48 input edges, 9 runs for leakage, 2 of the slow clock, and 21 runs in each setup and hold table and 15 or 16 in each pulse table, where two runs a point find the committed value again and the rest measure the relaxed references. The projection takes every gate not yet built at its full 311 runs and the measured 0.102 CPU-s a run, and ya_bcdmr_acff_x1 at 350 runs and the 0.493 CPU-s a run measured on ya_acff_x1. It comes to 9.7 minutes on 2 cores, inside the line of 20.
+
+``make update`` characterises without seeds from the committed Liberty. After it, ``yardcells budget`` counted 587 runs at tt and 586 at ss for ya_acff_x1 at cbb2b38, over the 350 of the plan, and that count stands in signoff/pending. The searches then take 47 to 96 runs a table, because near many boundaries in the slow columns the capture fails with no push-out before it and neighbouring points lie up to 2 ns apart.
 
 Flip-flops
 ----------
