@@ -251,7 +251,9 @@ def _start(before, after):
     return 0
 
 
-class Cell:
+class Extracted:
+    """A cell as `signoff extract` wrote it, beside its schematic's model."""
+
     def __init__(self, name, root, found, found_kit, model=None):
         self.name = name
         self.root = Path(root).resolve()
@@ -264,6 +266,13 @@ class Cell:
         self.ports = _ports(self.extracted, name)
         if sorted(self.ports) != sorted(self.model.port_names):
             raise CharError(f"{self.extracted}: ports {self.ports} differ from the schematic's")
+        self.loads = loads_for(name, found)
+        _, self.drive = netlist.split_name(name)
+
+
+class Cell(Extracted):
+    def __init__(self, name, root, found, found_kit, model=None):
+        super().__init__(name, root, found, found_kit, model)
         self.inputs = [p.name for p in self.model.ports if p.use == "signal" and p.direction == "input"]
         self.outputs = [p.name for p in self.model.ports if p.use == "signal" and p.direction == "output"]
         if any(p.use == "signal" and p.direction == "inout" for p in self.model.ports):
@@ -274,8 +283,6 @@ class Cell:
         self.evaluate = {pin: logic.Output(self.model.function[pin], self.model.three_state.get(pin))
                          for pin in self.outputs}
         self.arcs = logic.arcs(self.inputs, self.evaluate)
-        self.loads = loads_for(name, found)
-        _, self.drive = netlist.split_name(name)
 
     def deck(self, title, corner, precharge=()):
         deck = Deck(f"{self.name} {corner.name}: {title}", self.name, self.ports, corner, self.kit,

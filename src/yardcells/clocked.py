@@ -3,9 +3,8 @@
 import math
 import re
 from dataclasses import dataclass
-from pathlib import Path
 
-from . import char, liberty, logic, netlist
+from . import char, liberty, logic
 
 # every run starts from zero node voltages (uic), because the operating point of a latch is bistable; a
 # clock pulse at the fastest slew then loads the old state, and data moves well before the measured edge
@@ -196,21 +195,11 @@ def join(first, second, fall):
             shift)
 
 
-class Flop:
+class Flop(char.Extracted):
     """A flip-flop that loads one data pin on the rising edge of one clock pin and has one output."""
 
     def __init__(self, name, root, found, found_kit, model=None):
-        self.name = name
-        self.root = Path(root).resolve()
-        self.setup = found
-        self.kit = found_kit
-        self.model = model or netlist.load(name, self.root)
-        self.extracted = self.root / "build" / "extracted" / f"{name}.spice"
-        if not self.extracted.is_file():
-            raise char.CharError(f"{self.extracted}: not extracted; run signoff extract first")
-        self.ports = char._ports(self.extracted, name)
-        if sorted(self.ports) != sorted(self.model.port_names):
-            raise char.CharError(f"{self.extracted}: ports {self.ports} differ from the schematic's")
+        super().__init__(name, root, found, found_kit, model)
         if len(self.model.flip_flop) != 1:
             raise char.CharError(f"{name}: only a flip-flop with one state is characterised")
         (self.state, entry), = self.model.flip_flop.items()
@@ -229,8 +218,6 @@ class Flop:
                                  f"nor its complement")
         self.inverted = function.startswith("!")
         self.inputs = [self.clock, self.data]
-        self.loads = char.loads_for(name, found)
-        _, self.drive = netlist.split_name(name)
         self.constraint_slews = tuple(found.slews[i] for i in CONSTRAINT_POINTS)
         self.fast = self.full(found.slews[0])
 

@@ -197,24 +197,26 @@ class Writer:
         return "\n".join(self.lines) + "\n"
 
 
+def _by_out(records, problem):
+    """RECORDS by their output edge; two on one edge are PROBLEM."""
+    found = {}
+    for record in records:
+        if record["out_edge"] in found:
+            raise LibertyError(problem)
+        found[record["out_edge"]] = record
+    return found
+
+
 def _senses(records, where):
     """Timing groups of one related pin: (timing_type, sense, {out_edge: record})."""
     groups = []
     clocked = [r for r in records if r["kind"] == "rising_edge"]
     if clocked:
-        by_out = {}
-        for record in clocked:
-            if record["out_edge"] in by_out:
-                raise LibertyError(f"{where}: two clock arcs for one output edge")
-            by_out[record["out_edge"]] = record
-        groups.append(("rising_edge", "non_unate", by_out))
+        groups.append(("rising_edge", "non_unate",
+                       _by_out(clocked, f"{where}: two clock arcs for one output edge")))
     combinational = [r for r in records if r["kind"] == "combinational"]
     if combinational:
-        by_out = {}
-        for record in combinational:
-            if record["out_edge"] in by_out:
-                raise LibertyError(f"{where}: non-unate arcs are not written yet")
-            by_out[record["out_edge"]] = record
+        by_out = _by_out(combinational, f"{where}: non-unate arcs are not written yet")
         same = all(r["edge"] == r["out_edge"] for r in combinational)
         opposite = all(r["edge"] != r["out_edge"] for r in combinational)
         if not (same or opposite):
@@ -223,14 +225,9 @@ def _senses(records, where):
     for kind, timing_type in (("enable", "three_state_enable"), ("disable", "three_state_disable")):
         for edge, sense in (("rise", "positive_unate"), ("fall", "negative_unate")):
             chosen = [r for r in records if r["kind"] == kind and r["edge"] == edge]
-            if not chosen:
-                continue
-            by_out = {}
-            for record in chosen:
-                if record["out_edge"] in by_out:
-                    raise LibertyError(f"{where}: two {kind} arcs for one edge and output edge")
-                by_out[record["out_edge"]] = record
-            groups.append((timing_type, sense, by_out))
+            if chosen:
+                groups.append((timing_type, sense,
+                               _by_out(chosen, f"{where}: two {kind} arcs for one edge and output edge")))
     return groups
 
 
