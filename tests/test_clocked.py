@@ -282,14 +282,17 @@ class Judge:
         return Outcome(True, 0.0) if value >= self.boundaries[new][slew] * PS else Outcome(False)
 
 
-@pytest.mark.parametrize("worse", [0, 1])
-def test_a_pulse_takes_the_wider_of_the_two_values_in_either_order(flop, typical, monkeypatch, worse):
-    slews = flop.constraint_slews
-    boundaries = {worse: dict(zip(slews, (320, 460, 1220))), 1 - worse: dict(zip(slews, (210, 370, 1010)))}
-    judge = Judge(flop, boundaries)
+def judged(flop, monkeypatch, boundaries):
+    """FLOP with the simulator replaced by BOUNDARIES (ps), by stored value along the constraint axis."""
+    judge = Judge(flop, {new: dict(zip(flop.constraint_slews, values)) for new, values in boundaries.items()})
     monkeypatch.setattr(flop, "capture", judge.capture)
     monkeypatch.setattr(flop, "outcome", judge.outcome)
     monkeypatch.setattr(flop, "relaxed", lambda session, corner, new, slew: 100 * PS)
+
+
+@pytest.mark.parametrize("worse", [0, 1])
+def test_a_pulse_takes_the_wider_of_the_two_values_in_either_order(flop, typical, monkeypatch, worse):
+    judged(flop, monkeypatch, {worse: (320, 460, 1220), 1 - worse: (210, 370, 1010)})
     rows = flop.search(None, typical, "pulse_high", (0, 1), "pulse_high")
     # the table holds the boundary plus one resolution step
     for (value, _), expected in zip(rows, (320, 460, 1220)):
@@ -299,12 +302,7 @@ def test_a_pulse_takes_the_wider_of_the_two_values_in_either_order(flop, typical
 @pytest.mark.parametrize("worse", [0, 1])
 def test_a_committed_pulse_is_found_again_in_three_runs_a_point(flop, typical, monkeypatch, worse):
     # the value that sets the last point is not the one that set the point before
-    slews = flop.constraint_slews
-    boundaries = {worse: dict(zip(slews, (320, 460, 1200))), 1 - worse: dict(zip(slews, (210, 370, 1300)))}
-    judge = Judge(flop, boundaries)
-    monkeypatch.setattr(flop, "capture", judge.capture)
-    monkeypatch.setattr(flop, "outcome", judge.outcome)
-    monkeypatch.setattr(flop, "relaxed", lambda session, corner, new, slew: 100 * PS)
+    judged(flop, monkeypatch, {worse: (320, 460, 1200), 1 - worse: (210, 370, 1300)})
     first = flop.search(None, typical, "pulse_low", (0, 1), "pulse_low")
     again = flop.search(None, typical, "pulse_low", (0, 1), "pulse_low", [row[0] for row in first])
     assert [row[0] for row in again] == [row[0] for row in first]

@@ -413,8 +413,7 @@ class Flop(char.Extracted):
     def search_job(self, corner, kind, values, table_name, committed=None):
         deck = self.deck(table_name, corner, self.loads[0])
         count = len(self.constraint_slews) if kind.startswith("pulse") else len(self.constraint_slews) ** 2
-        return char.Job(table_name, self.name, corner, "search", deck.netlist(), count,
-                        {"kind": kind, "values": values, "seeded": committed is not None},
+        return char.Job(table_name, self.name, corner, "search", deck.netlist(), count, {},
                         steer=lambda session: self.search(session, corner, kind, values, table_name, committed))
 
     def slow_clock_job(self, corner, table_name):
