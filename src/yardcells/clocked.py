@@ -670,8 +670,7 @@ def committed(flop, corner):
                                     (flop.data, "hold_rising", ("hold_rise", "hold_fall")),
                                     (flop.clock, "min_pulse_width", ("pulse_high", "pulse_low"))):
         pins = cells[0].find("pin", pin)
-        groups = [group for entry in pins for group in entry.find("timing")
-                  if group.attributes.get("timing_type") == timing_type]
+        groups = [group for entry in pins for group in entry.timings(timing_type)]
         if len(groups) != 1:
             continue
         for name, kind in zip(names, ("rise_constraint", "fall_constraint")):

@@ -30,8 +30,7 @@ def _table(group, kind, point, where):
 
 
 def _timing(cell, pin, timing_type, where):
-    groups = [group for group in cell.one("pin", pin).find("timing")
-              if group.attributes.get("timing_type") == timing_type]
+    groups = cell.one("pin", pin).timings(timing_type)
     if len(groups) != 1:
         raise CompareError(f"{where}: {len(groups)} {timing_type} groups on {pin}")
     return groups[0]
@@ -46,8 +45,8 @@ def figures(cell, where):
     clock = state[0].attribute("clocked_on").strip()
     data = state[0].attribute("next_state").strip()
     outputs = [pin for pin in cell.find("pin") if pin.attributes.get("direction") == "output"]
-    edge = [group for pin in outputs for group in pin.find("timing")
-            if group.attributes.get("timing_type") == "rising_edge" and group.attributes.get("related_pin") == clock]
+    edge = [group for pin in outputs for group in pin.timings("rising_edge")
+            if group.attributes.get("related_pin") == clock]
     if len(edge) != 1:
         raise CompareError(f"{where}: {len(edge)} clock-to-output arcs from {clock}")
     found = {"area": float(cell.attribute("area"))}

@@ -28,6 +28,10 @@ class Group:
                                f"{name or ''}, found {len(found)}")
         return found[0]
 
+    def timings(self, timing_type):
+        """The timing groups of this pin whose timing_type is TIMING_TYPE."""
+        return [g for g in self.find("timing") if g.attributes.get("timing_type") == timing_type]
+
     def attribute(self, key):
         if key not in self.attributes:
             raise LibertyError(f"{self.kind} ({self.name}): no attribute {key}")

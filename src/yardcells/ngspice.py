@@ -135,15 +135,14 @@ class Session:
                 break
             lines.append(line.rstrip("\n"))
         self._check(lines)
-        return [line.split()[1:] for line in lines if line.split()[:1] == [TAG]]
+        return tagged(lines)
 
     def _check(self, lines):
         self._err.flush()
         self._err.seek(0)
-        problems = [line for line in self._err.read().splitlines() if line.strip()]
-        problems += [line for line in lines if PROBLEM.search(line)]
-        if problems:
-            self._fail(problems[0].strip())
+        problem = first_problem(lines, self._err.read())
+        if problem:
+            self._fail(problem)
 
     def _fail(self, message):
         self.close(quietly=True)
@@ -179,14 +178,25 @@ def parse(stdout, stderr, returncode, where="ngspice"):
     """Tagged lines as lists of fields; anything doubtful is an error."""
     if returncode != 0:
         raise SimulationError(f"{where}: ngspice exited with status {returncode}")
-    problems = [line for line in stderr.splitlines() if line.strip()]
-    problems += [line for line in stdout.splitlines() if PROBLEM.search(line)]
-    if problems:
-        raise SimulationError(f"{where}: {problems[0].strip()}")
-    tagged = [line.split()[1:] for line in stdout.splitlines() if line.split()[:1] == [TAG]]
-    if not tagged or tagged[-1] != ["done"]:
+    problem = first_problem(stdout.splitlines(), stderr)
+    if problem:
+        raise SimulationError(f"{where}: {problem}")
+    fields = tagged(stdout.splitlines())
+    if not fields or fields[-1] != ["done"]:
         raise SimulationError(f"{where}: output ends before the deck's last line")
-    return tagged[:-1]
+    return fields[:-1]
+
+
+def first_problem(lines, stderr):
+    """The first doubtful line: any line on standard error, then an output line that names a problem."""
+    problems = [line for line in stderr.splitlines() if line.strip()]
+    problems += [line for line in lines if PROBLEM.search(line)]
+    return problems[0].strip() if problems else None
+
+
+def tagged(lines):
+    """The fields after the tag of each tagged line."""
+    return [line.split()[1:] for line in lines if line.split()[:1] == [TAG]]
 
 
 def number(text, where):

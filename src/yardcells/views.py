@@ -205,26 +205,23 @@ def timing_checks(cell_model, library_path):
     for entry in cell_model.flip_flop.values():
         clock, data = entry["clocked_on"], entry["next_state"]
         where = f"{library_path}: {cell_model.name}"
-        delay = [group for pin in cell.find("pin") for group in pin.find("timing")
-                 if group.attributes.get("timing_type") == "rising_edge"]
+        delay = [group for pin in cell.find("pin") for group in pin.timings("rising_edge")]
         if not delay or not delay[0].find("cell_rise"):
             raise ValueError(f"{where}: no clock-to-output table")
         slews, _, _ = liberty.table(delay[0].find("cell_rise")[0], where)
         target = slews[SPECIFY_POINT[0]]
         found = {}
         for pin, kinds in ((data, ("setup_rising", "hold_rising")), (clock, ("min_pulse_width",))):
-            for group in cell.one("pin", pin).find("timing"):
-                kind = group.attributes.get("timing_type")
-                if kind not in kinds:
-                    continue
-                values = {}
-                for edge in ("rise", "fall"):
-                    tables = group.find(f"{edge}_constraint")
-                    if len(tables) != 1:
-                        raise ValueError(f"{where}: {kind} has no {edge}_constraint")
-                    first, second, rows = liberty.table(tables[0], f"{where} {kind}")
-                    values[edge] = interpolate(first, second, rows, target, f"{where} {kind}")
-                found[kind] = values
+            for kind in kinds:
+                for group in cell.one("pin", pin).timings(kind):
+                    values = {}
+                    for edge in ("rise", "fall"):
+                        tables = group.find(f"{edge}_constraint")
+                        if len(tables) != 1:
+                            raise ValueError(f"{where}: {kind} has no {edge}_constraint")
+                        first, second, rows = liberty.table(tables[0], f"{where} {kind}")
+                        values[edge] = interpolate(first, second, rows, target, f"{where} {kind}")
+                    found[kind] = values
         missing = [kind for kind in ("setup_rising", "hold_rising", "min_pulse_width") if kind not in found]
         if missing:
             raise ValueError(f"{where}: no {', '.join(missing)} tables")
