@@ -29,6 +29,8 @@ CONSTRAINT_POINTS = (0, 3, 6)
 LEAKAGE_SETTLE = 1e-9
 HOLD_SHARE = 0.10
 SLOW_CLOCK_SETTLE = 2e-9
+# (clock, data, stored) of each leakage state, in the order of the Liberty's leakage groups
+STATES = tuple((clock, data, stored) for clock in (0, 1) for data in (0, 1) for stored in (0, 1))
 
 
 class SearchError(char.CharError):
@@ -317,11 +319,8 @@ class Flop(char.Extracted):
             return None
         out_edge = self.out_edge(stimulus.new)
         start = stimulus.start() - 1e-12
-        fields = session.ask(
-            f"meas tran cq trig v({char._net(self.clock)}) val={self.setup.delay_in['rise'] * corner.vdd:.6g} "
-            f"td={start:.6g} rise=1 targ v({output}) val={self.setup.delay_out[out_edge] * corner.vdd:.6g} "
-            f"td={start:.6g} {out_edge}=last",
-            'echo "yc cq $&cq"')
+        fields = session.ask(self._clock_to_q_measure("cq", start, out_edge, corner, "last"),
+                             'echo "yc cq $&cq"')
         delay, = _numbers(fields, "cq", 1, session)
         return delay
 
@@ -475,6 +474,14 @@ class Flop(char.Extracted):
         return char.Job(table_name, self.name, corner, "clock", deck.text(), len(points),
                         {"points": points, "windows": windows}, captures=2)
 
+    def _clock_to_q_measure(self, name, start, out_edge, corner, which):
+        """A measure NAME from the clock's rising delay threshold after START to Q's WHICH crossing
+        (1 or last) of its threshold on OUT_EDGE."""
+        return (f"meas tran {name} trig v({char._net(self.clock)}) "
+                f"val={self.setup.delay_in['rise'] * corner.vdd:.6g} td={start:.6g} rise=1 "
+                f"targ v({char._net(self.output)}) val={self.setup.delay_out[out_edge] * corner.vdd:.6g} "
+                f"td={start:.6g} {out_edge}={which}")
+
     def _arc_measures(self, part, stimulus, offset, corner):
         output = char._net(self.output)
         out_edge = self.out_edge(stimulus.new)
@@ -484,9 +491,7 @@ class Flop(char.Extracted):
         upper = self.setup.slew_upper[out_edge] * corner.vdd
         first, second = (lower, upper) if out_edge == "rise" else (upper, lower)
         return [
-            f"meas tran {part}delay trig v({char._net(self.clock)}) val={self.setup.delay_in['rise'] * corner.vdd:.6g} "
-            f"td={start:.6g} rise=1 targ v({output}) val={self.setup.delay_out[out_edge] * corner.vdd:.6g} "
-            f"td={start:.6g} {out_edge}=1",
+            self._clock_to_q_measure(f"{part}delay", start, out_edge, corner, "1"),
             f"meas tran {part}first when v({output})={first:.6g} td={start:.6g} {out_edge}=1",
             f"meas tran {part}second when v({output})={second:.6g} td={start:.6g} {out_edge}=1",
             f"meas tran {part}charge integ i(vvdd) from={start:.6g} to={stop:.6g}",
@@ -554,9 +559,8 @@ class Flop(char.Extracted):
         A transient reaches each state, and its last node voltages set the operating point of one copy of
         the cell per state, since the operating point of a latch alone is bistable."""
         nets = [char._net(net) for net in self.internal_nets()] + [char._net(self.output)]
-        states = [(clock, data, stored) for clock in (0, 1) for data in (0, 1) for stored in (0, 1)]
         reached = []
-        for clock, data, stored in states:
+        for clock, data, stored in STATES:
             stimulus = self.state_stimulus(clock, data, stored, corner, LEAKAGE_SETTLE)
             probes = [f"v(xdut.{net})" if net != char._net(self.output) else f"v({net})" for net in nets]
             fields = session.ask(
@@ -569,7 +573,7 @@ class Flop(char.Extracted):
         lines = [f"* {self.name} {corner.name}: leakage operating points",
                  f".lib '{self.kit.mos_library()}' {corner.section}", f".include '{self.extracted}'",
                  f".temp {corner.temp:g}", f".options {char.OPTIONS}"]
-        for copy, ((clock, data, stored), levels) in enumerate(zip(states, reached)):
+        for copy, ((clock, data, stored), levels) in enumerate(zip(STATES, reached)):
             ports = {port: f"{char._net(port)}{copy}" for port in self.ports}
             lines += [f"xdut{copy} {' '.join(ports[port] for port in self.ports)} {self.name}",
                       f"vvdd{copy} {ports[power]} 0 {corner.vdd:g}", f"vvss{copy} {ports[ground]} 0 0",
@@ -580,7 +584,7 @@ class Flop(char.Extracted):
             lines.append(".nodeset " + " ".join(sets))
         (session.folder / "operating.sp").write_text("\n".join(lines + [".end", ""]))
         commands = ["source operating.sp", "op"]
-        for copy in range(len(states)):
+        for copy in range(len(STATES)):
             supply = f"v({char._net(power)}{copy})*i(vvdd{copy})"
             inputs = [f"v({char._net(pin)}{copy})*i(v{char._net(pin)}{copy})" for pin in self.inputs]
             probes = [f"v(xdut{copy}.{net})" for net in nets[:-1]] + [f"v({char._net(self.output)}{copy})"]
@@ -593,17 +597,17 @@ class Flop(char.Extracted):
             if fields[:1] != ["state"] or len(fields) != 4 + len(nets):
                 raise char.CharError(f"{session.folder}: unexpected line '{' '.join(fields)}'")
             rows[int(fields[1])] = [char.ngspice.number(value, str(session.folder)) for value in fields[2:]]
-        if sorted(rows) != list(range(len(states))):
-            raise char.CharError(f"{session.folder}: {len(rows)} of {len(states)} operating points printed")
+        if sorted(rows) != list(range(len(STATES))):
+            raise char.CharError(f"{session.folder}: {len(rows)} of {len(STATES)} operating points printed")
 
         for copy, levels in enumerate(reached):
             kept(nets, levels, rows[copy][2:], corner.vdd, f"{session.folder}: state {copy}")
-        return [rows[copy][:2] + rows[copy][-1:] for copy in range(len(states))]
+        return [rows[copy][:2] + rows[copy][-1:] for copy in range(len(STATES))]
 
     def leakage_job(self, corner, table_name):
         deck = self.deck("states for leakage", corner, self.loads[0])
-        states = [(clock, data, stored) for clock in (0, 1) for data in (0, 1) for stored in (0, 1)]
-        return char.Job(table_name, self.name, corner, "leakage", deck.netlist(), len(states), {"states": states},
+        return char.Job(table_name, self.name, corner, "leakage", deck.netlist(), len(STATES),
+                        {"states": list(STATES)},
                         steer=lambda session: self.leakage(session, corner))
 
 
@@ -726,8 +730,8 @@ def assemble(flop, corner, jobs, results):
         if slew == slews[0]:
             capacitance[pin][edge].append(farads * 1e12)
         after = {pin: 1 if edge == "rise" else 0, other: value}
-        kept = after[flop.data] if pin == flop.clock and edge == "rise" else stored
-        if kept == stored:
+        held = after[flop.data] if pin == flop.clock and edge == "rise" else stored
+        if held == stored:
             spent = -vdd * charge - supply[(after[flop.clock], after[flop.data], stored)] * window
             energy.setdefault((pin, edge, condition), {})[slew] = spent * 1e12
     for pin in flop.inputs:
