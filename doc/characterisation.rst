@@ -109,7 +109,7 @@ Y capacitance, floating          tt                                      factor 
 
 The small-signal capacitance is averaged over the pin's bias from rail to rail. It leaves out the Miller charge that a switching output adds, so it can differ from charge over swing by more than a few per cent, and the tolerance is a factor of 1.35, well inside a factor of 2.
 
-For ya_acff_x1, ``signoff run`` also simulates the clock-to-Q tables, the pin capacitance, the energy of each pin and three leakage states, and runs each kind of constraint at one grid point, where the cell must work at the published value and be disturbed 30 % short of it. It passes liberty, logic and arcs for the flip-flop at both corners. The decks below, written apart from yardcells.clocked, set the state by a loading clock pulse and judge a constraint by the criterion of the characteriser: Q takes the right value within 10 % of the clock-to-Q of a copy with relaxed data. A constraint deck must pass at the published value and fail 2 ps short of it. The hold and pulse decks step at 1 and 2 ps, finer than the characteriser's 5 ps, and the setup deck at 5 ps with reltol 1e-5.
+For ya_acff_x1, ``signoff run`` also simulates the clock-to-Q tables, the pin capacitance, the energy of each pin and three leakage states, and runs each kind of constraint at one grid point, where the cell must work at the published value and be disturbed 30 % short of it. It passes liberty, logic and arcs for the flip-flop at both corners. The decks below, written apart from yardcells.char.clocked, set the state by a loading clock pulse and judge a constraint by the criterion of the characteriser: Q takes the right value within 10 % of the clock-to-Q of a copy with relaxed data. A constraint deck must pass at the published value and fail 2 ps short of it. The hold and pulse decks step at 1 and 2 ps, finer than the characteriser's 5 ps, and the setup deck at 5 ps with reltol 1e-5.
 
 ===============================  ======================================  ================  ===================
 figure                           point                                   tolerance         second simulation
@@ -146,7 +146,7 @@ ya_cinv2_x1 has at each corner four 7 x 7 tables of 49 runs, four disable tables
 Flip-flops
 ----------
 
-A cell that declares a flip-flop (ya_acff_x1) is characterised by yardcells.clocked from the same extracted netlist, corners, thresholds and simulator settings. Its state is set by its own operation: every run starts from zero node voltages (``uic``), because the operating point of a latch alone is bistable and ngspice can settle on its metastable point, and a clock pulse at the fastest slew then loads the old value. Data that is relaxed has settled 2 ns before the measured clock edge starts to move. The output carries the table load, and the constraint runs carry the smallest load (1 fF).
+A cell that declares a flip-flop (ya_acff_x1) is characterised by yardcells.char.clocked from the same extracted netlist, corners, thresholds and simulator settings. Its state is set by its own operation: every run starts from zero node voltages (``uic``), because the operating point of a latch alone is bistable and ngspice can settle on its metastable point, and a clock pulse at the fastest slew then loads the old value. Data that is relaxed has settled 2 ns before the measured clock edge starts to move. The output carries the table load, and the constraint runs carry the smallest load (1 fF).
 
 =============  ======================================================================  ==========================================
 table          runs                                                                    Liberty

@@ -1,10 +1,10 @@
-import os
 import shutil
 from pathlib import Path
 
 import pytest
 
-from yardcells import char, ngspice
+from yardcells import conditions, ngspice
+from yardcells.char import combinational, extracted, run
 
 ROOT = Path(__file__).parent.parent
 CASES = ROOT / "tests" / "cases" / "char"
@@ -12,7 +12,7 @@ CASES = ROOT / "tests" / "cases" / "char"
 
 @pytest.fixture(scope="module")
 def found():
-    return char.setup()
+    return extracted.setup()
 
 
 # thresholds and ramps
@@ -29,18 +29,18 @@ def test_thresholds_come_from_the_kit_header(found):
 
 def test_ramp_spans_the_full_swing(found):
     # 20 to 80 percent is six tenths of the swing
-    assert char.ramp(0.0186, "rise", found) == pytest.approx(0.031e-9)
-    assert char.ramp(2.5074, "fall", found) == pytest.approx(4.179e-9)
+    assert extracted.ramp(0.0186, "rise", found) == pytest.approx(0.031e-9)
+    assert extracted.ramp(2.5074, "fall", found) == pytest.approx(4.179e-9)
 
 
 @pytest.mark.parametrize("slew", [0.0185, 2.5075])
 def test_ramp_refuses_slews_just_past_the_axis(found, slew):
-    with pytest.raises(char.CharError, match="outside the table axis"):
-        char.ramp(slew, "rise", found)
+    with pytest.raises(extracted.CharError, match="outside the table axis"):
+        extracted.ramp(slew, "rise", found)
 
 
 def _fake_kit(tmp_path, header):
-    lib = tmp_path / char.KIT_LIBERTY
+    lib = tmp_path / extracted.KIT_LIBERTY
     lib.parent.mkdir(parents=True)
     lib.write_text(header)
     return tmp_path
@@ -52,7 +52,7 @@ def test_header_missing_a_threshold_fails(tmp_path, found):
     garbled = cut.replace("slew_upper_threshold_pct_rise : 80;", "") + "  cell (x) { }\n}\n"
     root = _fake_kit(tmp_path, garbled)
     with pytest.raises(Exception, match="slew_upper_threshold_pct_rise"):
-        char.setup(root)
+        extracted.setup(root)
 
 
 def test_header_with_unordered_thresholds_fails(tmp_path, found):
@@ -60,64 +60,41 @@ def test_header_with_unordered_thresholds_fails(tmp_path, found):
     cut = real[: real.index("  cell (")]
     garbled = cut.replace("slew_lower_threshold_pct_rise : 20;", "slew_lower_threshold_pct_rise : 85;")
     root = _fake_kit(tmp_path, garbled + "  cell (x) { }\n}\n")
-    with pytest.raises(char.CharError, match="not ordered"):
-        char.setup(root)
+    with pytest.raises(extracted.CharError, match="not ordered"):
+        extracted.setup(root)
 
 
 def test_load_axis_scales_with_drive(found):
-    assert char.loads_for("ya_cinv2_x1", found) == found.loads
-    scaled = char.loads_for("ya_nand4_x4", found)
+    assert extracted.loads_for("ya_cinv2_x1", found) == found.loads
+    scaled = extracted.loads_for("ya_nand4_x4", found)
     assert scaled[0] == found.loads[0] and scaled[-1] == pytest.approx(4 * found.loads[-1])
-
-
-# corners
-
-def test_corners_follow_the_limits_file():
-    found = char.corners(ROOT)
-    assert [(c.name, c.section, c.library) for c in found] == [
-        ("tt", "mos_tt", "yardcells_tt_1p20V_27C"),
-        ("ss", "mos_ss", "yardcells_ss_1p08V_125C"),
-    ]
-    assert char.Corner("ss_cold", "ss", 1.08, -40).library == "yardcells_ss_cold_1p08V_m40C"
-
-
-def test_corner_without_a_supply_fails(tmp_path):
-    (tmp_path / "signoff").mkdir()
-    (tmp_path / char.LIMITS).write_text('[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 27\n')
-    with pytest.raises(char.CharError, match="no 'vdd'"):
-        char.corners(tmp_path)
-
-
-def test_unknown_process_fails():
-    with pytest.raises(char.CharError, match="no model section"):
-        char.Corner("odd", "nokit", 1.2, 27).section
 
 
 # picks
 
 def test_slowest_side_state_in_both_orders():
-    assert char.slowest([("B=0", 1.0e-10), ("B=1", 2.0e-10)]) == "B=1"
-    assert char.slowest([("B=1", 2.0e-10), ("B=0", 1.0e-10)]) == "B=1"
-    with pytest.raises(char.CharError):
-        char.slowest([])
+    assert extracted.slowest([("B=0", 1.0e-10), ("B=1", 2.0e-10)]) == "B=1"
+    assert extracted.slowest([("B=1", 2.0e-10), ("B=0", 1.0e-10)]) == "B=1"
+    with pytest.raises(extracted.CharError):
+        extracted.slowest([])
 
 
 def test_largest_in_both_orders():
-    assert char.largest([37.2, 64.3]) == 64.3
-    assert char.largest([64.3, 37.2]) == 64.3
-    with pytest.raises(char.CharError):
-        char.largest([])
+    assert extracted.largest([37.2, 64.3]) == 64.3
+    assert extracted.largest([64.3, 37.2]) == 64.3
+    with pytest.raises(extracted.CharError):
+        extracted.largest([])
 
 
 # ngspice output
 
 def _job(points):
-    return char.Job("table", "cell", char.Corner("tt", "tt", 1.2, 27), "timing", "", points, {})
+    return extracted.Job("table", "cell", conditions.Corner("tt", "tt", 1.2, 27), "timing", "", points, {})
 
 
 def test_collect_reads_every_point():
-    run = ngspice.Run(Path("."), [["point", "1", "2e-10"], ["point", "0", "1e-10"]], 0.1)
-    assert char._collect(run, _job(2)) == [[1e-10], [2e-10]]
+    output = ngspice.Run(Path("."), [["point", "1", "2e-10"], ["point", "0", "1e-10"]], 0.1)
+    assert run._collect(output, _job(2)) == [[1e-10], [2e-10]]
 
 
 @pytest.mark.parametrize("lines, message", [
@@ -129,9 +106,9 @@ def test_collect_reads_every_point():
     ([["delay", "0", "1e-10"]], "unexpected output line"),
 ])
 def test_collect_refuses_missing_or_garbled_points(lines, message):
-    run = ngspice.Run(Path("."), lines, 0.1)
-    with pytest.raises((char.CharError, ngspice.SimulationError), match=message):
-        char._collect(run, _job(2))
+    output = ngspice.Run(Path("."), lines, 0.1)
+    with pytest.raises((extracted.CharError, ngspice.SimulationError), match=message):
+        run._collect(output, _job(2))
 
 
 GOOD = "Circuit: x\nyc point 0 1.5E-10\nyc done\n"
@@ -210,15 +187,15 @@ def test_unmet_measurement_fails(tmp_path):
 
 
 def test_results_do_not_depend_on_the_worker_count(tmp_path):
-    extracted = ROOT / "build" / "extracted" / "ya_cinv2_x1.spice"
-    assert extracted.is_file(), "run make first: the characteriser needs the extracted cell"
+    netlist_path = ROOT / "build" / "extracted" / "ya_cinv2_x1.spice"
+    assert netlist_path.is_file(), "run make first: the characteriser needs the extracted cell"
     found_kit = ngspice.kit()
-    cell = char.Cell("ya_cinv2_x1", ROOT, char.setup(), found_kit)
-    corner = char.corners(ROOT)[0]
+    cell = combinational.Cell("ya_cinv2_x1", ROOT, extracted.setup(), found_kit)
+    corner = conditions.corners(ROOT)[0]
     jobs = [cell.leakage_job(corner, "leakage"), cell.output_job(corner, "outputs"),
             cell.inputs_job(corner, "inputs")]
-    one = char.execute(jobs, tmp_path / "one", found_kit, 1)
-    three = char.execute(jobs, tmp_path / "three", found_kit, 3)
+    one = run.execute(jobs, tmp_path / "one", found_kit, 1)
+    three = run.execute(jobs, tmp_path / "three", found_kit, 3)
     assert {key: rows for key, (rows, _, _) in one.items()} == {key: rows for key, (rows, _, _) in three.items()}
 
 
@@ -257,25 +234,15 @@ def test_session_of_a_garbled_deck_fails(tmp_path):
             session.ask("op", 'echo "yc out $&v(out)"')
 
 
-def test_workers_come_from_the_environment(monkeypatch):
-    monkeypatch.setenv("YARDCELLS_JOBS", "3")
-    assert char.workers_default() == 3
-    monkeypatch.setenv("YARDCELLS_JOBS", "0")
-    with pytest.raises(char.CharError):
-        char.workers_default()
-    monkeypatch.delenv("YARDCELLS_JOBS")
-    assert char.workers_default() == (os.cpu_count() or 1)
-
-
 # energy still to come after the window
 
 def test_tail_of_an_exponential_approach():
     # 30 uA drawn, 0.1 V short of the rail, closing at 1e8 V/s: a 1 ns time constant
-    assert char.tail(-30e-6, 1.1, 1e8, 1.2) == pytest.approx(-30e-15)
-    assert char.tail(-30e-6, 1.1999995, 1e8, 1.2) == 0.0
+    assert extracted.tail(-30e-6, 1.1, 1e8, 1.2) == pytest.approx(-30e-15)
+    assert extracted.tail(-30e-6, 1.1999995, 1e8, 1.2) == 0.0
 
 
 @pytest.mark.parametrize("level, slope, target", [(1.1, -1e8, 1.2), (0.1, 1e8, 0.0), (1.1, 0.0, 1.2)])
 def test_tail_refuses_an_output_moving_away(level, slope, target):
-    with pytest.raises(char.CharError, match="not approaching"):
-        char.tail(-30e-6, level, slope, target)
+    with pytest.raises(extracted.CharError, match="not approaching"):
+        extracted.tail(-30e-6, level, slope, target)

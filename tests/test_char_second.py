@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from yardcells import char, liberty, ngspice
+from yardcells import conditions, liberty, ngspice
 
 ROOT = Path(__file__).parent.parent
 CASES = ROOT / "tests" / "cases" / "char"
@@ -13,7 +13,7 @@ FLIP_FLOP = "ya_acff_x1"
 
 
 def _corner(corner_name):
-    return next(c for c in char.corners(ROOT) if c.name == corner_name)
+    return next(c for c in conditions.corners(ROOT) if c.name == corner_name)
 
 
 def _library(corner_name, cell_name=CELL):

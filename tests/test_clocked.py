@@ -4,8 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from yardcells import char, clocked, liberty, ngspice, spice
-from yardcells.clocked import Outcome
+from yardcells import conditions, liberty, ngspice, spice
+from yardcells.char import clocked, extracted
+from yardcells.char.clocked import Outcome
 
 ROOT = Path(__file__).parent.parent
 PS = 1e-12
@@ -138,6 +139,19 @@ def test_a_guess_that_keeps_moving_one_end_is_halved():
     assert 50.21 * PS <= value <= 51.21 * PS and runs <= 10
 
 
+def test_the_second_move_of_one_end_halves_the_bracket():
+    # the guesses fall short twice (37.1 and 39.0 ps) in a bracket whose passing end is at 52 ps
+    calls = []
+
+    def trial(value):
+        calls.append(value / PS)
+        ps = value / PS
+        return Outcome(True, 0.1 + (50.21 - ps) * 0.002) if ps < 50.21 else Outcome(True, 0.1 - (ps - 50.21) * 0.05)
+
+    clocked.boundary(trial, 20 * PS)
+    assert calls[3:7] == pytest.approx([52.0, 37.1, 39.0, (39.0 + 52.0) / 2], abs=0.05)
+
+
 # waveforms
 
 def test_wave_flips_at_each_edge_with_its_ramp():
@@ -155,12 +169,12 @@ def test_overlapping_ramps_meet_where_their_lines_cross():
 
 
 def test_a_ramp_that_starts_before_the_last_one_fails():
-    with pytest.raises(char.CharError, match="overlaps"):
+    with pytest.raises(extracted.CharError, match="overlaps"):
         clocked.wave(0, [(1e-9, 0.4e-9), (0.9e-9, 0.4e-9)], 1.2)
 
 
 def test_a_wave_past_its_end_fails():
-    with pytest.raises(char.CharError, match="runs past"):
+    with pytest.raises(extracted.CharError, match="runs past"):
         clocked.wave(0, [(1.0, 0.1e-9)], 1.2)
 
 
@@ -169,12 +183,12 @@ def test_a_wave_past_its_end_fails():
 @pytest.fixture(scope="module")
 def flop():
     assert (ROOT / "build" / "extracted" / "ya_acff_x1.spice").is_file(), "run make first"
-    return clocked.Flop("ya_acff_x1", ROOT, char.setup(), ngspice.kit())
+    return clocked.Flop("ya_acff_x1", ROOT, extracted.setup(), ngspice.kit())
 
 
 @pytest.fixture(scope="module")
 def typical():
-    return next(corner for corner in char.corners(ROOT) if corner.name == "tt")
+    return next(corner for corner in conditions.corners(ROOT) if corner.name == "tt")
 
 
 def crossings(points, level):
@@ -221,22 +235,22 @@ def test_flip_flop_declarations_that_are_not_characterised(tmp_path, flop):
     root = tmp_path / "project"
     (root / "build" / "extracted").mkdir(parents=True)
     shutil.copyfile(flop.extracted, root / "build" / "extracted" / "ya_acff_x1.spice")
-    found, found_kit = char.setup(), ngspice.kit()
+    found, found_kit = extracted.setup(), ngspice.kit()
 
     def model():
         return spice.read(ROOT / "cells" / "ya_acff_x1.spice")
 
     two = model()
     two.flip_flop["IQ2"] = dict(two.flip_flop["IQ"])
-    with pytest.raises(char.CharError, match="one state"):
+    with pytest.raises(extracted.CharError, match="one state"):
         clocked.Flop("ya_acff_x1", root, found, found_kit, two)
     clocked_on_data = model()
     clocked_on_data.flip_flop["IQ"] = {"clocked_on": "D", "next_state": "D"}
-    with pytest.raises(char.CharError, match="clock and one data pin"):
+    with pytest.raises(extracted.CharError, match="clock and one data pin"):
         clocked.Flop("ya_acff_x1", root, found, found_kit, clocked_on_data)
     other = model()
     other.function["Q"] = "D"
-    with pytest.raises(char.CharError, match="neither IQ nor its complement"):
+    with pytest.raises(extracted.CharError, match="neither IQ nor its complement"):
         clocked.Flop("ya_acff_x1", root, found, found_kit, other)
     inverted = model()
     inverted.function["Q"] = "!IQ"
@@ -248,8 +262,8 @@ def test_a_net_the_extraction_lost_fails(tmp_path, flop):
     (root / "build" / "extracted").mkdir(parents=True)
     text = flop.extracted.read_text().replace(" xmb ", " xmb_renamed ")
     (root / "build" / "extracted" / "ya_acff_x1.spice").write_text(text)
-    lost = clocked.Flop("ya_acff_x1", root, char.setup(), ngspice.kit(), flop.model)
-    with pytest.raises(char.CharError, match="no net xmb of the schematic"):
+    lost = clocked.Flop("ya_acff_x1", root, extracted.setup(), ngspice.kit(), flop.model)
+    with pytest.raises(extracted.CharError, match="no net xmb of the schematic"):
         lost.internal_nets()
 
 
@@ -261,7 +275,7 @@ def test_an_operating_point_keeps_the_rails_of_the_transient(before, after, held
     if held:
         clocked.kept(["s"], [before], [after], 1.2, "state 0")
     else:
-        with pytest.raises(char.CharError, match="s is at"):
+        with pytest.raises(extracted.CharError, match="s is at"):
             clocked.kept(["s"], [before], [after], 1.2, "state 0")
 
 
@@ -323,7 +337,7 @@ def test_the_slow_clock_takes_the_larger_move_of_the_two_values(flop, typical, m
 
 def test_a_clock_that_never_holds_fails(flop, typical, monkeypatch):
     monkeypatch.setattr(flop, "slow_fall", lambda session, corner, slew, stored: 0.5)
-    with pytest.raises(char.CharError, match="even at the fastest slew"):
+    with pytest.raises(extracted.CharError, match="even at the fastest slew"):
         flop.slow_clock(None, typical)
 
 
@@ -334,7 +348,7 @@ def test_committed_seeds_follow_the_search_order(tmp_path, flop, typical):
     (root / "lib").mkdir(parents=True)
     (root / "build" / "extracted").mkdir(parents=True)
     shutil.copyfile(flop.extracted, root / "build" / "extracted" / "ya_acff_x1.spice")
-    found = clocked.Flop("ya_acff_x1", root, char.setup(), ngspice.kit(), flop.model)
+    found = clocked.Flop("ya_acff_x1", root, extracted.setup(), ngspice.kit(), flop.model)
     assert clocked.committed(found, typical) == {}
     axis = ", ".join(f"{slew:g}" for slew in flop.constraint_slews)
     rows = '"0.1, 0.2, 0.3", "0.4, 0.5, 0.6", "0.7, 0.8, 0.9"'

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -75,3 +76,11 @@ def test_the_committed_flip_flop_beside_the_kit():
 def test_a_cell_the_library_lacks_fails():
     with pytest.raises(compare.CompareError, match="no cell ya_nokit_x1"):
         compare.compare("ya_nokit_x1", ROOT)
+
+
+def test_every_column_is_as_wide_as_its_title():
+    lines = compare.compare("ya_acff_x1", ROOT).splitlines()
+    columns = lines[0].split("  ")
+    titles = re.split(r" {2,}", lines[1])
+    assert max(len(title) for title in titles) > 12
+    assert all(len(column) >= len(title) for column, title in zip(columns, titles))

@@ -4,6 +4,7 @@ import klayout.db as db
 import pytest
 
 from yardcells import layout, rules, spice, stick, template
+from yardcells.route import cell as router
 
 CASES = Path(__file__).parent / "cases" / "stick"
 
@@ -27,7 +28,7 @@ def draw(name, kit, fresh=False):
 def _draw(name, kit):
     table, rows = kit
     cell = spice.read(CASES / f"{name}.spice")
-    routed = layout.route_cell(stick.candidates(cell, rows.max_pmos, rows.max_nmos), table, rows)
+    routed = router.route_cell(stick.candidates(cell, rows.max_pmos, rows.max_nmos), table, rows)
     layout_db, drawing = layout.draw(routed.stick, routed.graph, routed.route, table, rows)
     return layout_db, drawing, routed
 
@@ -130,12 +131,12 @@ def test_candidate_over_the_track_count_is_dropped(kit, monkeypatch):
     cell = spice.read(CASES / "cinv2.spice")
     good = stick.candidates(cell, rows.max_pmos, rows.max_nmos)[0]
     crowded = dataclasses.replace(good)
-    counted = layout.crossing_density
-    monkeypatch.setattr(layout, "crossing_density", lambda s: 7 if s is crowded else counted(s))
-    routed = layout.route_cell([crowded, good], table, rows)
+    counted = router.crossing_density
+    monkeypatch.setattr(router, "crossing_density", lambda s: 7 if s is crowded else counted(s))
+    routed = router.route_cell([crowded, good], table, rows)
     assert routed.candidate == 1 and "channel density 7 over 6 tracks" in routed.rejected[0]
-    with pytest.raises(layout.RoutingError, match="no candidate routes.*channel density 7"):
-        layout.route_cell([crowded], table, rows)
+    with pytest.raises(router.RoutingError, match="no candidate routes.*channel density 7"):
+        router.route_cell([crowded], table, rows)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -147,4 +148,4 @@ def test_crossing_density_counts_only_nets_that_pass(reverse, kit):
                Column("gate", "b", None), Column("diff", "a", None)]
     columns = columns[::-1] if reverse else columns
     chosen = stick.Stick(cell=cell, columns=columns, breaks=0, lower_bound=0, width=2, density=0)
-    assert layout.crossing_density(chosen) == 2
+    assert router.crossing_density(chosen) == 2

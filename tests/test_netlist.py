@@ -223,6 +223,12 @@ def test_incomplete_source_fails(kit, tmp_path, cell_name, message):
         netlist.elaborate(cell_name, SOURCES, build=tmp_path)
 
 
+def test_failing_source_statement_is_named_by_its_line(kit, tmp_path):
+    # failure raised inside hdl21
+    with pytest.raises(netlist.NetlistError, match=r"ya_garbled\.py:11: \w+Error"):
+        netlist.elaborate("ya_garbled_x1", SOURCES, build=tmp_path)
+
+
 def test_bare_width_in_source_is_refused(kit, tmp_path):
     with pytest.raises(spice.SpiceError, match=r"ya_bare_x1.spice:\d+: size '0.74' is 740000000 nm"):
         netlist.load("ya_bare_x1", SOURCES, path="hdl21", build=tmp_path)

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from yardcells import layout, relax, rules, spice, stick, template
+from yardcells import relax, rules, spice, stick, template
+from yardcells.route import cell as router
 from yardcells.stick import Column
 
 CASES = Path(__file__).parent / "cases" / "stick"
@@ -127,7 +128,7 @@ def test_exact_sticks_that_route_skip_the_local_search(kit, monkeypatch):
         raise AssertionError("the local search ran")
 
     monkeypatch.setattr(relax, "candidates", refuse)
-    routed = layout.route_ranked(cell, table, rows)
+    routed = router.route_ranked(cell, table, rows)
     assert routed.source == "exact" and routed.candidate == 0 and not routed.rejected
 
 
@@ -136,15 +137,15 @@ def test_a_local_search_that_fails_keeps_the_exact_reasons(kit, monkeypatch):
     cell = spice.read(CASES / "cinv2.spice")
 
     def refuse(sticks, *args, **kwargs):
-        raise layout.RoutingError("cinv2: no candidate routes; candidate 1: blocked", ["candidate 1: blocked"], 7, 2)
+        raise router.RoutingError("cinv2: no candidate routes; candidate 1: blocked", ["candidate 1: blocked"], 7, 2)
 
     def broken(*args, **kwargs):
         raise stick.StickError("cinv2: width 1 is below the lower bound 2")
 
-    monkeypatch.setattr(layout, "route_cell", refuse)
+    monkeypatch.setattr(router, "route_cell", refuse)
     monkeypatch.setattr(relax, "candidates", broken)
-    with pytest.raises(layout.RoutingError) as caught:
-        layout.route_ranked(cell, table, rows)
+    with pytest.raises(router.RoutingError) as caught:
+        router.route_ranked(cell, table, rows)
     assert caught.value.rejected == ["exact candidate 1: blocked",
                                      "local search: cinv2: width 1 is below the lower bound 2"]
     assert caught.value.iterations == 7 and caught.value.trials == 2
@@ -167,20 +168,20 @@ def test_a_block_split_in_two_runs_fails_the_check(kit):
 def _fake_local(monkeypatch, outcomes):
     """route_ranked with every exact stick refused and the local search's sticks routed as given."""
     def refuse(sticks, *args, **kwargs):
-        raise layout.RoutingError("cell: no candidate routes; candidate 1: blocked", ["candidate 1: blocked"], 60, 0)
+        raise router.RoutingError("cell: no candidate routes; candidate 1: blocked", ["candidate 1: blocked"], 60, 0)
 
-    monkeypatch.setattr(layout, "route_cell", refuse)
+    monkeypatch.setattr(router, "route_cell", refuse)
     monkeypatch.setattr(relax, "candidates", lambda cell, exact: list(range(len(outcomes))))
-    monkeypatch.setattr(layout, "_route_each", lambda sticks, rules, template: outcomes)
+    monkeypatch.setattr(router, "_route_each", lambda sticks, rules, template: outcomes)
 
 
 @pytest.mark.parametrize("widths, kept", [((5760, 5280), 1), ((5280, 5760), 0), ((5280, 5280), 0)])
 def test_the_narrowest_drawing_of_the_local_search_is_kept(widths, kept, kit, monkeypatch):
     table, rows = kit
     cell = spice.read(CASES / "cinv2.spice")
-    outcomes = [layout.Routed(None, None, None, iterations=3, trials=1, width=width) for width in widths]
+    outcomes = [router.Routed(None, None, None, iterations=3, trials=1, width=width) for width in widths]
     _fake_local(monkeypatch, outcomes)
-    routed = layout.route_ranked(cell, table, rows)
+    routed = router.route_ranked(cell, table, rows)
     assert routed is outcomes[kept] and routed.candidate == kept and routed.source == "local search"
     assert routed.iterations == 60 + 6 and routed.trials == 2
     assert any("routed" in reason and "wider" in reason or "not narrower" in reason for reason in routed.rejected)
@@ -189,10 +190,10 @@ def test_the_narrowest_drawing_of_the_local_search_is_kept(widths, kept, kit, mo
 def test_a_local_search_with_no_routed_stick_fails(kit, monkeypatch):
     table, rows = kit
     cell = spice.read(CASES / "cinv2.spice")
-    outcomes = [layout.RoutingError("cinv2: no candidate routes; candidate 1: shared", ["candidate 1: shared"], 60)]
+    outcomes = [router.RoutingError("cinv2: no candidate routes; candidate 1: shared", ["candidate 1: shared"], 60)]
     _fake_local(monkeypatch, outcomes)
-    with pytest.raises(layout.RoutingError, match="local search candidate 1: shared") as caught:
-        layout.route_ranked(cell, table, rows)
+    with pytest.raises(router.RoutingError, match="local search candidate 1: shared") as caught:
+        router.route_ranked(cell, table, rows)
     assert caught.value.iterations == 120
 
 
@@ -204,6 +205,6 @@ def test_workers_do_not_change_the_routing(kit, monkeypatch):
     for jobs in ("1", "2"):
         monkeypatch.setenv("YARDCELLS_JOBS", jobs)
         found.append([(routed.width, routed.iterations, stick.describe(routed.stick))
-                      if isinstance(routed, layout.Routed) else str(routed)
-                      for routed in layout._route_each(spread, table, rows)])
+                      if isinstance(routed, router.Routed) else str(routed)
+                      for routed in router._route_each(spread, table, rows)])
     assert len(found[0]) == 2 and found[0] == found[1]

@@ -3,6 +3,7 @@ from pathlib import Path
 import pytest
 
 from yardcells import layout, rules, spice, stick, template
+from yardcells.route import cell as router
 from yardcells.route import graph as routing
 from yardcells.route import pins as pin_search
 from yardcells.route import search
@@ -57,7 +58,7 @@ def assert_no_shared_node(name, cell, routed):
 def test_case_routes_without_a_shared_node(name, kit):
     table, rows = kit
     cell = spice.read(CASES / f"{name}.spice")
-    routed = layout.route_cell(stick.candidates(cell, rows.max_pmos, rows.max_nmos), table, rows)
+    routed = router.route_cell(stick.candidates(cell, rows.max_pmos, rows.max_nmos), table, rows)
     assert_no_shared_node(name, cell, routed)
 
 
@@ -70,7 +71,7 @@ def local(kit):
         if name not in found:
             cell = spice.read(CASES / f"{name}.spice")
             exact = stick.candidates(cell, rows.max_pmos, rows.max_nmos)
-            found[name] = (cell, exact, layout.route_ranked(cell, table, rows))
+            found[name] = (cell, exact, router.route_ranked(cell, table, rows))
         return found[name]
     return routed
 

@@ -120,6 +120,27 @@ def test_unknown_kind_off_grid_fails():
         mini()["Odd.x"]
 
 
+# kinds from the deck
+
+def test_kind_comes_from_the_call_holding_the_value_at_top_level():
+    table = mini(rule_dir=CASES / "nested", layer_defs=MINI / "decks" / "layers_def.drc")
+    gate = table.rule("Gat.b")
+    assert (gate.kind, [name.lower() for name in gate.layers]) == ("space", ["gatpoly", "activ"])
+
+
+@pytest.mark.parametrize("unit", ["µm²", "um2", "um^2"])
+def test_area_unit_alone_marks_an_area(tmp_path, unit):
+    deck = f'-> do\n    Activ_Act_d.dup\nend.().output("Act.d", "Min. Activ size ({unit}) = 0.1225")\n'
+    (tmp_path / "maximal.drc").write_text(deck, encoding="utf-8")
+    table = mini(rule_dir=tmp_path, layer_defs=MINI / "decks" / "layers_def.drc")
+    assert table.rule("Act.d").kind == "area"
+
+
+def test_description_gives_the_kind_when_no_call_names_one():
+    table = mini(rule_dir=CASES / "no_call", layer_defs=MINI / "decks" / "layers_def.drc")
+    assert table.rule("Gat.b").kind == "space"
+
+
 # missing and garbled input
 
 def test_missing_rule_names_the_rule():

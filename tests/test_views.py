@@ -3,6 +3,7 @@ from pathlib import Path
 import pytest
 
 from yardcells import layout, rules, spice, stick, template, views
+from yardcells.route import cell as router
 
 ROOT = Path(__file__).parent.parent
 
@@ -42,7 +43,7 @@ def drawn_cinv2():
     table = rules.load()
     rows = template.single(table)
     cell = spice.read(ROOT / "cells" / "ya_cinv2_x1.spice")
-    routed = layout.route_cell(stick.candidates(cell, rows.max_pmos, rows.max_nmos), table, rows)
+    routed = router.route_cell(stick.candidates(cell, rows.max_pmos, rows.max_nmos), table, rows)
     _, drawing = layout.draw(routed.stick, routed.graph, routed.route, table, rows)
     return cell, drawing, table, rows
 

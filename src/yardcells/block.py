@@ -12,7 +12,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import char
+from . import conditions
 
 CONFIG = "signoff/yardcells.toml"
 PLATFORM = "ihp-sg13g2"
@@ -77,10 +77,10 @@ def views(cells, root="."):
     a missing file stops the block with its path.
     """
     root = Path(root)
-    libraries = {c.name: c.library for c in char.corners(root)}
+    libraries = {c.name: c.library for c in conditions.corners(root)}
     for corner in (TYPICAL, SLOW):
         if corner not in libraries:
-            raise BlockError(f"{char.LIMITS}: no corner named {corner}")
+            raise BlockError(f"{conditions.LIMITS}: no corner named {corner}")
     wanted = [(root / "build" / "lef" / SITES_LEF, f"lef/{SITES_LEF}")]
     wanted += [(root / "build" / "lef" / f"{cell}.lef", f"lef/{cell}.lef") for cell in cells]
     wanted += [(root / "build" / "gds" / f"{cell}.gds", f"gds/{cell}.gds") for cell in cells]
@@ -340,7 +340,7 @@ def fill_cells(root):
 def run(root=".", jobs=None):
     """Run the flow to the final GDS; return its figures, wall time and peak memory."""
     root = Path(root).resolve()
-    jobs = jobs or int(os.environ.get("YARDCELLS_JOBS") or os.cpu_count() or 1)
+    jobs = jobs or conditions.workers()
     overlay(root)
     work = root / "build" / "block" / "work"
     if work.exists():

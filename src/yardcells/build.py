@@ -6,7 +6,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import char, kit, layout, liberty, netlist, rules as rule_table, spice, stick, template as rows, views
+from . import conditions, kit, layout, liberty, netlist, rules as rule_table, spice, stick, template as rows, views
+from .char import run as characteriser
+from .route import cell as router
 
 CELLS = ["ya_cinv2_x1", "ya_acff_x1"]
 # cells with a schematic and no layout yet; their netlists are elaborated again with every build
@@ -24,7 +26,7 @@ def cpu_seconds():
 def synthesise(model, table, template):
     """Ranked sticks, the first that routes, and its drawing."""
     started = cpu_seconds()
-    routed = layout.route_ranked(model, table, template)
+    routed = router.route_ranked(model, table, template)
     layout_db, drawing = layout.draw(routed.stick, routed.graph, routed.route, table, template)
     routed.seconds = cpu_seconds() - started
     return routed, layout_db, drawing
@@ -135,7 +137,7 @@ def extract(names, root="."):
 
 def characterise(names, root=".", models=None, seeded=True):
     root = Path(root)
-    found, corners, results = char.characterise(names, root, models=models, seeded=seeded)
+    found, corners, results = characteriser.characterise(names, root, models=models, seeded=seeded)
     folder = root / "build" / "lib"
     folder.mkdir(parents=True, exist_ok=True)
     for corner in corners:
@@ -147,9 +149,7 @@ def characterise(names, root=".", models=None, seeded=True):
 
 
 def typical_library(root="."):
-    corner = next((c for c in char.corners(root) if c.name == TYPICAL), None)
-    if corner is None:
-        raise RuntimeError(f"{char.LIMITS}: no corner named {TYPICAL}")
+    corner = conditions.corner(TYPICAL, root)
     return Path(root) / "lib" / f"{corner.library}.lib"
 
 
@@ -217,7 +217,7 @@ def benchmark(names, root=".", repeat=3):
         try:
             for _ in range(repeat):
                 routed, _, drawing = synthesise(model, table, template)
-        except (stick.StickError, layout.LayoutError, layout.RoutingError, ValueError) as error:
+        except (stick.StickError, layout.LayoutError, router.RoutingError, ValueError) as error:
             print(f"{name:<26} does not route: {error}")
             continue
         per_run = (cpu_seconds() - started) / repeat

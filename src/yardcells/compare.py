@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-from . import char, kit, liberty
+from . import conditions, kit, liberty
 
 KIT_LIBRARIES = {
     "tt": "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib",
@@ -89,11 +89,11 @@ def compare(name, root=".", pdk_root=None):
     kit_cell = kit.flip_flop(kit_root / "ihp-sg13g2")
     if kit_cell is None:
         raise CompareError("the kit has no flip-flop to compare with")
-    corners = {corner.name: corner for corner in char.corners(root)}
+    corners = {corner.name: corner for corner in conditions.corners(root)}
     columns, sources, points = [], [], {}
     for corner_name, kit_library in KIT_LIBRARIES.items():
         if corner_name not in corners:
-            raise CompareError(f"{char.LIMITS}: no corner {corner_name}")
+            raise CompareError(f"{conditions.LIMITS}: no corner {corner_name}")
         ours = root / "lib" / f"{corners[corner_name].library}.lib"
         theirs = kit_root / "ihp-sg13g2" / kit_library
         for path, cell_name in ((ours, name), (theirs, kit_cell[0])):

@@ -1,13 +1,12 @@
 """Sizing runs of a flip-flop on its schematic: master write time and state retention."""
 
-import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import char, ngspice
+from . import conditions, ngspice
 
 WRITE_LIMIT_PS = 500
 RETENTION_FRACTION = 0.10
@@ -24,8 +23,8 @@ class SizingError(RuntimeError):
 
 
 def condition(process, vdd, temp):
-    """A sizing condition as a corner of the characteriser, named by its process, supply and temperature."""
-    return char.Corner(f"{process} {vdd:.2f} V {temp:g} C", process, vdd, temp)
+    """A sizing condition as a corner, named by its process, supply and temperature."""
+    return conditions.Corner(f"{process} {vdd:.2f} V {temp:g} C", process, vdd, temp)
 
 
 WRITE_CONDITIONS = [
@@ -215,7 +214,7 @@ def drifts(lines, cell_name, clock_high, stored, vdd):
 
 @dataclass
 class WriteResult:
-    condition: char.Corner
+    condition: conditions.Corner
     rise_ps: float | None
     fall_ps: float | None
 
@@ -226,7 +225,7 @@ class WriteResult:
 
 @dataclass
 class HoldResult:
-    condition: char.Corner
+    condition: conditions.Corner
     clock_high: bool
     stored: bool
     drift: dict
@@ -344,7 +343,7 @@ def sweep(cell_name, root=".", jobs=None):
     netlist = schematic(cell_name, root)
     found_kit = ngspice.kit()
     folder = root / "build" / "sizing" / f"{cell_name}_ac"
-    jobs = jobs or int(os.environ.get("YARDCELLS_JOBS") or os.cpu_count() or 1)
+    jobs = jobs or conditions.workers()
 
     def point(width, condition):
         changed = with_ac_width(netlist, width)
@@ -379,7 +378,7 @@ def study(cell_name, root=".", jobs=None):
     netlist = schematic(cell_name, root)
     found_kit = ngspice.kit()
     folder = root / "build" / "sizing" / cell_name
-    jobs = jobs or int(os.environ.get("YARDCELLS_JOBS") or os.cpu_count() or 1)
+    jobs = jobs or conditions.workers()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         writes = [pool.submit(run_write, cell_name, netlist, condition, found_kit,
                               folder / f"write_{condition.process}_{condition.temp:g}")

@@ -42,6 +42,14 @@ class Template:
         return self.tracks["mid"][0]
 
 
+def finger_span(column, row, template):
+    """Lowest and highest y of a column's finger in the n or p region."""
+    width = column.n_width if row == "n" else column.p_width
+    if row == "n":
+        return template.nmos_top - width, template.nmos_top
+    return template.pmos_bottom, template.pmos_bottom + width
+
+
 def single(rules):
     site, site_width, height = rules.site
     metal1 = rules.routing["Metal1"]

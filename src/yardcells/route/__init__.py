@@ -1,4 +1,5 @@
-"""Grid router of a stick: the graph (graph.py) and the negotiated search (search.py)."""
+"""Grid router of a stick: the graph (graph.py), the negotiated search (search.py), the pin search (pins.py)
+and the routing of a cell over its ranked sticks (cell.py)."""
 
 from .graph import GraphError, build
 from .search import Route, SearchError, alone, clashes, route

@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass, field
 
+from ..template import finger_span
+
 # edge costs, in whole units so that ties are exact
 TRACK_STEP = 10          # Metal1 along a track, one slot
 FREE_STEP = 12           # Metal1 into a free slot, which may widen the cell
@@ -114,13 +116,6 @@ def contacted(columns, ports, supplies):
         if net in ports or net in supplies or len(diffs) > 1 or gates:
             needed.update(diffs)
     return needed
-
-
-def finger_span(column, row, template):
-    width = column.n_width if row == "n" else column.p_width
-    if row == "n":
-        return template.nmos_top - width, template.nmos_top
-    return template.pmos_bottom, template.pmos_bottom + width
 
 
 def diffusion_span(columns, index, row, template):

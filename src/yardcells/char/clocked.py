@@ -4,7 +4,9 @@ import math
 import re
 from dataclasses import dataclass
 
-from . import char, liberty, logic
+from .. import liberty, logic, ngspice
+from .extracted import (OPTIONS, SETTLE, STEP_CAP, TAIL_STEP, CharError, Deck, Extracted, Job, add_sources, area,
+                        largest, pwl, ramp, settle_time, spice_node, supplies, tail)
 
 # every run starts from zero node voltages (uic), because the operating point of a latch is bistable; a
 # clock pulse at the fastest slew then loads the old state, and data moves well before the measured edge
@@ -33,7 +35,7 @@ SLOW_CLOCK_SETTLE = 2e-9
 STATES = tuple((clock, data, stored) for clock in (0, 1) for data in (0, 1) for stored in (0, 1))
 
 
-class SearchError(char.CharError):
+class SearchError(CharError):
     pass
 
 
@@ -157,7 +159,7 @@ def wave(start, edges, vdd):
         new = 1 - level
         if begin < points[-1][0]:
             if len(points) < 3 or begin <= points[-2][0]:
-                raise char.CharError(f"an edge at {middle * 1e9:.4g} ns overlaps more than the ramp before it")
+                raise CharError(f"an edge at {middle * 1e9:.4g} ns overlaps more than the ramp before it")
             (t0, v0), (t1, v1) = points[-2], points[-1]
             slope_before = (v1 - v0) / (t1 - t0)
             slope_after = (new - level) * vdd / full
@@ -168,7 +170,7 @@ def wave(start, edges, vdd):
         points.append((end, new * vdd))
         level = new
     if points[-1][0] >= 1:
-        raise char.CharError("a waveform runs past its last point")
+        raise CharError("a waveform runs past its last point")
     points.append((1.0, level * vdd))
     return points
 
@@ -197,26 +199,26 @@ def join(first, second, fall):
             shift)
 
 
-class Flop(char.Extracted):
+class Flop(Extracted):
     """A flip-flop that loads one data pin on the rising edge of one clock pin and has one output."""
 
     def __init__(self, name, root, found, found_kit, model=None):
         super().__init__(name, root, found, found_kit, model)
         if len(self.model.flip_flop) != 1:
-            raise char.CharError(f"{name}: only a flip-flop with one state is characterised")
+            raise CharError(f"{name}: only a flip-flop with one state is characterised")
         (self.state, entry), = self.model.flip_flop.items()
         self.clock, self.data = entry["clocked_on"], entry["next_state"]
         inputs = [p.name for p in self.model.ports if p.use == "signal" and p.direction == "input"]
         outputs = [p.name for p in self.model.ports if p.use == "signal" and p.direction == "output"]
         if sorted(inputs) != sorted({self.clock, self.data}) or self.clock == self.data:
-            raise char.CharError(f"{name}: only a flip-flop whose inputs are its clock and one data pin is "
+            raise CharError(f"{name}: only a flip-flop whose inputs are its clock and one data pin is "
                                  f"characterised (inputs {inputs}, next_state {self.data})")
         if len(outputs) != 1:
-            raise char.CharError(f"{name}: only a flip-flop with one output is characterised")
+            raise CharError(f"{name}: only a flip-flop with one output is characterised")
         self.output = outputs[0]
         function = "".join(self.model.function.get(self.output, "").split())
         if function not in (self.state, f"!{self.state}"):
-            raise char.CharError(f"{name}: {self.output} = {function or 'nothing'} is neither {self.state} "
+            raise CharError(f"{name}: {self.output} = {function or 'nothing'} is neither {self.state} "
                                  f"nor its complement")
         self.inverted = function.startswith("!")
         self.inputs = [self.clock, self.data]
@@ -224,7 +226,7 @@ class Flop(char.Extracted):
         self.fast = self.full(found.slews[0])
 
     def full(self, slew):
-        return char.ramp(slew, "rise", self.setup)
+        return ramp(slew, "rise", self.setup)
 
     def level(self, stored):
         """Q's logic level for a stored value."""
@@ -234,10 +236,10 @@ class Flop(char.Extracted):
         return "rise" if self.level(new) else "fall"
 
     def deck(self, title, corner, load):
-        deck = char.Deck(f"{self.name} {corner.name}: {title}", self.name, self.ports, corner, self.kit,
+        deck = Deck(f"{self.name} {corner.name}: {title}", self.name, self.ports, corner, self.kit,
                          self.extracted)
-        char._sources(deck, self.model, corner, ())
-        deck.add(f"cl_out {char._net(self.output)} 0 {load * 1e-12:.6g}")
+        add_sources(deck, self.model, corner, ())
+        deck.add(f"cl_out {spice_node(self.output)} 0 {load * 1e-12:.6g}")
         return deck
 
     # sequences
@@ -270,13 +272,13 @@ class Flop(char.Extracted):
             edge = relaxed if hold is None else max(relaxed, changed + data_full / 2 - hold)
             data_edges.append((DATA_CHANGE, fast))
             clock_edges += [(LOAD_FALL, fast), (edge, clock_full)]
-        stop = edge + clock_full / 2 + char._settle(load, self.drive)
+        stop = edge + clock_full / 2 + settle_time(load, self.drive)
         if hold is not None:
             data_edges.append((edge + hold, data_full))
-            stop = max(stop, edge + hold + data_full / 2 + char.SETTLE)
+            stop = max(stop, edge + hold + data_full / 2 + SETTLE)
         if high is not None:
             clock_edges.append((edge + high, clock_full))
-            stop = max(stop, edge + high + clock_full / 2 + char.SETTLE)
+            stop = max(stop, edge + high + clock_full / 2 + SETTLE)
         return Stimulus(wave(old, data_edges, corner.vdd), wave(0, clock_edges, corner.vdd), stop, edge,
                         clock_full, old, new)
 
@@ -287,24 +289,24 @@ class Flop(char.Extracted):
         clock_edges = [(LOAD_RISE, fast)] + ([] if clock else [(LOAD_FALL, fast)])
         data_edges = [] if data == stored else [(DATA_CHANGE, fast)]
         # a data change with the master open is a write, which takes up to half a nanosecond at ss
-        quiet = DATA_CHANGE + fast / 2 + char.SETTLE
+        quiet = DATA_CHANGE + fast / 2 + SETTLE
         stop = quiet + settle
         return Stimulus(wave(stored, data_edges, corner.vdd), wave(0, clock_edges, corner.vdd), stop, quiet,
                         0.0, stored, stored)
 
     def _alter(self, data, clock):
-        return [f"alter @v{char._net(self.data)}[pwl] = {char._pwl(data)}",
-                f"alter @v{char._net(self.clock)}[pwl] = {char._pwl(clock)}"]
+        return [f"alter @v{spice_node(self.data)}[pwl] = {pwl(data)}",
+                f"alter @v{spice_node(self.clock)}[pwl] = {pwl(clock)}"]
 
     def _tran(self, stop):
-        return f"tran 1p {stop:.6g} 0 {char.STEP_CAP:.6g} uic"
+        return f"tran 1p {stop:.6g} 0 {STEP_CAP:.6g} uic"
 
     # searches: one capture judged at a time
 
     def delay(self, session, stimulus, corner):
         """Run one capture: its clock-to-Q (s), or None where Q does not end at the new value. Q must start
         at the old value."""
-        output = char._net(self.output)
+        output = spice_node(self.output)
         fields = session.ask(
             "destroy all", *self._alter(stimulus.data, stimulus.clock), self._tran(stimulus.stop),
             f"meas tran before find v({output}) at={stimulus.start():.6g}",
@@ -313,7 +315,7 @@ class Flop(char.Extracted):
         before, after = _numbers(fields, "levels", 2, session)
         share = HOLD_SHARE * corner.vdd
         if abs(before - self.level(stimulus.old) * corner.vdd) > share:
-            raise char.CharError(f"{session.folder}: Q is at {before:.3g} V before the measured edge, so the "
+            raise CharError(f"{session.folder}: Q is at {before:.3g} V before the measured edge, so the "
                                  f"loading pulse did not store {stimulus.old}")
         if abs(after - self.level(stimulus.new) * corner.vdd) > share:
             return None
@@ -333,7 +335,7 @@ class Flop(char.Extracted):
         """Clock-to-Q (s) of a capture of NEW with relaxed data, the reference of a search's push-out."""
         delay = self.delay(session, self.capture(new, clock_slew, self.loads[0], corner), corner)
         if delay is None:
-            raise char.CharError(f"{session.folder}: Q does not take {new} with relaxed data at a clock slew of "
+            raise CharError(f"{session.folder}: Q does not take {new} with relaxed data at a clock slew of "
                                  f"{clock_slew} ns")
         return delay
 
@@ -412,17 +414,17 @@ class Flop(char.Extracted):
     def search_job(self, corner, kind, values, table_name, committed=None):
         deck = self.deck(table_name, corner, self.loads[0])
         count = len(self.constraint_slews) if kind.startswith("pulse") else len(self.constraint_slews) ** 2
-        return char.Job(table_name, self.name, corner, "search", deck.netlist(), count, {},
+        return Job(table_name, self.name, corner, "search", deck.netlist(), count, {},
                         steer=lambda session: self.search(session, corner, kind, values, table_name, committed))
 
     def slow_clock_job(self, corner, table_name):
         deck = self.deck("slow falling clock", corner, self.loads[0])
-        return char.Job(table_name, self.name, corner, "slow_clock", deck.netlist(), None, {},
+        return Job(table_name, self.name, corner, "slow_clock", deck.netlist(), None, {},
                         steer=lambda session: self.slow_clock(session, corner))
 
     def slow_fall(self, session, corner, slew, stored):
         """Q's largest move (V) while the clock falls at SLEW with the data against the STORED value."""
-        output = char._net(self.output)
+        output = spice_node(self.output)
         full = self.full(slew)
         fast = self.fast
         edge = DATA_CHANGE + fast / 2 + GAP + full / 2
@@ -448,7 +450,7 @@ class Flop(char.Extracted):
             tried.append([slew, move])
             if move <= HOLD_SHARE * corner.vdd:
                 return tried
-        raise char.CharError(f"{self.name} {corner.name}: Q moves by {tried[-1][1]:.3g} V as the clock falls "
+        raise CharError(f"{self.name} {corner.name}: Q moves by {tried[-1][1]:.3g} V as the clock falls "
                              f"even at the fastest slew")
 
     # tables run as they stand
@@ -471,19 +473,19 @@ class Flop(char.Extracted):
                 values += [f"$&{part}{name}" for name in ARC_FIELDS]
                 windows.append(stimulus.stop - stimulus.start())
             deck.do(f'echo "yc point {number} {" ".join(values)}"')
-        return char.Job(table_name, self.name, corner, "clock", deck.text(), len(points),
+        return Job(table_name, self.name, corner, "clock", deck.text(), len(points),
                         {"points": points, "windows": windows}, captures=2)
 
     def _clock_to_q_measure(self, name, start, out_edge, corner, which):
         """A measure NAME from the clock's rising delay threshold after START to Q's WHICH crossing
         (1 or last) of its threshold on OUT_EDGE."""
-        return (f"meas tran {name} trig v({char._net(self.clock)}) "
+        return (f"meas tran {name} trig v({spice_node(self.clock)}) "
                 f"val={self.setup.delay_in['rise'] * corner.vdd:.6g} td={start:.6g} rise=1 "
-                f"targ v({char._net(self.output)}) val={self.setup.delay_out[out_edge] * corner.vdd:.6g} "
+                f"targ v({spice_node(self.output)}) val={self.setup.delay_out[out_edge] * corner.vdd:.6g} "
                 f"td={start:.6g} {out_edge}={which}")
 
     def _arc_measures(self, part, stimulus, offset, corner):
-        output = char._net(self.output)
+        output = spice_node(self.output)
         out_edge = self.out_edge(stimulus.new)
         start = stimulus.start() + offset
         stop = stimulus.stop + offset
@@ -498,8 +500,8 @@ class Flop(char.Extracted):
             f"meas tran {part}before find v({output}) at={start:.6g}",
             f"meas tran {part}after find v({output}) at={stop - 1e-12:.6g}",
             f"meas tran {part}current find i(vvdd) at={stop - 1e-12:.6g}",
-            f"meas tran {part}earlier find v({output}) at={stop - 1e-12 - char.TAIL_STEP:.6g}",
-            f"let {part}slope = ({part}after - {part}earlier) / {char.TAIL_STEP:.6g}",
+            f"meas tran {part}earlier find v({output}) at={stop - 1e-12 - TAIL_STEP:.6g}",
+            f"let {part}slope = ({part}after - {part}earlier) / {TAIL_STEP:.6g}",
         ]
 
     def inputs_job(self, corner, table_name):
@@ -522,7 +524,7 @@ class Flop(char.Extracted):
             clock, data = (value, start_level) if pin == self.data else (start_level, value)
             settled = self.state_stimulus(clock, data, stored, corner, 0.0)
             middle = settled.edge + full / 2
-            stop = middle + full / 2 + char._settle(self.loads[0], self.drive)
+            stop = middle + full / 2 + settle_time(self.loads[0], self.drive)
             data_points, clock_points = settled.data, settled.clock
             if pin == self.data:
                 data_points = self._extend(settled.data, middle, full, corner)
@@ -532,10 +534,10 @@ class Flop(char.Extracted):
             windows.append(stop - begin)
             deck.do(
                 "destroy all", *self._alter(data_points, clock_points), self._tran(stop),
-                f"meas tran pin integ i(v{char._net(pin)}) from={begin:.6g} to={stop:.6g}",
+                f"meas tran pin integ i(v{spice_node(pin)}) from={begin:.6g} to={stop:.6g}",
                 f"meas tran charge integ i(vvdd) from={begin:.6g} to={stop:.6g}",
                 f'echo "yc point {number} $&pin $&charge"')
-        return char.Job(table_name, self.name, corner, "inputs", deck.text(), len(events),
+        return Job(table_name, self.name, corner, "inputs", deck.text(), len(events),
                         {"events": events, "windows": windows})
 
     def _extend(self, points, middle, full, corner):
@@ -551,30 +553,30 @@ class Flop(char.Extracted):
         text = self.extracted.read_text()
         missing = [net for net in nets if not re.search(rf"(?<![\w.]){re.escape(net)}(?![\w.])", text)]
         if missing:
-            raise char.CharError(f"{self.extracted}: no net {', '.join(missing)} of the schematic")
+            raise CharError(f"{self.extracted}: no net {', '.join(missing)} of the schematic")
         return nets
 
     def leakage(self, session, corner):
         """Power from every source in every state of clock, data and stored value, at the operating point.
         A transient reaches each state, and its last node voltages set the operating point of one copy of
         the cell per state, since the operating point of a latch alone is bistable."""
-        nets = [char._net(net) for net in self.internal_nets()] + [char._net(self.output)]
+        nets = [spice_node(net) for net in self.internal_nets()] + [spice_node(self.output)]
         reached = []
         for clock, data, stored in STATES:
             stimulus = self.state_stimulus(clock, data, stored, corner, LEAKAGE_SETTLE)
-            probes = [f"v(xdut.{net})" if net != char._net(self.output) else f"v({net})" for net in nets]
+            probes = [f"v(xdut.{net})" if net != spice_node(self.output) else f"v({net})" for net in nets]
             fields = session.ask(
                 "destroy all", *self._alter(stimulus.data, stimulus.clock), self._tran(stimulus.stop),
                 *[f"meas tran n{number} find {probe} at={stimulus.stop - 1e-12:.6g}"
                   for number, probe in enumerate(probes)],
                 'echo "yc nodes ' + " ".join(f"$&n{number}" for number in range(len(probes))) + '"')
             reached.append(_numbers(fields, "nodes", len(probes), session))
-        power, ground = char._supplies(self.model)
+        power, ground = supplies(self.model)
         lines = [f"* {self.name} {corner.name}: leakage operating points",
                  f".lib '{self.kit.mos_library()}' {corner.section}", f".include '{self.extracted}'",
-                 f".temp {corner.temp:g}", f".options {char.OPTIONS}"]
+                 f".temp {corner.temp:g}", f".options {OPTIONS}"]
         for copy, ((clock, data, stored), levels) in enumerate(zip(STATES, reached)):
-            ports = {port: f"{char._net(port)}{copy}" for port in self.ports}
+            ports = {port: f"{spice_node(port)}{copy}" for port in self.ports}
             lines += [f"xdut{copy} {' '.join(ports[port] for port in self.ports)} {self.name}",
                       f"vvdd{copy} {ports[power]} 0 {corner.vdd:g}", f"vvss{copy} {ports[ground]} 0 0",
                       f"v{ports[self.clock]} {ports[self.clock]} 0 {clock * corner.vdd:g}",
@@ -585,9 +587,9 @@ class Flop(char.Extracted):
         (session.folder / "operating.sp").write_text("\n".join(lines + [".end", ""]))
         commands = ["source operating.sp", "op"]
         for copy in range(len(STATES)):
-            supply = f"v({char._net(power)}{copy})*i(vvdd{copy})"
-            inputs = [f"v({char._net(pin)}{copy})*i(v{char._net(pin)}{copy})" for pin in self.inputs]
-            probes = [f"v(xdut{copy}.{net})" for net in nets[:-1]] + [f"v({char._net(self.output)}{copy})"]
+            supply = f"v({spice_node(power)}{copy})*i(vvdd{copy})"
+            inputs = [f"v({spice_node(pin)}{copy})*i(v{spice_node(pin)}{copy})" for pin in self.inputs]
+            probes = [f"v(xdut{copy}.{net})" for net in nets[:-1]] + [f"v({spice_node(self.output)}{copy})"]
             commands += [f"let drawn{copy} = -({' + '.join([supply] + inputs)})", f"let supply{copy} = -{supply}"]
             commands += [f"let n{copy}_{number} = {probe}" for number, probe in enumerate(probes)]
             commands.append(f'echo "yc state {copy} $&drawn{copy} $&supply{copy} '
@@ -595,10 +597,10 @@ class Flop(char.Extracted):
         rows = {}
         for fields in session.ask(*commands):
             if fields[:1] != ["state"] or len(fields) != 4 + len(nets):
-                raise char.CharError(f"{session.folder}: unexpected line '{' '.join(fields)}'")
-            rows[int(fields[1])] = [char.ngspice.number(value, str(session.folder)) for value in fields[2:]]
+                raise CharError(f"{session.folder}: unexpected line '{' '.join(fields)}'")
+            rows[int(fields[1])] = [ngspice.number(value, str(session.folder)) for value in fields[2:]]
         if sorted(rows) != list(range(len(STATES))):
-            raise char.CharError(f"{session.folder}: {len(rows)} of {len(STATES)} operating points printed")
+            raise CharError(f"{session.folder}: {len(rows)} of {len(STATES)} operating points printed")
 
         for copy, levels in enumerate(reached):
             kept(nets, levels, rows[copy][2:], corner.vdd, f"{session.folder}: state {copy}")
@@ -606,7 +608,7 @@ class Flop(char.Extracted):
 
     def leakage_job(self, corner, table_name):
         deck = self.deck("states for leakage", corner, self.loads[0])
-        return char.Job(table_name, self.name, corner, "leakage", deck.netlist(), len(STATES),
+        return Job(table_name, self.name, corner, "leakage", deck.netlist(), len(STATES),
                         {"states": list(STATES)},
                         steer=lambda session: self.leakage(session, corner))
 
@@ -618,7 +620,7 @@ def kept(nets, before, after, vdd, where):
     for net, start, end in zip(nets, before, after):
         for rail in (0.0, vdd):
             if abs(start - rail) <= share and abs(end - rail) > share:
-                raise char.CharError(f"{where}: {net} is at {end:.3g} V at the operating point, where the "
+                raise CharError(f"{where}: {net} is at {end:.3g} V at the operating point, where the "
                                      f"transient left it at {start:.3g} V")
 
 
@@ -629,8 +631,8 @@ ARC_FIELDS = ("delay", "first", "second", "charge", "before", "after", "current"
 def _numbers(fields, name, count, session):
     rows = [row for row in fields if row[:1] == [name]]
     if len(rows) != 1 or len(rows[0]) != count + 1:
-        raise char.CharError(f"{session.folder}: no '{name}' line of {count} values in the output")
-    return [char.ngspice.number(value, str(session.folder)) for value in rows[0][1:]]
+        raise CharError(f"{session.folder}: no '{name}' line of {count} values in the output")
+    return [ngspice.number(value, str(session.folder)) for value in rows[0][1:]]
 
 
 # one flip-flop at one corner
@@ -655,7 +657,7 @@ def first_jobs(flop, corner, seeded=True):
 def _parts(values):
     size = len(ARC_FIELDS)
     if len(values) != 2 * size:
-        raise char.CharError(f"a clock-to-Q point has {len(values)} values, not {2 * size}")
+        raise CharError(f"a clock-to-Q point has {len(values)} values, not {2 * size}")
     return values[:size], values[size:]
 
 
@@ -691,7 +693,7 @@ def committed(flop, corner):
 
 def _square(values, size, where):
     if len(values) != size * size:
-        raise char.CharError(f"{where}: {len(values)} points where the table has {size * size}")
+        raise CharError(f"{where}: {len(values)} points where the table has {size * size}")
     return [[value * 1e9 for value in values[row * size:(row + 1) * size]] for row in range(size)]
 
 
@@ -707,9 +709,9 @@ def assemble(flop, corner, jobs, results):
                                                                results["leakage"][0]):
         state = ((flop.clock, clock), (flop.data, data), (flop.output, flop.level(stored)))
         if abs(level - flop.level(stored) * vdd) > HOLD_SHARE * vdd:
-            raise char.CharError(f"{where}: Q is at {level:.3g} V in {logic.condition(state)}")
+            raise CharError(f"{where}: Q is at {level:.3g} V in {logic.condition(state)}")
         if drawn <= 0:
-            raise char.CharError(f"{where}: leakage in {logic.condition(state)} is {drawn} W, not above zero")
+            raise CharError(f"{where}: leakage in {logic.condition(state)} is {drawn} W, not above zero")
         leakage.append({"when": logic.condition(state), "value": drawn * 1e12})
         supply[(clock, data, stored)] = supplied
 
@@ -725,7 +727,7 @@ def assemble(flop, corner, jobs, results):
         farads = (-drawn if edge == "rise" else drawn) / vdd
         condition = logic.condition(((other, value), (flop.output, flop.level(stored))))
         if farads <= 0:
-            raise char.CharError(f"{where}: {pin} {edge} with {condition} at {slew} ns draws no charge "
+            raise CharError(f"{where}: {pin} {edge} with {condition} at {slew} ns draws no charge "
                                  f"({farads} F)")
         if slew == slews[0]:
             capacitance[pin][edge].append(farads * 1e12)
@@ -735,11 +737,11 @@ def assemble(flop, corner, jobs, results):
             spent = -vdd * charge - supply[(after[flop.clock], after[flop.data], stored)] * window
             energy.setdefault((pin, edge, condition), {})[slew] = spent * 1e12
     for pin in flop.inputs:
-        rise = char.largest(capacitance[pin]["rise"])
-        fall = char.largest(capacitance[pin]["fall"])
+        rise = largest(capacitance[pin]["rise"])
+        fall = largest(capacitance[pin]["fall"])
         tables = [{"edge": edge, "when": condition, "slews": slews, "value": [values[slew] for slew in slews]}
                   for (owner, edge, condition), values in energy.items() if owner == pin]
-        pins[pin] = {"direction": "input", "capacitance": char.largest([rise, fall]), "rise_capacitance": rise,
+        pins[pin] = {"direction": "input", "capacitance": largest([rise, fall]), "rise_capacitance": rise,
                      "fall_capacitance": fall, "max_transition": setup_.slews[-1], "energy": tables}
 
     # the clock: the slowest slew at which Q held, and the pulse widths
@@ -752,7 +754,7 @@ def assemble(flop, corner, jobs, results):
     for name, edge in (("pulse_high", "rise"), ("pulse_low", "fall")):
         rows = [row[0] for row in results[name][0]]
         if len(rows) != size:
-            raise char.CharError(f"{where}: {name} has {len(rows)} points where it needs {size}")
+            raise CharError(f"{where}: {name} has {len(rows)} points where it needs {size}")
         pulse[edge] = [value * 1e9 for value in rows]
     clock["pulse"] = pulse
 
@@ -775,9 +777,9 @@ def assemble(flop, corner, jobs, results):
             out_edge = flop.out_edge(new)
             transition = (second - first) * 1e9 / setup_.derate
             if transition <= 0:
-                raise char.CharError(f"{where}: clock to {flop.output} {out_edge} has a slew of {transition} ns")
+                raise CharError(f"{where}: clock to {flop.output} {out_edge} has a slew of {transition} ns")
             window = job.meta["windows"][2 * index + number]
-            joules = -vdd * (charge + char.tail(current, after, slope, vdd if out_edge == "rise" else 0.0))
+            joules = -vdd * (charge + tail(current, after, slope, vdd if out_edge == "rise" else 0.0))
             joules -= supply[(1, new, new)] * window
             if out_edge == "rise":
                 joules -= load * 1e-12 * vdd * (vdd - before)
@@ -798,13 +800,13 @@ def assemble(flop, corner, jobs, results):
 
     return {
         "cell": flop.name,
-        "area": char.area(flop.root, flop.name),
+        "area": area(flop.root, flop.name),
         "slews": list(setup_.slews),
         "loads": list(flop.loads),
         "constraint_slews": list(flop.constraint_slews),
         "pins": pins,
         "leakage": leakage,
-        "cell_leakage_power": char.largest([entry["value"] for entry in leakage]),
+        "cell_leakage_power": largest([entry["value"] for entry in leakage]),
         "ff": {"state": flop.state, "clocked_on": flop.clock, "next_state": flop.data},
         "slow_clock": [{"slew": slew, "move": move} for slew, move in slow],
     }

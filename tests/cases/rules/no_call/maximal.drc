@@ -1,0 +1,3 @@
+-> do
+    GatPoly.drc(space(euclidian) < 0.2.um)
+end.().output("Gat.b", "Min. GatPoly space = 0.20")

@@ -24,7 +24,7 @@ The machine must provide the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python
 | path | contents |
 |---|---|
 | cells/ | Hdl21 cell sources (NAME.py, one per family) and generated schematics (NAME_xN.spice) |
-| src/yardcells/ | rule table, netlist, stick, the local search for wider sticks (relax), router (route/: graph, search, pins), column placement (place), layout, kit cell lookup, views, characterisation (char, ngspice, logic), Liberty, the run budget and the block's platform copy and report |
+| src/yardcells/ | rule table, netlist, stick, the local search for wider sticks (relax), router (route/: graph, search, pins and the routing of a cell over its ranked sticks), column placement (place), layout, kit cell lookup, views, corners and worker count (conditions), characterisation (char/: the shared extracted cell, decks and jobs, the combinational and the clocked characterisers and the whole run; ngspice, logic), Liberty, the run budget and the block's platform copy and report |
 | lef/, verilog/ | committed views, written by yardcells.views |
 | lib/ | committed Liberty at tt and ss, written by yardcells.liberty from yardcells.char |
 | block/ | the routed block: RTL, SDC, OpenROAD-flow-scripts design configuration and power grid |
