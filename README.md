@@ -11,6 +11,10 @@ yardcells is a standard-cell library for the IHP SG13G2 process and the Python s
 
 Other targets: `make update` rebuilds every view and copies the built LEF, Liberty, schematics and Verilog over the committed ones in lef/, lib/, cells/ and verilog/ (run it by hand before a commit that changes them; the Verilog delays are taken from the Liberty it has just copied). Its constraint searches start from their neighbours, where every other build starts them from the committed Liberty and finds it again in two runs a point, so `yardcells budget` after it prints the run counts of a characterisation from scratch. `PYTHONPATH=src .venv/bin/python -m yardcells compare ya_acff_x1` prints a flip-flop beside the kit's narrowest one from both Liberty files (doc/cells.rst). `make layout CELLS=NAME` rebuilds only the netlist and GDS of the named cells, `make block` runs only the routed block (doc/block.rst), `make sizing` runs the master write and retention runs of ya_acff_x1 on its schematic and `make sweep` its AC transistor width study (doc/cells.rst), `make rules` and `make template` print the pitches and the row template derived from the kit, and `make bench` prints the layout time of each cell and of each case in tests/cases/stick (three layouts each, CPU seconds) with the router's rounds and pin trials, the width, the Euler minimum and the kit's cell of the same function, and the characterisation's runs and CPU seconds per table with the projection for the whole library. It also runs the routed block on two cores, pinned with taskset, and prints its wall time and largest process. The characteriser runs one ngspice process per table on every core, in pipe mode for the constraint searches of a flip-flop; `YARDCELLS_JOBS=N` sets the number of workers, which does not change any result. A bad input (a missing kit, an unknown cell, a garbled cell source, a bare width read as metres, an unknown device model) stops a command with one line, `yardcells: FILE:LINE: message`, and a non-zero exit; `--debug` prints the traceback too.
 
+## Continuous integration
+
+.ci/run installs what it needs and runs `make check`. On a fresh clone at efe8186 with an empty HOME, `taskset -c 0,1 env YARDCELLS_JOBS=2 CI=true bash .ci/run` took 15 min 46 s of wall time on an otherwise quiet machine, against the budget of 60 minutes on two cores. The unit tests took 4 min 36 s of it, over their own line of 3 minutes (signoff/pending).
+
 ## Requirements
 
 The machine must provide the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3.11, KLayout, Magic, Netgen, ngspice, OpenROAD, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` and `signoff`. The Makefile installs the Python packages of requirements.txt (hdl21 and ihp-hdl21 7.0.0, klayout, numpy, pytest) into .venv. hdl21 pins an older pydantic than the system Python carries, so every project command runs in that environment. Without hdl21 the netlist stage reads the committed cells/NAME.spice instead of elaborating the sources, and every report names the path that ran. Each ngspice run of the characteriser gets its own .spiceinit with the kit's resolved OSDI and model paths and PDK=ihp-sg13g2 in its environment, so a PDK variable that names another kit does no harm.
