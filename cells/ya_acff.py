@@ -12,9 +12,9 @@ CRITICAL = [("m", "mb"), ("s", "sb")]
 LENGTH = 0.13 * µ
 WIDTHS = {
     1: {
-        "input_p": 0.60, "input_n": 0.40,
+        "input_p": 0.80, "input_n": 0.50, "true_p": 1.24, "true_n": 0.90,
         "pass": 0.45,
-        "master_p": 1.00, "master_n": 0.80, "coupling": 0.80, "hold": 0.30,
+        "master_p": 0.75, "master_n": 0.75, "coupling": 0.80,
         "slave_pass": 0.50, "slave_p": 0.30, "slave_n": 0.40,
         "output_p": 1.12, "output_n": 0.74,
     },
@@ -36,27 +36,26 @@ def module(drive):
     cell.Q = h.Output()
     cell.VDD = h.Inout()
     cell.VSS = h.Inout()
-    for name in ("dn", "m", "mb", "xm", "xmb", "s", "sb"):
+    for name in ("dn", "dt", "m", "mb", "xm", "xmb", "s", "sb"):
         setattr(cell, name, h.Signal())
 
-    # data and its complement
+    # data complement and true data, so that D drives gates only
     cell.pdi = pmos("input_p")(d=cell.dn, g=cell.D, s=cell.VDD, b=cell.VDD)
     cell.ndi = nmos("input_n")(d=cell.dn, g=cell.D, s=cell.VSS, b=cell.VSS)
+    cell.pdt = pmos("true_p")(d=cell.dt, g=cell.dn, s=cell.VDD, b=cell.VDD)
+    cell.ndt = nmos("true_n")(d=cell.dt, g=cell.dn, s=cell.VSS, b=cell.VSS)
 
     # master: PMOS pass transistors, open while CK is low
-    cell.ppm = pmos("pass")(d=cell.m, g=cell.CK, s=cell.D, b=cell.VDD)
+    cell.ppm = pmos("pass")(d=cell.m, g=cell.CK, s=cell.dt, b=cell.VDD)
     cell.ppmb = pmos("pass")(d=cell.mb, g=cell.CK, s=cell.dn, b=cell.VDD)
 
-    # master loop; each pull-down runs through an adaptive-coupling transistor that the new data turns
-    # off, and a hold transistor that keeps the loop driven while CK is high
+    # master loop; each pull-down runs through an adaptive-coupling transistor that the new data turns off
     cell.plm = pmos("master_p")(d=cell.m, g=cell.mb, s=cell.VDD, b=cell.VDD)
     cell.nlm = nmos("master_n")(d=cell.m, g=cell.mb, s=cell.xm, b=cell.VSS)
     cell.nacm = nmos("coupling")(d=cell.xm, g=cell.dn, s=cell.VSS, b=cell.VSS)
-    cell.nhm = nmos("hold")(d=cell.xm, g=cell.CK, s=cell.VSS, b=cell.VSS)
     cell.plmb = pmos("master_p")(d=cell.mb, g=cell.m, s=cell.VDD, b=cell.VDD)
     cell.nlmb = nmos("master_n")(d=cell.mb, g=cell.m, s=cell.xmb, b=cell.VSS)
-    cell.nacmb = nmos("coupling")(d=cell.xmb, g=cell.D, s=cell.VSS, b=cell.VSS)
-    cell.nhmb = nmos("hold")(d=cell.xmb, g=cell.CK, s=cell.VSS, b=cell.VSS)
+    cell.nacmb = nmos("coupling")(d=cell.xmb, g=cell.dt, s=cell.VSS, b=cell.VSS)
 
     # slave: NMOS pass transistors, open while CK is high
     cell.nps = nmos("slave_pass")(d=cell.s, g=cell.CK, s=cell.m, b=cell.VSS)

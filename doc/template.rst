@@ -30,11 +30,11 @@ The regions follow from the rule table and the fixed shapes.
 =============  ================  ============================================================
 region         y (um)            limits
 =============  ================  ============================================================
-NMOS           0.36 to 1.44      VSS tie + Act.b and pSD edge + pSD.d below; NWell - NW.d above
-PMOS           2.06 to 3.42      NWell + NW.c below; VDD tie - Act.b and pSD edge - pSD.c above
+NMOS           0.48 to 1.44      pSD edge over the VSS tie + pSD.j below; NWell - NW.d above
+PMOS           2.06 to 3.30      NWell + NW.c below; pSD edge - pSD.i above
 =============  ================  ============================================================
 
-NMOS fingers are drawn down from 1.44 um and PMOS fingers up from 2.06 um, so gate poly between the regions stays short. The largest fingers are 1.08 um (NMOS) and 1.36 um (PMOS); wider devices are folded.
+A finger is gate over its whole height, so the gate rules of pSD bind it: pSD must enclose a PMOS gate by pSD.i (0.30 um) and keep pSD.j (0.30 um) from an NMOS gate. These are tighter than the tie spacing (Act.b) and the pSD rules for plain diffusion (pSD.c, pSD.d). NMOS fingers are drawn down from 1.44 um and PMOS fingers up from 2.06 um, so gate poly between the regions stays short. The largest fingers are 0.96 um (NMOS) and 1.24 um (PMOS), and wider devices are folded.
 
 Metal1 tracks
 -------------

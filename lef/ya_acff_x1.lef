@@ -7,59 +7,47 @@ MACRO ya_acff_x1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ya_acff_x1 0 0 ;
-  SIZE 18.72 BY 3.78 ;
+  SIZE 17.28 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.234 ;
+    ANTENNAGATEAREA 0.169 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.52 1.55 0.68 1.6 ;
-        RECT 1.36 1.55 1.52 1.81 ;
-        RECT 0.52 1.6 1.36 1.76 ;
-        RECT 1.52 1.6 1.67 1.81 ;
-        RECT 1.67 1.6 1.83 2.34 ;
-        RECT 0.52 1.76 0.68 1.81 ;
+        RECT 16.355 1.55 16.515 2.86 ;
+        RECT 15.76 2.86 16.515 3.02 ;
     END
   END D
   PIN CK
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.325 ;
+    ANTENNAGATEAREA 0.247 ;
     PORT
       LAYER Metal1 ;
-        RECT 10.34 0.76 14.36 0.92 ;
-        RECT 14.36 0.76 14.52 1.81 ;
-        RECT 10.34 0.92 10.5 1.76 ;
-        RECT 11.705 0.92 11.865 1.81 ;
-        RECT 2.635 1.18 4.155 1.34 ;
-        RECT 4.155 1.18 4.315 2.02 ;
-        RECT 2.635 1.34 2.795 1.81 ;
-        RECT 2.01 1.55 2.17 1.6 ;
-        RECT 8.56 1.55 8.72 1.6 ;
-        RECT 2.01 1.6 2.635 1.76 ;
-        RECT 7.525 1.6 10.34 1.76 ;
-        RECT 2.01 1.76 2.17 1.81 ;
-        RECT 7.525 1.76 7.685 2.18 ;
-        RECT 8.56 1.76 8.72 1.81 ;
-        RECT 4.155 2.02 7.525 2.18 ;
+        RECT 8.08 1.18 12.835 1.34 ;
+        RECT 12.835 1.18 12.995 1.81 ;
+        RECT 8.08 1.34 8.24 1.76 ;
+        RECT 10.82 1.34 10.98 1.81 ;
+        RECT 4.92 1.55 5.08 1.76 ;
+        RECT 7.175 1.55 7.335 1.6 ;
+        RECT 5.08 1.6 5.855 1.76 ;
+        RECT 5.855 1.6 6.015 2.02 ;
+        RECT 7.175 1.6 8.08 1.76 ;
+        RECT 4.92 1.76 5.08 1.81 ;
+        RECT 7.175 1.76 7.335 2.18 ;
+        RECT 5.855 2.02 7.175 2.18 ;
     END
   END CK
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.6324 ;
+    ANTENNADIFFAREA 0.7905 ;
     PORT
       LAYER Metal1 ;
-        RECT 17.785 0.72 17.945 1.18 ;
-        RECT 17.785 1.18 18.38 1.34 ;
-        RECT 18.38 1.18 18.54 2.18 ;
-        RECT 17.785 1.34 17.945 1.39 ;
-        RECT 17.785 2.02 18.38 2.18 ;
-        RECT 17.785 2.18 17.945 3.07 ;
-        RECT 16.24 2.44 17.785 2.6 ;
+        RECT 0.18 0.72 0.34 2.34 ;
+        RECT 0.34 1.18 1.04 1.34 ;
     END
   END Q
   PIN VDD
@@ -68,14 +56,18 @@ MACRO ya_acff_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 12.045 2.02 13.445 2.18 ;
-        RECT 12.045 2.18 12.205 2.34 ;
-        RECT 13.285 2.18 13.445 3.56 ;
-        RECT 0.18 2.38 0.34 3.56 ;
-        RECT 5.04 2.78 5.2 3.56 ;
-        RECT 11.365 2.78 11.525 3.56 ;
-        RECT 17.275 2.81 17.435 3.56 ;
-        RECT 0 3.56 18.72 4 ;
+        RECT 3.205 2.02 3.365 3.56 ;
+        RECT 1.15 2.39 1.31 3.56 ;
+        RECT 5.175 2.39 5.335 2.65 ;
+        RECT 8.08 2.39 8.24 2.6 ;
+        RECT 15.05 2.39 15.21 3.56 ;
+        RECT 16.695 2.39 16.855 3.56 ;
+        RECT 4.92 2.44 5.175 2.65 ;
+        RECT 8.24 2.44 8.645 2.6 ;
+        RECT 8.08 2.6 8.24 2.65 ;
+        RECT 8.485 2.6 8.645 3.56 ;
+        RECT 4.92 2.65 5.08 3.56 ;
+        RECT 0 3.56 17.28 4 ;
     END
   END VDD
   PIN VSS
@@ -84,141 +76,124 @@ MACRO ya_acff_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 18.72 0.22 ;
-        RECT 0.88 0.22 1.04 1.18 ;
-        RECT 6.64 0.22 6.8 0.97 ;
-        RECT 10 0.22 10.16 1.34 ;
-        RECT 16.635 0.22 16.795 0.92 ;
-        RECT 18.38 0.22 18.54 0.98 ;
-        RECT 16.24 0.76 16.635 0.92 ;
-        RECT 16.24 0.92 16.4 1.18 ;
-        RECT 15.72 1.13 15.88 1.18 ;
-        RECT 2.295 1.16 2.455 1.42 ;
-        RECT 8.965 1.16 9.125 1.18 ;
-        RECT 0.88 1.18 2.295 1.34 ;
-        RECT 8.965 1.18 9.125 1.42 ;
-        RECT 9.125 1.18 10 1.34 ;
-        RECT 15.72 1.18 15.88 1.39 ;
-        RECT 15.88 1.18 16.4 1.34 ;
-        RECT 0.88 1.34 1.04 1.39 ;
+        RECT 0 -0.22 17.28 0.22 ;
+        RECT 1.15 0.22 1.31 0.98 ;
+        RECT 1.83 0.22 1.99 0.76 ;
+        RECT 9.445 0.22 9.605 0.71 ;
+        RECT 13.77 0.22 13.93 1.39 ;
+        RECT 16.015 0.22 16.175 0.97 ;
+        RECT 9.445 0.71 9.7 0.92 ;
+        RECT 9.7 0.71 9.86 0.97 ;
+        RECT 1.83 0.76 2.17 0.92 ;
+        RECT 2.17 0.76 2.33 1.13 ;
+        RECT 2.17 1.13 2.5 1.34 ;
+        RECT 2.34 1.34 2.5 1.39 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.67 0.71 1.83 0.76 ;
-      RECT 2.975 0.71 3.135 0.97 ;
-      RECT 7.86 0.71 8.02 0.76 ;
-      RECT 9.52 0.71 9.68 0.97 ;
-      RECT 3.695 0.735 3.985 0.92 ;
-      RECT 1.67 0.76 2.975 0.92 ;
-      RECT 3.985 0.76 5.68 0.92 ;
-      RECT 5.68 0.76 5.84 1.18 ;
-      RECT 7.86 0.76 9.52 0.92 ;
-      RECT 1.67 0.92 1.83 0.97 ;
-      RECT 3.695 0.92 3.985 0.945 ;
-      RECT 7.86 0.92 8.02 0.97 ;
-      RECT 0.18 1.13 0.34 2.18 ;
-      RECT 5.04 1.13 5.2 1.39 ;
-      RECT 11.365 1.13 11.525 1.39 ;
-      RECT 12.045 1.13 12.205 1.6 ;
-      RECT 14.02 1.13 14.18 1.39 ;
-      RECT 14.7 1.13 14.86 1.34 ;
-      RECT 17.275 1.13 17.435 1.39 ;
-      RECT 4.655 1.155 5.04 1.365 ;
-      RECT 6.575 1.155 6.865 1.18 ;
-      RECT 8.495 1.155 8.785 1.365 ;
-      RECT 10.895 1.155 11.185 1.18 ;
-      RECT 12.815 1.155 13.105 1.18 ;
-      RECT 5.68 1.18 6.085 1.34 ;
-      RECT 6.085 1.18 6.245 1.6 ;
-      RECT 6.575 1.18 8.495 1.34 ;
-      RECT 10.895 1.18 11.365 1.34 ;
-      RECT 12.815 1.18 14.02 1.34 ;
-      RECT 14.86 1.18 15.38 1.34 ;
-      RECT 15.38 1.18 15.54 1.6 ;
-      RECT 16.635 1.18 17.275 1.34 ;
-      RECT 6.575 1.34 6.865 1.365 ;
-      RECT 10.895 1.34 11.185 1.365 ;
-      RECT 12.815 1.34 13.105 1.365 ;
-      RECT 14.7 1.34 14.86 2.18 ;
-      RECT 16.635 1.34 16.795 2.18 ;
-      RECT 3.76 1.55 3.92 1.81 ;
-      RECT 4.72 1.55 4.88 1.6 ;
-      RECT 5.68 1.55 5.84 1.81 ;
-      RECT 7.12 1.55 7.28 1.81 ;
-      RECT 10.96 1.55 11.12 2.02 ;
-      RECT 12.88 1.55 13.04 1.81 ;
-      RECT 13.68 1.55 13.84 2.86 ;
-      RECT 15.04 1.55 15.2 2.02 ;
-      RECT 16.24 1.55 16.4 1.81 ;
-      RECT 17.03 1.55 17.19 1.6 ;
-      RECT 17.53 1.55 17.69 1.6 ;
-      RECT 18.04 1.55 18.2 1.81 ;
-      RECT 5.615 1.575 5.68 1.785 ;
-      RECT 5.84 1.575 5.905 1.785 ;
-      RECT 7.055 1.575 7.12 1.785 ;
-      RECT 7.28 1.575 7.345 1.785 ;
-      RECT 2.975 1.6 3.76 1.76 ;
-      RECT 4.72 1.6 5.615 1.76 ;
-      RECT 6.085 1.6 7.055 1.76 ;
-      RECT 12.045 1.6 12.88 1.76 ;
-      RECT 15.38 1.6 16.24 1.76 ;
-      RECT 17.03 1.6 18.04 1.76 ;
-      RECT 2.975 1.76 3.135 2.44 ;
-      RECT 4.72 1.76 4.88 1.81 ;
-      RECT 17.03 1.76 17.19 1.81 ;
-      RECT 17.53 1.76 17.69 1.81 ;
-      RECT 8.495 1.995 8.785 2.02 ;
-      RECT 0.34 2.02 0.88 2.18 ;
-      RECT 0.88 2.02 1.04 2.44 ;
-      RECT 8.495 2.02 11.365 2.18 ;
-      RECT 11.365 2.02 11.525 2.6 ;
-      RECT 14.02 2.02 14.18 2.34 ;
-      RECT 14.18 2.02 14.7 2.18 ;
-      RECT 15.04 2.02 16.635 2.18 ;
-      RECT 8.495 2.18 8.785 2.205 ;
-      RECT 8.965 2.18 9.125 2.34 ;
-      RECT 15.04 2.18 15.2 3.02 ;
-      RECT 15.72 2.18 15.88 2.34 ;
-      RECT 2.295 2.23 2.455 2.44 ;
-      RECT 7.86 2.23 8.02 2.6 ;
-      RECT 6.64 2.39 6.8 2.65 ;
-      RECT 9.52 2.39 9.68 2.44 ;
-      RECT 3.625 2.415 4.055 2.625 ;
-      RECT 4.655 2.415 4.945 2.44 ;
-      RECT 6.575 2.415 6.64 2.625 ;
-      RECT 6.8 2.415 6.865 2.625 ;
-      RECT 7.055 2.415 7.345 2.44 ;
-      RECT 10.895 2.415 11.185 2.625 ;
-      RECT 0.88 2.44 1.36 2.6 ;
-      RECT 1.36 2.44 1.52 2.86 ;
-      RECT 2.295 2.44 3.135 2.6 ;
-      RECT 4.655 2.44 6.575 2.6 ;
-      RECT 7.055 2.44 7.345 2.625 ;
-      RECT 7.345 2.44 7.86 2.6 ;
-      RECT 9.52 2.44 10.895 2.6 ;
-      RECT 11.525 2.44 11.865 2.6 ;
-      RECT 0.88 2.6 1.04 2.64 ;
-      RECT 4.655 2.6 4.945 2.625 ;
-      RECT 9.52 2.6 9.68 3.04 ;
-      RECT 11.705 2.6 11.865 2.86 ;
-      RECT 3.76 2.625 3.92 3.02 ;
-      RECT 5.615 2.835 5.905 2.86 ;
-      RECT 12.815 2.835 13.105 3.045 ;
-      RECT 1.36 2.86 3.76 3.02 ;
-      RECT 5.615 2.86 9.52 3.02 ;
-      RECT 11.705 2.86 12.815 3.02 ;
-      RECT 13.68 2.86 15.04 3.02 ;
-      RECT 5.615 3.02 5.905 3.045 ;
+      RECT 8.08 0.71 8.24 0.76 ;
+      RECT 11.845 0.71 12.005 0.97 ;
+      RECT 12.58 0.71 12.74 0.76 ;
+      RECT 13.175 0.71 13.335 1.39 ;
+      RECT 15.05 0.71 15.21 1.39 ;
+      RECT 8.975 0.735 9.265 0.945 ;
+      RECT 10.415 0.735 10.705 0.76 ;
+      RECT 3.845 0.76 5.515 0.92 ;
+      RECT 5.515 0.76 5.675 1.18 ;
+      RECT 6.835 0.76 8.975 0.92 ;
+      RECT 10.415 0.76 11.845 0.92 ;
+      RECT 12.58 0.76 13.175 0.92 ;
+      RECT 3.845 0.92 4.005 2.02 ;
+      RECT 6.835 0.92 6.995 1.6 ;
+      RECT 8.08 0.92 8.24 0.97 ;
+      RECT 10.415 0.92 10.705 0.945 ;
+      RECT 12.58 0.92 12.74 0.97 ;
+      RECT 1.83 1.13 1.99 2.02 ;
+      RECT 3.205 1.13 3.365 1.18 ;
+      RECT 4.24 1.13 4.4 1.81 ;
+      RECT 5.175 1.13 5.335 1.39 ;
+      RECT 6.495 1.13 6.655 1.39 ;
+      RECT 16.695 1.13 16.855 1.39 ;
+      RECT 2.735 1.155 3.025 1.18 ;
+      RECT 2.735 1.18 3.845 1.34 ;
+      RECT 4.58 1.18 5.175 1.34 ;
+      RECT 5.515 1.18 6.495 1.34 ;
+      RECT 14.41 1.18 15.05 1.34 ;
+      RECT 16.015 1.18 16.695 1.34 ;
+      RECT 2.735 1.34 3.025 1.365 ;
+      RECT 3.205 1.34 3.365 1.39 ;
+      RECT 4.58 1.34 4.74 2.18 ;
+      RECT 14.41 1.34 14.57 2.18 ;
+      RECT 16.015 1.34 16.175 2.34 ;
+      RECT 0.52 1.55 0.68 1.6 ;
+      RECT 1.49 1.55 1.65 2.86 ;
+      RECT 2.8 1.55 2.96 1.6 ;
+      RECT 3.45 1.55 3.61 1.81 ;
+      RECT 6.25 1.55 6.41 1.6 ;
+      RECT 8.485 1.55 8.645 2.02 ;
+      RECT 9.445 1.55 9.605 1.76 ;
+      RECT 11.845 1.55 12.005 1.6 ;
+      RECT 12.325 1.55 12.485 2.02 ;
+      RECT 13.43 1.55 13.59 1.6 ;
+      RECT 14.015 1.55 14.175 1.81 ;
+      RECT 14.805 1.55 14.965 1.6 ;
+      RECT 15.76 1.55 16.015 1.81 ;
+      RECT 11.375 1.575 11.665 1.6 ;
+      RECT 0.52 1.6 1.49 1.76 ;
+      RECT 2.8 1.6 3.45 1.76 ;
+      RECT 6.25 1.6 6.41 1.81 ;
+      RECT 6.41 1.6 6.995 1.76 ;
+      RECT 9.605 1.6 10.48 1.76 ;
+      RECT 10.48 1.6 10.64 2.02 ;
+      RECT 11.375 1.6 12.325 1.76 ;
+      RECT 13.43 1.6 14.015 1.76 ;
+      RECT 14.805 1.6 15.76 1.76 ;
+      RECT 0.52 1.76 0.68 1.81 ;
+      RECT 2.8 1.76 2.96 2.18 ;
+      RECT 9.445 1.76 9.605 1.81 ;
+      RECT 11.375 1.76 11.665 1.785 ;
+      RECT 11.845 1.76 12.005 1.81 ;
+      RECT 13.43 1.76 13.59 2.02 ;
+      RECT 14.805 1.76 14.965 1.81 ;
+      RECT 1.83 2.02 1.99 2.34 ;
+      RECT 1.99 2.02 2.8 2.18 ;
+      RECT 3.845 2.02 4.24 2.18 ;
+      RECT 4.24 2.02 4.4 2.34 ;
+      RECT 4.74 2.02 5.515 2.18 ;
+      RECT 5.515 2.02 5.675 2.44 ;
+      RECT 7.6 2.02 9.445 2.18 ;
+      RECT 9.445 2.02 9.86 2.44 ;
+      RECT 10.48 2.02 11.845 2.18 ;
+      RECT 11.845 2.02 12.005 2.86 ;
+      RECT 12.325 2.02 12.58 2.18 ;
+      RECT 12.58 2.02 12.74 2.34 ;
+      RECT 13.175 2.02 13.335 2.34 ;
+      RECT 13.335 2.02 13.59 2.18 ;
+      RECT 13.77 2.02 13.93 2.34 ;
+      RECT 13.93 2.02 14.41 2.18 ;
+      RECT 7.6 2.18 7.76 2.6 ;
+      RECT 6.495 2.39 6.655 2.44 ;
+      RECT 9.04 2.39 9.2 2.415 ;
+      RECT 2.735 2.415 3.025 2.625 ;
+      RECT 8.975 2.415 9.265 2.625 ;
+      RECT 10.415 2.415 10.705 2.625 ;
+      RECT 2.17 2.44 2.735 2.6 ;
+      RECT 5.515 2.44 7.6 2.6 ;
+      RECT 9.445 2.44 10.415 2.6 ;
+      RECT 2.17 2.6 2.33 3.02 ;
+      RECT 6.495 2.6 6.655 2.65 ;
+      RECT 9.04 2.625 9.2 2.86 ;
+      RECT 13.77 2.81 13.93 3.07 ;
+      RECT 11.375 2.835 11.665 3.045 ;
+      RECT 1.49 2.86 2.17 3.02 ;
+      RECT 9.04 2.86 11.375 3.02 ;
+      RECT 11.845 2.86 13.77 3.02 ;
     LAYER Metal2 ;
-      RECT 3.74 0.695 3.94 2.665 ;
-      RECT 4.7 1.115 4.9 2.665 ;
-      RECT 6.62 1.115 6.82 2.665 ;
-      RECT 8.54 1.115 8.74 2.245 ;
-      RECT 10.94 1.115 11.14 2.665 ;
-      RECT 12.86 1.115 13.06 3.085 ;
-      RECT 5.66 1.535 5.86 3.085 ;
-      RECT 7.1 1.535 7.3 2.665 ;
+      RECT 9.02 0.695 9.22 2.665 ;
+      RECT 10.46 0.695 10.66 2.665 ;
+      RECT 2.78 1.115 2.98 2.665 ;
+      RECT 11.42 1.535 11.62 3.085 ;
   END
 END ya_acff_x1
 

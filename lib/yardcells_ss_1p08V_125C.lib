@@ -387,43 +387,43 @@ library (yardcells_ss_1p08V_125C) {
     }
   }
   cell (ya_acff_x1) {
-    area : 70.7616 ;
+    area : 65.3184 ;
     ff (IQ,IQN) {
       clocked_on : "CK" ;
       next_state : "D" ;
     }
-    cell_leakage_power : 1831.61 ;
+    cell_leakage_power : 1969.4 ;
     leakage_power () {
       when : "!CK & !D & !Q" ;
-      value : 1269.15 ;
+      value : 1699.27 ;
     }
     leakage_power () {
       when : "!CK & !D & Q" ;
-      value : 1073.18 ;
+      value : 1503.07 ;
     }
     leakage_power () {
       when : "!CK & D & !Q" ;
-      value : 1609.96 ;
+      value : 1753.53 ;
     }
     leakage_power () {
       when : "!CK & D & Q" ;
-      value : 1120.24 ;
+      value : 1263.57 ;
     }
     leakage_power () {
       when : "CK & !D & !Q" ;
-      value : 1370.33 ;
+      value : 1699.84 ;
     }
     leakage_power () {
       when : "CK & !D & Q" ;
-      value : 1294.5 ;
+      value : 1719.03 ;
     }
     leakage_power () {
       when : "CK & D & !Q" ;
-      value : 1831.61 ;
+      value : 1969.4 ;
     }
     leakage_power () {
       when : "CK & D & Q" ;
-      value : 1221.43 ;
+      value : 1264.14 ;
     }
     pg_pin (VDD) {
       voltage_name : VDD ;
@@ -438,9 +438,9 @@ library (yardcells_ss_1p08V_125C) {
       related_power_pin : "VDD" ;
       related_ground_pin : "VSS" ;
       clock : true ;
-      capacitance : 0.00775675 ;
-      rise_capacitance : 0.00731391 ;
-      fall_capacitance : 0.00775675 ;
+      capacitance : 0.00507053 ;
+      rise_capacitance : 0.00488326 ;
+      fall_capacitance : 0.00507053 ;
       max_transition : 2.5074 ;
       timing () {
         related_pin : "CK" ;
@@ -448,13 +448,13 @@ library (yardcells_ss_1p08V_125C) {
         rise_constraint (pulse_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.1451, 0.48818, 2.21904" \
+            "0.15925, 0.4964, 2.29788" \
           );
         }
         fall_constraint (pulse_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.52925, 0.625, 1.618" \
+            "0.36217, 0.50793, 1.28593" \
           );
         }
       }
@@ -463,13 +463,13 @@ library (yardcells_ss_1p08V_125C) {
         rise_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "-0.00370326, -0.00369847, -0.00369725" \
+            "-0.00233099, -0.00232666, -0.00232623" \
           );
         }
         fall_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.00369422, 0.00369753, 0.00369739" \
+            "0.00232369, 0.00232676, 0.00232718" \
           );
         }
       }
@@ -478,7 +478,7 @@ library (yardcells_ss_1p08V_125C) {
         fall_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.0278986, 0.0259987, 0.0275661" \
+            "0.0182822, 0.0177051, 0.0196639" \
           );
         }
       }
@@ -487,7 +487,7 @@ library (yardcells_ss_1p08V_125C) {
         fall_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.00658704, 0.00675, 0.00983666" \
+            "0.0186036, 0.0177456, 0.0195889" \
           );
         }
       }
@@ -496,13 +496,13 @@ library (yardcells_ss_1p08V_125C) {
         rise_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "-0.00228944, -0.00220756, -0.0022042" \
+            "-0.00283596, -0.00283493, -0.00283488" \
           );
         }
         fall_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.00210831, 0.00220055, 0.00220432" \
+            "0.00283218, 0.00283488, 0.00283491" \
           );
         }
       }
@@ -511,9 +511,9 @@ library (yardcells_ss_1p08V_125C) {
       direction : input ;
       related_power_pin : "VDD" ;
       related_ground_pin : "VSS" ;
-      capacitance : 0.0159362 ;
-      rise_capacitance : 0.0159362 ;
-      fall_capacitance : 0.0154345 ;
+      capacitance : 0.00270653 ;
+      rise_capacitance : 0.00270627 ;
+      fall_capacitance : 0.00270653 ;
       max_transition : 2.5074 ;
       timing () {
         related_pin : "CK" ;
@@ -522,18 +522,18 @@ library (yardcells_ss_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.34964, 0.37079, 1.02679", \
-            "0.52701, 0.54905, 1.20905", \
-            "1.75653, 1.74187, 2.53087" \
+            "0.48494, 0.50485, 1.08085", \
+            "0.64963, 0.66979, 1.22679", \
+            "1.71587, 1.73432, 2.01332" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.53786, 0.52696, 1.21796", \
-            "0.6623, 0.65115, 1.33115", \
-            "1.29014, 1.24368, 1.85568" \
+            "0.45429, 0.47712, 1.10312", \
+            "0.58803, 0.61086, 1.23486", \
+            "1.17409, 1.17153, 1.73853" \
           );
         }
       }
@@ -544,18 +544,18 @@ library (yardcells_ss_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "-0.015, 0.10822, 1.04349", \
-            "-0.12865, 0.00463, 0.94741", \
-            "-0.79191, -0.38518, 0.73755" \
+            "0.07597, 0.22978, 1.19519", \
+            "-0.02189, 0.13605, 1.10146", \
+            "-0.36586, -0.08771, 0.92308" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.08309, 0.21912, 1.16596", \
-            "0.20302, 0.28802, 1.23794", \
-            "1.25355, 0.83766, 1.8735" \
+            "0.01508, 0.16463, 1.15723", \
+            "-0.10475, 0.0448, 1.0364", \
+            "-0.35346, -0.20425, 0.77241" \
           );
         }
       }
@@ -564,13 +564,13 @@ library (yardcells_ss_1p08V_125C) {
         rise_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.00405026, 0.00634243, 0.0287737" \
+            "0.0241652, 0.0260024, 0.0473483" \
           );
         }
         fall_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.029694, 0.0389986, 0.0977274" \
+            "0.0260388, 0.0261456, 0.0357275" \
           );
         }
       }
@@ -579,13 +579,13 @@ library (yardcells_ss_1p08V_125C) {
         rise_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.0042145, 0.00648821, 0.0289172" \
+            "0.0242602, 0.0260974, 0.0474655" \
           );
         }
         fall_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.0291094, 0.0384049, 0.0968853" \
+            "0.0260545, 0.0261713, 0.0357897" \
           );
         }
       }
@@ -594,13 +594,13 @@ library (yardcells_ss_1p08V_125C) {
         rise_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.00139504, 0.00124406, 0.0024544" \
+            "0.00640372, 0.00611466, 0.00814316" \
           );
         }
         fall_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.00542642, 0.00530223, 0.00648524" \
+            "0.0103505, 0.0100538, 0.0120705" \
           );
         }
       }
@@ -609,13 +609,13 @@ library (yardcells_ss_1p08V_125C) {
         rise_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.00114077, 0.000991034, 0.00220317" \
+            "0.0064677, 0.0061727, 0.00819774" \
           );
         }
         fall_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.0056772, 0.00555306, 0.00673607" \
+            "0.0103311, 0.0100337, 0.0120745" \
           );
         }
       }
@@ -634,52 +634,52 @@ library (yardcells_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.163577, 0.287886, 0.35638, 0.467776, 0.653991, 0.964416, 1.48133", \
-            "0.198005, 0.322047, 0.390553, 0.501983, 0.688228, 0.998682, 1.51572", \
-            "0.239203, 0.362894, 0.43141, 0.542878, 0.729175, 1.03967, 1.55683", \
-            "0.326128, 0.449203, 0.517713, 0.629213, 0.815569, 1.12614, 1.64348", \
-            "0.49317, 0.618628, 0.687125, 0.798533, 0.984842, 1.29543, 1.81295", \
-            "0.788707, 0.921659, 0.990287, 1.10162, 1.28765, 1.59809, 2.11565", \
-            "1.32231, 1.46544, 1.53365, 1.64435, 1.83025, 2.14089, 2.65832" \
+            "0.187326, 0.317508, 0.385823, 0.497174, 0.68345, 0.993942, 1.51129", \
+            "0.223298, 0.353317, 0.421624, 0.532987, 0.719287, 1.0298, 1.54719", \
+            "0.2635, 0.393243, 0.461534, 0.572912, 0.759241, 1.06978, 1.58722", \
+            "0.348535, 0.477629, 0.545897, 0.657283, 0.843656, 1.15426, 1.67178", \
+            "0.518488, 0.648825, 0.717064, 0.828372, 1.01471, 1.32534, 1.84295", \
+            "0.822949, 0.96188, 1.03019, 1.14127, 1.32736, 1.63786, 2.15547", \
+            "1.37268, 1.52292, 1.59085, 1.70146, 1.88741, 2.19796, 2.71544" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.05065, 0.17305, 0.26335, 0.41892, 0.68424, 1.12865, 1.86982", \
-            "0.05047, 0.1731, 0.26337, 0.41892, 0.68424, 1.12865, 1.86982", \
-            "0.05009, 0.17312, 0.26339, 0.41894, 0.68424, 1.12865, 1.86982", \
-            "0.04981, 0.17323, 0.26348, 0.41897, 0.68424, 1.12865, 1.86982", \
-            "0.05664, 0.175, 0.26433, 0.41925, 0.68429, 1.12866, 1.86981", \
-            "0.06979, 0.18021, 0.26727, 0.42049, 0.68468, 1.12866, 1.86981", \
-            "0.08659, 0.18634, 0.26992, 0.42147, 0.68554, 1.12951, 1.8703" \
+            "0.05386, 0.1717, 0.26097, 0.41642, 0.68202, 1.12656, 1.86773", \
+            "0.05377, 0.17173, 0.26098, 0.41641, 0.68202, 1.12657, 1.86774", \
+            "0.05347, 0.17176, 0.26099, 0.41642, 0.68202, 1.12656, 1.86774", \
+            "0.05261, 0.17182, 0.26104, 0.41644, 0.68202, 1.12656, 1.86774", \
+            "0.0568, 0.17299, 0.26162, 0.4166, 0.68204, 1.12657, 1.86774", \
+            "0.06931, 0.17805, 0.26406, 0.41743, 0.6822, 1.12656, 1.86773", \
+            "0.08528, 0.18421, 0.26665, 0.41831, 0.68289, 1.12715, 1.86803" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.245128, 0.36317, 0.424169, 0.520622, 0.679768, 0.944055, 1.38406", \
-            "0.28383, 0.401857, 0.462847, 0.559297, 0.718442, 0.982732, 1.42274", \
-            "0.327083, 0.445049, 0.506034, 0.602481, 0.761633, 1.02593, 1.46594", \
-            "0.416592, 0.534373, 0.595345, 0.691796, 0.850961, 1.11527, 1.5553", \
-            "0.5923, 0.709807, 0.770761, 0.867219, 1.0264, 1.29074, 1.73079", \
-            "0.899105, 1.01606, 1.07675, 1.17312, 1.3323, 1.59666, 2.03674", \
-            "1.44094, 1.5583, 1.6191, 1.71531, 1.8741, 2.13785, 2.57791" \
+            "0.255447, 0.382381, 0.444779, 0.542016, 0.701407, 0.965741, 1.40576", \
+            "0.293272, 0.420177, 0.482567, 0.579804, 0.739195, 1.00353, 1.44355", \
+            "0.335967, 0.462798, 0.52518, 0.622415, 0.781815, 1.04616, 1.48619", \
+            "0.424508, 0.551103, 0.613465, 0.710704, 0.87012, 1.13449, 1.57454", \
+            "0.599653, 0.725903, 0.788242, 0.885484, 1.04493, 1.30933, 1.74941", \
+            "0.907754, 1.03343, 1.09561, 1.19281, 1.35225, 1.61667, 2.05679", \
+            "1.45477, 1.58067, 1.64287, 1.73991, 1.89904, 2.16303, 2.60315" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.05845, 0.15648, 0.22725, 0.3492, 0.5589, 0.9123, 1.5027", \
-            "0.05847, 0.15648, 0.22726, 0.3492, 0.5589, 0.9123, 1.5028", \
-            "0.05835, 0.15645, 0.22728, 0.3493, 0.5589, 0.9123, 1.5028", \
-            "0.05796, 0.15635, 0.2272, 0.3492, 0.5589, 0.9122, 1.5028", \
-            "0.0575, 0.1564, 0.2272, 0.3492, 0.5589, 0.9123, 1.5028", \
-            "0.0573, 0.1557, 0.2267, 0.3488, 0.5588, 0.9122, 1.5028", \
-            "0.058, 0.1562, 0.2269, 0.3485, 0.5576, 0.9113, 1.5022" \
+            "0.05936, 0.15838, 0.22804, 0.3485, 0.5568, 0.9095, 1.4998", \
+            "0.05933, 0.15838, 0.22803, 0.3485, 0.5568, 0.9095, 1.4998", \
+            "0.05908, 0.15833, 0.22803, 0.3484, 0.5568, 0.9095, 1.4998", \
+            "0.05862, 0.15826, 0.228, 0.3484, 0.5568, 0.9095, 1.4999", \
+            "0.0582, 0.1582, 0.2279, 0.3484, 0.5568, 0.9095, 1.4999", \
+            "0.0579, 0.1579, 0.2277, 0.3483, 0.5568, 0.9095, 1.4998", \
+            "0.0582, 0.1581, 0.2277, 0.3479, 0.5559, 0.9087, 1.4994" \
           );
         }
       }
@@ -689,26 +689,26 @@ library (yardcells_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0100053, 0.0102873, 0.0103442, 0.0103843, 0.0104104, 0.0104271, 0.0104469", \
-            "0.010401, 0.0106534, 0.0107123, 0.0107581, 0.0107894, 0.0108103, 0.0108485", \
-            "0.0113049, 0.0115224, 0.0115822, 0.0116339, 0.0116737, 0.0117012, 0.0117566", \
-            "0.0133861, 0.0135491, 0.0136061, 0.0136627, 0.0137124, 0.0137518, 0.0138342", \
-            "0.0174844, 0.0175602, 0.0176065, 0.0176589, 0.0177121, 0.0177612, 0.0178749", \
-            "0.0248394, 0.0247898, 0.0248172, 0.0248561, 0.0249026, 0.0249538, 0.025087", \
-            "0.0380721, 0.0378433, 0.037844, 0.0378605, 0.0378892, 0.0379307, 0.0380661" \
+            "0.00993963, 0.0101417, 0.0102027, 0.0102498, 0.0102828, 0.0103033, 0.0103189", \
+            "0.0102994, 0.0104835, 0.0105437, 0.0105935, 0.0106304, 0.0106541, 0.0106763", \
+            "0.0111782, 0.0113407, 0.0113987, 0.0114511, 0.0114931, 0.0115222, 0.0115509", \
+            "0.0132681, 0.0133889, 0.0134418, 0.013496, 0.0135448, 0.0135826, 0.0136253", \
+            "0.0174934, 0.0175304, 0.0175713, 0.0176197, 0.0176708, 0.0177161, 0.017774", \
+            "0.0251736, 0.0250729, 0.0250938, 0.0251271, 0.025169, 0.0252154, 0.025283", \
+            "0.0389976, 0.0387116, 0.0387046, 0.0387145, 0.0387377, 0.0387733, 0.0388398" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00879447, 0.00886964, 0.00891697, 0.00892207, 0.00895546, 0.00897898, 0.00899446", \
-            "0.00925463, 0.00932925, 0.00937576, 0.00942492, 0.00945826, 0.00947487, 0.00949072", \
-            "0.0102253, 0.0103078, 0.0103533, 0.010399, 0.0104288, 0.0104535, 0.0104702", \
-            "0.0123493, 0.0124268, 0.01247, 0.0125135, 0.0125489, 0.0125737, 0.0125946", \
-            "0.0164095, 0.016475, 0.0165132, 0.0165538, 0.0165925, 0.0166231, 0.0166447", \
-            "0.0236323, 0.0236792, 0.0237143, 0.0237515, 0.0237895, 0.0238219, 0.0238484", \
-            "0.0366438, 0.0366736, 0.0367038, 0.0367382, 0.0367735, 0.0368063, 0.036835" \
+            "0.00956012, 0.00964572, 0.00970311, 0.00972304, 0.00976274, 0.00979052, 0.0098087", \
+            "0.0101023, 0.0101883, 0.0102449, 0.0103016, 0.0103414, 0.0103636, 0.0103822", \
+            "0.0111137, 0.0112055, 0.011261, 0.0113151, 0.0113526, 0.0113821, 0.0114019", \
+            "0.0132695, 0.013356, 0.0134084, 0.013461, 0.0135043, 0.0135353, 0.0135599", \
+            "0.0173653, 0.0174372, 0.0174839, 0.0175339, 0.0175812, 0.0176193, 0.0176466", \
+            "0.0246613, 0.0247116, 0.024754, 0.0247998, 0.0248465, 0.0248873, 0.0249208", \
+            "0.0378559, 0.0378879, 0.0379243, 0.0379662, 0.0380094, 0.0380502, 0.0380862" \
           );
         }
       }

@@ -387,43 +387,43 @@ library (yardcells_tt_1p20V_27C) {
     }
   }
   cell (ya_acff_x1) {
-    area : 70.7616 ;
+    area : 65.3184 ;
     ff (IQ,IQN) {
       clocked_on : "CK" ;
       next_state : "D" ;
     }
-    cell_leakage_power : 402.01 ;
+    cell_leakage_power : 431.543 ;
     leakage_power () {
       when : "!CK & !D & !Q" ;
-      value : 282.089 ;
+      value : 365.824 ;
     }
     leakage_power () {
       when : "!CK & !D & Q" ;
-      value : 262.042 ;
+      value : 345.777 ;
     }
     leakage_power () {
       when : "!CK & D & !Q" ;
-      value : 334.561 ;
+      value : 376.897 ;
     }
     leakage_power () {
       when : "!CK & D & Q" ;
-      value : 265.185 ;
+      value : 307.521 ;
     }
     leakage_power () {
       when : "CK & !D & !Q" ;
-      value : 318.734 ;
+      value : 373.382 ;
     }
     leakage_power () {
       when : "CK & !D & Q" ;
-      value : 329.491 ;
+      value : 400.424 ;
     }
     leakage_power () {
       when : "CK & D & !Q" ;
-      value : 402.01 ;
+      value : 431.543 ;
     }
     leakage_power () {
       when : "CK & D & Q" ;
-      value : 301.83 ;
+      value : 315.079 ;
     }
     pg_pin (VDD) {
       voltage_name : VDD ;
@@ -438,9 +438,9 @@ library (yardcells_tt_1p20V_27C) {
       related_power_pin : "VDD" ;
       related_ground_pin : "VSS" ;
       clock : true ;
-      capacitance : 0.00787976 ;
-      rise_capacitance : 0.0074263 ;
-      fall_capacitance : 0.00787976 ;
+      capacitance : 0.00514158 ;
+      rise_capacitance : 0.00495232 ;
+      fall_capacitance : 0.00514158 ;
       max_transition : 2.5074 ;
       timing () {
         related_pin : "CK" ;
@@ -448,13 +448,13 @@ library (yardcells_tt_1p20V_27C) {
         rise_constraint (pulse_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.09287, 0.40428, 1.9829" \
+            "0.1029, 0.41652, 2.05947" \
           );
         }
         fall_constraint (pulse_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.32221, 0.46221, 1.21821" \
+            "0.22339, 0.3753, 0.9353" \
           );
         }
       }
@@ -463,13 +463,13 @@ library (yardcells_tt_1p20V_27C) {
         rise_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "-0.00461583, -0.00460846, -0.00460788" \
+            "-0.00291996, -0.00291469, -0.00291442" \
           );
         }
         fall_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.00460187, 0.00460613, 0.00460571" \
+            "0.00291039, 0.00291447, 0.00291468" \
           );
         }
       }
@@ -478,7 +478,7 @@ library (yardcells_tt_1p20V_27C) {
         fall_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.0342302, 0.0319738, 0.0385186" \
+            "0.0225358, 0.0220415, 0.0279554" \
           );
         }
       }
@@ -487,7 +487,7 @@ library (yardcells_tt_1p20V_27C) {
         fall_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.00844224, 0.00886632, 0.0152958" \
+            "0.0229886, 0.0221008, 0.0279052" \
           );
         }
       }
@@ -496,13 +496,13 @@ library (yardcells_tt_1p20V_27C) {
         rise_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "-0.00281346, -0.00273141, -0.00272885" \
+            "-0.00354345, -0.00354217, -0.00354208" \
           );
         }
         fall_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.00264255, 0.00272526, 0.00272827" \
+            "0.00353938, 0.00354202, 0.00354209" \
           );
         }
       }
@@ -511,9 +511,9 @@ library (yardcells_tt_1p20V_27C) {
       direction : input ;
       related_power_pin : "VDD" ;
       related_ground_pin : "VSS" ;
-      capacitance : 0.0159318 ;
-      rise_capacitance : 0.0157691 ;
-      fall_capacitance : 0.0159318 ;
+      capacitance : 0.00278925 ;
+      rise_capacitance : 0.00278895 ;
+      fall_capacitance : 0.00278925 ;
       max_transition : 2.5074 ;
       timing () {
         related_pin : "CK" ;
@@ -522,18 +522,18 @@ library (yardcells_tt_1p20V_27C) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.21623, 0.27923, 0.77523", \
-            "0.39067, 0.45167, 0.96167", \
-            "1.47803, 1.50868, 2.28268" \
+            "0.29499, 0.35099, 0.78899", \
+            "0.45331, 0.50931, 0.91631", \
+            "1.36342, 1.40977, 1.48277" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.32937, 0.36537, 0.92237", \
-            "0.44252, 0.47852, 1.02852", \
-            "0.9174, 0.90613, 1.45313" \
+            "0.28281, 0.34281, 0.81981", \
+            "0.40134, 0.46134, 0.93434", \
+            "0.83441, 0.86363, 1.31163" \
           );
         }
       }
@@ -544,18 +544,18 @@ library (yardcells_tt_1p20V_27C) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "-0.01525, 0.10733, 0.96808", \
-            "-0.12098, 0.02815, 0.89845", \
-            "-0.73132, -0.23045, 0.77756" \
+            "0.0386, 0.19154, 1.07154", \
+            "-0.03882, 0.12098, 1.00098", \
+            "-0.34725, -0.03149, 0.89626" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.05094, 0.19031, 1.05863", \
-            "0.16736, 0.24921, 1.12747", \
-            "1.09836, 0.70388, 1.73673" \
+            "0.00464, 0.15531, 1.07831", \
+            "-0.08795, 0.062, 0.985", \
+            "-0.23773, -0.09093, 0.82107" \
           );
         }
       }
@@ -564,13 +564,13 @@ library (yardcells_tt_1p20V_27C) {
         rise_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.00528849, 0.0108783, 0.0603287" \
+            "0.0293835, 0.034206, 0.0730335" \
           );
         }
         fall_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.0370239, 0.0545873, 0.159961" \
+            "0.032211, 0.0336561, 0.0523665" \
           );
         }
       }
@@ -579,13 +579,13 @@ library (yardcells_tt_1p20V_27C) {
         rise_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.00549148, 0.0110568, 0.0605063" \
+            "0.0295118, 0.0343378, 0.0731918" \
           );
         }
         fall_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.0362928, 0.0538083, 0.158946" \
+            "0.0322324, 0.0336971, 0.0524826" \
           );
         }
       }
@@ -594,13 +594,13 @@ library (yardcells_tt_1p20V_27C) {
         rise_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.00156662, 0.00155285, 0.00526642" \
+            "0.00774226, 0.00767341, 0.0136466" \
           );
         }
         fall_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.0067006, 0.00676964, 0.010564" \
+            "0.0126579, 0.0126356, 0.0187963" \
           );
         }
       }
@@ -609,13 +609,13 @@ library (yardcells_tt_1p20V_27C) {
         rise_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.00124933, 0.00124065, 0.00495518" \
+            "0.00782341, 0.00774755, 0.0137094" \
           );
         }
         fall_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.00700869, 0.00707968, 0.0108745" \
+            "0.0126367, 0.0126223, 0.0188381" \
           );
         }
       }
@@ -634,52 +634,52 @@ library (yardcells_tt_1p20V_27C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.100347, 0.178848, 0.222547, 0.29377, 0.412794, 0.611171, 0.941785", \
-            "0.137981, 0.216067, 0.259783, 0.331047, 0.450122, 0.648536, 0.979187", \
-            "0.180171, 0.25782, 0.301532, 0.372815, 0.49193, 0.69039, 1.02108", \
-            "0.262413, 0.340932, 0.384611, 0.455847, 0.574952, 0.773433, 1.10416", \
-            "0.408205, 0.490744, 0.534484, 0.605572, 0.724527, 0.922942, 1.25367", \
-            "0.669231, 0.757065, 0.800469, 0.871305, 0.990221, 1.18863, 1.51928", \
-            "1.14947, 1.24349, 1.28645, 1.35672, 1.47512, 1.67329, 2.00411" \
+            "0.114425, 0.196321, 0.239939, 0.311133, 0.43019, 0.628595, 0.959241", \
+            "0.152121, 0.23374, 0.277344, 0.348557, 0.467646, 0.666084, 0.996756", \
+            "0.193347, 0.274544, 0.318127, 0.38935, 0.508466, 0.706936, 1.03764", \
+            "0.276997, 0.358316, 0.401855, 0.473036, 0.592145, 0.790643, 1.12139", \
+            "0.427889, 0.513695, 0.557236, 0.628215, 0.747188, 0.945627, 1.27637", \
+            "0.698131, 0.789831, 0.833111, 0.903871, 1.02279, 1.22114, 1.55181", \
+            "1.19499, 1.29337, 1.33624, 1.40648, 1.52493, 1.72312, 2.0539" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.03205, 0.11071, 0.16963, 0.27082, 0.4429, 0.73087, 1.21108", \
-            "0.03158, 0.11076, 0.16968, 0.27084, 0.44289, 0.73087, 1.21109", \
-            "0.0314, 0.11077, 0.16969, 0.27084, 0.4429, 0.73087, 1.21109", \
-            "0.03459, 0.11155, 0.17008, 0.27097, 0.44291, 0.73087, 1.21108", \
-            "0.04207, 0.11448, 0.17157, 0.27155, 0.44302, 0.73087, 1.21109", \
-            "0.05166, 0.11781, 0.17305, 0.27224, 0.44359, 0.73128, 1.21122", \
-            "0.06286, 0.12218, 0.17472, 0.27247, 0.44359, 0.73159, 1.21174" \
+            "0.03386, 0.1098, 0.16813, 0.26921, 0.44141, 0.72946, 1.20968", \
+            "0.03342, 0.10975, 0.16813, 0.26922, 0.44141, 0.72945, 1.20967", \
+            "0.03297, 0.10981, 0.16814, 0.26921, 0.44141, 0.72945, 1.20968", \
+            "0.03448, 0.11025, 0.16837, 0.26928, 0.44142, 0.72945, 1.20967", \
+            "0.0415, 0.11297, 0.16958, 0.26964, 0.44144, 0.72945, 1.20968", \
+            "0.05048, 0.11627, 0.17103, 0.27028, 0.44186, 0.72973, 1.20972", \
+            "0.06121, 0.12051, 0.17256, 0.27048, 0.4419, 0.73, 1.21016" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.146904, 0.219919, 0.256948, 0.315027, 0.410449, 0.568736, 0.832208", \
-            "0.18771, 0.260658, 0.297679, 0.355758, 0.451183, 0.609476, 0.872951", \
-            "0.231419, 0.304268, 0.341286, 0.399366, 0.4948, 0.653101, 0.916584", \
-            "0.318488, 0.391112, 0.428121, 0.486206, 0.581656, 0.739977, 1.00348", \
-            "0.471637, 0.543727, 0.580672, 0.638741, 0.734196, 0.892531, 1.15605", \
-            "0.73755, 0.809842, 0.846735, 0.904639, 0.999803, 1.1579, 1.42142", \
-            "1.22, 1.2925, 1.32945, 1.38744, 1.48274, 1.64083, 1.90395" \
+            "0.152315, 0.230834, 0.268804, 0.327463, 0.423098, 0.581431, 0.844916", \
+            "0.19258, 0.271012, 0.308975, 0.367634, 0.463275, 0.621615, 0.885106", \
+            "0.235863, 0.314161, 0.352113, 0.410779, 0.50643, 0.664781, 0.928281", \
+            "0.322708, 0.40071, 0.43865, 0.497317, 0.592989, 0.751362, 1.01488", \
+            "0.477058, 0.554568, 0.59248, 0.651139, 0.746818, 0.905212, 1.16876", \
+            "0.746417, 0.823973, 0.861807, 0.920328, 1.01578, 1.17402, 1.43758", \
+            "1.23767, 1.31532, 1.3532, 1.41178, 1.50733, 1.66553, 1.92878" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0363, 0.09604, 0.13858, 0.2117, 0.338, 0.5512, 0.9077", \
-            "0.03619, 0.09603, 0.13856, 0.2118, 0.338, 0.5511, 0.9077", \
-            "0.03593, 0.09597, 0.13854, 0.2118, 0.338, 0.5512, 0.9078", \
-            "0.03567, 0.09594, 0.1385, 0.2117, 0.338, 0.5511, 0.9078", \
-            "0.03537, 0.0956, 0.1383, 0.2117, 0.3379, 0.5512, 0.9077", \
-            "0.0357, 0.0958, 0.1382, 0.2111, 0.3373, 0.5507, 0.9075", \
-            "0.0362, 0.096, 0.1384, 0.2115, 0.3375, 0.5503, 0.9068" \
+            "0.03658, 0.09728, 0.1392, 0.2115, 0.3369, 0.5494, 0.9059", \
+            "0.03638, 0.09724, 0.13918, 0.2116, 0.3369, 0.5495, 0.9059", \
+            "0.03608, 0.09716, 0.13915, 0.2115, 0.3368, 0.5495, 0.9059", \
+            "0.03568, 0.09709, 0.1391, 0.2115, 0.3369, 0.5495, 0.9059", \
+            "0.03537, 0.097, 0.139, 0.2115, 0.3368, 0.5495, 0.9059", \
+            "0.0356, 0.097, 0.1388, 0.211, 0.3363, 0.5491, 0.9058", \
+            "0.0357, 0.0972, 0.1391, 0.2113, 0.3365, 0.5489, 0.9052" \
           );
         }
       }
@@ -689,26 +689,26 @@ library (yardcells_tt_1p20V_27C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0126398, 0.0129707, 0.0130454, 0.0130993, 0.0131354, 0.0131577, 0.0131729", \
-            "0.0140396, 0.0143004, 0.014379, 0.0144465, 0.0144974, 0.0145329, 0.0145589", \
-            "0.0161962, 0.0163844, 0.0164597, 0.0165336, 0.0165973, 0.0166448, 0.0166829", \
-            "0.0205533, 0.0206217, 0.0206811, 0.0207502, 0.0208201, 0.0208808, 0.0209332", \
-            "0.028533, 0.0283915, 0.0284217, 0.0284703, 0.0285311, 0.0285955, 0.0286611", \
-            "0.0427719, 0.042347, 0.0423322, 0.0423432, 0.0423765, 0.0424264, 0.0424921", \
-            "0.0688107, 0.0680132, 0.0679341, 0.0678883, 0.0678772, 0.0678923, 0.0679376" \
+            "0.0125956, 0.0128006, 0.0128785, 0.0129401, 0.012984, 0.0130134, 0.0130333", \
+            "0.013938, 0.0141022, 0.0141771, 0.014245, 0.0142991, 0.0143369, 0.0143653", \
+            "0.016085, 0.0162035, 0.0162725, 0.0163432, 0.0164063, 0.0164549, 0.0164916", \
+            "0.0205992, 0.0205953, 0.0206469, 0.0207102, 0.0207766, 0.020836, 0.0208859", \
+            "0.0289637, 0.0287494, 0.0287704, 0.0288109, 0.0288657, 0.0289263, 0.0289858", \
+            "0.0439445, 0.0434418, 0.0434161, 0.043417, 0.043443, 0.0434868, 0.0435451", \
+            "0.071331, 0.0704543, 0.0703638, 0.0703096, 0.0702888, 0.0702966, 0.0703333" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0110782, 0.0111394, 0.011197, 0.0112025, 0.0112426, 0.0112709, 0.0112896", \
-            "0.012645, 0.012707, 0.012763, 0.0128229, 0.0128639, 0.0128848, 0.0129048", \
-            "0.0148446, 0.0149146, 0.0149689, 0.0150253, 0.0150635, 0.0150957, 0.0151181", \
-            "0.019171, 0.0192226, 0.0192736, 0.0193281, 0.0193748, 0.0194093, 0.0194388", \
-            "0.0269394, 0.0269656, 0.0270096, 0.0270591, 0.0271084, 0.0271499, 0.0271806", \
-            "0.0408366, 0.040838, 0.0408783, 0.0409228, 0.0409696, 0.0410116, 0.0410475", \
-            "0.066436, 0.0664117, 0.0664461, 0.0664875, 0.0665305, 0.0665712, 0.0666082" \
+            "0.0119955, 0.0120579, 0.0121268, 0.0121495, 0.0121967, 0.0122298, 0.0122515", \
+            "0.0136873, 0.0137504, 0.013818, 0.0138867, 0.0139358, 0.0139637, 0.0139873", \
+            "0.0159283, 0.0159985, 0.0160639, 0.0161306, 0.0161788, 0.0162178, 0.0162445", \
+            "0.020304, 0.0203549, 0.0204159, 0.0204814, 0.0205388, 0.0205824, 0.0206179", \
+            "0.0281794, 0.0282001, 0.028253, 0.0283128, 0.0283731, 0.0284246, 0.0284637", \
+            "0.0423222, 0.042317, 0.0423643, 0.0424178, 0.0424746, 0.0425269, 0.042572", \
+            "0.0684506, 0.0684212, 0.0684614, 0.0685102, 0.0685616, 0.0686115, 0.0686576" \
           );
         }
       }

@@ -29,8 +29,8 @@ def test_thresholds_come_from_the_kit_header(found):
 
 def test_ramp_spans_the_full_swing(found):
     # 20 to 80 percent is six tenths of the swing
-    assert extracted.ramp(0.0186, "rise", found) == pytest.approx(0.031e-9)
-    assert extracted.ramp(2.5074, "fall", found) == pytest.approx(4.179e-9)
+    assert extracted.ramp(0.0186, "rise", found) == pytest.approx(0.031e-9, rel=1e-6, abs=0)
+    assert extracted.ramp(2.5074, "fall", found) == pytest.approx(4.179e-9, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("slew", [0.0185, 2.5075])
@@ -234,11 +234,19 @@ def test_session_of_a_garbled_deck_fails(tmp_path):
             session.ask("op", 'echo "yc out $&v(out)"')
 
 
+# energy of an input edge
+
+def test_quiet_energy_takes_the_leakage_off():
+    # 0.5 fC at 1.08 V less 100 nW over 1.5 ns
+    energy = combinational.quiet_energy(1.08, -0.5e-15, 100e-9, 1.5e-9)
+    assert energy * 1e15 == pytest.approx(0.54 - 0.15)
+
+
 # energy still to come after the window
 
 def test_tail_of_an_exponential_approach():
     # 30 uA drawn, 0.1 V short of the rail, closing at 1e8 V/s: a 1 ns time constant
-    assert extracted.tail(-30e-6, 1.1, 1e8, 1.2) == pytest.approx(-30e-15)
+    assert extracted.tail(-30e-6, 1.1, 1e8, 1.2) * 1e15 == pytest.approx(-30)
     assert extracted.tail(-30e-6, 1.1999995, 1e8, 1.2) == 0.0
 
 

@@ -156,6 +156,22 @@ def test_rise_energy_into_the_largest_load(tmp_path):
     assert energy[2][6] == pytest.approx(measured["energy"] * 1e12, rel=0.15)
 
 
+def test_input_energy_of_an_edge_that_lets_go_of_y(tmp_path):
+    # B falls with A high at ss, where the leakage of the final state is the largest share of an input energy
+    power = [p for p in _library("ss").one("pin", "B").find("internal_power") if p.attribute("when") == "A"]
+    assert len(power) == 1
+    energy = liberty.floats(power[0].one("fall_power").complex["values"][0][0], "fall_power")
+    measured = _simulate("energy_quiet_fall.sp", tmp_path)
+    vdd = _corner("ss").vdd
+    assert abs(measured["before"]) < 0.1 * vdd and abs(measured["after"]) < 0.1 * vdd
+
+    # 0.01 %, since the leakage term is only 0.04 % of this energy and a wrong sign on it must show
+    tolerance = 1e-4
+    leakage = measured["leakage"] * measured["window"] * 1e12
+    assert 2 * leakage > 4 * tolerance * energy[0]
+    assert energy == [pytest.approx(measured["energy"] * 1e12, rel=tolerance)]
+
+
 def test_clock_to_q_rise_at_one_point(tmp_path):
     # CK rises at 0.174 ns into 39 fF with D risen long before
     timing = _timing(_library("tt", FLIP_FLOP), "CK", "rising_edge", pin="Q")
@@ -243,13 +259,13 @@ def test_clock_to_q_rise_energy_at_one_point(tmp_path):
     leakage = _leakage(_library("tt", FLIP_FLOP), "CK & D & Q") * 1e-12
     measured = _simulate("acff_energy_rise.sp", tmp_path, FLIP_FLOP)
     vdd = _corner("tt").vdd
-    assert measured["load"] == pytest.approx(loads[2] * 1e-12)
+    assert measured["load"] * 1e12 == pytest.approx(loads[2])
     assert measured["before"] < 0.1 * vdd
     assert measured["final"] == pytest.approx(vdd, abs=1e-3)
-    # 3 %, since the fall entry at this point lies 9 % from the rise entry and a swap must show
+    # 0.5 %, since the fall entry at this point lies only 1.3 % from the rise entry and a swap must show
     _, _, other = _energy("tt", "fall_power", FLIP_FLOP, "Q", "CK")
-    assert abs(other[2][2] / energy[2][2] - 1) > 0.06
-    assert energy[2][2] == pytest.approx(_rise_energy(measured, vdd, leakage) * 1e12, rel=0.03)
+    assert abs(other[2][2] / energy[2][2] - 1) > 2 * 0.005
+    assert energy[2][2] == pytest.approx(_rise_energy(measured, vdd, leakage) * 1e12, rel=0.005)
 
 
 # the setup criterion and the readers
@@ -335,7 +351,7 @@ def _energy_figures(**changes):
 
 def test_rise_energy_takes_off_leakage_and_load():
     energy = _rise_energy(_energy_figures(before=0.1), 1.2, 300e-12)
-    assert energy == pytest.approx(72e-15 - 0.6e-18 - 39e-15 * 1.2 * 1.1)
+    assert energy * 1e15 == pytest.approx(72 - 0.6e-3 - 39 * 1.2 * 1.1)
 
 
 def test_rise_energy_on_either_side_of_the_settling_limit():

@@ -106,7 +106,7 @@ def test_known_outcomes_are_not_run_again():
 def test_a_pulse_never_goes_below_its_floor():
     calls = []
     value, _ = clocked.boundary(cliff(-50, calls), 20 * PS, floor=clocked.RESOLUTION)
-    assert value == pytest.approx(clocked.RESOLUTION)
+    assert value == pytest.approx(clocked.RESOLUTION, rel=1e-6, abs=0)
     assert min(calls) >= clocked.RESOLUTION - 1e-18
 
 
@@ -163,9 +163,9 @@ def test_wave_flips_at_each_edge_with_its_ramp():
 def test_overlapping_ramps_meet_where_their_lines_cross():
     # a 0.1 ns pulse of 0.4 ns ramps peaks at 1.05 ns, five eighths of the way up
     points = clocked.wave(0, [(1e-9, 0.4e-9), (1.1e-9, 0.4e-9)], 1.2)
-    assert points[2][0] == pytest.approx(1.05e-9)
+    assert points[2][0] == pytest.approx(1.05e-9, rel=1e-6, abs=0)
     assert points[2][1] == pytest.approx(1.2 * 0.625)
-    assert points[3] == (pytest.approx(1.3e-9), 0.0)
+    assert points[3] == (pytest.approx(1.3e-9, rel=1e-6, abs=0), 0.0)
 
 
 def test_a_ramp_that_starts_before_the_last_one_fails():
@@ -205,8 +205,8 @@ def test_setup_puts_the_data_edge_before_the_clock_edge(flop, typical):
     data = crossings(stimulus.data, 0.6)
     clock = crossings(stimulus.clock, 0.6)
     assert len(data) == 1 and len(clock) == 3
-    assert clock[-1] - data[0] == pytest.approx(451e-12)
-    assert clock[-1] == pytest.approx(stimulus.edge)
+    assert clock[-1] - data[0] == pytest.approx(451e-12, abs=PS / 100)
+    assert clock[-1] == pytest.approx(stimulus.edge, abs=PS / 100)
     assert (stimulus.old, stimulus.new) == (0, 1)
     assert stimulus.data[0][1] == 0 and stimulus.data[-1][1] == pytest.approx(1.2)
 
@@ -215,7 +215,7 @@ def test_hold_moves_the_data_away_from_the_captured_value_after_the_edge(flop, t
     stimulus = flop.capture(0, 0.0186, 0.001, typical, data_slew=0.3294, hold=-120e-12)
     data = crossings(stimulus.data, 0.6)
     assert len(data) == 2
-    assert data[1] - stimulus.edge == pytest.approx(-120e-12)
+    assert data[1] - stimulus.edge == pytest.approx(-120e-12, abs=PS / 100)
     # the value 0 is relaxed before the edge and D rises again, so Q falls from the 1 loaded first
     assert stimulus.data[0][1] == pytest.approx(1.2) and stimulus.data[-1][1] == pytest.approx(1.2)
     assert data[0] < stimulus.edge - clocked.RELAXED
@@ -226,9 +226,11 @@ def test_pulses_of_the_clock(flop, typical, keyword, expected):
     stimulus = flop.capture(1, 0.0186, 0.001, typical, **{keyword: 300e-12})
     clock = crossings(stimulus.clock, 0.6)
     if expected > 0:
-        assert clock[-1] - clock[-2] == pytest.approx(300e-12) and clock[-2] == pytest.approx(stimulus.edge)
+        assert clock[-1] - clock[-2] == pytest.approx(300e-12, abs=PS / 100)
+        assert clock[-2] == pytest.approx(stimulus.edge, abs=PS / 100)
     else:
-        assert clock[-1] - clock[-2] == pytest.approx(300e-12) and clock[-1] == pytest.approx(stimulus.edge)
+        assert clock[-1] - clock[-2] == pytest.approx(300e-12, abs=PS / 100)
+        assert clock[-1] == pytest.approx(stimulus.edge, abs=PS / 100)
 
 
 def test_flip_flop_declarations_that_are_not_characterised(tmp_path, flop):
@@ -366,8 +368,8 @@ def test_committed_seeds_follow_the_search_order(tmp_path, flop, typical):
     (root / "lib" / f"{typical.library}.lib").write_text(text)
     seeds = clocked.committed(found, typical)
     assert sorted(seeds) == ["pulse_high", "setup_fall", "setup_rise"]
-    assert seeds["setup_rise"][1] == pytest.approx(0.2e-9) and seeds["setup_rise"][3] == pytest.approx(0.4e-9)
-    assert seeds["pulse_high"] == [pytest.approx(v * 1e-9) for v in (0.09, 0.4, 2.0)]
+    assert seeds["setup_rise"][1] == pytest.approx(0.2e-9, rel=1e-6, abs=0) and seeds["setup_rise"][3] == pytest.approx(0.4e-9, rel=1e-6, abs=0)
+    assert seeds["pulse_high"] == [pytest.approx(v * 1e-9, rel=1e-6, abs=0) for v in (0.09, 0.4, 2.0)]
     (root / "lib" / f"{typical.library}.lib").write_text(text.replace("cell (ya_acff_x1)", "cell (other)"))
     assert clocked.committed(found, typical) == {}
     (root / "lib" / f"{typical.library}.lib").write_text(text[:-10])

@@ -39,6 +39,16 @@ def region(layout_db, cell, name, table, purpose="drawing"):
     return found.merged()
 
 
+def test_the_largest_fingers_keep_the_gate_rules_of_psd(kit):
+    # every finger is gate, so pSD must enclose a PMOS one by pSD.i and keep pSD.j from an NMOS one
+    table, rows = kit
+    assert rows.pmos_top == template.PSD_P_TOP - table["pSD.i"]
+    assert rows.pmos_bottom >= template.PSD_P_BOTTOM + table["pSD.i"]
+    assert rows.nmos_bottom == template.PSD_TIE_HALF + table["pSD.j"]
+    assert rows.nmos_top <= template.PSD_P_BOTTOM - table["pSD.j"]
+    assert (rows.max_pmos, rows.max_nmos) == (1240, 960)
+
+
 @pytest.mark.parametrize("name", ["cinv2", "nand2", "nor2", "aoi21"])
 def test_every_pin_reaches_two_neighbouring_grid_points(name, kit):
     _, rows = kit

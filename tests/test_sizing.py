@@ -1,38 +1,52 @@
+import re
 from pathlib import Path
 
 import pytest
 
-from yardcells import ngspice, sizing
+from yardcells import bench, ngspice, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "sizing"
 TT = sizing.condition("tt", 1.20, 27)
 
 
-@pytest.mark.parametrize("values, rising, expected", [
-    ([0.0, 0.4, 0.8], True, 1.5),
-    ([0.8, 0.4, 0.0], False, 1.5),
-    ([0.0, 0.1, 0.2], True, None),
-    ([0.8, 0.4, 0.0], True, None),
+def _step(delay_rise, delay_fall, rising_node=True):
+    """Samples of D stepping just after 2 and 6 ns and of a node that follows it (or its complement) after
+    the given delays."""
+    times = [i * 1e-11 for i in range(1000)]
+    data = [1.2 if 2.05e-9 <= t < 6.05e-9 else 0.0 for t in times]
+
+    def level(t):
+        high = delay_rise is not None and t >= 2.05e-9 + delay_rise
+        if high and delay_fall is not None and t >= 6.05e-9 + delay_fall:
+            high = False
+        return 1.2 if high == rising_node else 0.0
+
+    return times, data, [level(t) for t in times]
+
+
+@pytest.mark.parametrize("master_ps, master_bar_ps, expected", [
+    ((150, 300), (250, 120), (250, 300)),
+    ((250, 120), (150, 300), (250, 300)),
 ])
-def test_crossing(values, rising, expected):
-    found = sizing.crossing([0.0, 1.0, 2.0], values, 0.6 if rising else 0.2, rising, 0.0)
-    assert found == (None if expected is None else pytest.approx(expected))
+def test_write_takes_the_later_master_node_in_either_order(master_ps, master_bar_ps, expected):
+    times, data, master = _step(master_ps[0] * 1e-12, master_ps[1] * 1e-12)
+    _, _, master_bar = _step(master_bar_ps[0] * 1e-12, master_bar_ps[1] * 1e-12, rising_node=False)
+    rise, fall = sizing.write_times(times, data, master, master_bar, 1.2)
+    assert (rise, fall) == (pytest.approx(expected[0], abs=10), pytest.approx(expected[1], abs=10))
 
 
-def test_crossing_ignores_what_comes_before():
-    times, values = [0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 0.0, 1.0]
-    assert sizing.crossing(times, values, 0.5, True, 1.5) == pytest.approx(2.5)
-
-
-def test_master_that_never_follows_is_a_failure_not_a_number():
-    times = [i * 1e-10 for i in range(120)]
-    data = [0.0 if t < 2.01e-9 else (1.2 if t < 6.01e-9 else 0.0) for t in times]
-    master = [0.1] * len(times)
-    rise, fall = sizing.write_times(times, data, master, 1.2)
+@pytest.mark.parametrize("stuck", ["master", "master_bar"])
+def test_master_node_that_never_follows_is_a_failure_not_a_number(stuck):
+    times, data, master = _step(150e-12, 300e-12)
+    _, _, master_bar = _step(250e-12, 120e-12, rising_node=False)
+    if stuck == "master":
+        master = [0.1] * len(times)
+    else:
+        master_bar = [1.1] * len(times)
+    rise, fall = sizing.write_times(times, data, master, master_bar, 1.2)
     assert rise is None
-    result = sizing.WriteResult(TT, rise, fall)
-    assert not result.met
+    assert not sizing.WriteResult(TT, rise, fall).met
 
 
 @pytest.mark.parametrize("rise, fall, met", [(500, 100, True), (501, 100, False), (100, 501, False),
@@ -43,26 +57,8 @@ def test_write_limit(rise, fall, met):
 
 def test_data_that_never_steps_fails():
     times = [i * 1e-10 for i in range(100)]
-    with pytest.raises(sizing.SizingError, match="D never crosses"):
-        sizing.write_times(times, [0.0] * 100, [0.0] * 100, 1.2)
-
-
-@pytest.mark.parametrize("text, message", [
-    ("0 0 0 0\n1e-9 0.1 1e-9 nan?\n", "unreadable sample"),
-    ("0 0 0\n", "expected time, value"),
-    ("0 0 1 0\n", "expected time, value"),
-    ("0 0 0 0\n", "fewer than two samples"),
-])
-def test_garbled_samples_fail(tmp_path, text, message):
-    path = tmp_path / "write.txt"
-    path.write_text(text)
-    with pytest.raises(sizing.SizingError, match=message):
-        sizing.read_samples(path)
-
-
-def test_missing_samples_fail(tmp_path):
-    with pytest.raises(sizing.SizingError, match="no samples"):
-        sizing.read_samples(tmp_path / "write.txt")
+    with pytest.raises(bench.BenchError, match="never cross"):
+        sizing.write_times(times, [0.0] * 100, [0.0] * 100, [1.2] * 100, 1.2)
 
 
 def test_drifts_from_the_stored_level():
@@ -109,12 +105,14 @@ def test_write_at_typical_against_a_second_simulation(tmp_path):
     result = sizing.run_write("ya_acff_x1", netlist, TT, found_kit, tmp_path / "sizing")
     assert result.met
     deck = (CASES / "write_tt.sp").read_text().replace(
-        ".temp 27", f".lib '{found_kit.mos_library()}' mos_tt\n.temp 27\n{netlist}")
+        ".temp 27", f".lib '{found_kit.mos_library()}' mos_tt\n.include '{bench.kit_cells(found_kit)}'\n"
+                    f".temp 27\n{netlist}")
     second = ngspice.run(deck, tmp_path / "second", found_kit)
-    rise, fall = (ngspice.number(value, "write") * 1e12 for value in second.lines[0][1:])
-    assert result.rise_ps == pytest.approx(rise, rel=0.05)
-    assert result.fall_ps == pytest.approx(fall, rel=0.05)
-    assert rise < fall
+    rise_m, rise_mb, fall_m, fall_mb = (ngspice.number(value, "write") * 1e12 for value in second.lines[0][1:])
+    # the later node of each edge: mb falls after m rises, and m falls after mb rises
+    assert rise_m < rise_mb and fall_mb < fall_m
+    assert result.rise_ps == pytest.approx(rise_mb, rel=0.05)
+    assert result.fall_ps == pytest.approx(fall_m, rel=0.05)
 
 
 def test_garbled_deck_fails(tmp_path):
@@ -134,7 +132,7 @@ def test_retention_against_a_second_simulation(tmp_path):
     deck = (CASES / "hold_fs_high.sp").read_text().replace(
         ".temp 125", f".lib '{found_kit.mos_library()}' mos_fs\n.temp 125\n{netlist}")
     ngspice.run(deck, tmp_path / "second", found_kit)
-    times, low_node, high_node = sizing.read_samples(tmp_path / "second" / "hold.txt")
+    times, (low_node, high_node) = bench.samples(tmp_path / "second" / "hold.txt", 2)
     late = [index for index, time in enumerate(times) if time > 5e-9]
     # m sits at 0 V, where ngspice prints its measure to full precision
     moved = max(abs(low_node[i]) for i in late)
@@ -162,7 +160,7 @@ def test_smallest_flip_of_a_node_that_never_flips_is_none_not_a_number():
 
 
 def test_smallest_flip_with_no_current_fails():
-    with pytest.raises(sizing.SizingError, match="flips with no current"):
+    with pytest.raises(sizing.SizingError, match="flips with nothing injected"):
         sizing.smallest_flip(lambda current: True)
 
 
@@ -211,3 +209,91 @@ def test_margin_against_a_dc_sweep(tmp_path):
     rows = [line.split() for line in (folder / "margin.txt").read_text().splitlines() if line.strip()]
     fold = next(float(current) * 1e6 for current, level in rows if float(level) > 0.54)
     assert found == pytest.approx(fold, rel=0.03)
+
+
+# critical charge
+
+@pytest.mark.parametrize("end, held_high, flipped", [(0.59, False, False), (0.61, False, True),
+                                                     (0.61, True, False), (0.59, True, True)])
+def test_a_strike_flips_a_node_that_ends_past_half_the_supply(end, held_high, flipped):
+    assert sizing.strike_outcome([["end", str(end), "-5e-14"]], 50.0, held_high, 1.2) is flipped
+
+
+@pytest.mark.parametrize("delivered, fails", [("-4.95e-14", False), ("-4.949e-14", True), ("5.051e-14", True),
+                                              ("0", True)])
+def test_a_pulse_short_of_its_stated_charge_fails(delivered, fails):
+    lines = [["end", "0.1", delivered]]
+    if fails:
+        with pytest.raises(sizing.SizingError, match="of its stated 50 fC"):
+            sizing.strike_outcome(lines, 50.0, False, 1.2)
+    else:
+        assert not sizing.strike_outcome(lines, 50.0, False, 1.2)
+
+
+@pytest.mark.parametrize("lines", [[], [["end", "0.1"]], [["end", "x", "5e-14"]], [["final", "0.1", "5e-14"]]])
+def test_garbled_strike_output_fails(lines):
+    with pytest.raises((sizing.SizingError, ngspice.SimulationError)):
+        sizing.strike_outcome(lines, 50.0, False, 1.2)
+
+
+def test_a_strike_on_a_node_that_is_not_a_master_node_fails():
+    with pytest.raises(sizing.SizingError, match="not a master node"):
+        sizing.strike_deck("ya_acff_x1", sizing.schematic("ya_acff_x1", ROOT), TT, ngspice.kit(), "zz", False, 1.0)
+
+
+def test_critical_charge_against_a_second_simulation(tmp_path):
+    # m holding 0 is struck; a deck written apart, with a behavioural source of the same pulse, must hold
+    # 3 % under the search's charge and flip 3 % over it
+    found_kit = ngspice.kit()
+    netlist = sizing.schematic("ya_acff_x1", ROOT)
+    charge = sizing.critical_charge("ya_acff_x1", netlist, TT, found_kit, tmp_path / "search", "m", False)
+    assert charge is not None
+    rise, fall = sizing.STRIKE_RISE_PS * 1e-12, sizing.STRIKE_FALL_PS * 1e-12
+    pulse = (f"bpulse VSS m i = (time > 1n) * charge * 1e-15 / ({fall} - {rise}) * "
+             f"(exp(-(time - 1n) / {fall}) - exp(-(time - 1n) / {rise}))")
+    struck = netlist.replace(".ENDS", pulse + "\n.ENDS")
+    finals = []
+    for share in (0.97, 1.03):
+        deck = (CASES / "strike_m_tt.sp").read_text().replace("{charge}", f"{charge * share:.4f}").replace(
+            ".temp 27", f".lib '{found_kit.mos_library()}' mos_tt\n.temp 27\n{struck}")
+        run = ngspice.run(deck, tmp_path / f"second_{share}", found_kit)
+        finals.append([ngspice.number(value, "strike") for value in run.lines[0][1:]])
+    (held_m, held_q), (flipped_m, flipped_q) = finals
+    assert held_m < 0.6 and held_q < 0.6
+    assert flipped_m > 0.6 and flipped_q > 0.6
+
+
+# capture
+
+@pytest.mark.parametrize("first, second, taken", [(0.61, 0.59, True), (0.59, 0.59, False), (0.61, 0.61, False)])
+def test_capture_needs_both_values_past_half_the_supply(first, second, taken):
+    assert sizing.captured([["capture", str(first), str(second)]], 1.2) is taken
+
+
+@pytest.mark.parametrize("lines", [[], [["capture", "1.2"]], [["capture", "1.2", "?"]], [["end", "1.2", "0"]]])
+def test_garbled_capture_output_fails(lines):
+    with pytest.raises((sizing.SizingError, ngspice.SimulationError)):
+        sizing.captured(lines, 1.2)
+
+
+def test_loop_share_scales_only_the_master_loop():
+    netlist = sizing.schematic("ya_acff_x1", ROOT)
+    changed = sizing.with_loop_share(netlist, 0.5)
+    widths = dict(re.findall(r"\n(x\w+)\n(?:\+[^\n]*\n)*?\+ w='([0-9.]+)u'", netlist))
+    scaled = dict(re.findall(r"\n(x\w+)\n(?:\+[^\n]*\n)*?\+ w='([0-9.]+)u'", changed))
+    assert widths.keys() == scaled.keys()
+    for device, width in widths.items():
+        expected = float(width) / 2 if device in sizing.LOOP_DEVICES else float(width)
+        assert float(scaled[device]) == pytest.approx(expected), device
+    with pytest.raises(sizing.SizingError, match="no width of xplm"):
+        sizing.with_loop_share(netlist.replace("\nxplm\n", "\nxgone\n"), 0.5)
+
+
+def test_a_master_at_half_its_loop_loses_the_capture(tmp_path):
+    # the slave's loop overwrites a master whose loop is too weak when CK rises, so Q keeps its old value
+    netlist = sizing.schematic("ya_acff_x1", ROOT)
+    result = sizing.run_capture("ya_acff_x1", netlist, TT, ngspice.kit(), tmp_path / "full")
+    assert result.taken and result.taken_weakened
+    weak = sizing.with_loop_share(netlist, 0.5)
+    run = ngspice.run(sizing.capture_deck("ya_acff_x1", weak, TT, ngspice.kit()), tmp_path / "weak", ngspice.kit())
+    assert not sizing.captured(run.lines, 1.2)

@@ -12,10 +12,10 @@ module ya_acff_x1 (D, CK, Q);
   assign Q = IQ;
 
   specify
-    (posedge CK => (Q +: D)) = (0.216, 0.261);
-    $setuphold(posedge CK, D, 0.367, 0.112);
-    $width(posedge CK, 0.171);
-    $width(negedge CK, 0.357);
+    (posedge CK => (Q +: D)) = (0.234, 0.271);
+    $setuphold(posedge CK, D, 0.349, 0.058);
+    $width(posedge CK, 0.182);
+    $width(negedge CK, 0.262);
   endspecify
 
 endmodule

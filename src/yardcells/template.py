@@ -55,10 +55,11 @@ def single(rules):
     metal1 = rules.routing["Metal1"]
     pitch = metal1.pitch
 
-    nmos_top = NWELL_BOTTOM - rules["NW.d"]
-    pmos_bottom = NWELL_BOTTOM + rules["NW.c"]
-    nmos_bottom = max(TIE_HEIGHT // 2 + rules["Act.b"], PSD_TIE_HALF + rules["pSD.d"])
-    pmos_top = min(height - TIE_HEIGHT // 2 - rules["Act.b"], PSD_P_TOP - rules["pSD.c"])
+    # a finger is all gate, so the gate rules of pSD bound it too
+    nmos_top = min(NWELL_BOTTOM - rules["NW.d"], PSD_P_BOTTOM - rules["pSD.j"])
+    pmos_bottom = max(NWELL_BOTTOM + rules["NW.c"], PSD_P_BOTTOM + rules["pSD.i"])
+    nmos_bottom = max(TIE_HEIGHT // 2 + rules["Act.b"], PSD_TIE_HALF + rules["pSD.d"], PSD_TIE_HALF + rules["pSD.j"])
+    pmos_top = min(height - TIE_HEIGHT // 2 - rules["Act.b"], PSD_P_TOP - rules["pSD.c"], PSD_P_TOP - rules["pSD.i"])
 
     # usable Metal1 tracks: a minimum-width wire must clear both rails
     wire = rules["M1.a"]
@@ -79,8 +80,8 @@ def single(rules):
     if len(tracks["mid"]) != 1:
         raise ValueError(f"template: expected one track between the regions, found {tracks['mid']}")
     notes = [
-        ("NMOS region", nmos_bottom, nmos_top, "tie + Act.b, pSD tie edge + pSD.d; NWell - NW.d"),
-        ("PMOS region", pmos_bottom, pmos_top, "NWell + NW.c; tie - Act.b, pSD edge - pSD.c"),
+        ("NMOS region", nmos_bottom, nmos_top, "tie + Act.b, pSD tie edge + pSD.d and pSD.j; NWell - NW.d"),
+        ("PMOS region", pmos_bottom, pmos_top, "NWell + NW.c; tie - Act.b, pSD edge - pSD.c and pSD.i"),
     ]
     return Template(height=height, site=site, site_width=site_width, track_pitch=pitch,
                     nmos_bottom=nmos_bottom, nmos_top=nmos_top, pmos_bottom=pmos_bottom,

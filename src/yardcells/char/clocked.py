@@ -715,7 +715,7 @@ def assemble(flop, corner, jobs, results):
         leakage.append({"when": logic.condition(state), "value": drawn * 1e12})
         supply[(clock, data, stored)] = supplied
 
-    # input pins: capacitance at the fastest slew, energy of the edges that leave Q still, over the slew
+    # input pins: capacitance at the middle slew, energy of the edges that leave Q still, over the slew
     pins = {}
     capacitance = {pin: {"rise": [], "fall": []} for pin in flop.inputs}
     energy = {}
@@ -729,7 +729,7 @@ def assemble(flop, corner, jobs, results):
         if farads <= 0:
             raise CharError(f"{where}: {pin} {edge} with {condition} at {slew} ns draws no charge "
                                  f"({farads} F)")
-        if slew == slews[0]:
+        if slew == slews[len(slews) // 2]:
             capacitance[pin][edge].append(farads * 1e12)
         after = {pin: 1 if edge == "rise" else 0, other: value}
         held = after[flop.data] if pin == flop.clock and edge == "rise" else stored

@@ -246,6 +246,12 @@ def _state_key(state):
     return tuple(sorted(state))
 
 
+def quiet_energy(vdd, charge, leakage, window):
+    """Energy (J) of an input edge that leaves every output still: VDD times the charge that the supply
+    delivered over the window (negative into the cell), less the final state's leakage over the window."""
+    return -vdd * charge - leakage * window
+
+
 def assemble(cell, corner, jobs, results):
     vdd = corner.vdd
     setup_ = cell.setup
@@ -282,7 +288,7 @@ def assemble(cell, corner, jobs, results):
         capacitance[pin][edge].append(value * 1e12)
         if (pin, edge, side) in quiet:
             full = ramp(inputs_job.meta["slew"], edge, setup_)
-            spent = -vdd * supply - leak_after(pin, edge, side) * (inputs_job.meta["settle"] + full)
+            spent = quiet_energy(vdd, supply, leak_after(pin, edge, side), inputs_job.meta["settle"] + full)
             energy[pin].append({"edge": edge, "when": logic.condition(side), "value": spent * 1e12})
     for pin in cell.inputs:
         rise = largest(capacitance[pin]["rise"])

@@ -9,7 +9,7 @@ yardcells is a standard-cell library for the IHP SG13G2 process and the Python s
 | `make` | sets up .venv and builds under build/ the netlist, layout and LEF of every cell, its extracted netlist (`signoff extract`), its Liberty at the tt and ss corners and its Verilog, then places and routes the block of block/ with OpenROAD-flow-scripts |
 | `make check` | builds, runs the unit tests, checks the characterisation's run count and projected time against the budget and runs `signoff run signoff/yardcells.toml`; this is the test command |
 
-Other targets: `make update` rebuilds every view and copies the built LEF, Liberty, schematics and Verilog over the committed ones in lef/, lib/, cells/ and verilog/ (run it by hand before a commit that changes them; the Verilog delays are taken from the Liberty it has just copied). Its constraint searches start from their neighbours, where every other build starts them from the committed Liberty and finds it again in two runs a point, so `yardcells budget` after it prints the run counts of a characterisation from scratch. `PYTHONPATH=src .venv/bin/python -m yardcells compare ya_acff_x1` prints a flip-flop beside the kit's narrowest one from both Liberty files (doc/cells.rst). `make layout CELLS=NAME` rebuilds only the netlist and GDS of the named cells, `make block` runs only the routed block (doc/block.rst), `make sizing` runs the master write and retention runs of ya_acff_x1 on its schematic and `make sweep` its AC transistor width study (doc/cells.rst), `make rules` and `make template` print the pitches and the row template derived from the kit, and `make bench` prints the layout time of each cell and of each case in tests/cases/stick (three layouts each, CPU seconds) with the router's rounds and pin trials, the width, the Euler minimum and the kit's cell of the same function, and the characterisation's runs and CPU seconds per table with the projection for the whole library. It also runs the routed block on two cores, pinned with taskset, and prints its wall time and largest process. The characteriser runs one ngspice process per table on every core, in pipe mode for the constraint searches of a flip-flop; `YARDCELLS_JOBS=N` sets the number of workers, which does not change any result. A bad input (a missing kit, an unknown cell, a garbled cell source, a bare width read as metres, an unknown device model) stops a command with one line, `yardcells: FILE:LINE: message`, and a non-zero exit; `--debug` prints the traceback too.
+Other targets: `make update` rebuilds every view and copies the built LEF, Liberty, schematics and Verilog over the committed ones in lef/, lib/, cells/ and verilog/ (run it by hand before a commit that changes them; the Verilog delays are taken from the Liberty it has just copied). Its constraint searches start from their neighbours, where every other build starts them from the committed Liberty and finds it again in two runs a point, so `yardcells budget` after it prints the run counts of a characterisation from scratch. `PYTHONPATH=src .venv/bin/python -m yardcells compare ya_acff_x1` prints a flip-flop beside the kit's narrowest one from both Liberty files (doc/cells.rst). `make layout CELLS=NAME` rebuilds only the netlist and GDS of the named cells, `make block` runs only the routed block (doc/block.rst), `make sizing` runs the master write, retention and critical-charge runs of ya_acff_x1 on its schematic and `make sweep` its studies of the AC transistor width and the master loop width (doc/cells.rst), `make rules` and `make template` print the pitches and the row template derived from the kit, and `make bench` prints the layout time of each cell and of each case in tests/cases/stick (three layouts each, CPU seconds) with the router's rounds and pin trials, the width, the Euler minimum and the kit's cell of the same function, and the characterisation's runs and CPU seconds per table with the projection for the whole library. It also runs the routed block on two cores, pinned with taskset, and prints its wall time and largest process. The characteriser runs one ngspice process per table on every core, in pipe mode for the constraint searches of a flip-flop; `YARDCELLS_JOBS=N` sets the number of workers, which does not change any result. A bad input (a missing kit, an unknown cell, a garbled cell source, a bare width read as metres, an unknown device model) stops a command with one line, `yardcells: FILE:LINE: message`, and a non-zero exit; `--debug` prints the traceback too.
 
 ## Continuous integration
 
@@ -32,7 +32,7 @@ The machine must provide the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python
 | lef/, verilog/ | committed views, written by yardcells.views |
 | lib/ | committed Liberty at tt and ss, written by yardcells.liberty from yardcells.char |
 | block/ | the routed block: RTL, SDC, OpenROAD-flow-scripts design configuration and power grid |
-| benches/ | ngspice decks of the write, retention and power benches, which `signoff run` runs on the extracted cells |
+| benches/ | ngspice decks of the write, retention, slow-clock and power benches and the CK pin script, which `signoff run` runs on the extracted cells |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
 | tests/ | pytest suites; cases/ holds inputs written here |
 | doc/ | reference manual |
