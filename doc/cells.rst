@@ -21,10 +21,11 @@ Reconstruction
 
 The reference paper shows the ACFF only as a figure and describes it in words: single-phase clocking through pass transistors, no local clock buffer, PMOS pass transistors into the master, and two AC transistors that weaken the master's cross-coupled loop so that it can be overwritten. The following is reconstructed from that description and is not copied from a schematic:
 
-* the inverter that gives the master its complementary data (pdi, ndi);
-* the placement of the AC transistors in series with the master's NMOS pull-downs, each gated by the data that the other side must take;
-* the two hold transistors (nhm, nhmb), which are added here and are not in the original. Each lies in parallel with an AC transistor and conducts while CK is high, so that the master's pull-down stays driven when the data turns the AC transistor off. They were added because a node held only by charge while CK was high leaked over within a microsecond at 125 C in a scratch simulation of a 22-device reconstruction with NMOS-only AC devices. In this circuit they turn out not to be needed for that: with both taken out, the retention bench on the schematic at ss 125 C still finds no move above 0.001 % of the supply, because while CK is high the slave's NMOS pass transistor is open and the slave's pull-down holds the low master node (tests/test_benches.py). They stay in the cell, and whether to take them out is open;
+* two inverters at the input (pdi and ndi give dn, pdt and ndt give dt), so that D drives gates only and each master pass transistor is driven by an inverter;
+* the placement of the AC transistors in series with the master's NMOS pull-downs, each gated by the data that the other side must take (nacm by dn, nacmb by dt);
 * the slave (NMOS pass transistors into a cross-coupled pair) and the output inverter.
+
+An earlier version drove the source of ppm from D directly and had two hold transistors, in parallel with the AC transistors and gated by CK. The D pin then fought the master's loop while CK was low, so its load grew with its slew, and a real driver on D slowed the write past its limit. The hold transistors carried 0.6 um of the CK gate and no stated demand needs them, because while CK is high the slave's open pass transistor and pull-down hold the low master node. They cost critical charge, and the figure is given under Sizing runs.
 
 The cell has 20 transistors where the original has 22.
 
@@ -36,18 +37,18 @@ All devices are sg13_lv_nmos or sg13_lv_pmos with L = 0.13 um.
 ======  ====  ======  ==========================  ==============================================
 device  type  W (um)  drain, gate, source         role
 ======  ====  ======  ==========================  ==============================================
-pdi     P     0.60    dn, D, VDD                  data inverter
-ndi     N     0.40    dn, D, VSS                  data inverter
-ppm     P     0.45    m, CK, D                    master pass, true side
+pdi     P     0.80    dn, D, VDD                  input inverter
+ndi     N     0.50    dn, D, VSS                  input inverter
+pdt     P     1.24    dt, dn, VDD                 true data inverter
+ndt     N     0.90    dt, dn, VSS                 true data inverter
+ppm     P     0.45    m, CK, dt                   master pass, true side
 ppmb    P     0.45    mb, CK, dn                  master pass, complement side
-plm     P     1.00    m, mb, VDD                  master loop pull-up
-nlm     N     0.80    m, mb, xm                   master loop pull-down
+plm     P     0.75    m, mb, VDD                  master loop pull-up
+nlm     N     0.75    m, mb, xm                   master loop pull-down
 nacm    N     0.80    xm, dn, VSS                 AC transistor of m
-nhm     N     0.30    xm, CK, VSS                 hold of m while CK is high
-plmb    P     1.00    mb, m, VDD                  master loop pull-up
-nlmb    N     0.80    mb, m, xmb                  master loop pull-down
-nacmb   N     0.80    xmb, D, VSS                 AC transistor of mb
-nhmb    N     0.30    xmb, CK, VSS                hold of mb while CK is high
+plmb    P     0.75    mb, m, VDD                  master loop pull-up
+nlmb    N     0.75    mb, m, xmb                  master loop pull-down
+nacmb   N     0.80    xmb, dt, VSS                AC transistor of mb
 nps     N     0.50    s, CK, m                    slave pass, true side
 npsb    N     0.50    sb, CK, mb                  slave pass, complement side
 pls     P     0.30    s, sb, VDD                  slave loop pull-up
@@ -58,40 +59,61 @@ pq      P     1.12    Q, sb, VDD                  output
 nq      N     0.74    Q, sb, VSS                  output
 ======  ====  ======  ==========================  ==============================================
 
-The sizes follow from three demands on the master. The PMOS pass transistors write the node that rises, because a PMOS pass transistor pulls a node high well and low only to a threshold above VSS. With the AC transistor of that node off, nothing opposes it, and 0.45 um is enough for a write within 500 ps at every corner. The loop's pull-downs (0.80 um, with AC transistors of the same width) are then strong enough that, with an AC transistor taken out, the pass transistor cannot overcome the pull-down at ss −40 C, which is what the acff_no_ac fault plants. The loop's pull-ups (1.00 um) hold the other node high against its pass transistor, which pulls low only weakly, so that the master cannot be written from that side either. The hold transistors only have to outrun leakage and are 0.30 um.
+The reason for each size follows.
 
-The slave is written through its NMOS pass transistors against its own pull-ups, so the slave pull-ups are narrow (0.30 um) and the pass transistors wider (0.50 um). The output inverter has the drive of ya_cinv2_x1.
+=================  ==============================================================================================
+devices            reason
+=================  ==============================================================================================
+pdi, ndi           The D pin's load, and with it the power of the driver of D, against the write, which starts
+                   here. Scratch layouts with 1.20 and 0.80 um wrote up to 60 ps faster at ss −40 C, with 1.5
+                   times the gate on D.
+pdt, ndt           The rising write passes three stages before the loop, and pdt charges m through ppm. pdt is the
+                   largest PMOS finger of the row (1.24 um), so the inverter costs no second column.
+ppm, ppmb          Every CK gate costs clock power in the shared buffer. Scratch layouts with 0.60 um wrote 25 to
+                   50 ps faster at ss −40 C, but the write meets its limit at 0.45 um, so the smaller CK load
+                   wins.
+plm, nlm, ...      When CK rises, the master must overwrite the slave's loop through nps and npsb. At 0.50 um the
+(master loop)      master only just wins at fs, and at 0.40 um it loses at every condition (make sweep). The loop is
+                   0.75 um, so that make sizing finds the capture at every condition with the loop at two thirds
+                   of its width. Each 0.1 um costs about 18 ps of write at ss −40 C and buys about 1 fC of
+                   critical charge.
+nacm, nacmb        The DC margin of the master with D equal to the stored value grows with the AC width, by 62 %
+                   from 0.15 to 0.80 um at ss −40 C, for 15 ps of write (make sweep).
+nps ... nlsb       Unchanged. The slave is written through its NMOS pass transistors against its own pull-ups,
+(slave)            and the slow-clock row holds with this slave.
+pq, nq             The drive of ya_cinv2_x1.
+=================  ==============================================================================================
 
 Sizing runs
 ~~~~~~~~~~~
 
-``yardcells sizing ya_acff_x1`` runs the schematic, with the kit's model sections, in ngspice. The write run holds CK low, steps D up and then down, and measures the delay from D to the master node m at half the supply. A master node that never crosses is a failed write. The retention run stops CK high or low for 50 us at 125 C with D opposite to the stored value, and reports how far each storage node moves from its stored level: with CK high the master (m, mb), the slave (s, sb) and Q, with CK low the slave and Q, since the master then follows D.
+``make sizing`` (``yardcells sizing ya_acff_x1``) runs the schematic, with the kit's model sections, in ngspice. The write run holds CK low and drives D from an sg13g2_buf_1 on its own supply, which steps up at 2 ns and down at 6 ns. The write time runs from D at the pin crossing half the supply to the later of m and mb crossing it, and a master node that never crosses is a failed write. The retention run stops CK high or low for 50 us at 125 C with D opposite to the stored value, and reports how far each storage node moves from its stored level: with CK high the master, the slave and Q, with CK low the slave and Q, since the master then follows D. The capture run lets CK rise twice while the slave holds the other value, from a buffered D, and Q must take 1 and then 0. It runs again with the master loop at two thirds of its width. The critical charge of m and mb is found at tt with CK high and D opposite to the stored value, by bisection to 0.1 fC of a double-exponential current pulse that pushes the node towards the other rail. The pulse has the default time constants of ngspice's seegen code model (ngspice 45: rise 20 ps, fall 500 ps), and a run whose pulse delivers other than its stated charge by more than 1 % fails.
 
-The write results below come from ``PYTHONPATH=src .venv/bin/python -m yardcells sizing ya_acff_x1`` at commit 843dff5, and the retention results from the same command at commit 9ea0e4f, after the retention runs moved to gear integration. Every row is met.
+The results below come from ``make sizing`` at commit 76e60c6. Every write, retention and capture row is met.
 
-==================  =========  =========
-condition           D rise ps  D fall ps
-==================  =========  =========
-tt 1.20 V 27 C      71         190
-ss 1.08 V −40 C     100        307
-ss 1.08 V 125 C     106        299
-sf 1.08 V −40 C     72         214
-sf 1.08 V 125 C     77         208
-fs 1.08 V −40 C     91         264
-fs 1.08 V 125 C     96         256
-==================  =========  =========
+==================  =========  =========  =======
+condition           D rise ps  D fall ps  capture
+==================  =========  =========  =======
+tt 1.20 V 27 C      203        195        met
+ss 1.08 V −40 C     337        314        met
+ss 1.08 V 125 C     329        306        met
+sf 1.08 V −40 C     262        224        met
+sf 1.08 V 125 C     255        218        met
+fs 1.08 V −40 C     268        268        met
+fs 1.08 V 125 C     263        261        met
+==================  =========  =========  =======
 
-The falling write is the slower one: the master node m falls only after the complement side has risen and turned its pull-down on. In the retention runs below, the limit is 10 % of the supply, 108 mV. ngspice prints the levels of nodes near the supply to 10 uV, so their moves are read to that step.
+The rising write is the slower one, because it passes two inverters before ppm charges m, and the node that falls (mb) crosses last. In the retention runs the limit is 10 % of the supply, 108 mV. ngspice prints the levels of nodes near the supply to 10 uV, so their moves are read to that step.
 
 ==================  ====  ======  ==========  ========
 condition           CK    stored  worst node  moved uV
 ==================  ====  ======  ==========  ========
-ss 1.08 V 125 C     high  0       m           2.0
-ss 1.08 V 125 C     high  1       mb          1.9
+ss 1.08 V 125 C     high  0       m           3.2
+ss 1.08 V 125 C     high  1       mb          3.8
 ss 1.08 V 125 C     low   0       Q           0.7
 ss 1.08 V 125 C     low   1       sb          0.5
-sf 1.08 V 125 C     high  0       m           23.7
-sf 1.08 V 125 C     high  1       mb          23.5
+sf 1.08 V 125 C     high  0       m           40.9
+sf 1.08 V 125 C     high  1       mb          41.4
 sf 1.08 V 125 C     low   0       Q           8.8
 sf 1.08 V 125 C     low   1       sb          5.8
 fs 1.08 V 125 C     high  0       sb          10.0
@@ -100,9 +122,22 @@ fs 1.08 V 125 C     low   0       sb          20.0
 fs 1.08 V 125 C     low   1       s           20.0
 ==================  ====  ======  ==========  ========
 
-The write time at tt is also measured by ngspice's own measure statement on a separately written deck (tests/cases/sizing/write_tt.sp) and agrees within 5 % in tests/test_sizing.py. The retention move of m at fs 125 C with CK high is taken again from the samples of a separately written deck with a finer step (tests/cases/sizing/hold_fs_high.sp) and agrees within 10 %. That comparison found the first retention runs, with trapezoidal integration at a 5 ns step cap, ringing by about 1 mV; they now integrate with gear.
+The critical charge has no limit. It shows the trade between a stronger loop and a faster write.
 
-These are first runs on the schematic. The binding write and retention rows run on the extracted netlist in the benches below.
+======  ======  =======  =========
+node    stored  node at  charge fC
+======  ======  =======  =========
+m       0       0        62.0
+m       1       1        93.8
+mb      0       1        93.6
+mb      1       0        62.5
+======  ======  =======  =========
+
+The weakest node is the one that holds 0 while D is opposite, because its AC transistor is then off and only the slave holds it, through nps. The loop's width therefore buys little charge (58.6 fC at 0.40 um and 64.6 fC at 1.00 um for m, make sweep). The hold transistors of the earlier version kept that pull-down driven. In scratch runs of the same search, made while sizing, this schematic with them put back at 0.30 um gave 100.4 fC for m holding 0, and the schematic of the earlier version (aefdd5e) gave 102.9 to 113.1 fC for the four cases. That is the price of removing them, which saves 0.6 um of CK gate.
+
+The write time at tt is also measured by ngspice's own measure statement on a separately written deck (tests/cases/sizing/write_tt.sp, both master nodes from a buffered D) and agrees within 5 % in tests/test_sizing.py. The retention move of m at fs 125 C with CK high is taken again from the samples of a separately written deck with a finer step (tests/cases/sizing/hold_fs_high.sp) and agrees within 10 %. The critical charge of m holding 0 is checked against a separately written deck with a behavioural source of the same pulse (tests/cases/sizing/strike_m_tt.sp), which must hold the state 3 % under the search's charge and lose it 3 % over it.
+
+These are runs on the schematic. The binding write and retention rows run on the extracted netlist in the benches below.
 
 Layout
 ~~~~~~
@@ -111,21 +146,22 @@ The cell is drawn by the synthesiser from its schematic. Neither exact stick rou
 
 .. code-block:: text
 
-   P: VDD |D| dn   .  D   |CK| m    .   .    .  VDD |m| mb   .   dn |CK| mb  / m  |mb| VDD  .   VDD |s| sb  .   .   .  s   |sb| VDD |sb| Q  .   .
-   N: dn  |D| VSS |D| xmb  .   VSS |CK| xmb |m| mb   .  VSS |dn| xm |CK| VSS / xm |mb| m   |CK| s    .  mb |CK| sb |s| VSS |sb| s    .   Q |sb| VSS
+   P: Q |sb| VDD |sb| s / .    .  VDD |s| sb  .   VDD |mb| m   .   VDD |m| mb   .   m   |CK| dt  .   mb |CK| dn  .   dt  |dn| VDD  .   dn  |D| VDD
+   N: Q |sb| VSS |sb| s / VSS |s| sb   .  s  |CK| m    .   sb |CK| mb  |m| xmb |dt| VSS  .   m  |mb| xm  .   xm |dn| VSS  .   dt  |dn| VSS |D| dn
 
-The data inverter sits at the left, then the two master halves, the slave and the output stage. A net that must cross the Metal1 of others climbs to Metal2 in a free column, and the cell holds eight such vertical pieces, under OBS in the LEF. The figures below come from ``make bench`` at commit 84c9b42 (the build's report, build/reports/ya_acff_x1.txt), and the area from ``signoff run signoff/yardcells.toml`` after it.
+The output stage sits at the left, then the slave, the two master halves and the two input inverters. A net that must cross the Metal1 of others climbs to Metal2 in a free column, and the cell holds four such vertical pieces, under OBS in the LEF. The figures below come from the build's report (build/reports/ya_acff_x1.txt, written by ``make``) at commit 76e60c6, and the area from ``signoff run signoff/yardcells.toml`` on the same build.
 
 ======================  ===========================================
-width                   18.72 um (39 sites)
-area                    70.76 um2
-stick                   17 columns with one break, against 13 from the Euler paths
-Metal2                  eight vertical pieces
-pins                    D at x = 0.96 and 1.44 um, CK at 9.60 and 10.08 um, Q at 16.32 and 16.80 um
+width                   17.28 um (36 sites)
+area                    65.32 um2
+stick                   17 columns with one break, against 12 from the Euler paths
+Metal2                  four vertical pieces
+pins                    Q at x = 0.48 and 0.96 um, CK at 7.68 and 8.16 um, D at 15.84 and 16.32 um
+router                  945 PathFinder rounds and 693 pin trials over every stick tried
 kit's flip-flop         sg13g2_dfrbpq_1, 12.96 um, with a reset
 ======================  ===========================================
 
-The cell is 44 % wider than the kit's flip-flop, and that figure stands in signoff/pending. Both exact sticks, of 13 columns, leave more nets to pass the middle of the master than the six Metal1 tracks carry. The two sticks of the local search with 16 columns did not route either. Three of those with 17 columns did, at 18.72, 19.68 and 21.60 um, and the narrowest is drawn.
+The cell is 33 % wider than the kit's flip-flop, and that figure stands in signoff/pending. Both exact sticks, of 12 columns, leave seven nets to pass one column, where the six Metal1 tracks carry six. Of the sticks of the local search, four routed, at 17.28, 19.68, 20.64 and 23.04 um, and the narrowest is drawn.
 
 In the same ``signoff run``, ya_acff_x1 passed drc, lvs, lef, pex, abutment, original and logic.
 
@@ -134,116 +170,110 @@ Liberty
 
 The flip-flop is characterised on its extracted netlist at tt and ss as doc/characterisation.rst describes, with an ``ff`` group (IQ loaded from D on the rising edge of CK) and Q = IQ. Its Verilog model is a register loaded on the rising edge of CK, with a specify block that takes the clock-to-Q delays at the second slew and load of the typical Liberty. At the same slew, interpolated on every axis, it takes the larger of the rise and fall setup and hold in a ``$setuphold`` and the two pulse widths in ``$width``. The routed block registers its voted bit in a ya_acff_x1 (doc/block.rst).
 
-The table below sets it beside the kit's sg13g2_dfrbpq_1, the narrowest flip-flop of the kit, which also has a reset. It is printed by ``PYTHONPATH=src .venv/bin/python -m yardcells compare ya_acff_x1`` from the Liberty that ``make update`` committed at cbb2b38 and from the kit's own Liberty files. The kit's typical library is at 25 C, and ours at 27 C.
+The table below sets it beside the kit's sg13g2_dfrbpq_1, the narrowest flip-flop of the kit, which also has a reset. It is printed by ``PYTHONPATH=src .venv/bin/python -m yardcells compare ya_acff_x1`` from the Liberty that ``make update`` committed at 76e60c6 and from the kit's own Liberty files. The kit's typical library is at 25 C, and ours at 27 C.
 
 ===========================  ==================  ==================  ==================  ==================
 figure                       ya_acff_x1 tt       sg13g2_dfrbpq_1 tt  ya_acff_x1 ss       sg13g2_dfrbpq_1 ss
 ===========================  ==================  ==================  ==================  ==================
-area (um2)                   70.76               48.99               70.76               48.99
-clock to Q rising (ps) [1]   216.1               259.6               322.0               387.9
-clock to Q falling (ps) [1]  260.7               246.8               401.9               374.9
-setup, D rising (ps) [2]     216.2               112.5               349.6               190.7
-setup, D falling (ps) [2]    329.4               112.5               537.9               178.5
-hold, D rising (ps) [2]      -15.2               -58.7               -15.0               -97.8
-hold, D falling (ps) [2]     50.9                -34.2               83.1                -48.9
-clock pin capacitance (fF)   7.88                2.77                7.76                2.59
-D capacitance (fF)           15.93               1.42                15.94               1.35
-leakage, largest state (pW)  402.0               593.7               1831.6              2900.6
+area (um2)                   65.32               48.99               65.32               48.99
+clock to Q rising (ps) [1]   233.7               259.6               353.3               387.9
+clock to Q falling (ps) [1]  271.0               246.8               420.2               374.9
+setup, D rising (ps) [2]     295.0               112.5               484.9               190.7
+setup, D falling (ps) [2]    282.8               112.5               454.3               178.5
+hold, D rising (ps) [2]      38.6                -58.7               76.0                -97.8
+hold, D falling (ps) [2]     4.6                 -34.2               15.1                -48.9
+clock pin capacitance (fF)   5.14                2.77                5.07                2.59
+D capacitance (fF)           2.79                1.42                2.71                1.35
+leakage, largest state (pW)  431.5               593.7               1969.4              2900.6
 ===========================  ==================  ==================  ==================  ==================
 
 [1] at a CK slew of 0.0966 ns and 23.4 fF. [2] at a D slew of 0.0186 ns and a CK slew of 0.0186 ns.
 
 The sources are yardcells_tt_1p20V_27C.lib, sg13g2_stdcell_typ_1p20V_25C.lib, yardcells_ss_1p08V_125C.lib, sg13g2_stdcell_slow_1p08V_125C.lib.
 
-ya_acff_x1 is faster than the kit's flip-flop from CK to Q rising and slightly slower falling. Its setup time is two to three times the kit's, and the falling write of the master, the slower one, sets the setup of D falling. Its hold time for D falling is positive, where the kit's is negative. The CK pin is 2.8 times the kit's, because CK drives six gates directly (see Power below). The D pin is eleven times the kit's, because D drives the source of the pass transistor ppm and overwrites the master's loop while CK is low. Its largest leakage state is lower than the kit's.
+ya_acff_x1 is faster than the kit's flip-flop from CK to Q rising and slower falling. Its setup time is two and a half times the kit's, because D passes two inverters before the master's pass transistors, and its hold times are positive where the kit's are negative. The CK pin is 1.9 times the kit's, because CK drives four gates directly and the cell has no clock inverter (see Power below). The D pin, which drives one inverter, is twice the kit's, and its capacitance no longer grows with the slew. Its largest leakage state is lower than the kit's.
 
-The constraints grow fast with a slow clock (doc/characterisation.rst, Constraint tables). With D at the fastest slew, the window in which D must be still (the larger setup plus the larger hold) is 0.38 ns at the fastest CK slew and 1.98 ns at a CK slew of 2.5074 ns, against 0.08 and 0.18 ns for the kit's flip-flop, which buffers its clock inside. A block must keep the slews on CK fast.
+The constraints grow fast with a slow clock (doc/characterisation.rst, Constraint tables). With D at the fastest slew, the window in which D must be still (the larger setup plus the larger hold) is 0.33 ns at the fastest CK slew and 1.90 ns at a CK slew of 2.5074 ns, against 0.08 and 0.18 ns for the kit's flip-flop, which buffers its clock inside. A block must keep the slews on CK fast.
 
 Write and retention on the extracted cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The binding rows of signoff/yardcells.toml run two decks on the netlist of ``signoff extract``. benches/write.sp holds CK low, steps D up at 2 ns and down at 6 ns, and gives the delay from D to the master node m at half the supply. A master that never follows gives no figure, and the row fails. benches/retention.sp stops CK high and then low for 50 us each with D opposite to the stored value, for 0 and then 1 stored, and gives the largest move of the master, the slave and Q while CK is high, and of the slave and Q while it is low, in percent of the supply. The sf and fs sections at 1.08 V are corners of the project's configuration. The figures below come from ``signoff run signoff/yardcells.toml`` at commit d97330b, and every row is met.
+The binding rows of signoff/yardcells.toml run two decks on the netlist of ``signoff extract``. benches/write.sp holds CK low and drives D from an sg13g2_buf_1 on its own supply, which steps up at 2 ns and down at 6 ns, with Q into an sg13g2_inv_1. It gives the time from D at the pin crossing half the supply to the later of m and mb crossing it. A master node that never follows gives no figure, and the row fails. benches/retention.sp stops CK high and then low for 50 us each with D opposite to the stored value, for 0 and then 1 stored, and gives the largest move of the master, the slave and Q while CK is high, and of the slave and Q while it is low, in percent of the supply. The sf and fs sections at 1.08 V are corners of the project's configuration. The figures below come from ``signoff run signoff/yardcells.toml`` at commit 76e60c6 (the runs' logs under build/signoff/yardcells/spec), and every row is met.
 
 ================  =============  =============  ==================  ==================
 condition         D rise ps      D fall ps      CK high, % of VDD   CK low, % of VDD
 ================  =============  =============  ==================  ==================
-tt 1.20 V 27 C    103            280
-ss 1.08 V −40 C   150            470
-ss 1.08 V 125 C   161            454            0.0002              0.0001
-sf 1.08 V −40 C   105            320
-sf 1.08 V 125 C   114            310            0.0022              0.0008
-fs 1.08 V −40 C   132            391
-fs 1.08 V 125 C   141            379            0.0008              0.0018
+tt 1.20 V 27 C    255            241
+ss 1.08 V −40 C   435            402
+ss 1.08 V 125 C   423            389            0.0003              0.0001
+sf 1.08 V −40 C   327            281
+sf 1.08 V 125 C   318            272            0.0038              0.0008
+fs 1.08 V −40 C   342            333
+fs 1.08 V 125 C   334            322            0.0008              0.0018
 ================  =============  =============  ==================  ==================
 
-With mismatch (30 samples with fixed seeds) at ss −40 C the falling write ranges from 446 to 487 ps.
+With mismatch (30 samples with fixed seeds) at ss −40 C the rising write ranges from 419 to 456 ps and the falling write from 390 to 413 ps. The row of the rising write with mismatch was added with this repair, because the rising write is now the slower one, and its figures come from ``signoff run signoff/yardcells.toml --only spec`` on the same build with that row added (commit after 76e60c6). Its worst sample leaves 44 ps to the limit.
 
-The falling write at ss −40 C takes most of the 500 ps limit on the extracted cell, against 307 ps on the schematic, and with mismatch its worst sample comes within 13 ps of the limit. The moves in the retention rows are a few thousandths of a percent of the supply.
+The wiring of the drawn master nodes adds about 30 % to the write against the schematic (435 against 337 ps rising at ss −40 C). The write time at tt on the extracted cell is also taken from the samples of a separately written deck with a buffered D (tests/cases/benches/write_samples_tt.sp), and agrees with the bench within 3 % in tests/test_benches.py, where the earlier of the two master nodes must also cross before 0.9 of the later one's time, so that a swapped node shows. There, the write deck run on a stand-in cell whose m and mb follow D after set delays gives the later delay in either order, and gives no figure when either node stays. The retention deck gives a move of more than 10 % of the supply when either pull-down of the slave is taken out.
 
-The write time at tt on the extracted cell is also taken from the samples of a separately written deck (tests/cases/benches/write_samples_tt.sp) and agrees with the bench within 5 % in tests/test_benches.py. There, the write deck run on the schematic agrees with the sizing run within 5 %, and it gives no figure when the AC transistor of m is taken out. The retention deck gives a move of the whole supply when either pull-down of the slave is taken out.
+The acff_no_ac fault (tests/faults/acff_no_ac.patch) takes nacm out of cells/ya_acff.py and cells/ya_acff_x1.spice alike and ties its drain to VSS. It is built with ``make layout CELLS=ya_acff_x1``, after the sizing, and the write_rise row catches it: at ss −40 C, in the same ``signoff run``, neither master node follows D, so the run gives no figure.
 
-The acff_no_ac fault (tests/faults/acff_no_ac.patch) takes nacm out of cells/ya_acff.py and cells/ya_acff_x1.spice alike and ties its drain to VSS. It is built with ``make layout CELLS=ya_acff_x1``, and the write_rise row catches it: at ss −40 C the master never follows D rising, so the run gives no figure.
+AC transistor width and loop width
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-AC transistor width
-~~~~~~~~~~~~~~~~~~~
-
-``make sweep`` (``yardcells sizing ya_acff_x1 --sweep``) runs the schematic with both AC transistors at six widths, from the kit's smallest NMOS up, at 1.08 V in the ss, sf and fs sections at −40 C and 125 C. At each point it measures the write times as the sizing runs do, and the margin of the master: with CK high and 0 stored, the smallest DC current into m that flips it, found by bisection to 0.5 uA, with D opposite to the stored value and with D equal to it. The table below comes from ``make sweep`` at commit 7c07d86. The margin of the search at ss 125 C with D equal to the stored value agrees within 3 % with the fold of a DC sweep of the same current in a separately written deck (tests/cases/sizing/margin_dc_ss125.sp, tests/test_sizing.py).
+``make sweep`` (``yardcells sizing ya_acff_x1 --sweep``) runs two studies on the schematic. The first sets both AC transistors to six widths, from the kit's smallest NMOS up, at 1.08 V in the ss, sf and fs sections at −40 C and 125 C. At each point it measures the write times as the sizing runs do, and the margin of the master: with CK high and 0 stored, the smallest DC current into m that flips it, found by bisection to 0.5 uA, with D opposite to the stored value and with D equal to it. The margin of the search at ss 125 C with D equal to the stored value agrees within 3 % with the fold of a DC sweep of the same current in a separately written deck (tests/cases/sizing/margin_dc_ss125.sp, tests/test_sizing.py). The tables below come from ``make sweep`` at commit 76e60c6. The write times are in ps.
 
 =================  ======  =======  =======  ============  ========
 condition          AC um   D rise   D fall   opposite uA   same uA
 =================  ======  =======  =======  ============  ========
-ss 1.08 V −40 C    0.15    84       291      85.5          107.8
-ss 1.08 V −40 C    0.30    88       296      85.5          112.1
-ss 1.08 V −40 C    0.45    91       296      85.5          121.9
-ss 1.08 V −40 C    0.60    95       300      85.5          130.5
-ss 1.08 V −40 C    0.80    100      307      85.5          139.8
-ss 1.08 V −40 C    1.00    105      316      85.5          147.3
-ss 1.08 V 125 C    0.15    87       283      80.5          100.4
-ss 1.08 V 125 C    0.30    91       287      80.5          104.7
-ss 1.08 V 125 C    0.45    96       287      80.5          113.3
-ss 1.08 V 125 C    0.60    100      291      80.5          120.7
-ss 1.08 V 125 C    0.80    106      299      80.5          128.5
-ss 1.08 V 125 C    1.00    112      308      80.5          134.8
-sf 1.08 V −40 C    0.15    60       205      96.1          121.5
-sf 1.08 V −40 C    0.30    62       208      96.1          125.8
-sf 1.08 V −40 C    0.45    65       207      96.1          135.9
-sf 1.08 V −40 C    0.60    68       209      96.1          145.3
-sf 1.08 V −40 C    0.80    72       214      96.1          155.5
-sf 1.08 V −40 C    1.00    76       219      96.1          163.7
-sf 1.08 V 125 C    0.15    62       200      90.2          112.5
-sf 1.08 V 125 C    0.30    65       202      90.2          116.8
-sf 1.08 V 125 C    0.45    68       201      90.2          126.2
-sf 1.08 V 125 C    0.60    72       203      90.2          134.0
-sf 1.08 V 125 C    0.80    77       208      90.2          143.0
-sf 1.08 V 125 C    1.00    82       213      89.8          149.6
-fs 1.08 V −40 C    0.15    77       243      118.0         148.4
-fs 1.08 V −40 C    0.30    80       250      118.0         152.7
-fs 1.08 V −40 C    0.45    83       252      118.0         164.5
-fs 1.08 V −40 C    0.60    87       256      118.0         175.0
-fs 1.08 V −40 C    0.80    91       264      118.0         186.3
-fs 1.08 V −40 C    1.00    95       272      118.0         195.3
-fs 1.08 V 125 C    0.15    80       238      105.5         130.9
-fs 1.08 V 125 C    0.30    83       243      105.5         135.2
-fs 1.08 V 125 C    0.45    87       245      105.5         144.9
-fs 1.08 V 125 C    0.60    91       249      105.1         153.5
-fs 1.08 V 125 C    0.80    96       256      105.1         163.3
-fs 1.08 V 125 C    1.00    101      264      105.1         170.7
+ss 1.08 V −40 C    0.15    322      300      44.5          78.9
+ss 1.08 V −40 C    0.30    326      304      44.5          86.3
+ss 1.08 V −40 C    0.45    326      304      44.5          101.6
+ss 1.08 V −40 C    0.60    330      308      44.5          114.5
+ss 1.08 V −40 C    0.80    337      314      44.5          128.1
+ss 1.08 V −40 C    1.00    345      322      44.5          137.9
+ss 1.08 V 125 C    0.15    314      292      42.6          75.4
+ss 1.08 V 125 C    0.80    329      306      42.6          122.7
+sf 1.08 V −40 C    0.15    249      213      50.0          89.1
+sf 1.08 V −40 C    0.80    262      224      50.0          142.6
+sf 1.08 V 125 C    0.15    243      207      47.7          84.8
+sf 1.08 V 125 C    0.80    255      218      47.7          135.9
+fs 1.08 V −40 C    0.15    252      252      61.7          113.3
+fs 1.08 V −40 C    0.80    268      268      61.7          176.2
+fs 1.08 V 125 C    0.15    249      247      56.6          103.9
+fs 1.08 V 125 C    0.80    263      261      56.2          163.7
 =================  ======  =======  =======  ============  ========
 
-The write times are in ps. With D opposite to the stored value the AC transistor of the low node is off, and the margin does not depend on its width: the node is held through the hold transistor and through the slave. With D equal to the stored value the AC transistor conducts, and the margin grows with its width, by 37 % from 0.15 to 1.00 um at ss −40 C. The write times grow only slowly with the width, because the AC transistor of the rising node is off during its write and adds only the capacitance of its drain. Every width writes well within 500 ps on the schematic, and the acff_no_ac fault, where the AC transistor of m is replaced by a short, does not write at all.
+Only the smallest and the chosen width are listed at the other conditions, and build/reports/ya_acff_x1_ac_sweep.txt holds every point. With D opposite to the stored value the AC transistor of the low node is off, and the margin does not depend on its width, since the node is held through the slave alone. That margin is about half the earlier version's, which held the node through its hold transistor as well. With D equal to the stored value the AC transistor conducts, and the margin grows with its width, by 62 % from 0.15 to 0.80 um at ss −40 C, for 15 ps more on the rising write.
 
-The chosen 0.80 um gives 30 % more margin than the smallest width at ss −40 C, for 16 ps more on the falling write. Beyond it the margin gains 5 % for another 9 ps. On the extracted cell the margin to the write limit is much smaller than on the schematic: at ss −40 C the write bench gives 150 ps rising and 470 ps falling, against 100 and 307 ps here, because the drawn master nodes carry the wiring of the 18.72 um cell, so a wider AC transistor would cost write time where it is scarce.
+The second study sets all four master loop devices to one width. It measures the write at ss −40 C, the smallest critical charge of m and mb at tt (as the sizing runs find it), and the capture at every condition of the sizing runs.
+
+=======  =======  =======  =========  ==========================
+loop um  D rise   D fall   charge fC  capture lost at
+=======  =======  =======  =========  ==========================
+0.40     272      254      58.6       every condition
+0.50     291      271      59.6       none
+0.60     310      289      60.5       none
+0.80     346      323      62.5       none
+1.00     381      356      64.6       none
+=======  =======  =======  =========  ==========================
+
+The weakest node in every row is m holding 0. A master loop of 0.40 um loses the capture to the slave's loop. 0.50 um keeps it at every condition, but 0.47 um lost it at fs in a scratch run made while sizing, so the cell has 0.75 um, which still captures at two thirds of its width (Sizing runs).
 
 Power
 ~~~~~
 
-benches/power.sp clocks eight ya_acff_x1 through one sg13g2_buf_2 and, in the same run, eight sg13g2_dfrbpq_1 with their reset held off through another, both extracted, at tt 1.20 V 27 C and 500 MHz. Each group and its clock buffer have supplies of their own, and the power is averaged over 20 cycles. At 10 % activity each D toggles once in ten cycles, staggered across the eight, and at 100 % in every cycle. The figures below come from ``signoff run signoff/yardcells.toml`` at commit d97330b. The reference paper's Table I compares the ACFF with a transmission-gate flip-flop. The kit's flip-flop has a reset and its own clock inverters, so its ratios are given beside the paper's for comparison only.
+benches/power.sp clocks eight ya_acff_x1 through one sg13g2_buf_2 and, in the same run, eight sg13g2_dfrbpq_1 with their reset held off through another, both extracted, at tt 1.20 V 27 C and 500 MHz. Each D is driven by an sg13g2_buf_1, and each Q carries 5 fF. Each group of eight, its clock buffer and its data drivers have supplies of their own, and a group's power counts all three. The power is averaged over 20 cycles. At 10 % activity each D toggles once in ten cycles, staggered across the eight, and at 100 % in every cycle, and both groups' data drivers see the same input waveforms. The figures below come from ``signoff run signoff/yardcells.toml`` at commit 76e60c6. The reference paper's Table I compares the ACFF with a transmission-gate flip-flop. The kit's flip-flop has a reset and its own clock inverters, so its ratios are given beside the paper's for comparison only.
 
 =========  ========  ===================  =====  ====================
 activity   ACFF uW   kit's flip-flop uW   ratio  Table I of the paper
 =========  ========  ===================  =====  ====================
-10 %       68.5      127.1                0.54   0.51
-100 %      214.3     231.4                0.93   1.21
+10 %       62.3      131.2                0.47   0.51
+100 %      278.6     272.6                1.02   1.21
 =========  ========  ===================  =====  ====================
 
-The ACFF has no clock inverter of its own, so the clock buffer drives six gates in each flip-flop, and its CK pin is 7.31 fF against 3.30 fF for the kit's CLK. Its clock power therefore sits in the shared buffer, 52.4 uW against 29.1 uW for the kit's group. At 10 % activity the kit's flip-flops draw 97.9 uW from their own supply against 16.1 uW for the ACFFs, since the kit's flip-flop inverts the clock inside and the ACFF does not. As a hand calculation, eight CK pins at 7.31 fF switched at 500 MHz from 1.20 V take 8 x 7.31 fF x (1.20 V)^2 x 500 MHz = 42.1 uW. The buffer's supply delivers 52.4 uW, 1.25 times as much, the rest being the buffer's own switching and short-circuit current.
+The ACFF has no clock inverter of its own, so the clock buffer drives four gates in each flip-flop, and its clock power sits in the shared buffer, 38.3 uW against 29.1 uW for the kit's group. At 10 % activity the kit's flip-flops draw 99.3 uW from their own supply against 20.9 uW for the ACFFs, since the kit's flip-flop inverts the clock inside and the ACFF does not. At 100 % the data drivers take 30.6 uW for the ACFFs and 28.3 uW for the kit's flip-flops.
+
+The CK pin is measured by benches/ck_pin.py, which drives the CK pin of the extracted cell and of the schematic from sg13g2_buf_2 buffers in one deck and gives the charge over the swing on one rising edge. The stretch rows of the same ``signoff run`` give 4.96 fF for the extracted pin and 2.66 fF for the schematic, so the wiring carries 2.30 fF, 46 % of the pin, where it carried 4.7 of 7.5 fF in the earlier drawing. The kit's sg13g2_dfrbpq_1 has 2.77 fF on CLK in its typical Liberty. As a hand calculation, eight CK pins at the 4.94 fF that power.sp measures on its own pin switched at 500 MHz from 1.20 V take 8 x 4.94 fF x (1.20 V)^2 x 500 MHz = 28.5 uW. The buffer's supply delivers 38.3 uW, 1.34 times as much, the rest being the buffer's own switching and short-circuit current.
+
+The power of the ACFF group at 100 % activity is also taken from a separately written deck with the eight flip-flops, their buffers and drivers on one supply (tests/cases/benches/power_acff_100_tt.sp), and agrees with the bench within 2 % in tests/test_benches.py, which also requires the data drivers to draw more than 5 % of the group's power, so that a dropped supply shows.

@@ -118,10 +118,10 @@ clock-to-Q delay and slew        tt, CK rises at 0.174 ns, 39 fF         3 %    
 setup, D rising                  tt, D and CK at 0.3294 ns               2 ps, 5 ps step   acff_setup_rise.sp
 hold, D rising                   tt, D at 0.3294 ns, CK at 0.0186 ns     2 ps, 1 ps step   acff_hold_rise.sp
 high pulse, both stored values   tt, CK at 0.3294 ns                     2 ps, 2 ps step   acff_pulse_high.sp
-clock-to-Q energy, Q rising      tt, CK at 0.174 ns, 39 fF               3 %               acff_energy_rise.sp
+clock-to-Q energy, Q rising      tt, CK at 0.174 ns, 39 fF               0.5 %             acff_energy_rise.sp
 ===============================  ======================================  ================  ===================
 
-The fall entry of the energy table at that point lies 9 % from the rise entry, so the 3 % catches a swap of the two tables as well as a factor of 2.
+The fall entry of the energy table at that point lies 1.3 % from the rise entry, so the 0.5 % catches a swap of the two tables as well as a factor of 2. The deck agreed with the table within 0.01 % at 76e60c6.
 
 Budget
 ------
@@ -139,9 +139,9 @@ ya_acff_x1   tt      272    350      124.4   0.457
 ya_acff_x1   ss      271    350      143.5   0.529
 ===========  ======  =====  =======  ======  =========
 
-ya_cinv2_x1 has at each corner four 7 x 7 tables of 49 runs, four disable tables of 7, 8 input edges, 4 edges of the floating output and 4 leakage states. ya_acff_x1 has 98 runs of clock to Q, 48 input edges, 9 runs for leakage, 2 of the slow clock, and 21 runs in each setup and hold table and 15 or 16 in each pulse table, where two runs a point find the committed value again and the rest measure the relaxed references. The projection takes every gate not yet built at its full 311 runs and the measured 0.102 CPU-s a run, and ya_bcdmr_acff_x1 at 350 runs and the 0.493 CPU-s a run measured on ya_acff_x1. It comes to 9.7 minutes on 2 cores, inside the line of 20.
+ya_cinv2_x1 has at each corner four 7 x 7 tables of 49 runs, four disable tables of 7, 8 input edges, 4 edges of the floating output and 4 leakage states. ya_acff_x1 has 98 runs of clock to Q, 48 input edges, 9 runs for leakage, 2 of the slow clock, and 21 runs in each setup and hold table and 15 or 16 in each pulse table, where two runs a point find the committed value again and the rest measure the relaxed references. The projection takes every gate not yet built at its full 311 runs and the measured CPU seconds a run, and ya_bcdmr_acff_x1 at 350 runs and the CPU seconds a run measured on ya_acff_x1. In .ci/run at 76e60c6, pinned to two cores, it counted 271 runs at tt and 272 at ss for ya_acff_x1, took 0.066 CPU-s a gate run and 0.490 a flip-flop run, and came to 8.1 minutes on 2 cores, inside the line of 20.
 
-``make update`` characterises without seeds from the committed Liberty. After it, ``yardcells budget`` counted 587 runs at tt and 586 at ss for ya_acff_x1 at cbb2b38, over the 350 of the plan, and that count stands in signoff/pending. The searches then take 47 to 96 runs a table, because near many boundaries in the slow columns the capture fails with no push-out before it and neighbouring points lie up to 2 ns apart.
+``make update`` characterises without seeds from the committed Liberty. After it, ``yardcells budget`` counted 599 runs at tt and 586 at ss for ya_acff_x1 at 76e60c6, over the 350 of the plan, and that count stands in signoff/pending. The searches then take many more runs a table, because near many boundaries in the slow columns the capture fails with no push-out before it and neighbouring points lie up to 2 ns apart.
 
 Flip-flops
 ----------
@@ -178,7 +178,7 @@ Every run steps at the 5 ps cap of the other tables. A run of four points at a 0
 Pins, energy and leakage
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-While CK is low, D drives the master through its pass transistor and overwrites the master's loop, and the current of that fight makes D's charge grow with its slew: for D falling it is 15.93, 28.47 and 98.46 fF over the swing at the three slews of the constraint axis (tt). The capacitance of a flip-flop's inputs is the charge over swing at the fastest slew, where the fight adds least. ``signoff run`` measures the pin at 50 ps and finds up to 17.14 fF, within its factor of 1.35 of that value, where the middle slew of the plan (28.47 fF) is not. ya_cinv2_x1 keeps the middle slew of the plan. The Liberty therefore understates the load of a slow edge on D: an sg13g2_inv_1 whose input has a 1.263 ns edge drives D in 399.3 ps, and a capacitor of 15.93 fF in 317.3 ps (tt, a probe of the flip-flop's review). The gate-only D input of the flip-flop's repair removes the fight. The energy of an input edge that leaves Q still is written as a table over the slew (template passive_3), and an edge of CK that moves Q has its energy in the clock-to-Q arc.
+The capacitance of a flip-flop's inputs is the charge over swing at the middle slew of the table (0.3294 ns), as for ya_cinv2_x1. D drives the gates of one inverter, so its charge hardly moves with the slew: 2.78 and 2.79 fF over the swing at the fastest and the slowest slew of the constraint axis (tt, the characteriser's own runs at 76e60c6), and CK 4.95 and 5.14 fF for its rising and falling edges at every slew. The energy of an input edge that leaves Q still is written as a table over the slew (template passive_3), and an edge of CK that moves Q has its energy in the clock-to-Q arc.
 
 Leakage is the power from every source at the operating point of each state. A transient reaches the state, and its last node voltages set the operating point of one copy of the cell per state through ``.nodeset``, all eight in one ``op``. Every net of the schematic must be in the extracted netlist by name, and every net that the transient left within 10 % of a rail must still be there at the operating point. Without node sets, ngspice put the slave of one state on its metastable point, 0.569 V, with Q at 1.069 V and 24.5 uW drawn. A node that floats in a state (xmb with CK and D low) settles only by leakage, so a transient a few nanoseconds long gave 758 pW for that state where the operating point gives 282 pW.
 
@@ -190,30 +190,30 @@ Both flip-flops take the raw single-phase clock, and master and slave conduct to
 Constraint tables
 ~~~~~~~~~~~~~~~~~
 
-The constraints below come from lib/yardcells_tt_1p20V_27C.lib and lib/yardcells_ss_1p08V_125C.lib as ``make update`` committed them at cbb2b38. Every value is in ps.
+The constraints below come from lib/yardcells_tt_1p20V_27C.lib and lib/yardcells_ss_1p08V_125C.lib as ``make update`` committed them at 76e60c6. Every value is in ps.
 
 =========================  ==========  ===============  ===============  ===============
 constraint, corner         D slew, ns  CK 0.0186 ns     CK 0.3294 ns     CK 2.5074 ns
 =========================  ==========  ===============  ===============  ===============
-setup, D rising, tt        0.0186      216.2            279.2            775.2
-setup, D rising, tt        0.3294      390.7            451.7            961.7
-setup, D rising, tt        2.5074      1478.0           1508.7           2282.7
-setup, D falling, tt       0.0186      329.4            365.4            922.4
-setup, D falling, tt       0.3294      442.5            478.5            1028.5
-setup, D falling, tt       2.5074      917.4            906.1            1453.1
-hold, D rising, tt         0.0186      -15.2            107.3            968.1
-hold, D rising, tt         0.3294      -121.0           28.2             898.4
-hold, D rising, tt         2.5074      -731.3           -230.4           777.6
-hold, D falling, tt        0.0186      50.9             190.3            1058.6
-hold, D falling, tt        0.3294      167.4            249.2            1127.5
-hold, D falling, tt        2.5074      1098.4           703.9            1736.7
-pulse high, tt                         92.9             404.3            1982.9
-pulse low, tt                          322.2            462.2            1218.2
-pulse high, ss                         145.1            488.2            2219.0
-pulse low, ss                          529.2            625.0            1618.0
+setup, D rising, tt        0.0186      295.0            351.0            789.0
+setup, D rising, tt        0.3294      453.3            509.3            916.3
+setup, D rising, tt        2.5074      1363.4           1409.8           1482.8
+setup, D falling, tt       0.0186      282.8            342.8            819.8
+setup, D falling, tt       0.3294      401.3            461.3            934.3
+setup, D falling, tt       2.5074      834.4            863.6            1311.6
+hold, D rising, tt         0.0186      38.6             191.5            1071.5
+hold, D rising, tt         0.3294      -38.8            121.0            1001.0
+hold, D rising, tt         2.5074      -347.2           -31.5            896.3
+hold, D falling, tt        0.0186      4.6              155.3            1078.3
+hold, D falling, tt        0.3294      -88.0            62.0             985.0
+hold, D falling, tt        2.5074      -237.7           -90.9            821.1
+pulse high, tt                         102.9            416.5            2059.5
+pulse low, tt                          223.4            375.3            935.3
+pulse high, ss                         159.2            496.4            2297.9
+pulse low, ss                          362.2            507.9            1285.9
 =========================  ==========  ===============  ===============  ===============
 
-With a slow clock the window in which D must be still grows from 0.38 ns at the fastest CK slew to 1.98 ns at 2.5074 ns (D at the fastest slew, tt), because master and slave conduct together for much of a slow rising edge. In the slow falling clock Q held at the slowest slew at both corners (it moved by 1.4 mV at tt), so max_transition of CK is 2.5074 ns. doc/cells.rst sets the flip-flop beside the kit's.
+With a slow clock the window in which D must be still grows from 0.33 ns at the fastest CK slew to 1.90 ns at 2.5074 ns (D at the fastest slew, tt, in the Liberty committed at 76e60c6), because master and slave conduct together for much of a slow rising edge. In the slow falling clock Q held at the slowest slew at both corners (it moved by 1.2 mV at tt at 76e60c6), so max_transition of CK is 2.5074 ns. doc/cells.rst sets the flip-flop beside the kit's.
 
 Side states
 -----------

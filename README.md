@@ -13,7 +13,7 @@ Other targets: `make update` rebuilds every view and copies the built LEF, Liber
 
 ## Continuous integration
 
-.ci/run installs what it needs and runs `make check`. On a fresh clone at efe8186 with an empty HOME, `taskset -c 0,1 env YARDCELLS_JOBS=2 CI=true bash .ci/run` took 15 min 46 s of wall time on an otherwise quiet machine, against the budget of 60 minutes on two cores. The unit tests took 4 min 36 s of it, over their own line of 3 minutes (signoff/pending).
+.ci/run installs what it needs and runs `make check`. On a fresh clone at efe8186 with an empty HOME, `taskset -c 0,1 env YARDCELLS_JOBS=2 CI=true bash .ci/run` took 15 min 46 s of wall time on an otherwise quiet machine, against the budget of 60 minutes on two cores. At 76e60c6 the same command took 16 min 13 s, while only documents were edited on the other cores. The unit tests took 6 min 37 s of it, over their own line of 3 minutes (signoff/pending).
 
 ## Requirements
 
