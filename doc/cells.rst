@@ -212,7 +212,7 @@ fs 1.08 V −40 C   342            333
 fs 1.08 V 125 C   334            322            0.0008              0.0018
 ================  =============  =============  ==================  ==================
 
-With mismatch (30 samples with fixed seeds) at ss −40 C the rising write ranges from 419 to 456 ps and the falling write from 390 to 413 ps. The row of the rising write with mismatch was added with this repair, because the rising write is now the slower one, and its figures come from ``signoff run signoff/yardcells.toml --only spec`` on the same build with that row added (commit after 76e60c6). Its worst sample leaves 44 ps to the limit.
+With mismatch (30 samples with fixed seeds) at ss −40 C the rising write ranges from 419 to 456 ps and the falling write from 390 to 413 ps. The row of the rising write with mismatch was added with this repair, because the rising write is now the slower one, and its figures come from ``signoff run signoff/yardcells.toml --only spec`` on the same build with that row added (8de71cb). Its worst sample leaves 44 ps to the limit.
 
 The wiring of the drawn master nodes adds about 30 % to the write against the schematic (435 against 337 ps rising at ss −40 C). The write time at tt on the extracted cell is also taken from the samples of a separately written deck with a buffered D (tests/cases/benches/write_samples_tt.sp), and agrees with the bench within 3 % in tests/test_benches.py, where the earlier of the two master nodes must also cross before 0.9 of the later one's time, so that a swapped node shows. There, the write deck run on a stand-in cell whose m and mb follow D after set delays gives the later delay in either order, and gives no figure when either node stays. The retention deck gives a move of more than 10 % of the supply when either pull-down of the slave is taken out.
 
