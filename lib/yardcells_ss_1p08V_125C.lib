@@ -387,12 +387,12 @@ library (yardcells_ss_1p08V_125C) {
     }
   }
   cell (ya_acff_x1) {
-    area : 65.3184 ;
+    area : 63.504 ;
     ff (IQ,IQN) {
       clocked_on : "CK" ;
       next_state : "D" ;
     }
-    cell_leakage_power : 1969.4 ;
+    cell_leakage_power : 1969.32 ;
     leakage_power () {
       when : "!CK & !D & !Q" ;
       value : 1699.27 ;
@@ -403,27 +403,27 @@ library (yardcells_ss_1p08V_125C) {
     }
     leakage_power () {
       when : "!CK & D & !Q" ;
-      value : 1753.53 ;
+      value : 1753.46 ;
     }
     leakage_power () {
       when : "!CK & D & Q" ;
-      value : 1263.57 ;
+      value : 1263.49 ;
     }
     leakage_power () {
       when : "CK & !D & !Q" ;
-      value : 1699.84 ;
+      value : 1699.83 ;
     }
     leakage_power () {
       when : "CK & !D & Q" ;
-      value : 1719.03 ;
+      value : 1719.02 ;
     }
     leakage_power () {
       when : "CK & D & !Q" ;
-      value : 1969.4 ;
+      value : 1969.32 ;
     }
     leakage_power () {
       when : "CK & D & Q" ;
-      value : 1264.14 ;
+      value : 1264.06 ;
     }
     pg_pin (VDD) {
       voltage_name : VDD ;
@@ -438,9 +438,9 @@ library (yardcells_ss_1p08V_125C) {
       related_power_pin : "VDD" ;
       related_ground_pin : "VSS" ;
       clock : true ;
-      capacitance : 0.00507053 ;
-      rise_capacitance : 0.00488326 ;
-      fall_capacitance : 0.00507053 ;
+      capacitance : 0.00503663 ;
+      rise_capacitance : 0.00486213 ;
+      fall_capacitance : 0.00503663 ;
       max_transition : 2.5074 ;
       timing () {
         related_pin : "CK" ;
@@ -448,13 +448,13 @@ library (yardcells_ss_1p08V_125C) {
         rise_constraint (pulse_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.15925, 0.4964, 2.29788" \
+            "0.15853, 0.49453, 2.29447" \
           );
         }
         fall_constraint (pulse_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.36217, 0.50793, 1.28593" \
+            "0.36235, 0.50805, 1.28705" \
           );
         }
       }
@@ -463,13 +463,13 @@ library (yardcells_ss_1p08V_125C) {
         rise_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "-0.00233099, -0.00232666, -0.00232623" \
+            "-0.00234481, -0.00234062, -0.00234014" \
           );
         }
         fall_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.00232369, 0.00232676, 0.00232718" \
+            "0.00233768, 0.00234077, 0.00234123" \
           );
         }
       }
@@ -478,7 +478,7 @@ library (yardcells_ss_1p08V_125C) {
         fall_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.0182822, 0.0177051, 0.0196639" \
+            "0.0183106, 0.0177269, 0.0196818" \
           );
         }
       }
@@ -487,7 +487,7 @@ library (yardcells_ss_1p08V_125C) {
         fall_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.0186036, 0.0177456, 0.0195889" \
+            "0.0184672, 0.0176351, 0.0194965" \
           );
         }
       }
@@ -496,13 +496,13 @@ library (yardcells_ss_1p08V_125C) {
         rise_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "-0.00283596, -0.00283493, -0.00283488" \
+            "-0.00284067, -0.0028394, -0.00283931" \
           );
         }
         fall_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.00283218, 0.00283488, 0.00283491" \
+            "0.00283655, 0.00283937, 0.00283946" \
           );
         }
       }
@@ -511,9 +511,9 @@ library (yardcells_ss_1p08V_125C) {
       direction : input ;
       related_power_pin : "VDD" ;
       related_ground_pin : "VSS" ;
-      capacitance : 0.00270653 ;
-      rise_capacitance : 0.00270627 ;
-      fall_capacitance : 0.00270653 ;
+      capacitance : 0.00271254 ;
+      rise_capacitance : 0.00271222 ;
+      fall_capacitance : 0.00271254 ;
       max_transition : 2.5074 ;
       timing () {
         related_pin : "CK" ;
@@ -522,18 +522,18 @@ library (yardcells_ss_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.48494, 0.50485, 1.08085", \
-            "0.64963, 0.66979, 1.22679", \
-            "1.71587, 1.73432, 2.01332" \
+            "0.47783, 0.49774, 1.07174", \
+            "0.64302, 0.66293, 1.21793", \
+            "1.70633, 1.72466, 1.99866" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.45429, 0.47712, 1.10312", \
-            "0.58803, 0.61086, 1.23486", \
-            "1.17409, 1.17153, 1.73853" \
+            "0.45182, 0.47471, 1.10171", \
+            "0.58536, 0.60825, 1.23325", \
+            "1.16839, 1.16554, 1.73354" \
           );
         }
       }
@@ -544,18 +544,18 @@ library (yardcells_ss_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.07597, 0.22978, 1.19519", \
-            "-0.02189, 0.13605, 1.10146", \
-            "-0.36586, -0.08771, 0.92308" \
+            "0.07567, 0.22986, 1.19517", \
+            "-0.02172, 0.13659, 1.1019", \
+            "-0.36655, -0.08549, 0.92537" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.01508, 0.16463, 1.15723", \
-            "-0.10475, 0.0448, 1.0364", \
-            "-0.35346, -0.20425, 0.77241" \
+            "0.01607, 0.16583, 1.15783", \
+            "-0.10304, 0.04672, 1.03772", \
+            "-0.34571, -0.19676, 0.77899" \
           );
         }
       }
@@ -564,13 +564,13 @@ library (yardcells_ss_1p08V_125C) {
         rise_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.0241652, 0.0260024, 0.0473483" \
+            "0.0234304, 0.0252959, 0.0466045" \
           );
         }
         fall_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.0260388, 0.0261456, 0.0357275" \
+            "0.0257952, 0.0259243, 0.0355363" \
           );
         }
       }
@@ -579,13 +579,13 @@ library (yardcells_ss_1p08V_125C) {
         rise_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.0242602, 0.0260974, 0.0474655" \
+            "0.0235307, 0.0253962, 0.0467278" \
           );
         }
         fall_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.0260545, 0.0261713, 0.0357897" \
+            "0.0258152, 0.0259547, 0.0356039" \
           );
         }
       }
@@ -594,13 +594,13 @@ library (yardcells_ss_1p08V_125C) {
         rise_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.00640372, 0.00611466, 0.00814316" \
+            "0.00592828, 0.00565059, 0.0077092" \
           );
         }
         fall_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.0103505, 0.0100538, 0.0120705" \
+            "0.0101205, 0.00983199, 0.0118802" \
           );
         }
       }
@@ -609,13 +609,13 @@ library (yardcells_ss_1p08V_125C) {
         rise_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.0064677, 0.0061727, 0.00819774" \
+            "0.00598751, 0.00570348, 0.00775812" \
           );
         }
         fall_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.0103311, 0.0100337, 0.0120745" \
+            "0.010095, 0.00980634, 0.0118771" \
           );
         }
       }
@@ -634,52 +634,52 @@ library (yardcells_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.187326, 0.317508, 0.385823, 0.497174, 0.68345, 0.993942, 1.51129", \
-            "0.223298, 0.353317, 0.421624, 0.532987, 0.719287, 1.0298, 1.54719", \
-            "0.2635, 0.393243, 0.461534, 0.572912, 0.759241, 1.06978, 1.58722", \
-            "0.348535, 0.477629, 0.545897, 0.657283, 0.843656, 1.15426, 1.67178", \
-            "0.518488, 0.648825, 0.717064, 0.828372, 1.01471, 1.32534, 1.84295", \
-            "0.822949, 0.96188, 1.03019, 1.14127, 1.32736, 1.63786, 2.15547", \
-            "1.37268, 1.52292, 1.59085, 1.70146, 1.88741, 2.19796, 2.71544" \
+            "0.185125, 0.315304, 0.383604, 0.494954, 0.681227, 0.991715, 1.50901", \
+            "0.22121, 0.35123, 0.419525, 0.530887, 0.717181, 1.02769, 1.54504", \
+            "0.261531, 0.39125, 0.459534, 0.570909, 0.757233, 1.06778, 1.58518", \
+            "0.346716, 0.475758, 0.544019, 0.655403, 0.841771, 1.15237, 1.66988", \
+            "0.51652, 0.646905, 0.715141, 0.826441, 1.01278, 1.32341, 1.84101", \
+            "0.820564, 0.95949, 1.02779, 1.13886, 1.32495, 1.63545, 2.15306", \
+            "1.36963, 1.51986, 1.58777, 1.69837, 1.88432, 2.19487, 2.71235" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.05386, 0.1717, 0.26097, 0.41642, 0.68202, 1.12656, 1.86773", \
-            "0.05377, 0.17173, 0.26098, 0.41641, 0.68202, 1.12657, 1.86774", \
-            "0.05347, 0.17176, 0.26099, 0.41642, 0.68202, 1.12656, 1.86774", \
-            "0.05261, 0.17182, 0.26104, 0.41644, 0.68202, 1.12656, 1.86774", \
-            "0.0568, 0.17299, 0.26162, 0.4166, 0.68204, 1.12657, 1.86774", \
-            "0.06931, 0.17805, 0.26406, 0.41743, 0.6822, 1.12656, 1.86773", \
-            "0.08528, 0.18421, 0.26665, 0.41831, 0.68289, 1.12715, 1.86803" \
+            "0.05344, 0.17138, 0.26066, 0.41615, 0.68176, 1.12632, 1.86749", \
+            "0.0533, 0.1714, 0.26068, 0.41617, 0.68177, 1.12632, 1.86749", \
+            "0.05295, 0.17142, 0.26071, 0.41617, 0.68176, 1.12632, 1.86749", \
+            "0.05209, 0.17147, 0.26075, 0.41618, 0.68177, 1.12631, 1.86749", \
+            "0.05638, 0.17269, 0.26135, 0.41635, 0.68179, 1.12631, 1.86749", \
+            "0.06891, 0.17773, 0.26379, 0.41716, 0.68195, 1.12631, 1.86749", \
+            "0.08482, 0.1838, 0.2663, 0.41804, 0.68264, 1.1269, 1.86778" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.255447, 0.382381, 0.444779, 0.542016, 0.701407, 0.965741, 1.40576", \
-            "0.293272, 0.420177, 0.482567, 0.579804, 0.739195, 1.00353, 1.44355", \
-            "0.335967, 0.462798, 0.52518, 0.622415, 0.781815, 1.04616, 1.48619", \
-            "0.424508, 0.551103, 0.613465, 0.710704, 0.87012, 1.13449, 1.57454", \
-            "0.599653, 0.725903, 0.788242, 0.885484, 1.04493, 1.30933, 1.74941", \
-            "0.907754, 1.03343, 1.09561, 1.19281, 1.35225, 1.61667, 2.05679", \
-            "1.45477, 1.58067, 1.64287, 1.73991, 1.89904, 2.16303, 2.60315" \
+            "0.253537, 0.380145, 0.442432, 0.539599, 0.698961, 0.963288, 1.4033", \
+            "0.291475, 0.418084, 0.480366, 0.577528, 0.736894, 1.00122, 1.44124", \
+            "0.334235, 0.460754, 0.523027, 0.620193, 0.779564, 1.0439, 1.48393", \
+            "0.422832, 0.549101, 0.611353, 0.708522, 0.867911, 1.13227, 1.57232", \
+            "0.597902, 0.723831, 0.786061, 0.883234, 1.04265, 1.30705, 1.74713", \
+            "0.90577, 1.03112, 1.09318, 1.1903, 1.34972, 1.61414, 2.05425", \
+            "1.45253, 1.5781, 1.64019, 1.73716, 1.89626, 2.16024, 2.60036" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.05936, 0.15838, 0.22804, 0.3485, 0.5568, 0.9095, 1.4998", \
-            "0.05933, 0.15838, 0.22803, 0.3485, 0.5568, 0.9095, 1.4998", \
-            "0.05908, 0.15833, 0.22803, 0.3484, 0.5568, 0.9095, 1.4998", \
-            "0.05862, 0.15826, 0.228, 0.3484, 0.5568, 0.9095, 1.4999", \
-            "0.0582, 0.1582, 0.2279, 0.3484, 0.5568, 0.9095, 1.4999", \
-            "0.0579, 0.1579, 0.2277, 0.3483, 0.5568, 0.9095, 1.4998", \
-            "0.0582, 0.1581, 0.2277, 0.3479, 0.5559, 0.9087, 1.4994" \
+            "0.05888, 0.1578, 0.22752, 0.3481, 0.5566, 0.9093, 1.4996", \
+            "0.05874, 0.15778, 0.2275, 0.3481, 0.5566, 0.9092, 1.4997", \
+            "0.05859, 0.15775, 0.22753, 0.3481, 0.5566, 0.9093, 1.4997", \
+            "0.05815, 0.15771, 0.2275, 0.3481, 0.5565, 0.9093, 1.4997", \
+            "0.0576, 0.1576, 0.2274, 0.348, 0.5566, 0.9093, 1.4997", \
+            "0.0573, 0.1572, 0.2272, 0.3479, 0.5565, 0.9093, 1.4996", \
+            "0.0577, 0.1575, 0.2271, 0.3475, 0.5556, 0.9085, 1.4992" \
           );
         }
       }
@@ -689,26 +689,26 @@ library (yardcells_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00993963, 0.0101417, 0.0102027, 0.0102498, 0.0102828, 0.0103033, 0.0103189", \
-            "0.0102994, 0.0104835, 0.0105437, 0.0105935, 0.0106304, 0.0106541, 0.0106763", \
-            "0.0111782, 0.0113407, 0.0113987, 0.0114511, 0.0114931, 0.0115222, 0.0115509", \
-            "0.0132681, 0.0133889, 0.0134418, 0.013496, 0.0135448, 0.0135826, 0.0136253", \
-            "0.0174934, 0.0175304, 0.0175713, 0.0176197, 0.0176708, 0.0177161, 0.017774", \
-            "0.0251736, 0.0250729, 0.0250938, 0.0251271, 0.025169, 0.0252154, 0.025283", \
-            "0.0389976, 0.0387116, 0.0387046, 0.0387145, 0.0387377, 0.0387733, 0.0388398" \
+            "0.00974556, 0.00995036, 0.0100111, 0.010058, 0.0100905, 0.0101112, 0.0101269", \
+            "0.0101119, 0.010298, 0.0103582, 0.0104078, 0.0104446, 0.0104685, 0.0104917", \
+            "0.0109959, 0.0111601, 0.011218, 0.0112703, 0.0113117, 0.011341, 0.0113739", \
+            "0.0130902, 0.0132116, 0.0132647, 0.0133189, 0.0133677, 0.0134056, 0.0134537", \
+            "0.0173141, 0.017351, 0.0173922, 0.0174406, 0.0174916, 0.017537, 0.0176024", \
+            "0.0249865, 0.0248843, 0.0249053, 0.0249386, 0.0249811, 0.0250266, 0.0251038", \
+            "0.0387973, 0.038508, 0.0385013, 0.0385114, 0.0385347, 0.0385704, 0.0386455" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00956012, 0.00964572, 0.00970311, 0.00972304, 0.00976274, 0.00979052, 0.0098087", \
-            "0.0101023, 0.0101883, 0.0102449, 0.0103016, 0.0103414, 0.0103636, 0.0103822", \
-            "0.0111137, 0.0112055, 0.011261, 0.0113151, 0.0113526, 0.0113821, 0.0114019", \
-            "0.0132695, 0.013356, 0.0134084, 0.013461, 0.0135043, 0.0135353, 0.0135599", \
-            "0.0173653, 0.0174372, 0.0174839, 0.0175339, 0.0175812, 0.0176193, 0.0176466", \
-            "0.0246613, 0.0247116, 0.024754, 0.0247998, 0.0248465, 0.0248873, 0.0249208", \
-            "0.0378559, 0.0378879, 0.0379243, 0.0379662, 0.0380094, 0.0380502, 0.0380862" \
+            "0.00953634, 0.0096232, 0.00968076, 0.00970067, 0.00974031, 0.009768, 0.0097861", \
+            "0.0100827, 0.0101698, 0.0102266, 0.0102833, 0.0103231, 0.0103453, 0.0103638", \
+            "0.0110951, 0.011188, 0.0112436, 0.0112978, 0.0113353, 0.0113648, 0.0113845", \
+            "0.0132511, 0.0133385, 0.0133912, 0.0134437, 0.0134871, 0.0135181, 0.0135427", \
+            "0.0173446, 0.0174174, 0.0174644, 0.0175145, 0.0175617, 0.0175999, 0.0176271", \
+            "0.0246365, 0.0246876, 0.0247303, 0.0247761, 0.0248229, 0.0248638, 0.0248972", \
+            "0.0378256, 0.0378585, 0.0378952, 0.0379372, 0.0379804, 0.0380213, 0.0380574" \
           );
         }
       }

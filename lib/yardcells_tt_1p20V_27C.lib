@@ -387,7 +387,7 @@ library (yardcells_tt_1p20V_27C) {
     }
   }
   cell (ya_acff_x1) {
-    area : 65.3184 ;
+    area : 63.504 ;
     ff (IQ,IQN) {
       clocked_on : "CK" ;
       next_state : "D" ;
@@ -403,7 +403,7 @@ library (yardcells_tt_1p20V_27C) {
     }
     leakage_power () {
       when : "!CK & D & !Q" ;
-      value : 376.897 ;
+      value : 376.896 ;
     }
     leakage_power () {
       when : "!CK & D & Q" ;
@@ -438,9 +438,9 @@ library (yardcells_tt_1p20V_27C) {
       related_power_pin : "VDD" ;
       related_ground_pin : "VSS" ;
       clock : true ;
-      capacitance : 0.00514158 ;
-      rise_capacitance : 0.00495232 ;
-      fall_capacitance : 0.00514158 ;
+      capacitance : 0.00510711 ;
+      rise_capacitance : 0.00493142 ;
+      fall_capacitance : 0.00510711 ;
       max_transition : 2.5074 ;
       timing () {
         related_pin : "CK" ;
@@ -448,13 +448,13 @@ library (yardcells_tt_1p20V_27C) {
         rise_constraint (pulse_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.1029, 0.41652, 2.05947" \
+            "0.10219, 0.41527, 2.05707" \
           );
         }
         fall_constraint (pulse_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.22339, 0.3753, 0.9353" \
+            "0.22249, 0.37537, 0.93637" \
           );
         }
       }
@@ -463,13 +463,13 @@ library (yardcells_tt_1p20V_27C) {
         rise_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "-0.00291996, -0.00291469, -0.00291442" \
+            "-0.00293702, -0.00293195, -0.00293168" \
           );
         }
         fall_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.00291039, 0.00291447, 0.00291468" \
+            "0.00292768, 0.00293174, 0.00293196" \
           );
         }
       }
@@ -478,7 +478,7 @@ library (yardcells_tt_1p20V_27C) {
         fall_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.0225358, 0.0220415, 0.0279554" \
+            "0.0225712, 0.0220667, 0.0279768" \
           );
         }
       }
@@ -487,7 +487,7 @@ library (yardcells_tt_1p20V_27C) {
         fall_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.0229886, 0.0221008, 0.0279052" \
+            "0.0228192, 0.0219691, 0.0277988" \
           );
         }
       }
@@ -496,13 +496,13 @@ library (yardcells_tt_1p20V_27C) {
         rise_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "-0.00354345, -0.00354217, -0.00354208" \
+            "-0.00354928, -0.00354766, -0.00354756" \
           );
         }
         fall_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.00353938, 0.00354202, 0.00354209" \
+            "0.00354466, 0.00354751, 0.00354759" \
           );
         }
       }
@@ -511,9 +511,9 @@ library (yardcells_tt_1p20V_27C) {
       direction : input ;
       related_power_pin : "VDD" ;
       related_ground_pin : "VSS" ;
-      capacitance : 0.00278925 ;
-      rise_capacitance : 0.00278895 ;
-      fall_capacitance : 0.00278925 ;
+      capacitance : 0.00279529 ;
+      rise_capacitance : 0.00279492 ;
+      fall_capacitance : 0.00279529 ;
       max_transition : 2.5074 ;
       timing () {
         related_pin : "CK" ;
@@ -522,18 +522,18 @@ library (yardcells_tt_1p20V_27C) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.29499, 0.35099, 0.78899", \
-            "0.45331, 0.50931, 0.91631", \
-            "1.36342, 1.40977, 1.48277" \
+            "0.29112, 0.34712, 0.78312", \
+            "0.44926, 0.50426, 0.90926", \
+            "1.35735, 1.40335, 1.47235" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.28281, 0.34281, 0.81981", \
-            "0.40134, 0.46134, 0.93434", \
-            "0.83441, 0.86363, 1.31163" \
+            "0.28136, 0.34136, 0.81836", \
+            "0.39958, 0.45958, 0.93258", \
+            "0.83058, 0.85911, 1.30811" \
           );
         }
       }
@@ -544,18 +544,18 @@ library (yardcells_tt_1p20V_27C) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.0386, 0.19154, 1.07154", \
-            "-0.03882, 0.12098, 1.00098", \
-            "-0.34725, -0.03149, 0.89626" \
+            "0.03856, 0.19168, 1.07168", \
+            "-0.03874, 0.12148, 1.00148", \
+            "-0.34768, -0.02973, 0.89802" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.00464, 0.15531, 1.07831", \
-            "-0.08795, 0.062, 0.985", \
-            "-0.23773, -0.09093, 0.82107" \
+            "0.00529, 0.15608, 1.07908", \
+            "-0.0861, 0.06374, 0.98574", \
+            "-0.23224, -0.08585, 0.82615" \
           );
         }
       }
@@ -564,13 +564,13 @@ library (yardcells_tt_1p20V_27C) {
         rise_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.0293835, 0.034206, 0.0730335" \
+            "0.028566, 0.033424, 0.0722201" \
           );
         }
         fall_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.032211, 0.0336561, 0.0523665" \
+            "0.0319308, 0.0334159, 0.0521439" \
           );
         }
       }
@@ -579,13 +579,13 @@ library (yardcells_tt_1p20V_27C) {
         rise_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.0295118, 0.0343378, 0.0731918" \
+            "0.0287007, 0.033562, 0.0723826" \
           );
         }
         fall_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.0322324, 0.0336971, 0.0524826" \
+            "0.0319582, 0.0334635, 0.0522667" \
           );
         }
       }
@@ -594,13 +594,13 @@ library (yardcells_tt_1p20V_27C) {
         rise_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.00774226, 0.00767341, 0.0136466" \
+            "0.00721577, 0.0071668, 0.013199" \
           );
         }
         fall_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.0126579, 0.0126356, 0.0187963" \
+            "0.0124002, 0.0123926, 0.0186148" \
           );
         }
       }
@@ -609,13 +609,13 @@ library (yardcells_tt_1p20V_27C) {
         rise_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.00782341, 0.00774755, 0.0137094" \
+            "0.0072907, 0.00723332, 0.0132541" \
           );
         }
         fall_power (passive_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.0126367, 0.0126223, 0.0188381" \
+            "0.0123699, 0.0123709, 0.0186429" \
           );
         }
       }
@@ -634,52 +634,52 @@ library (yardcells_tt_1p20V_27C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.114425, 0.196321, 0.239939, 0.311133, 0.43019, 0.628595, 0.959241", \
-            "0.152121, 0.23374, 0.277344, 0.348557, 0.467646, 0.666084, 0.996756", \
-            "0.193347, 0.274544, 0.318127, 0.38935, 0.508466, 0.706936, 1.03764", \
-            "0.276997, 0.358316, 0.401855, 0.473036, 0.592145, 0.790643, 1.12139", \
-            "0.427889, 0.513695, 0.557236, 0.628215, 0.747188, 0.945627, 1.27637", \
-            "0.698131, 0.789831, 0.833111, 0.903871, 1.02279, 1.22114, 1.55181", \
-            "1.19499, 1.29337, 1.33624, 1.40648, 1.52493, 1.72312, 2.0539" \
+            "0.113128, 0.195003, 0.23861, 0.309806, 0.42886, 0.627266, 0.957908", \
+            "0.150912, 0.232533, 0.276139, 0.347346, 0.466436, 0.664871, 0.995542", \
+            "0.192243, 0.273411, 0.316993, 0.388213, 0.507328, 0.705801, 1.0365", \
+            "0.275869, 0.357189, 0.400736, 0.471905, 0.591019, 0.789515, 1.12026", \
+            "0.426493, 0.512338, 0.55587, 0.626844, 0.745819, 0.944257, 1.275", \
+            "0.69643, 0.788119, 0.831383, 0.902141, 1.02105, 1.2194, 1.55007", \
+            "1.19287, 1.29118, 1.33403, 1.40427, 1.52271, 1.7209, 2.05168" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.03386, 0.1098, 0.16813, 0.26921, 0.44141, 0.72946, 1.20968", \
-            "0.03342, 0.10975, 0.16813, 0.26922, 0.44141, 0.72945, 1.20967", \
-            "0.03297, 0.10981, 0.16814, 0.26921, 0.44141, 0.72945, 1.20968", \
-            "0.03448, 0.11025, 0.16837, 0.26928, 0.44142, 0.72945, 1.20967", \
-            "0.0415, 0.11297, 0.16958, 0.26964, 0.44144, 0.72945, 1.20968", \
-            "0.05048, 0.11627, 0.17103, 0.27028, 0.44186, 0.72973, 1.20972", \
-            "0.06121, 0.12051, 0.17256, 0.27048, 0.4419, 0.73, 1.21016" \
+            "0.03349, 0.10957, 0.16793, 0.26903, 0.44125, 0.72929, 1.20951", \
+            "0.03313, 0.10957, 0.16796, 0.26905, 0.44124, 0.72929, 1.20952", \
+            "0.03255, 0.10955, 0.16797, 0.26905, 0.44125, 0.72928, 1.20951", \
+            "0.03427, 0.11005, 0.16819, 0.26912, 0.44126, 0.72929, 1.20951", \
+            "0.04117, 0.11272, 0.16941, 0.26949, 0.44128, 0.72929, 1.20951", \
+            "0.05031, 0.11608, 0.1708, 0.2701, 0.44171, 0.72956, 1.20957", \
+            "0.06082, 0.12028, 0.17235, 0.27028, 0.44175, 0.72984, 1.21" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.152315, 0.230834, 0.268804, 0.327463, 0.423098, 0.581431, 0.844916", \
-            "0.19258, 0.271012, 0.308975, 0.367634, 0.463275, 0.621615, 0.885106", \
-            "0.235863, 0.314161, 0.352113, 0.410779, 0.50643, 0.664781, 0.928281", \
-            "0.322708, 0.40071, 0.43865, 0.497317, 0.592989, 0.751362, 1.01488", \
-            "0.477058, 0.554568, 0.59248, 0.651139, 0.746818, 0.905212, 1.16876", \
-            "0.746417, 0.823973, 0.861807, 0.920328, 1.01578, 1.17402, 1.43758", \
-            "1.23767, 1.31532, 1.3532, 1.41178, 1.50733, 1.66553, 1.92878" \
+            "0.151187, 0.229535, 0.26743, 0.326038, 0.421649, 0.579975, 0.843457", \
+            "0.191538, 0.269801, 0.307688, 0.366298, 0.461914, 0.620248, 0.883736", \
+            "0.234866, 0.312977, 0.350856, 0.409468, 0.505096, 0.66344, 0.926938", \
+            "0.321708, 0.399509, 0.437373, 0.495991, 0.591638, 0.750007, 1.01353", \
+            "0.4759, 0.553215, 0.591051, 0.649661, 0.745316, 0.903703, 1.16724", \
+            "0.74514, 0.822476, 0.860235, 0.918707, 1.01413, 1.17236, 1.43592", \
+            "1.23617, 1.31366, 1.35146, 1.40999, 1.50552, 1.66371, 1.92695" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.03658, 0.09728, 0.1392, 0.2115, 0.3369, 0.5494, 0.9059", \
-            "0.03638, 0.09724, 0.13918, 0.2116, 0.3369, 0.5495, 0.9059", \
-            "0.03608, 0.09716, 0.13915, 0.2115, 0.3368, 0.5495, 0.9059", \
-            "0.03568, 0.09709, 0.1391, 0.2115, 0.3369, 0.5495, 0.9059", \
-            "0.03537, 0.097, 0.139, 0.2115, 0.3368, 0.5495, 0.9059", \
-            "0.0356, 0.097, 0.1388, 0.211, 0.3363, 0.5491, 0.9058", \
-            "0.0357, 0.0972, 0.1391, 0.2113, 0.3365, 0.5489, 0.9052" \
+            "0.03628, 0.09689, 0.13887, 0.2113, 0.3367, 0.5493, 0.9058", \
+            "0.03606, 0.09685, 0.13884, 0.2112, 0.3366, 0.5494, 0.9058", \
+            "0.03583, 0.09682, 0.13879, 0.2112, 0.3366, 0.5494, 0.9058", \
+            "0.03526, 0.09672, 0.1388, 0.2112, 0.3367, 0.5493, 0.9058", \
+            "0.03513, 0.0965, 0.1387, 0.2112, 0.3366, 0.5493, 0.9058", \
+            "0.0352, 0.0965, 0.1385, 0.2108, 0.3361, 0.549, 0.9057", \
+            "0.0355, 0.0968, 0.1387, 0.211, 0.3363, 0.5487, 0.9051" \
           );
         }
       }
@@ -689,26 +689,26 @@ library (yardcells_tt_1p20V_27C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0125956, 0.0128006, 0.0128785, 0.0129401, 0.012984, 0.0130134, 0.0130333", \
-            "0.013938, 0.0141022, 0.0141771, 0.014245, 0.0142991, 0.0143369, 0.0143653", \
-            "0.016085, 0.0162035, 0.0162725, 0.0163432, 0.0164063, 0.0164549, 0.0164916", \
-            "0.0205992, 0.0205953, 0.0206469, 0.0207102, 0.0207766, 0.020836, 0.0208859", \
-            "0.0289637, 0.0287494, 0.0287704, 0.0288109, 0.0288657, 0.0289263, 0.0289858", \
-            "0.0439445, 0.0434418, 0.0434161, 0.043417, 0.043443, 0.0434868, 0.0435451", \
-            "0.071331, 0.0704543, 0.0703638, 0.0703096, 0.0702888, 0.0702966, 0.0703333" \
+            "0.012352, 0.012561, 0.0126387, 0.0127001, 0.012744, 0.0127722, 0.0127926", \
+            "0.0137073, 0.0138742, 0.0139491, 0.014017, 0.0140711, 0.0141089, 0.0141366", \
+            "0.0158615, 0.0159808, 0.01605, 0.0161208, 0.0161831, 0.0162317, 0.0162702", \
+            "0.0203761, 0.0203716, 0.0204235, 0.0204868, 0.0205534, 0.0206128, 0.0206633", \
+            "0.0287333, 0.0285161, 0.0285374, 0.0285781, 0.0286329, 0.0286935, 0.0287535", \
+            "0.0437003, 0.0431921, 0.0431666, 0.0431686, 0.0431934, 0.0432384, 0.043296", \
+            "0.0710655, 0.0701802, 0.0700902, 0.070036, 0.0700152, 0.0700242, 0.0700614" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0119955, 0.0120579, 0.0121268, 0.0121495, 0.0121967, 0.0122298, 0.0122515", \
-            "0.0136873, 0.0137504, 0.013818, 0.0138867, 0.0139358, 0.0139637, 0.0139873", \
-            "0.0159283, 0.0159985, 0.0160639, 0.0161306, 0.0161788, 0.0162178, 0.0162445", \
-            "0.020304, 0.0203549, 0.0204159, 0.0204814, 0.0205388, 0.0205824, 0.0206179", \
-            "0.0281794, 0.0282001, 0.028253, 0.0283128, 0.0283731, 0.0284246, 0.0284637", \
-            "0.0423222, 0.042317, 0.0423643, 0.0424178, 0.0424746, 0.0425269, 0.042572", \
-            "0.0684506, 0.0684212, 0.0684614, 0.0685102, 0.0685616, 0.0686115, 0.0686576" \
+            "0.0119672, 0.0120309, 0.0121001, 0.0121229, 0.0121701, 0.012203, 0.0122246", \
+            "0.0136636, 0.0137282, 0.0137959, 0.0138649, 0.013914, 0.0139418, 0.0139653", \
+            "0.0159054, 0.0159767, 0.0160424, 0.0161091, 0.0161573, 0.0161964, 0.0162232", \
+            "0.0202791, 0.020331, 0.0203924, 0.020458, 0.0205154, 0.020559, 0.0205945", \
+            "0.0281494, 0.0281713, 0.0282244, 0.0282845, 0.0283449, 0.0283964, 0.0284357", \
+            "0.0422865, 0.0422821, 0.0423298, 0.0423834, 0.0424403, 0.0424925, 0.0425378", \
+            "0.0684073, 0.0683783, 0.0684191, 0.0684679, 0.0685195, 0.0685694, 0.0686155" \
           );
         }
       }

@@ -253,19 +253,19 @@ def test_published_high_pulse_passes(pulse_point):
 
 
 def test_clock_to_q_rise_energy_at_one_point(tmp_path):
-    # CK rises at 0.174 ns into 39 fF with D risen long before
+    # CK rises at 0.0186 ns into 64.8 fF with D risen long before
     slews, loads, energy = _energy("tt", "rise_power", FLIP_FLOP, "Q", "CK")
-    assert (slews[2], loads[2]) == (0.174, 0.039)
+    assert (slews[0], loads[3]) == (0.0186, 0.0648)
     leakage = _leakage(_library("tt", FLIP_FLOP), "CK & D & Q") * 1e-12
     measured = _simulate("acff_energy_rise.sp", tmp_path, FLIP_FLOP)
     vdd = _corner("tt").vdd
-    assert measured["load"] * 1e12 == pytest.approx(loads[2])
+    assert measured["load"] * 1e12 == pytest.approx(loads[3])
     assert measured["before"] < 0.1 * vdd
     assert measured["final"] == pytest.approx(vdd, abs=1e-3)
-    # 0.5 %, since the fall entry at this point lies only 1.3 % from the rise entry and a swap must show
+    # 1 %, since the fall entry at this point lies only 4.5 % from the rise entry and a swap must show
     _, _, other = _energy("tt", "fall_power", FLIP_FLOP, "Q", "CK")
-    assert abs(other[2][2] / energy[2][2] - 1) > 2 * 0.005
-    assert energy[2][2] == pytest.approx(_rise_energy(measured, vdd, leakage) * 1e12, rel=0.005)
+    assert abs(other[0][3] / energy[0][3] - 1) > 2 * 0.01
+    assert energy[0][3] == pytest.approx(_rise_energy(measured, vdd, leakage) * 1e12, rel=0.01)
 
 
 # the setup criterion and the readers

@@ -49,21 +49,29 @@ def test_the_largest_fingers_keep_the_gate_rules_of_psd(kit):
     assert (rows.max_pmos, rows.max_nmos) == (1240, 960)
 
 
-@pytest.mark.parametrize("name", ["cinv2", "nand2", "nor2", "aoi21"])
-def test_every_pin_reaches_two_neighbouring_grid_points(name, kit):
+@pytest.mark.parametrize("name", ["cinv2", "nand2", "nor2", "aoi21", "aoi22"])
+def test_every_pin_reaches_one_grid_point_or_two_neighbouring_ones(name, kit):
     _, rows = kit
     _, drawing, _ = draw(name, kit)
     assert drawing.width % rows.site_width == 0
     for pin, points in drawing.pins.items():
-        assert len(points) == 2, pin
-        (x1, y1), (x2, y2) = points
-        assert y1 == y2 and x2 - x1 == rows.site_width
+        assert len(points) in (1, 2), pin
+        (x1, y1), (x2, y2) = points[0], points[-1]
+        assert y1 == y2 and x2 - x1 == (len(points) - 1) * rows.site_width
         assert x1 % rows.site_width == 0 and 0 < x1 and x2 < drawing.width
         assert y1 in rows.tracks["n"] + rows.tracks["mid"] + rows.tracks["p"]
 
 
-@pytest.mark.parametrize("name", ["cinv2", "nand2", "aoi21", "keeper_cinv", "mux2i"])
-def test_every_pin_slot_holds_two_via_footprints(name, kit):
+def test_single_point_pins_are_drawn_where_they_cost_width(kit):
+    # the NOR2 reaches the kit's 1.92 um only with pins of a single point, and the NAND2 keeps two
+    _, nor2, _ = draw("nor2", kit)
+    _, nand2, _ = draw("nand2", kit)
+    assert nor2.width == 1920 and min(len(points) for points in nor2.pins.values()) == 1
+    assert nand2.width == 1920 and {len(points) for points in nand2.pins.values()} == {2}
+
+
+@pytest.mark.parametrize("name", ["cinv2", "nand2", "nor2", "aoi21", "aoi22", "keeper_cinv", "mux2i"])
+def test_every_access_point_holds_a_via_footprint(name, kit):
     # the kit's Via1 with its Metal1 landing at each access point: inside the pin's own metal
     # or clear of every other net by M1.b
     table, _ = kit
@@ -88,6 +96,14 @@ def test_every_pin_slot_holds_two_via_footprints(name, kit):
             else:
                 pytest.fail(f"{name}: no Via1 fits at pin {pin} ({x}, {y})")
             assert (db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)) - own.merged()).is_empty()
+            # the Metal2 landing of the block's via, clear of the cell's own Metal2
+            landing = db.Region(db.Box(x - g.metal2_half, y - g.metal2_reach, x + g.metal2_half, y + g.metal2_reach))
+            metal2 = db.Region()
+            for boxes in drawing.metal2.values():
+                for box in boxes:
+                    metal2.insert(box)
+            assert landing.separation_check(metal2.merged(), table["M2.b"], False,
+                                            db.Metrics.Euclidian).is_empty(), (name, pin)
 
 
 @pytest.mark.parametrize("name", ["cinv2", "nand2", "aoi21", "keeper_cinv"])

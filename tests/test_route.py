@@ -16,7 +16,7 @@ ROUTED = ["aoi21", "aoi211", "aoi22", "aoi31", "aoi32", "chain_p_star_n", "cinv2
           "transmission"]
 # cases whose exact sticks do not route, and that route with a stick of the local search (yardcells.relax),
 # with the columns and width of that stick
-LOCAL = {"acff": (17, 18720), "acff_blocks": (18, 17760), "crossing7": (17, 14400), "oai22_x2": (9, 5760)}
+LOCAL = {"acff": (17, 18720), "acff_blocks": (18, 17280), "crossing7": (17, 14400), "oai22_x2": (9, 5760)}
 # inputs of the stick tests that no template row can hold
 STICK_ONLY = ["nand2_wide", "nand4_x4", "uneven", "star_n", "two_stars_n"]
 
@@ -189,6 +189,20 @@ def test_wire_length_counts_spans(spans, expected):
 
 
 CAP_CASE = "aoi21"
+
+
+@pytest.mark.parametrize("edges, expected", [((1900, 1860), 1), ((1860, 1900), 0)])
+def test_a_pin_run_with_the_lower_right_edge_wins_in_both_orders(edges, expected):
+    runs = [(2, 4, 1), (4, 6, 1)]
+    ranks = [pin_search._rank((1920, edge, None), 0, *run[:2]) for edge, run in zip(edges, runs)]
+    assert ranks.index(min(ranks)) == expected
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_two_grid_points_beat_one_at_the_same_edge_in_both_orders(order):
+    runs = [(2, 2, 1), (2, 4, 1)][::order]
+    ranks = [pin_search._rank((1920, 1860, None), 0, first, last) for first, last, _ in runs]
+    assert runs[ranks.index(min(ranks))] == (2, 4, 1)
 
 
 def test_pin_search_cap(kit):

@@ -12,10 +12,10 @@ module ya_acff_x1 (D, CK, Q);
   assign Q = IQ;
 
   specify
-    (posedge CK => (Q +: D)) = (0.234, 0.271);
-    $setuphold(posedge CK, D, 0.349, 0.058);
-    $width(posedge CK, 0.182);
-    $width(negedge CK, 0.262);
+    (posedge CK => (Q +: D)) = (0.233, 0.270);
+    $setuphold(posedge CK, D, 0.345, 0.058);
+    $width(posedge CK, 0.181);
+    $width(negedge CK, 0.261);
   endspecify
 
 endmodule

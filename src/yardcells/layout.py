@@ -182,15 +182,21 @@ class Shapes:
                             self.add(graph.slot_of(index), "Activ", None, -g.contact_column, part[0],
                                      g.contact_column, part[1], {chain, ("finger", row, i)})
 
-        # pin access points: the first slot of each run on the grid, the second one site on, where the
-        # run must reach
+        # pin access points: the first slot of each run on the grid, and for a run of two points the
+        # second one site on, where the run must reach
         site = self.template.site_width
         for net, (first, last, track) in sorted(self.routed.pins.items()):
             self.grid_slots.add(first)
-            self.after.setdefault(last, []).append((first, site))
             y = self.y(track)
             self.add(first, "Access", net, -g.landing_x, y - g.landing_y, g.landing_x, y + g.landing_y)
             self.add(first, "Access2", net, -g.metal2_half, y - g.metal2_reach, g.metal2_half, y + g.metal2_reach)
+            if last == first:
+                # a pin of a single point is a bar along its slot, drawn to the minimum area here, where
+                # the placer still keeps room for it; the router keeps the tracks beside it free
+                half = g.up(-(-g.metal_area // (2 * g.metal_half)) // 2)
+                self.add(first, "Metal1", net, -g.metal_half, y - half, g.metal_half, y + half)
+                continue
+            self.after.setdefault(last, []).append((first, site))
             self.ahead.setdefault(first, []).extend([
                 placer.Shape("Access", net, frozenset(), site - g.landing_x, y - g.landing_y,
                              site + g.landing_x, y + g.landing_y),
@@ -326,6 +332,11 @@ def derived(rules):
     return _DERIVED[key][1:]
 
 
+def pin_points(first, last):
+    """Grid points that a pin run covers: one where it holds a single slot, else two along its track."""
+    return 1 if last == first else 2
+
+
 def arrange(stick, graph, routed, rules, template):
     """Slot shapes, slot x positions and cell width of a routed stick."""
     g, table, edges = derived(rules)
@@ -336,8 +347,8 @@ def arrange(stick, graph, routed, rules, template):
                                  shapes.ahead)
     except placer.PlaceError as error:
         raise LayoutError(f"{stick.cell.name}: {error}") from None
-    for net, (first, _, _) in routed.pins.items():
-        right = max(right, xs[first] + 2 * site)
+    for net, (first, last, _) in routed.pins.items():
+        right = max(right, xs[first] + pin_points(first, last) * site)
     return shapes, xs, -(-right // site) * site, right
 
 
@@ -450,7 +461,7 @@ def draw(stick, graph, routed, rules, template, layout=None):
     pins = {}
     for net, (first, last, track) in routed.pins.items():
         y = graph.tracks[track]
-        pins[net] = [(xs[first], y), (xs[first] + site, y)]
+        pins[net] = [(xs[first] + k * site, y) for k in range(pin_points(first, last))]
     for port in cell_model.ports:
         if port.use == "signal":
             region = db.Region()

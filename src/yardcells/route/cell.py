@@ -136,30 +136,49 @@ def route_cell(sticks, rules, template, metal2=None):
             except LayoutError:
                 return None
 
-        pins, routed, tried = pin_search.assign(graph, free, xs, width, site, quick, measure)
-        trials += tried
-        if routed is None:
-            # every net routed again around the chosen runs, or else with runs grown from each tree
-            failures = []
-            for chosen in ([pins] if pins is not None else []) + [None]:
-                try:
-                    routed = search.route(graph, pins=chosen)
-                except search.SearchError as error:
-                    iterations += error.rounds
-                    failures.append(str(error))
+        # pins of two grid points, then pins that may hold a single point; the narrower drawing wins, and
+        # the first on a tie
+        best, failures = None, []
+        for single in (False, True):
+            pins, routed, tried = pin_search.assign(graph, free, xs, width, site, quick, measure, single=single)
+            trials += tried
+            if routed is None:
+                # every net routed again around the chosen runs, or else with runs grown from each tree
+                for chosen in ([pins] if pins is not None else []) + [None]:
+                    try:
+                        routed = search.route(graph, pins=chosen)
+                    except search.SearchError as error:
+                        iterations += error.rounds
+                        failures.append(str(error))
+                        continue
+                    iterations += routed.iterations
+                    break
+                else:
                     continue
-                iterations += routed.iterations
-                break
-            else:
-                rejected.append(f"{label}: {'; '.join(failures)}")
+            # more contacts only where they cost no width; the copy keeps the node sets of the free
+            # routing, which the passes share, as they are
+            strapped = search.Route({net: set(nodes) for net, nodes in routed.nets.items()},
+                                    {net: set(edges) for net, edges in routed.edges.items()}, dict(routed.pins),
+                                    routed.iterations, routed.expansions)
+            extend_straps(graph, strapped)
+            try:
+                if arrange(stick, graph, strapped, rules, template)[2] <= arrange(stick, graph, routed, rules,
+                                                                                   template)[2]:
+                    routed = strapped
+            except LayoutError:
+                pass
+            try:
+                # a drawing that cannot close its gaps or grow its metal drops the stick
+                _, drawing = draw(stick, graph, routed, rules, template)
+            except LayoutError as error:
+                failures.append(str(error))
                 continue
-        extend_straps(graph, routed)
-        try:
-            # a drawing that cannot close its gaps or grow its metal drops the stick
-            _, drawing = draw(stick, graph, routed, rules, template)
-        except LayoutError as error:
-            rejected.append(f"{label}: {error}")
+            if best is None or drawing.width < best[1].width:
+                best = (routed, drawing)
+        if best is None:
+            rejected.append(f"{label}: {'; '.join(dict.fromkeys(failures))}")
             continue
+        routed, drawing = best
         return Routed(stick, graph, routed, candidate=rank, iterations=iterations, trials=trials,
                       rejected=rejected, width=drawing.width)
     raise RoutingError(f"{sticks[0].cell.name}: no candidate routes; " + "; ".join(rejected), rejected,

@@ -1,4 +1,5 @@
-"""Pin slots: a run of Metal1 on one track across two neighbouring points of the block's grid."""
+"""Pin slots: a run of Metal1 on one track that holds one point of the block's grid, or two neighbouring
+ones."""
 
 PUSH = 240          # how far a slot may be pushed right to reach the second grid point
 
@@ -40,7 +41,7 @@ def access(graph):
     return found
 
 
-def options(graph, routed, xs, width, site, net, claimed):
+def options(graph, routed, xs, width, site, net, claimed, single=True):
     """Candidate runs for one port, cheapest first: (cost, first slot, last slot, track). A run that
     would leave a terminal of another net without a free Metal1 node to reach it is left out."""
     used = {node: other for other, nodes in routed.nets.items() for node in nodes}
@@ -49,9 +50,12 @@ def options(graph, routed, xs, width, site, net, claimed):
            if graph.place[node] is not None and graph.place[node][1] is not None]
     found = set()
     for track in range(len(graph.tracks)):
-        for k in range(1, width // site - 1):
+        for k in range(1, width // site):
             for first in _firsts(graph.kinds, xs, k * site, site):
-                for last in _lasts(graph.kinds, xs, first, (k + 1) * site):
+                # one point, or two where the grid point after it lies inside the cell
+                lasts = [first] if single else []
+                lasts += _lasts(graph.kinds, xs, first, (k + 1) * site) if k < width // site - 1 else []
+                for last in lasts:
                     nodes = [graph.index[("M1", slot, track)] for slot in range(first, last + 1)]
                     if any(claimed.get(node, net) != net for node in nodes):
                         continue
@@ -85,6 +89,12 @@ SEARCHED_PORTS = 6  # cells with more ports take the greedy choice alone
 TRIAL_ITERATIONS = 12  # PathFinder rounds for one trial
 
 
+def _rank(found, cost, first, last):
+    """The run whose right edge lies furthest left wins, and at one edge a run of two grid points beats
+    one of a single point."""
+    return found[1], last == first, cost
+
+
 def _claims(graph, pins, net):
     claimed = {}
     for other, (first, last, track) in pins.items():
@@ -94,7 +104,7 @@ def _claims(graph, pins, net):
     return claimed
 
 
-def assign(graph, routed, xs, width, site, quick, measure, choices=CHOICES, trials=TRIALS):
+def assign(graph, routed, xs, width, site, quick, measure, choices=CHOICES, trials=TRIALS, single=True):
     """One run for every port.
 
     The ports are taken in order of x. Each gets, of its cheapest runs, the one that leaves the right
@@ -118,21 +128,21 @@ def assign(graph, routed, xs, width, site, quick, measure, choices=CHOICES, tria
     reached = None
     for net in nets:
         best = None
-        every = options(graph, current, xs, width, site, net, _claims(graph, pins, net))
+        every = options(graph, current, xs, width, site, net, _claims(graph, pins, net), single)
         runs = every[:choices]
         for rank, (cost, first, last, track) in enumerate(every[:SCANNED]):
             if rank >= choices and best is not None:
                 break
             count += 1
             found = quick(current, net, (first, last, track))
-            if found is not None and (best is None or (found[1], cost) < best[0]):
-                best = ((found[1], cost), (first, last, track), found)
+            if found is not None and (best is None or _rank(found, cost, first, last) < best[0]):
+                best = (_rank(found, cost, first, last), (first, last, track), found)
         # no run fits beside the other nets as they lie: route every net again around each run
         for cost, first, last, track in runs if best is None else []:
             count += 1
             found = measure(dict(pins, **{net: (first, last, track)}))
-            if found is not None and (best is None or (found[1], cost) < best[0]):
-                best = ((found[1], cost), (first, last, track), found)
+            if found is not None and (best is None or _rank(found, cost, first, last) < best[0]):
+                best = (_rank(found, cost, first, last), (first, last, track), found)
         if best is None:
             return None, None, count
         pins[net] = best[1]
@@ -147,12 +157,12 @@ def assign(graph, routed, xs, width, site, quick, measure, choices=CHOICES, tria
         nonlocal count, spent
         scored = []
         for cost, first, last, track in options(graph, current, xs, limit, site, net,
-                                                _claims(graph, chosen, net))[:RANKED]:
+                                                _claims(graph, chosen, net), single)[:RANKED]:
             count += 1
             spent += 1
             found = quick(current, net, (first, last, track))
             if found is not None and found[0] <= limit:
-                scored.append(((found[1], cost, first, track), (first, last, track), found[2]))
+                scored.append(((found[1], last == first, cost, first, track), (first, last, track), found[2]))
         scored.sort(key=lambda item: item[0])
         return [(run, after) for _, run, after in scored[:choices]]
 

@@ -298,6 +298,10 @@ def _reserved(graph, pins):
 def access_nodes(graph, run):
     first, last, track = run
     found = set()
+    if first == last:
+        # a single point's pin is a bar across the tracks beside it
+        found.update(graph.index[("M1", first, near)] for near in (track - 1, track + 1)
+                     if ("M1", first, near) in graph.index)
     for slot in range(first - 1, last + 2):
         for near in (track - 1, track, track + 1):
             for layer in ("M2", "via"):

@@ -1,17 +1,18 @@
-* ya_acff_x1 at tt: CK rises at 0.174 ns into 39 fF with D risen long before, and Q rises from the
+* ya_acff_x1 at tt: CK rises at 0.0186 ns into 64.8 fF with D risen long before, and Q rises from the
 * 0 that a first clock pulse has loaded. The charge from VDD is taken from the start of the CK ramp
 .lib '{mos_library}' mos_tt
 .include '{netlist}'
 .temp 27
 .options method=gear reltol=1e-5
-.param load=39f
+.param load=64.8f
 .csparam load={load}
 xdut d ck q vdd vss ya_acff_x1
 vvdd vdd 0 1.2
 vvss vss 0 0
 * D, CK and the supplies are ideal because the Liberty tables are defined for straight ramps from
-* rail to rail at a fixed VDD; 0.174 ns from 20 to 80 percent is 0.29 ns from rail to rail
-vck ck 0 pwl(0 0 0.05n 0 0.34n 1.2 0.6n 1.2 0.89n 0 1.5n 0 1.79n 1.2)
+* rail to rail at a fixed VDD; the measured edge takes 0.0186 ns from 20 to 80 percent, 0.031 ns from
+* rail to rail, and the loading pulse before it 0.29 ns
+vck ck 0 pwl(0 0 0.05n 0 0.34n 1.2 0.6n 1.2 0.89n 0 1.5n 0 1.531n 1.2)
 vd d 0 pwl(0 0 0.9n 0 0.931n 1.2)
 cload q 0 {load}
 .control
