@@ -149,19 +149,19 @@ The cell is drawn by the synthesiser from its schematic. Neither exact stick rou
    P: Q |sb| VDD |sb| s / .    .  VDD |s| sb  .   VDD |mb| m   .   VDD |m| mb   .   m   |CK| dt  .   mb |CK| dn  .   dt  |dn| VDD  .   dn  |D| VDD
    N: Q |sb| VSS |sb| s / VSS |s| sb   .  s  |CK| m    .   sb |CK| mb  |m| xmb |dt| VSS  .   m  |mb| xm  .   xm |dn| VSS  .   dt  |dn| VSS |D| dn
 
-The output stage sits at the left, then the slave, the two master halves and the two input inverters. A net that must cross the Metal1 of others climbs to Metal2 in a free column, and the cell holds four such vertical pieces, under OBS in the LEF. The figures below come from the build's report (build/reports/ya_acff_x1.txt, written by ``make``) at commit 76e60c6, and the area from ``signoff run signoff/yardcells.toml`` on the same build.
+The output stage sits at the left, then the slave, the two master halves and the two input inverters. A net that must cross the Metal1 of others climbs to Metal2 in a free column, and the cell holds four such vertical pieces, under OBS in the LEF. The figures below come from the build's report (build/reports/ya_acff_x1.txt, written by ``make``) at commit a7b9f12, and the area from ``signoff run signoff/yardcells.toml`` on the same build.
 
 ======================  ===========================================
-width                   17.28 um (36 sites)
-area                    65.32 um2
+width                   16.80 um (35 sites)
+area                    63.50 um2
 stick                   17 columns with one break, against 12 from the Euler paths
 Metal2                  four vertical pieces
-pins                    Q at x = 0.48 and 0.96 um, CK at 7.68 and 8.16 um, D at 15.84 and 16.32 um
-router                  945 PathFinder rounds and 693 pin trials over every stick tried
+pins                    Q at x = 0.48 and 0.96 um, CK at 7.68 and 8.16 um, D at 15.36 and 15.84 um
+router                  1,303 PathFinder rounds and 1,367 pin trials over every stick tried
 kit's flip-flop         sg13g2_dfrbpq_1, 12.96 um, with a reset
 ======================  ===========================================
 
-The cell is 33 % wider than the kit's flip-flop, and that figure stands in signoff/pending. Both exact sticks, of 12 columns, leave seven nets to pass one column, where the six Metal1 tracks carry six. Of the sticks of the local search, four routed, at 17.28, 19.68, 20.64 and 23.04 um, and the narrowest is drawn.
+The cell is 30 % wider than the kit's flip-flop, and that figure stands in signoff/pending. Both exact sticks, of 12 columns, leave seven nets to pass one column, where the six Metal1 tracks carry six. Of the sticks of the local search, four routed, at 16.80, 18.72, 20.16 and 23.04 um, and the narrowest is drawn. The cell was 17.28 um at 76e60c6, and it lost a site when the router began to drop the extra diffusion contacts that widen a cell (doc/template.rst).
 
 In the same ``signoff run``, ya_acff_x1 passed drc, lvs, lef, pex, abutment, original and logic.
 
@@ -170,21 +170,21 @@ Liberty
 
 The flip-flop is characterised on its extracted netlist at tt and ss as doc/characterisation.rst describes, with an ``ff`` group (IQ loaded from D on the rising edge of CK) and Q = IQ. Its Verilog model is a register loaded on the rising edge of CK, with a specify block that takes the clock-to-Q delays at the second slew and load of the typical Liberty. At the same slew, interpolated on every axis, it takes the larger of the rise and fall setup and hold in a ``$setuphold`` and the two pulse widths in ``$width``. The routed block registers its voted bit in a ya_acff_x1 (doc/block.rst).
 
-The table below sets it beside the kit's sg13g2_dfrbpq_1, the narrowest flip-flop of the kit, which also has a reset. It is printed by ``PYTHONPATH=src .venv/bin/python -m yardcells compare ya_acff_x1`` from the Liberty that ``make update`` committed at 76e60c6 and from the kit's own Liberty files. The kit's typical library is at 25 C, and ours at 27 C.
+The table below sets it beside the kit's sg13g2_dfrbpq_1, the narrowest flip-flop of the kit, which also has a reset. It is printed by ``PYTHONPATH=src .venv/bin/python -m yardcells compare ya_acff_x1`` from the Liberty that ``make update`` committed at a7b9f12 and from the kit's own Liberty files. The kit's typical library is at 25 C, and ours at 27 C.
 
 ===========================  ==================  ==================  ==================  ==================
 figure                       ya_acff_x1 tt       sg13g2_dfrbpq_1 tt  ya_acff_x1 ss       sg13g2_dfrbpq_1 ss
 ===========================  ==================  ==================  ==================  ==================
-area (um2)                   65.32               48.99               65.32               48.99
-clock to Q rising (ps) [1]   233.7               259.6               353.3               387.9
-clock to Q falling (ps) [1]  271.0               246.8               420.2               374.9
-setup, D rising (ps) [2]     295.0               112.5               484.9               190.7
-setup, D falling (ps) [2]    282.8               112.5               454.3               178.5
-hold, D rising (ps) [2]      38.6                -58.7               76.0                -97.8
-hold, D falling (ps) [2]     4.6                 -34.2               15.1                -48.9
-clock pin capacitance (fF)   5.14                2.77                5.07                2.59
-D capacitance (fF)           2.79                1.42                2.71                1.35
-leakage, largest state (pW)  431.5               593.7               1969.4              2900.6
+area (um2)                   63.50               48.99               63.50               48.99
+clock to Q rising (ps) [1]   232.5               259.6               351.2               387.9
+clock to Q falling (ps) [1]  269.8               246.8               418.1               374.9
+setup, D rising (ps) [2]     291.1               112.5               477.8               190.7
+setup, D falling (ps) [2]    281.4               112.5               451.8               178.5
+hold, D rising (ps) [2]      38.6                -58.7               75.7                -97.8
+hold, D falling (ps) [2]     5.3                 -34.2               16.1                -48.9
+clock pin capacitance (fF)   5.11                2.77                5.04                2.59
+D capacitance (fF)           2.80                1.42                2.71                1.35
+leakage, largest state (pW)  431.5               593.7               1969.3              2900.6
 ===========================  ==================  ==================  ==================  ==================
 
 [1] at a CK slew of 0.0966 ns and 23.4 fF. [2] at a D slew of 0.0186 ns and a CK slew of 0.0186 ns.
@@ -198,23 +198,23 @@ The constraints grow fast with a slow clock (doc/characterisation.rst, Constrain
 Write and retention on the extracted cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The binding rows of signoff/yardcells.toml run two decks on the netlist of ``signoff extract``. benches/write.sp holds CK low and drives D from an sg13g2_buf_1 on its own supply, which steps up at 2 ns and down at 6 ns, with Q into an sg13g2_inv_1. It gives the time from D at the pin crossing half the supply to the later of m and mb crossing it. A master node that never follows gives no figure, and the row fails. benches/retention.sp stops CK high and then low for 50 us each with D opposite to the stored value, for 0 and then 1 stored, and gives the largest move of the master, the slave and Q while CK is high, and of the slave and Q while it is low, in percent of the supply. The sf and fs sections at 1.08 V are corners of the project's configuration. The figures below come from ``signoff run signoff/yardcells.toml`` at commit 76e60c6 (the runs' logs under build/signoff/yardcells/spec), and every row is met.
+The binding rows of signoff/yardcells.toml run two decks on the netlist of ``signoff extract``. benches/write.sp holds CK low and drives D from an sg13g2_buf_1 on its own supply, which steps up at 2 ns and down at 6 ns, with Q into an sg13g2_inv_1. It gives the time from D at the pin crossing half the supply to the later of m and mb crossing it. A master node that never follows gives no figure, and the row fails. benches/retention.sp stops CK high and then low for 50 us each with D opposite to the stored value, for 0 and then 1 stored, and gives the largest move of the master, the slave and Q while CK is high, and of the slave and Q while it is low, in percent of the supply. The sf and fs sections at 1.08 V are corners of the project's configuration. The figures below come from ``signoff run signoff/yardcells.toml`` at commit a7b9f12 (the runs' logs under build/signoff/yardcells/spec), and every row is met.
 
 ================  =============  =============  ==================  ==================
 condition         D rise ps      D fall ps      CK high, % of VDD   CK low, % of VDD
 ================  =============  =============  ==================  ==================
-tt 1.20 V 27 C    255            241
-ss 1.08 V −40 C   435            402
-ss 1.08 V 125 C   423            389            0.0003              0.0001
-sf 1.08 V −40 C   327            281
-sf 1.08 V 125 C   318            272            0.0038              0.0008
-fs 1.08 V −40 C   342            333
-fs 1.08 V 125 C   334            322            0.0008              0.0018
+tt 1.20 V 27 C    251            239
+ss 1.08 V −40 C   429            400
+ss 1.08 V 125 C   416            386            0.0003              0.0001
+sf 1.08 V −40 C   322            279
+sf 1.08 V 125 C   313            271            0.0038              0.0008
+fs 1.08 V −40 C   337            331
+fs 1.08 V 125 C   329            320            0.0008              0.0018
 ================  =============  =============  ==================  ==================
 
-With mismatch (30 samples with fixed seeds) at ss −40 C the rising write ranges from 419 to 456 ps and the falling write from 390 to 413 ps. The row of the rising write with mismatch was added with this repair, because the rising write is now the slower one, and its figures come from ``signoff run signoff/yardcells.toml --only spec`` on the same build with that row added (8de71cb). Its worst sample leaves 44 ps to the limit.
+With mismatch (30 samples with fixed seeds) at ss −40 C the rising write ranges from 411 to 448 ps and the falling write from 386 to 411 ps. The row of the rising write with mismatch was added with this repair, because the rising write is now the slower one. Its worst sample leaves 52 ps to the limit.
 
-The wiring of the drawn master nodes adds about 30 % to the write against the schematic (435 against 337 ps rising at ss −40 C). The write time at tt on the extracted cell is also taken from the samples of a separately written deck with a buffered D (tests/cases/benches/write_samples_tt.sp), and agrees with the bench within 3 % in tests/test_benches.py, where the earlier of the two master nodes must also cross before 0.9 of the later one's time, so that a swapped node shows. There, the write deck run on a stand-in cell whose m and mb follow D after set delays gives the later delay in either order, and gives no figure when either node stays. The retention deck gives a move of more than 10 % of the supply when either pull-down of the slave is taken out.
+The wiring of the drawn master nodes adds about 27 % to the write against the schematic (429 against 337 ps rising at ss −40 C). The write time at tt on the extracted cell is also taken from the samples of a separately written deck with a buffered D (tests/cases/benches/write_samples_tt.sp), and agrees with the bench within 3 % in tests/test_benches.py, where the earlier of the two master nodes must also cross before 0.9 of the later one's time, so that a swapped node shows. There, the write deck run on a stand-in cell whose m and mb follow D after set delays gives the later delay in either order, and gives no figure when either node stays. The retention deck gives a move of more than 10 % of the supply when either pull-down of the slave is taken out.
 
 The acff_no_ac fault (tests/faults/acff_no_ac.patch) takes nacm out of cells/ya_acff.py and cells/ya_acff_x1.spice alike and ties its drain to VSS. It is built with ``make layout CELLS=ya_acff_x1``, after the sizing, and the write_rise row catches it: at ss −40 C, in the same ``signoff run``, neither master node follows D, so the run gives no figure.
 
@@ -263,17 +263,17 @@ The weakest node in every row is m holding 0. A master loop of 0.40 um loses the
 Power
 ~~~~~
 
-benches/power.sp clocks eight ya_acff_x1 through one sg13g2_buf_2 and, in the same run, eight sg13g2_dfrbpq_1 with their reset held off through another, both extracted, at tt 1.20 V 27 C and 500 MHz. Each D is driven by an sg13g2_buf_1, and each Q carries 5 fF. Each group of eight, its clock buffer and its data drivers have supplies of their own, and a group's power counts all three. The power is averaged over 20 cycles. At 10 % activity each D toggles once in ten cycles, staggered across the eight, and at 100 % in every cycle, and both groups' data drivers see the same input waveforms. The figures below come from ``signoff run signoff/yardcells.toml`` at commit 76e60c6. The reference paper's Table I compares the ACFF with a transmission-gate flip-flop. The kit's flip-flop has a reset and its own clock inverters, so its ratios are given beside the paper's for comparison only.
+benches/power.sp clocks eight ya_acff_x1 through one sg13g2_buf_2 and, in the same run, eight sg13g2_dfrbpq_1 with their reset held off through another, both extracted, at tt 1.20 V 27 C and 500 MHz. Each D is driven by an sg13g2_buf_1, and each Q carries 5 fF. Each group of eight, its clock buffer and its data drivers have supplies of their own, and a group's power counts all three. The power is averaged over 20 cycles. At 10 % activity each D toggles once in ten cycles, staggered across the eight, and at 100 % in every cycle, and both groups' data drivers see the same input waveforms. The figures below come from ``signoff run signoff/yardcells.toml`` at commit a7b9f12. The reference paper's Table I compares the ACFF with a transmission-gate flip-flop. The kit's flip-flop has a reset and its own clock inverters, so its ratios are given beside the paper's for comparison only.
 
 =========  ========  ===================  =====  ====================
 activity   ACFF uW   kit's flip-flop uW   ratio  Table I of the paper
 =========  ========  ===================  =====  ====================
-10 %       62.3      131.2                0.47   0.51
-100 %      278.6     272.6                1.02   1.21
+10 %       61.9      131.2                0.47   0.51
+100 %      275.8     272.6                1.01   1.21
 =========  ========  ===================  =====  ====================
 
-The ACFF has no clock inverter of its own, so the clock buffer drives four gates in each flip-flop, and its clock power sits in the shared buffer, 38.3 uW against 29.1 uW for the kit's group. At 10 % activity the kit's flip-flops draw 99.3 uW from their own supply against 20.9 uW for the ACFFs, since the kit's flip-flop inverts the clock inside and the ACFF does not. At 100 % the data drivers take 30.6 uW for the ACFFs and 28.3 uW for the kit's flip-flops.
+The ACFF has no clock inverter of its own, so the clock buffer drives four gates in each flip-flop, and its clock power sits in the shared buffer, 38.1 uW against 29.1 uW for the kit's group. At 10 % activity the kit's flip-flops draw 99.3 uW from their own supply against 20.7 uW for the ACFFs, since the kit's flip-flop inverts the clock inside and the ACFF does not. At 100 % the data drivers take 30.6 uW for the ACFFs and 28.3 uW for the kit's flip-flops.
 
-The CK pin is measured by benches/ck_pin.py, which drives the CK pin of the extracted cell and of the schematic from sg13g2_buf_2 buffers in one deck and gives the charge over the swing on one rising edge. The stretch rows of the same ``signoff run`` give 4.96 fF for the extracted pin and 2.66 fF for the schematic, so the wiring carries 2.30 fF, 46 % of the pin, where it carried 4.7 of 7.5 fF in the earlier drawing. The kit's sg13g2_dfrbpq_1 has 2.77 fF on CLK in its typical Liberty. As a hand calculation, eight CK pins at the 4.94 fF that power.sp measures on its own pin switched at 500 MHz from 1.20 V take 8 x 4.94 fF x (1.20 V)^2 x 500 MHz = 28.5 uW. The buffer's supply delivers 38.3 uW, 1.34 times as much, the rest being the buffer's own switching and short-circuit current.
+The CK pin is measured by benches/ck_pin.py, which drives the CK pin of the extracted cell and of the schematic from sg13g2_buf_2 buffers in one deck and gives the charge over the swing on one rising edge. The stretch rows of the same ``signoff run`` give 4.93 fF for the extracted pin and 2.66 fF for the schematic, so the wiring carries 2.28 fF, 46 % of the pin, where it carried 4.7 of 7.5 fF in the earlier drawing. The kit's sg13g2_dfrbpq_1 has 2.77 fF on CLK in its typical Liberty. As a hand calculation, eight CK pins at the 4.91 fF that power.sp measures on its own pin switched at 500 MHz from 1.20 V take 8 x 4.91 fF x (1.20 V)^2 x 500 MHz = 28.3 uW. The buffer's supply delivers 38.1 uW, 1.35 times as much, the rest being the buffer's own switching and short-circuit current.
 
 The power of the ACFF group at 100 % activity is also taken from a separately written deck with the eight flip-flops, their buffers and drivers on one supply (tests/cases/benches/power_acff_100_tt.sp), and agrees with the bench within 2 % in tests/test_benches.py, which also requires the data drivers to draw more than 5 % of the group's power, so that a dropped supply shows.

@@ -118,10 +118,10 @@ clock-to-Q delay and slew        tt, CK rises at 0.174 ns, 39 fF         3 %    
 setup, D rising                  tt, D and CK at 0.3294 ns               2 ps, 5 ps step   acff_setup_rise.sp
 hold, D rising                   tt, D at 0.3294 ns, CK at 0.0186 ns     2 ps, 1 ps step   acff_hold_rise.sp
 high pulse, both stored values   tt, CK at 0.3294 ns                     2 ps, 2 ps step   acff_pulse_high.sp
-clock-to-Q energy, Q rising      tt, CK at 0.174 ns, 39 fF               0.5 %             acff_energy_rise.sp
+clock-to-Q energy, Q rising      tt, CK at 0.0186 ns, 64.8 fF            1 %               acff_energy_rise.sp
 ===============================  ======================================  ================  ===================
 
-The fall entry of the energy table at that point lies 1.3 % from the rise entry, so the 0.5 % catches a swap of the two tables as well as a factor of 2. The deck agreed with the table within 0.01 % at 76e60c6.
+The fall entry of the energy table at that point lies 4.5 % from the rise entry, so the 1 % catches a swap of the two tables as well as a factor of 2. The deck agreed with the table within 0.41 % at a7b9f12. At the point used before (0.174 ns, 39 fF) the two entries came within 0.05 % of each other once the flip-flop was repaired, so the point was moved.
 
 Budget
 ------
@@ -190,30 +190,30 @@ Both flip-flops take the raw single-phase clock, and master and slave conduct to
 Constraint tables
 ~~~~~~~~~~~~~~~~~
 
-The constraints below come from lib/yardcells_tt_1p20V_27C.lib and lib/yardcells_ss_1p08V_125C.lib as ``make update`` committed them at 76e60c6. Every value is in ps.
+The constraints below come from lib/yardcells_tt_1p20V_27C.lib and lib/yardcells_ss_1p08V_125C.lib as ``make update`` committed them at a7b9f12. Every value is in ps.
 
 =========================  ==========  ===============  ===============  ===============
 constraint, corner         D slew, ns  CK 0.0186 ns     CK 0.3294 ns     CK 2.5074 ns
 =========================  ==========  ===============  ===============  ===============
-setup, D rising, tt        0.0186      295.0            351.0            789.0
-setup, D rising, tt        0.3294      453.3            509.3            916.3
-setup, D rising, tt        2.5074      1363.4           1409.8           1482.8
-setup, D falling, tt       0.0186      282.8            342.8            819.8
-setup, D falling, tt       0.3294      401.3            461.3            934.3
-setup, D falling, tt       2.5074      834.4            863.6            1311.6
-hold, D rising, tt         0.0186      38.6             191.5            1071.5
-hold, D rising, tt         0.3294      -38.8            121.0            1001.0
-hold, D rising, tt         2.5074      -347.2           -31.5            896.3
-hold, D falling, tt        0.0186      4.6              155.3            1078.3
-hold, D falling, tt        0.3294      -88.0            62.0             985.0
-hold, D falling, tt        2.5074      -237.7           -90.9            821.1
-pulse high, tt                         102.9            416.5            2059.5
-pulse low, tt                          223.4            375.3            935.3
-pulse high, ss                         159.2            496.4            2297.9
-pulse low, ss                          362.2            507.9            1285.9
+setup, D rising, tt        0.0186      291.1            347.1            783.1
+setup, D rising, tt        0.3294      449.3            504.3            909.3
+setup, D rising, tt        2.5074      1357.4           1403.4           1472.4
+setup, D falling, tt       0.0186      281.4            341.4            818.4
+setup, D falling, tt       0.3294      399.6            459.6            932.6
+setup, D falling, tt       2.5074      830.6            859.1            1308.1
+hold, D rising, tt         0.0186      38.6             191.7            1071.7
+hold, D rising, tt         0.3294      -38.7            121.5            1001.5
+hold, D rising, tt         2.5074      -347.7           -29.7            898.0
+hold, D falling, tt        0.0186      5.3              156.1            1079.1
+hold, D falling, tt        0.3294      -86.1            63.7             985.7
+hold, D falling, tt        2.5074      -232.2           -85.8            826.2
+pulse high, tt                         102.2            415.3            2057.1
+pulse low, tt                          222.5            375.4            936.4
+pulse high, ss                         158.5            494.5            2294.5
+pulse low, ss                          362.4            508.1            1287.0
 =========================  ==========  ===============  ===============  ===============
 
-With a slow clock the window in which D must be still grows from 0.33 ns at the fastest CK slew to 1.90 ns at 2.5074 ns (D at the fastest slew, tt, in the Liberty committed at 76e60c6), because master and slave conduct together for much of a slow rising edge. In the slow falling clock Q held at the slowest slew at both corners (it moved by 1.2 mV at tt at 76e60c6), so max_transition of CK is 2.5074 ns. doc/cells.rst sets the flip-flop beside the kit's.
+With a slow clock the window in which D must be still grows from 0.33 ns at the fastest CK slew to 1.90 ns at 2.5074 ns (D at the fastest slew, tt, in the Liberty committed at a7b9f12), because master and slave conduct together for much of a slow rising edge. In the slow falling clock Q held at the slowest slew at both corners (it moved by 1.2 mV at tt at 76e60c6), so max_transition of CK is 2.5074 ns. doc/cells.rst sets the flip-flop beside the kit's.
 
 Side states
 -----------

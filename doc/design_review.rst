@@ -141,8 +141,8 @@ The grid router replaced the track assigner, which gave each net one horizontal 
    * - 20
      - A pin was counted by the grid points it covers, not by where a Via1 fits: both Via1 orientations at pin A of the old ya_cinv2_x1 came within M1.b of the VSS strap.
      - medium
-     - Each port holds a run of Metal1 on one track whose first slot is placed on the 0.48 um grid and whose last slot lies at least one site further. The Via1 landing at both points is kept clear of other nets during placement.
-     - tests/test_layout.py (two neighbouring grid points on one track per pin, each holding a Via1 footprint clear of other nets by M1.b); ``signoff run`` lef and routed
+     - Each port holds a run of Metal1 on one track whose first slot is placed on the 0.48 um grid and whose last slot lies at least one site further. The Via1 landing at both points is kept clear of other nets during placement. Row 39 replaced the second point: a pin may now hold a single one.
+     - tests/test_layout.py (every access point holding a Via1 footprint clear of other nets by M1.b); ``signoff run`` lef and routed
    * - 21
      - Router run time had no budget, and a failing candidate runs to its cap.
      - medium
@@ -258,6 +258,41 @@ No exact stick of ya_acff_x1 routes: in both, more nets pass the middle of the m
      - low
      - Rows 18, 21 and 23 name their new coverage, the pending row is corrected, and the temperature is given as it is used.
      - this table; ``signoff run`` reads the pending rows
+
+Review of the router's density
+------------------------------
+
+The plan's Routing section was revised when the synthesised cells came out wider than the kit's: ya_acff_x1 by 5.76 um, and NOR2, AOI21, OAI21 and AOI22 by one or two sites. One reviewer read the revision against the kit's rules, its LEF and the built flip-flop, and rows 38 to 41 are that review's. Only row 39 is built so far, with the drawing of extra diffusion contacts where they cost no width, which the same work found necessary. The other rows stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 38
+     - The router could not fit its time line: ya_acff_x1 took 658 PathFinder rounds and 29 to 40 CPU-s on one core, and a round on the graph of the double-height BCDMR-ACFF is larger again.
+     - high
+     - Caps set from a round time measured on the largest graph, and a route hint committed for each cell and tried first, with the full search for a changed netlist, a fault's build and ``make bench``.
+     - not built (signoff/pending, plan:route:hints)
+   * - 39
+     - Pins of two grid points were taken as free of width, but every input pin of the kit's simple gates covers one point of the block's grid, and a second point can push a neighbouring column out by a site.
+     - medium
+     - A pin holds one via-clear grid point or two neighbouring ones on one track. Each stick is routed once with pins of two points and once with pins that may hold one, and the narrower drawing is kept, the two-point one on a tie. A single point's pin is a bar along its slot, drawn to M1.d, with the tracks beside it kept free. Two points on one column are not built.
+     - tests/test_layout.py (one grid point or two per pin, each access point holding a Via1 clear of other nets and its Metal2 landing clear of the cell's Metal2; the NOR2 at 1.92 um with a single-point pin, the NAND2 with two-point pins at the same width), tests/test_route.py (the lower right edge and, at one edge, two points winning in both orders); the kit's decks on the redrawn cases
+   * - 40
+     - Poly outside Activ was priced as free, although a poly line past the end of a neighbour's Activ must keep Gat.d, and a supply strap can leave a single-region gate no legal contact row.
+     - medium
+     - Gate contacts on every legal row outside Activ, poly jumpers between gate columns, and every step priced by the placer's own check against the neighbouring shapes.
+     - not built (signoff/pending, plan:route:gate-contacts, plan:route:poly-jumpers, plan:route:width-prices)
+   * - 41
+     - Prices taken from the current iteration's usage made the width depend on the net order: two nets whose vertical pieces could share one free column opened one each.
+     - low
+     - Once no node is shared, a counted pass reroutes each net against the others' final routes and is kept only where the placed width falls.
+     - not built (signoff/pending, plan:route:width-prices)
 
 Review of the flip-flop characterisation
 ----------------------------------------

@@ -56,7 +56,7 @@ Edges and pins
 
 Activ stays max(Act.b / 2, pSD.c - 0.07) = 0.11 um from a cell side, so two cells abut cleanly and the pSD overhang still encloses P+Activ by pSD.c. Metal1 and poly stay half their spacing from a side. Cell widths are rounded up to whole sites.
 
-Each signal pin is a run of Metal1 on one track that reaches two neighbouring points of the block's routing grid (x = k x 0.48 um). The Metal1 landing of the kit's Via1 (0.29 x 0.21 um) fits at both points clear of every other net by M1.b, and no cell Metal2 lies under them.
+Each signal pin is a run of Metal1 on one track that reaches one point of the block's routing grid (x = k x 0.48 um), or two neighbouring ones. The Metal1 landing of the kit's Via1 (0.29 x 0.21 um) fits at each point clear of every other net by M1.b, and no cell Metal2 lies under them. A pin of a single point is a bar of Metal1 along its slot, 0.16 x 0.57 um so that it meets M1.d, and the tracks beside it in that slot carry no other net.
 
 Router
 ------
@@ -77,9 +77,9 @@ A diffusion needs a contact when its net is a port or a supply, or reaches anoth
 
 Each net grows as a tree from its first terminal, joining the nearest unreached terminal by a cheapest path, inside its terminals' slots plus two columns on either side, and over the whole cell when that fails. PathFinder then rips up and reroutes every net in a fixed order (supplies, then signals by span) with a rising cost on nodes that two nets share and a history cost on nodes shared before, until no node is shared or 60 rounds have passed. A step along a track costs 10, into a free slot 12, along a slot 25, a contact 10, a poly jog 15, a via 60 and a Metal2 step 30, and ties go to fewer bends, then to the lower node number, so a cell routes the same way on every run.
 
-Pins are chosen after a first routing without them. Each port's candidate runs join the grid point pair k, k + 1 on one track to slots that can be pushed onto them, and a run that would leave another net's terminal without a free Metal1 node is left out. The ports are taken in order of x. Each takes the run that leaves the placed cell narrowest when only its own net is routed again, and when no run fits that way, every net is routed again around the run. For a cell with up to six ports a depth-first search then tries each narrower width in whole sites, with at most 1,200 trials at each width.
+Pins are chosen after a first routing without them, in two passes. In the first, each port's candidate runs join the grid point pair k, k + 1 on one track to slots that can be pushed onto them. In the second, a run may also hold the single point k in one slot. A run that would leave another net's terminal without a free Metal1 node is left out. The ports are taken in order of x. Each takes the run whose right edge lies furthest left when only its own net is routed again, a run of two points winning at the same edge, and when no run fits that way, every net is routed again around the run. For a cell with up to six ports a depth-first search then tries each narrower width in whole sites, with at most 1,200 trials at each width. The narrower drawing of the two passes is kept, and the first on a tie.
 
-Columns are placed left to right after routing, each at the smallest x that keeps its shapes clear of those already placed by the rules (poly and contacts, Activ, Metal1 and Metal2 spacing, Cnt.f, Cnt.e and Gat.d). Shapes of one net, one gate or one diffusion chain may touch, but a gap between poly pieces of one gate is a full Gat.b. The first slot of each pin run is put on the 0.48 um grid and its last slot at least one site further, as is every slot that holds a Via1. A free slot that holds nothing takes the x of the slot before it. Metal1 or Metal2 of one net on neighbouring nodes is always joined, a gap or notch narrower than the spacing rule between shapes of one net is filled, and every Metal1 and Metal2 piece is grown to M1.d and M2.d. A Via1 landing that no Metal1 along its track joins is widened to M1.d before placement, where the room for it is still free. Free tracks beside a used diffusion contact take further contacts.
+Columns are placed left to right after routing, each at the smallest x that keeps its shapes clear of those already placed by the rules (poly and contacts, Activ, Metal1 and Metal2 spacing, Cnt.f, Cnt.e and Gat.d). Shapes of one net, one gate or one diffusion chain may touch, but a gap between poly pieces of one gate is a full Gat.b. The first slot of each pin run is put on the 0.48 um grid, and the last slot of a two-point run at least one site further. Every slot that holds a Via1 is put on the grid too. A free slot that holds nothing takes the x of the slot before it. Metal1 or Metal2 of one net on neighbouring nodes is always joined, a gap or notch narrower than the spacing rule between shapes of one net is filled, and every Metal1 and Metal2 piece is grown to M1.d and M2.d. A Via1 landing that no Metal1 along its track joins is widened to M1.d before placement, where the room for it is still free. Free tracks beside a used diffusion contact take further contacts, unless the cell then grows wider: the NOR2 came out a site wider with them.
 
 The sticks come ranked by width, channel density and wire length: every arrangement of the chains, each also mirrored. A stick in which more signal nets pass one column (spanning it with neither a diffusion nor a gate there) than there are tracks, whose fixed terminals clash, or which has a net that cannot route even alone is dropped, and so is a stick whose drawing cannot close its gaps or grow its metal. The first stick that routes and draws is kept. Each cell's report in build/reports gives its width, the minimum from the Euler paths, and the kit's cell of the same function where one exists.
 
@@ -100,28 +100,30 @@ The weights were set by routing the four cases that need the search (acff, acff_
 Widths
 ------
 
-The table was made by ``make bench`` (``yardcells bench``) at commit 84c9b42. Columns are the stick's gate columns plus diffusion breaks, and the minimum is the fewest that any Euler cover of the cell's diffusion graphs allows. The kit's cell is the narrowest of the same function under any renaming of the inputs, taken from the kit's typical Liberty and its LEF, and for a flip-flop the kit's narrowest D flip-flop.
+The table was made by the bench step of ``make bench`` (``PYTHONPATH=src .venv/bin/python -m yardcells bench ya_cinv2_x1 ya_acff_x1``) at commit a7b9f12. Columns are the stick's gate columns plus diffusion breaks, and the minimum is the fewest that any Euler cover of the cell's diffusion graphs allows. The kit's cell is the narrowest of the same function under any renaming of the inputs, taken from the kit's typical Liberty and its LEF, and for a flip-flop the kit's narrowest D flip-flop.
 
 =================  =========  =======  =======  ===========================  =========
 cell or case       width um   columns  minimum  kit cell                     width um
 =================  =========  =======  =======  ===========================  =========
 ya_cinv2_x1        1.92       2        2        none
-ya_acff_x1         18.72      17       13       sg13g2_dfrbpq_1 (with reset)  12.96
+ya_acff_x1         16.80      17       12       sg13g2_dfrbpq_1 (with reset)  12.96
 nand2              1.92       2        2        sg13g2_nand2_1               1.92
-nor2               2.40       2        2        sg13g2_nor2_1                1.92
-aoi21              2.88       3        3        sg13g2_a21oi_1               2.40
+nor2               1.92       2        2        sg13g2_nor2_1                1.92
+aoi21              2.40       3        3        sg13g2_a21oi_1               2.40
 oai21              2.88       3        3        sg13g2_o21ai_1               2.40
-aoi22              3.84       4        4        sg13g2_a22oi_1               2.88
+aoi22              3.36       4        4        sg13g2_a22oi_1               2.88
 aoi211             3.36       4        4        none
-oai211             4.32       4        4        none
-aoi31              3.36       4        4        none
-aoi32              4.80       5        5        none
-mux2i              8.16       7        5        none
-keeper_cinv        5.28       4        4        none
+oai211             3.36       4        4        none
+aoi31              2.88       4        4        none
+aoi32              4.32       5        5        none
+mux2i              7.68       7        5        none
+keeper_cinv        4.32       4        4        none
 transmission       2.40       2        2        none
 crossing7          14.40      17       15       none
 oai22_x2           5.76       9        8        none
-acff_blocks        17.76      18       14       sg13g2_dfrbpq_1 (with reset)  12.96
+acff               18.72      17       13       sg13g2_dfrbpq_1 (with reset)  12.96
+acff_blocks        17.28      18       14       sg13g2_dfrbpq_1 (with reset)  12.96
+nand2_wide         5.28       8        8        none
 =================  =========  =======  =======  ===========================  =========
 
-Every gate routes at its minimum column count except mux2i, whose select inverter adds two breaks, and whose first stick does not converge in 60 PathFinder rounds, so its second is drawn. The widths above the kit's come from the pins: each takes two neighbouring grid points on one track, and the search for them stops at its trial cap. crossing7, oai22_x2, ya_acff_x1 and acff_blocks (the flip-flop with its master and slave as sub-blocks) route only with a stick of the local search. These four cases were drawn at commit e2f4055 and run through the kit's KLayout decks, ihp-sg13g2.drc (flat, without its off-grid, pin and forbidden-layer groups) and sg13g2_maximal.drc (flat), in a run made while working, and had no violation. The other routed cases of tests/cases/stick were run through the same decks at commit 1c7baec and had no violation. ya_acff_x1 itself is checked by ``signoff run`` drc.
+Every gate routes at its minimum column count except mux2i, whose select inverter adds two breaks. NAND2, NOR2 and AOI21 reach the width of the kit's cell, NOR2 and AOI21 only with pins of a single grid point. OAI21 and AOI22 stay a site wider, with the causes given in signoff/pending, because their routing without pins already takes nearly all of the kit's width. crossing7, oai22_x2, ya_acff_x1, acff and acff_blocks (the flip-flop with its master and slave as sub-blocks) route only with a stick of the local search. nand2_wide now folds into fingers that the row holds and routes, but it stays among the stick-only cases of the unit tests, which are over their time line. The cases nor2, aoi21, aoi22, keeper_cinv, oai211, aoi31, aoi32 and mux2i were drawn at a7b9f12 and run through the kit's run_drc.py (flat, without density), which runs ihp-sg13g2.drc and sg13g2_maximal.drc, and had no violation. ya_acff_x1 itself is checked by ``signoff run`` drc.
