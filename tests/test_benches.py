@@ -103,13 +103,6 @@ def without_ac(netlist):
     return cut
 
 
-def widened(netlist, device, width_um):
-    """The schematic with the named device at another width."""
-    netlist, count = re.subn(rf"(\n{device}\n(\+[^\n]*\n)*?\+ w=')[^']*'", rf"\g<1>{width_um}u'", netlist)
-    assert count == 1, device
-    return netlist
-
-
 def stand_in(master_ps=None, master_bar_ps=None):
     """A ya_acff_x1 whose m follows D and whose mb follows its complement after the given delays, through
     ideal delays; a node without a delay stays where it starts."""
@@ -227,7 +220,7 @@ def test_slow_clock_bench_on_the_extracted_cell(slow_clock_extracted):
 ], ids=["stored_0", "stored_1"])
 def test_slow_clock_bench_sees_data_race_through_the_slave(tmp_path, variant):
     removed, pass_device, width_um = variant
-    netlist = widened(without(schematic(), removed), pass_device, width_um)
+    netlist = sizing.with_ac_width(without(schematic(), removed), width_um, (pass_device,))
     found = simulate("slow_clock", with_kit_cells(netlist), "mos_tt", 1.2, 27, tmp_path)
     assert found["slow_fall_q_pct"] > 10
 
@@ -279,6 +272,14 @@ def test_power_bench_against_a_second_deck(power_runs):
     assert found["data_acff_100_uw"] > 0.05 * total_uw
 
 
+def run_ck_pin(folder, header, netlist):
+    """benches/ck_pin.py run as signoff runs a command bench."""
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header),
+                       SIGNOFF_NETLIST=str(netlist), PYTHONPATH=str(ROOT / "src"))
+    return subprocess.run([sys.executable, str(BENCHES / "ck_pin.py")], cwd=ROOT, capture_output=True,
+                          text=True, env=environment, timeout=600)
+
+
 @pytest.fixture(scope="module")
 def ck_pin_run(tmp_path_factory, extracted):
     folder = tmp_path_factory.mktemp("ck_pin")
@@ -286,10 +287,7 @@ def ck_pin_run(tmp_path_factory, extracted):
     netlist.write_text(extracted)
     header = folder / "header.spice"
     header.write_text(f"* tt\n.lib '{ngspice.kit().mos_library()}' mos_tt\n.temp 27\n.param vdd=1.2\n")
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header),
-                       SIGNOFF_NETLIST=str(netlist), PYTHONPATH=str(ROOT / "src"))
-    done = subprocess.run([sys.executable, str(BENCHES / "ck_pin.py")], cwd=ROOT, capture_output=True,
-                          text=True, env=environment, timeout=600)
+    done = run_ck_pin(folder, header, netlist)
     assert done.returncode == 0, done.stderr
     return done.stdout, folder / "ck_pin" / "stdout.txt"
 
@@ -302,10 +300,7 @@ def test_ck_pin_bench_against_the_power_bench(ck_pin_run, power_runs):
 
 
 def test_ck_pin_bench_fails_without_its_header(tmp_path):
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "missing.spice"),
-                       SIGNOFF_NETLIST=str(EXTRACTED), PYTHONPATH=str(ROOT / "src"))
-    done = subprocess.run([sys.executable, str(BENCHES / "ck_pin.py")], cwd=ROOT, capture_output=True,
-                          text=True, env=environment, timeout=600)
+    done = run_ck_pin(tmp_path, tmp_path / "missing.spice", EXTRACTED)
     assert done.returncode != 0
     assert not re.search(r"^\w+_ff = ", done.stdout, re.MULTILINE)
 

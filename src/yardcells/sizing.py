@@ -100,6 +100,12 @@ def _header(title, condition, found_kit, netlist):
     ]
 
 
+def _buffered_data(vdd, points, found_kit):
+    """D from a kit buffer on its own supply, whose input follows the PWL POINTS."""
+    return [f".include '{bench.kit_cells(found_kit)}'", f"vdrive vdrive 0 {vdd:g}", f"vdin din 0 pwl({points})",
+            f"xdrive d din vdrive vss {DRIVER}"]
+
+
 def write_deck(cell_name, netlist, condition, found_kit):
     """CK low, D from a kit buffer stepping up and then down; the samples of D at the pin and of both
     master nodes."""
@@ -108,12 +114,9 @@ def write_deck(cell_name, netlist, condition, found_kit):
     vdd = condition.vdd
     rise, fall, edge = RISE_AT_NS, FALL_AT_NS, EDGE_PS / 1000
     lines = _header(f"{cell_name} master write at {condition.name}", condition, found_kit, netlist)
-    lines += [
-        f".include '{bench.kit_cells(found_kit)}'",
+    lines += _buffered_data(vdd, f"0 0 {rise}n 0 {rise + edge:g}n {vdd:g} {fall}n {vdd:g} {fall + edge:g}n 0",
+                            found_kit) + [
         "vck ck 0 0",
-        f"vdrive vdrive 0 {vdd:g}",
-        f"vdin din 0 pwl(0 0 {rise}n 0 {rise + edge:g}n {vdd:g} {fall}n {vdd:g} {fall + edge:g}n 0)",
-        f"xdrive d din vdrive vss {DRIVER}",
         f"xdut d ck q vdd vss {cell_name}",
         "cq q 0 2f",
         f".ic v(xdut.{master})=0 v(xdut.{other})={vdd:g}",
@@ -240,14 +243,20 @@ def run_hold(cell_name, netlist, condition, found_kit, folder, clock_high, store
                       drifts(run.lines, cell_name, clock_high, stored, condition.vdd))
 
 
+def with_widths(netlist, devices, width):
+    """The schematic with each of DEVICES at the width (um) that width(its own width) gives."""
+    for device in devices:
+        pattern = re.compile(rf"(\n{device}\n(?:\+[^\n]*\n)*?\+ w=')([0-9.]+)u(')")
+        match = pattern.search(netlist)
+        if not match:
+            raise SizingError(f"the schematic has no width of {device} to change")
+        netlist = netlist[:match.start(2)] + f"{width(float(match.group(2))):.4g}" + netlist[match.end(2):]
+    return netlist
+
+
 def with_ac_width(netlist, width_um, devices=AC_DEVICES):
     """The schematic with the given devices (both AC transistors unless named) at the given width."""
-    for device in devices:
-        pattern = re.compile(rf"(\n{device}\n(?:\+[^\n]*\n)*?\+ w=')[^']*(')")
-        netlist, count = pattern.subn(rf"\g<1>{width_um:g}u\g<2>", netlist)
-        if count != 1:
-            raise SizingError(f"the schematic has no width of {device} to change")
-    return netlist
+    return with_widths(netlist, devices, lambda _: width_um)
 
 
 def capture_deck(cell_name, netlist, condition, found_kit):
@@ -258,11 +267,7 @@ def capture_deck(cell_name, netlist, condition, found_kit):
     slave, slave_bar = nodes["slave"]
     vdd = condition.vdd
     lines = _header(f"{cell_name} capture at {condition.name}", condition, found_kit, netlist)
-    lines += [
-        f".include '{bench.kit_cells(found_kit)}'",
-        f"vdrive vdrive 0 {vdd:g}",
-        f"vdin din 0 pwl(0 0 1n 0 1.02n {vdd:g} 5n {vdd:g} 5.02n 0)",
-        f"xdrive d din vdrive vss {DRIVER}",
+    lines += _buffered_data(vdd, f"0 0 1n 0 1.02n {vdd:g} 5n {vdd:g} 5.02n 0", found_kit) + [
         f"vck ck 0 pwl(0 0 3n 0 3.05n {vdd:g} 4n {vdd:g} 4.05n 0 7n 0 7.05n {vdd:g} 8n {vdd:g} 8.05n 0)",
         f"xdut d ck q vdd vss {cell_name}",
         "cq q 0 5f",
@@ -290,14 +295,7 @@ def captured(lines, vdd):
 
 def with_loop_share(netlist, share):
     """The schematic with every master loop device at SHARE of its own width."""
-    for device in LOOP_DEVICES:
-        pattern = re.compile(rf"(\n{device}\n(?:\+[^\n]*\n)*?\+ w=')([0-9.]+)u(')")
-        match = pattern.search(netlist)
-        if not match:
-            raise SizingError(f"the schematic has no width of {device} to change")
-        width = float(match.group(2)) * share
-        netlist = netlist[:match.start(2)] + f"{width:.4g}" + netlist[match.end(2):]
-    return netlist
+    return with_widths(netlist, LOOP_DEVICES, lambda width: width * share)
 
 
 @dataclass
