@@ -15,7 +15,7 @@ tt      mos_tt         1.20 V  27 C         yardcells_tt_1p20V_27C
 ss      mos_ss         1.08 V  125 C        yardcells_ss_1p08V_125C
 ======  =============  ======  ===========  ===========================
 
-The corners ss_cold and ss_hot of the plan are not characterised yet (signoff/pending).
+The corners ss_cold and ss_hot of the plan are not characterised yet (signoff/pending). At 1.08 V the flip-flop's hold time is longer at -40 C than at 125 C, so neither shipped library covers a hold check at -40 C.
 
 Simulation
 ----------
@@ -26,7 +26,7 @@ The simulator settings are fixed for every deck: gear integration, reltol 1e-4 a
 
 Thresholds and the two table axes are read from the header of the kit's typical library, sg13g2_stdcell_typ_1p20V_25C.lib: delays from 50 % to 50 %, slews from 20 % to 80 %, slew derate 1, and the axes of its TIMING_DELAY_7x7ds1 template. The input slews are 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263 and 2.5074 ns. The loads are 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18 and 0.3 pF for a drive of one, and every load but the first is multiplied by the drive of an _xN cell. The input is a straight ramp from rail to rail whose 20 to 80 % time is the table slew, so its full time is the slew divided by 0.6. A slew outside the axis is refused.
 
-The input edge starts at 100 ps, and the window runs for the ramp plus 1 ns plus 30 ns per pF of load divided by the drive. An output that floats before the edge is held at the other rail by a 100 ohm switch, which opens 50 ps before the edge.
+The input edge starts at 100 ps, and the window runs for the ramp plus 1 ns plus 30 ns per pF of load divided by the drive. An output that floats before the edge is held at the other rail by a 100 ohm switch, which opens 50 ps before the edge. An input edge that floats the output kicks it past its rail, so a C-element whose inputs arrive apart switches later than its enable tables give, most at the smallest load and the slowest input slew.
 
 Arcs
 ----

@@ -398,3 +398,21 @@ The route hints depart from the plan's Routing section: a hint also holds every 
      - low
      - The order stays in the hint as a record of the routing that wrote it; the unused parameter is gone.
      - none
+
+Omissions of the manual
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 63
+     - The manual did not say that neither shipped library bounds ya_acff_x1's hold at -40 C, nor that ya_cinv2_x1 switches later than its enable tables when its inputs arrive apart.
+     - medium
+     - The manual states both.
+     - doc/characterisation.rst
