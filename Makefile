@@ -36,7 +36,6 @@ check: all
 bench: all
 	$(YARDCELLS) bench $(CELLS)
 	$(YARDCELLS) budget
-	$(YARDCELLS) budget router
 	taskset -c 0,1 $(YARDCELLS) block --jobs 2
 
 # the cases of tests/cases/stick whose unit tests route on a committed hint

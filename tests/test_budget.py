@@ -1,4 +1,5 @@
 import json
+import math
 
 import pytest
 
@@ -36,24 +37,33 @@ def test_a_flop_just_past_its_count_fails(tmp_path):
     assert over == ["ya_acff_x1 at tt: 351 runs, 350 allowed"]
 
 
-def test_projection_takes_measured_seconds_per_run(tmp_path):
-    rows = budget.read(_counts(tmp_path, [_table("ya_cinv2_x1", "tt", 200, 20.0),
-                                          _table("ya_cinv2_x1", "ss", 200, 40.0)]))
+@pytest.mark.parametrize("seconds", [(20.0, 40.0), (400.0, 1.0)])
+def test_projection_takes_counted_runs_at_the_recorded_costs(tmp_path, seconds):
+    rows = budget.read(_counts(tmp_path, [_table("ya_cinv2_x1", "tt", 200, seconds[0]),
+                                          _table("ya_cinv2_x1", "ss", 200, seconds[1])]))
     summary, _ = budget.judge(rows)
-    minutes, per_run = budget.project(summary)
-    assert per_run["gate"] == pytest.approx(0.15)
-    assert per_run["flop"] == budget.FLOP_CPU_PER_RUN
-    gates = (200 * 2 + 311 * 2 * (budget.gates() - 1)) * 0.15
-    flops = 350 * 2 * 2 * 1.2
-    assert minutes == pytest.approx((gates + flops) / 60 / 2)
+    gates = (200 * 2 + 311 * 2 * (budget.gates() - 1)) * budget.COST_PER_RUN["gate"]
+    flops = 350 * 2 * 2 * budget.COST_PER_RUN["flop"]
+    assert budget.project(summary) == pytest.approx((gates + flops) / 60 / 2)
 
 
-@pytest.mark.parametrize("per_run, over", [(1.19, False), (1.21, True)])
-def test_a_projection_just_past_its_line_fails(tmp_path, per_run, over):
-    # the gates at their budget, 839.7 CPU-s; both flip-flops' 1,300 runs at PER_RUN against the line's 2,400
-    path = _counts(tmp_path, [_table("ya_acff_x1", "tt", 300, 300 * per_run),
-                              _table("ya_acff_x1", "ss", 300, 300 * per_run)])
-    minutes, _ = budget.project(budget.judge(budget.read(path))[0])
+def test_the_run_costs_of_this_run_are_reported_as_drift(tmp_path):
+    rows = budget.read(_counts(tmp_path, [_table("ya_cinv2_x1", "tt", 100, 30.0),
+                                          _table("ya_cinv2_x1", "ss", 100, 30.0)]))
+    text, _, _ = budget.report(rows)
+    assert budget.measured(budget.judge(rows)[0]) == {"gate": pytest.approx(0.3)}
+    drift = 100 * (0.3 / budget.COST_PER_RUN["gate"] - 1)
+    assert f"this run took 0.300 CPU-s per gate run, {drift:+.0f} % from the recorded cost" in text
+
+
+@pytest.mark.parametrize("runs, over", [(300, False), (301, True)])
+def test_a_projection_just_past_its_line_fails(tmp_path, monkeypatch, runs, over):
+    # at the plan's 1.2 CPU-s a flip-flop run: the gates at their allowance take 839.7 CPU-s and
+    # ya_bcdmr_acff_x1 840, so ya_acff_x1 has 720.3 CPU-s of the line's 2,400 left, 300 runs a corner
+    monkeypatch.setitem(budget.COST_PER_RUN, "flop", 1.2)
+    monkeypatch.setitem(budget.COST_PER_RUN, "gate", 0.15)
+    path = _counts(tmp_path, [_table("ya_acff_x1", "tt", runs), _table("ya_acff_x1", "ss", runs)])
+    minutes = budget.project(budget.judge(budget.read(path))[0])
     assert (minutes > budget.CHARACTERISATION_MINUTES) == over
     assert budget.main([str(path), str(tmp_path / "report.txt")]) == (1 if over else 0)
 
@@ -88,38 +98,95 @@ def test_projection_needs_both_corners(tmp_path):
         budget.project(summary)
 
 
-class _Graph:
-    def __init__(self, nodes):
-        self.layer = [None] * nodes
+def _rounds(root, cells, hinted=()):
+    (root / "cells").mkdir(exist_ok=True)
+    for name in hinted:
+        (root / "cells" / f"{name}.route").write_text("hint\n")
+    report = root / "build" / "reports" / "router_rounds.json"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(json.dumps({"cells": cells, "cases": []}))
+    return report
+
+
+def _search(name, rounds, seconds=1.0):
+    return {"name": name, "rounds": rounds, "trials": 0, "cpu_seconds": seconds}
+
+
+def test_round_allowances_follow_the_recorded_cost():
+    library = math.floor(2 * 60 * 2 / budget.ROUND_SECONDS)
+    assert budget.library_rounds() == library
+    assert budget.allowed_rounds("flop") == 1000
+    assert budget.allowed_rounds("gate") == min(1000, (library - 2 * 1000) // 9)
+    # every cell at its allowance stays within the library's rounds
+    assert 2 * 1000 + 9 * budget.allowed_rounds("gate") <= library
+    with pytest.raises(budget.BudgetError, match="no round budget"):
+        budget.allowed_rounds("nokit")
+
+
+@pytest.mark.parametrize("cell, past", [("ya_acff_x1", 0), ("ya_acff_x1", 1), ("ya_cinv2_x1", 0), ("ya_cinv2_x1", 1)])
+def test_a_cell_just_past_its_rounds_fails(tmp_path, capsys, cell, past):
+    rounds = budget.allowed_rounds(budget.LIBRARY[cell]) + past
+    _rounds(tmp_path, [_search(cell, rounds)], hinted=[cell])
+    assert budget.main(["router", str(tmp_path)]) == past
+    if past:
+        assert f"{cell}: {rounds} rounds, {rounds - 1} allowed" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_the_largest_graph_is_measured_in_either_order(order):
-    graphs = [("ya_cinv2_x1", _Graph(100)), ("ya_acff_x1", _Graph(560))][::order]
-    assert budget.largest(graphs)[0] == "ya_acff_x1"
-    assert budget.largest([("first", _Graph(5)), ("second", _Graph(5))])[0] == "first"
+def test_the_cell_over_is_found_in_either_order(tmp_path, order):
+    cells = [_search("ya_cinv2_x1", budget.allowed_rounds("gate") + 1), _search("ya_acff_x1", 12)][::order]
+    _, _, over = budget.judge_rounds([(c["name"], c["rounds"], 1.0) for c in cells], ["ya_cinv2_x1", "ya_acff_x1"])
+    assert over == [f"ya_cinv2_x1: {budget.allowed_rounds('gate') + 1} rounds, {budget.allowed_rounds('gate')} allowed"]
 
 
-def test_no_hinted_cell_fails(tmp_path):
-    with pytest.raises(budget.BudgetError, match="no library cell commits a route hint"):
-        budget.largest(budget.hinted_graphs(tmp_path))
+@pytest.mark.parametrize("spare, over", [(0, False), (-1, True)])
+def test_a_library_just_past_its_rounds_fails(spare, over):
+    entries = [("ya_cinv2_x1", 1, 0.1), ("ya_acff_x1", 489, 20.0)]
+    total = 1 + 489 + 1000 + 8 * budget.allowed_rounds("gate")
+    _, counted, found = budget.judge_rounds(entries, ["ya_cinv2_x1", "ya_acff_x1"], library=total + spare)
+    assert counted == total
+    assert found == ([f"the library: {total} rounds, {total - 1} allowed"] if over else [])
 
 
-@pytest.mark.parametrize("ms, over", [(21.8, False), (21.9, True)])
-def test_a_router_projection_just_past_its_line_fails(ms, over):
-    # 11 cells at the cap of 1,000 rounds on 2 cores: 2 minutes are 240 CPU-s, or 21.82 ms a round
-    assert (budget.layout_minutes(ms / 1000, cap=1000) > budget.LAYOUT_MINUTES) == over
+def test_the_full_searches_cost_is_reported_as_drift(tmp_path, capsys):
+    _rounds(tmp_path, [_search("ya_cinv2_x1", 1, 0.2), _search("ya_acff_x1", 499, 24.8)], hinted=["ya_acff_x1"])
+    assert budget.main(["router", str(tmp_path)]) == 0
+    drift = 100 * (0.05 / budget.ROUND_SECONDS - 1)
+    assert f"took 50.0 ms a round, {drift:+.0f} % from the recorded cost" in capsys.readouterr().out
 
 
-def test_a_stale_hint_stops_the_router_budget(tmp_path, capsys):
+@pytest.mark.parametrize("text, message", [
+    (None, "no router round counts"),
+    ("{", "cannot read"),
+    ('{"cases": []}', "cannot read"),
+    ('{"cells": [{"name": "ya_cinv2_x1", "rounds": 1}]}', "cannot read"),
+    ('{"cells": [{"name": "ya_cinv2_x1", "rounds": "1", "cpu_seconds": 1}]}', "'1' rounds"),
+    ('{"cells": [{"name": "ya_cinv2_x1", "rounds": -1, "cpu_seconds": 1}]}', "-1 rounds"),
+    ('{"cells": [{"name": "nokit_inv_1", "rounds": 1, "cpu_seconds": 1}]}', "not a cell"),
+    ('{"cells": [{"name": "ya_acff_x1", "rounds": 1, "cpu_seconds": 1},'
+     ' {"name": "ya_acff_x1", "rounds": 1, "cpu_seconds": 1}]}', "counted twice"),
+    ('{"cells": []}', "no round count for ya_cinv2_x1"),
+])
+def test_missing_or_garbled_round_counts_fail(tmp_path, capsys, text, message):
+    report = _rounds(tmp_path, [], hinted=["ya_cinv2_x1"])
+    if text is None:
+        report.unlink()
+    else:
+        report.write_text(text)
+    assert budget.main(["router", str(tmp_path)]) == 1
+    assert message in capsys.readouterr().out
+
+
+def test_the_hints_check_writes_the_counts_that_the_router_budget_reads(tmp_path, capsys):
     from pathlib import Path
+
+    from yardcells import build
     root = Path(__file__).resolve().parents[1]
     (tmp_path / "cells").mkdir()
     for path in (root / "cells").glob("ya_cinv2*"):
         (tmp_path / "cells" / path.name).write_text(path.read_text())
-    hint = tmp_path / "cells" / "ya_cinv2_x1.route"
-    lines = hint.read_text().splitlines()
-    hint.write_text("\n".join("netlist 0000000000000000" if line.startswith("netlist ") else line
-                              for line in lines) + "\n")
-    assert budget.main(["router", str(tmp_path)]) == 1
-    assert "ya_cinv2_x1.route: stale" in capsys.readouterr().out
+    build.check_hints(["ya_cinv2_x1"], tmp_path)
+    counts = json.loads((tmp_path / "build" / "reports" / "router_rounds.json").read_text())
+    assert [c["name"] for c in counts["cells"]] == ["ya_cinv2_x1"] and counts["cases"] == []
+    assert counts["cells"][0]["rounds"] >= 1
+    assert budget.main(["router", str(tmp_path)]) == 0

@@ -1,4 +1,4 @@
-"""Characterisation budget: counted ngspice runs against the budget table of the plan."""
+"""Budgets by count: the characterisation's ngspice runs and the router's PathFinder rounds against the plan."""
 
 import json
 import math
@@ -8,11 +8,14 @@ CORES = 2
 CORNERS = 2
 CHARACTERISATION_MINUTES = 20
 
-# the plan splits the characterisation line into flip-flops and gates
+# the plan splits the characterisation line into flip-flops and gates: runs a flip-flop may take at a corner,
+# and the gates' minutes at the plan's CPU seconds a gate run, from which each gate's runs are allowed
 FLOP_RUNS_PER_CORNER = 350
-FLOP_CPU_PER_RUN = 1.2
 GATE_MINUTES = 7
-GATE_CPU_PER_RUN = 0.15
+PLAN_GATE_CPU_PER_RUN = 0.15
+# CPU seconds per ngspice run as make bench measures them (doc/characterisation.rst gives the run); the
+# projection takes the counted runs at these costs, and a run's own CPU seconds are reported only
+COST_PER_RUN = {"flop": 0.85, "gate": 0.15}
 
 LIBRARY = {
     "ya_cinv2_x1": "gate",
@@ -42,7 +45,7 @@ def allowed_runs(kind):
     if kind == "flop":
         return FLOP_RUNS_PER_CORNER
     if kind == "gate":
-        return math.floor(GATE_MINUTES * 60 * CORES / (gates() * CORNERS * GATE_CPU_PER_RUN))
+        return math.floor(GATE_MINUTES * 60 * CORES / (gates() * CORNERS * PLAN_GATE_CPU_PER_RUN))
     raise BudgetError(f"no budget for cells of kind {kind}")
 
 
@@ -84,18 +87,8 @@ def judge(rows):
 
 
 def project(summary):
-    """CPU minutes on CORES for the whole library at CORNERS corners.
-
-    Cells not characterised yet take their kind's budgeted runs; CPU seconds per
-    run are the measured mean of their kind where one was measured."""
-    measured = {}
-    for cell, _, runs, seconds, _ in summary:
-        entry = measured.setdefault(LIBRARY[cell], [0, 0.0])
-        entry[0] += runs
-        entry[1] += seconds
-    per_run = {"flop": FLOP_CPU_PER_RUN, "gate": GATE_CPU_PER_RUN}
-    for kind, (runs, seconds) in measured.items():
-        per_run[kind] = seconds / runs
+    """CPU minutes on CORES for the whole library at CORNERS corners: the counted runs of each cell, and the
+    allowed runs of each cell not characterised yet, at the recorded cost of a run of its kind."""
     counted = {(cell, corner): runs for cell, corner, runs, _, _ in summary}
     corners = sorted({corner for _, corner, _, _, _ in summary})
     if len(corners) != CORNERS:
@@ -103,14 +96,23 @@ def project(summary):
     total = 0.0
     for cell, kind in LIBRARY.items():
         for corner in corners:
-            runs = counted.get((cell, corner), allowed_runs(kind))
-            total += runs * per_run[kind]
-    return total / 60 / CORES, per_run
+            total += counted.get((cell, corner), allowed_runs(kind)) * COST_PER_RUN[kind]
+    return total / 60 / CORES
+
+
+def measured(summary):
+    """CPU seconds a run of each kind in this run's counts, for the drift report."""
+    found = {}
+    for cell, _, runs, seconds, _ in summary:
+        entry = found.setdefault(LIBRARY[cell], [0, 0.0])
+        entry[0] += runs
+        entry[1] += seconds
+    return {kind: seconds / runs for kind, (runs, seconds) in found.items()}
 
 
 def report(rows):
     summary, over = judge(rows)
-    minutes, per_run = project(summary)
+    minutes = project(summary)
     lines = [f"{'cell':<18} {'corner':<7} {'table':<22} {'runs':>5} {'CPU-s':>8}"]
     for cell, corner, table, runs, seconds in rows:
         lines.append(f"{cell:<18} {corner:<7} {table:<22} {runs:>5} {seconds:>8.2f}")
@@ -120,92 +122,114 @@ def report(rows):
     lines += [
         "",
         f"projection: {minutes:.1f} min on {CORES} cores for {len(LIBRARY)} cells at {CORNERS} corners "
-        f"(budget {CHARACTERISATION_MINUTES} min), at {per_run['gate']:.3f} CPU-s per gate run and "
-        f"{per_run['flop']:.3f} per flip-flop run",
+        f"(budget {CHARACTERISATION_MINUTES} min), at the recorded {COST_PER_RUN['gate']:.3f} CPU-s per gate run "
+        f"and {COST_PER_RUN['flop']:.3f} per flip-flop run",
     ]
+    for kind, cost in sorted(measured(summary).items()):
+        lines.append(f"drift, reported only: this run took {cost:.3f} CPU-s per {kind} run, "
+                     f"{100 * (cost / COST_PER_RUN[kind] - 1):+.0f} % from the recorded cost")
     return "\n".join(lines) + "\n", over, minutes
 
 
 LAYOUT_MINUTES = 2
-MEASURED_ROUNDS = 5
+# CPU seconds per PathFinder round of a whole full search (stick search, local search, pin trials and drawing
+# included): the CPU seconds over the rounds of the full searches of the library cells that commit a hint, as
+# make bench measures them (doc/template.rst gives the run). Only the budgets below are derived from it.
+ROUND_SECONDS = 0.046
+ROUNDS_REPORT = Path("build/reports/router_rounds.json")
 
 
-def largest(graphs):
-    """The (name, graph) with the most nodes; the first on a tie."""
-    if not graphs:
-        raise BudgetError("no library cell commits a route hint to measure a round on")
-    return max(graphs, key=lambda item: (len(item[1].layer), -graphs.index(item)))
+def library_rounds():
+    """PathFinder rounds that the full searches of the whole library may spend within the layout line."""
+    return math.floor(LAYOUT_MINUTES * 60 * CORES / ROUND_SECONDS)
 
 
-def hinted_graphs(root="."):
-    """(name, graph) of each library cell that commits a route hint, on the hint's stick."""
-    from . import layout, netlist, rules, template
-    from .route import graph as routing
-    from .route import hint as hints
-
-    root = Path(root)
-    table = rules.load()
-    rows = template.single(table)
-    found = []
-    for name in LIBRARY:
-        path = root / "cells" / f"{name}.route"
-        if not path.is_file():
-            continue
-        cell = netlist.load(name, root)
-        try:
-            stick = hints.stick_of(hints.read(path.read_text(), str(path)), cell, table, rows)
-        except hints.HintError as error:
-            raise BudgetError(f"{path}: {error}") from None
-        found.append((name, routing.build(stick, rows, layout.Geometry(table))))
-    return found
-
-
-def round_seconds(graph, rounds=MEASURED_ROUNDS):
-    """CPU seconds of one PathFinder round on a graph, the mean of single rounds routed afresh."""
-    import time
-
+def allowed_rounds(kind):
+    """Rounds that the full search of one cell of KIND may spend: a flip-flop the router's cap, and a gate an
+    equal share of what the flip-flops leave of the library's rounds, never more than the cap."""
     from .route import search
 
-    started = time.process_time()
-    for _ in range(rounds):
-        try:
-            search.route(graph, free_pins=True, iterations=1)
-        except search.SearchError:
-            pass
-    return (time.process_time() - started) / rounds
+    flops = sum(1 for each in LIBRARY.values() if each == "flop")
+    if kind == "flop":
+        return search.ROUND_CAP
+    if kind == "gate":
+        return min(search.ROUND_CAP, (library_rounds() - flops * search.ROUND_CAP) // gates())
+    raise BudgetError(f"no round budget for cells of kind {kind}")
 
 
-def layout_minutes(seconds, cap=None):
-    """Minutes on CORES for the full search of every cell of the library at the round cap."""
-    from .route import search
+def read_rounds(path):
+    """(name, rounds, CPU seconds) of each library cell's full search in the report of yardcells hints --check."""
+    path = Path(path)
+    if not path.is_file():
+        raise BudgetError(f"{path}: no router round counts; run yardcells hints --check first")
+    try:
+        entries = [(e["name"], e["rounds"], float(e["cpu_seconds"])) for e in json.loads(path.read_text())["cells"]]
+    except (ValueError, KeyError, TypeError) as problem:
+        raise BudgetError(f"{path}: cannot read the router round counts ({problem})") from None
+    for name, rounds, seconds in entries:
+        if type(rounds) is not int or rounds < 0 or seconds < 0:
+            raise BudgetError(f"{path}: {name} has {rounds!r} rounds and {seconds} CPU-s")
+    return entries
 
-    cap = search.ROUND_CAP if cap is None else cap
-    return cap * len(LIBRARY) * seconds / 60 / CORES
+
+def judge_rounds(entries, hinted, library=None):
+    """Per library cell: counted rounds (None where not counted) and allowed rounds; the library's total with each
+    cell not counted at its allowance; and what is over its allowance or the library's rounds (library_rounds()
+    unless given). Every cell in HINTED must be counted."""
+    library = library_rounds() if library is None else library
+    counted = {}
+    for name, rounds, _ in entries:
+        if name not in LIBRARY:
+            raise BudgetError(f"{name} is not a cell of the library's budget")
+        if name in counted:
+            raise BudgetError(f"{name} is counted twice")
+        counted[name] = rounds
+    missing = [name for name in hinted if name not in counted]
+    if missing:
+        raise BudgetError(f"no round count for {', '.join(missing)}, which commit a route hint")
+    rows = [(name, counted.get(name), allowed_rounds(kind)) for name, kind in LIBRARY.items()]
+    over = [f"{name}: {rounds} rounds, {allowed} allowed" for name, rounds, allowed in rows
+            if rounds is not None and rounds > allowed]
+    total = sum(allowed if rounds is None else rounds for _, rounds, allowed in rows)
+    if total > library:
+        over.append(f"the library: {total} rounds, {library} allowed")
+    return rows, total, over
+
+
+def router_report(entries, hinted):
+    rows, total, over = judge_rounds(entries, hinted)
+    lines = [f"{'cell':<18} {'rounds':>6} {'allowed':>7}"]
+    for name, rounds, allowed in rows:
+        lines.append(f"{name:<18} {'-' if rounds is None else rounds:>6} {allowed:>7}")
+    lines.append(f"library: {total} rounds, each cell not counted at its allowance, against {library_rounds()} "
+                 f"({LAYOUT_MINUTES} min on {CORES} cores at the recorded {ROUND_SECONDS * 1000:.0f} ms a round)")
+    rounds = sum(each[1] for each in entries)
+    if rounds:
+        measured = sum(each[2] for each in entries) / rounds
+        lines.append(f"drift, reported only: this run's full searches took {measured * 1000:.1f} ms a round, "
+                     f"{100 * (measured / ROUND_SECONDS - 1):+.0f} % from the recorded cost")
+    return "\n".join(lines) + "\n", over
 
 
 def router(root="."):
-    from .route import search
-
-    name, graph = largest(hinted_graphs(root))
-    seconds = round_seconds(graph)
-    minutes = layout_minutes(seconds)
-    print(f"router: one PathFinder round on the graph of {name} ({len(graph.layer)} nodes, "
-          f"{len(graph.terminals)} nets) takes {seconds * 1000:.1f} ms of CPU; at the cap of {search.ROUND_CAP} "
-          f"rounds a cell the full search of {len(LIBRARY)} cells would take {minutes:.2f} min on {CORES} cores "
-          f"(line {LAYOUT_MINUTES} min)")
-    return minutes
+    """The router's count gate: the report's text and what is over its budget."""
+    root = Path(root)
+    hinted = [name for name in LIBRARY if (root / "cells" / f"{name}.route").is_file()]
+    return router_report(read_rounds(root / ROUNDS_REPORT), hinted)
 
 
 def main(argv):
     if argv[:1] == ["router"]:
         try:
-            minutes = router(argv[1] if len(argv) > 1 else ".")
+            text, over = router(argv[1] if len(argv) > 1 else ".")
         except BudgetError as problem:
             print(f"budget: {problem}")
             return 1
-        if minutes > LAYOUT_MINUTES:
-            print(f"budget: the router's projection of {minutes:.2f} min is over the line of {LAYOUT_MINUTES} min")
+        print(text, end="")
+        if over:
+            print("budget: over the router's round count: " + "; ".join(over))
             return 1
+        print("budget: every cell and the library within their router round counts")
         return 0
     path = Path(argv[0]) if argv else Path("build/char/runs.json")
     out = Path(argv[1]) if len(argv) > 1 else Path("build/reports/char_budget.txt")

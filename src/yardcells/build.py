@@ -1,5 +1,6 @@
 """Build driver: netlist, stick, layout and views of each cell under build/."""
 
+import json
 import os
 import shutil
 import subprocess
@@ -231,6 +232,7 @@ def benchmark(names, root=".", repeat=3):
             print(f"case {path.stem}: not read ({error})")
     print(f"{'cell':<26} {'route':<6} {'runs':>4} {'CPU-s per layout':>17} {'router rounds':>14} {'pin trials':>11} "
           f"{'width um':>9} {'columns':>8} {'minimum':>8}  kit cell of the same function")
+    library = [0.0, 0]      # CPU seconds and rounds of the library cells' full searches
     for name, model, hint in items:
         match = kit_match(model)
         same = f"{match[0]} {match[1] / 1000:.2f} um" if match else "-"
@@ -250,6 +252,18 @@ def benchmark(names, root=".", repeat=3):
                 continue
             print(f"{name:<26} {mode:<6} {repeat:>4} {per_run:>17.3f} {routed.iterations:>14} {routed.trials:>11} "
                   f"{drawing.width / 1000:>9.2f} {routed.stick.width:>8} {routed.stick.lower_bound:>8}  {same}")
+            if mode == "full" and name in names:
+                library[0] += per_run
+                library[1] += routed.iterations
+    if library[1]:
+        from . import budget
+        cost = library[0] / library[1]
+        minutes = budget.library_rounds() * cost / 60 / budget.CORES
+        print(f"router cost: the full searches of {', '.join(names)} took {library[0]:.2f} CPU-s over "
+              f"{library[1]} rounds, {cost * 1000:.1f} ms a round, against the recorded "
+              f"{budget.ROUND_SECONDS * 1000:.1f} ms (drift {100 * (cost / budget.ROUND_SECONDS - 1):+.0f} %); "
+              f"the library's {budget.library_rounds()} rounds would take {minutes:.2f} min on {budget.CORES} cores "
+              f"at this cost (line {budget.LAYOUT_MINUTES} min); reported only")
 
 
 CASES = Path("tests") / "cases" / "stick"
@@ -281,6 +295,7 @@ def check_hints(names, root="."):
     items = [(name, netlist.load(name, root), root / "cells" / f"{name}.route") for name in names]
     items += [(f"case {path.stem}", None, path) for path in sorted((root / CASES).glob("*.route"))]
     stale = []
+    counts = {"cells": [], "cases": []}
     for name, model, path in items:
         if model is None:
             model = spice.read(path.with_suffix(".spice"))
@@ -290,6 +305,9 @@ def check_hints(names, root="."):
         started = cpu_seconds()
         routed, layout_db, drawing = synthesise(model, table, template)
         seconds = cpu_seconds() - started
+        counts["cases" if name.startswith("case ") else "cells"].append(
+            {"name": name.removeprefix("case "), "rounds": routed.iterations, "trials": routed.trials,
+             "cpu_seconds": round(seconds, 3)})
         text = path.read_text()
         again = "make hints" if name.startswith("case ") else "make update"
         if hints.write(routed, table, template) != text:
@@ -304,6 +322,10 @@ def check_hints(names, root="."):
             continue
         print(f"hint: {name} is the full search's, {drawing.width / 1000:.2f} um, {routed.iterations} rounds, "
               f"{seconds:.1f} CPU-s")
+    # the full searches' round counts, which yardcells budget router judges
+    report = root / "build" / "reports" / "router_rounds.json"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(json.dumps(counts, indent=1) + "\n")
     if stale:
         raise RuntimeError("; ".join(stale))
 

@@ -4,8 +4,8 @@ import heapq
 from dataclasses import dataclass, field
 
 ITERATIONS = 60          # rip-up rounds before a cell fails
-# rounds that the full search of one cell may spend over every stick and pin trial, set from the round
-# time that yardcells budget measures on the largest graph against the layout line
+# rounds that the full search of one cell may spend over every stick and pin trial; yardcells.budget allows
+# a flip-flop all of them and a gate a share of the library's rounds
 ROUND_CAP = 1000
 WINDOW_SLOTS = 4         # a net's window: its terminals' slots plus two columns either side
 PRESENT_START = 0.5
