@@ -126,20 +126,20 @@ The fall entry of the energy table at that point lies 4.5 % from the rise entry,
 Budget
 ------
 
-The characterisation line of the budget is 20 minutes on 2 cores for 11 cells at 2 corners. The plan takes 350 runs a corner for a flip-flop at 1.2 CPU-s a run, and 7 minutes for the 9 gates at 0.15 CPU-s a run. This gives each gate 311 runs a corner. ``yardcells budget``, run by ``make check``, fails when a cell at a corner counts more runs than its kind is allowed, or when the projection for the whole library passes the line. A transient that holds two captures (the clock-to-Q table of a flip-flop) counts as two runs, and a search counts every transient that it makes. The counts do not depend on the machine.
+The characterisation line of the budget is 20 minutes on 2 cores for 11 cells at 2 corners. The plan allows a flip-flop 350 runs a corner, and the 9 gates 7 minutes at its 0.15 CPU-s a run, which gives each gate 311 runs a corner. ``yardcells budget``, run by ``make check``, compares counts alone. It fails when a cell at a corner counts more runs than its kind is allowed, or when the projection for the whole library passes the line. The projection takes the counted runs of each cell, and each cell not characterised yet at its allowance, at the recorded CPU seconds of a run of its kind. A transient that holds two captures (the clock-to-Q table of a flip-flop) counts as two runs, and a search counts every transient that it makes. The counts do not depend on the machine. Time points are not counted: no run that ``make check`` makes has a long window yet (signoff/pending).
 
-``YARDCELLS_JOBS=2 make bench`` at 674cc23 counted these runs and CPU seconds.
+``taskset -c 0,1 env YARDCELLS_JOBS=2 make bench`` at 306082f counted these runs and CPU seconds, and its means, 1.005 CPU-s a flip-flop run and 0.191 a gate run, are the recorded costs. The budget prints the CPU seconds of every run beside them as a drift, which gates nothing.
 
 ===========  ======  =====  =======  ======  =========
 cell         corner  runs   allowed  CPU-s   CPU-s/run
 ===========  ======  =====  =======  ======  =========
-ya_cinv2_x1  tt      240    311      23.1    0.096
-ya_cinv2_x1  ss      240    311      25.8    0.107
-ya_acff_x1   tt      272    350      124.4   0.457
-ya_acff_x1   ss      271    350      143.5   0.529
+ya_cinv2_x1  tt      240    311      46.4    0.193
+ya_cinv2_x1  ss      240    311      45.3    0.189
+ya_acff_x1   tt      271    350      263.0   0.970
+ya_acff_x1   ss      271    350      281.6   1.039
 ===========  ======  =====  =======  ======  =========
 
-ya_cinv2_x1 has at each corner four 7 x 7 tables of 49 runs, four disable tables of 7, 8 input edges, 4 edges of the floating output and 4 leakage states. ya_acff_x1 has 98 runs of clock to Q, 48 input edges, 9 runs for leakage, 2 of the slow clock, and 21 runs in each setup and hold table and 15 or 16 in each pulse table, where two runs a point find the committed value again and the rest measure the relaxed references. The projection takes every gate not yet built at its full 311 runs and the measured CPU seconds a run, and ya_bcdmr_acff_x1 at 350 runs and the CPU seconds a run measured on ya_acff_x1. In .ci/run at 76e60c6, pinned to two cores, it counted 271 runs at tt and 272 at ss for ya_acff_x1, took 0.066 CPU-s a gate run and 0.490 a flip-flop run, and came to 8.1 minutes on 2 cores, inside the line of 20.
+ya_cinv2_x1 has at each corner four 7 x 7 tables of 49 runs, four disable tables of 7, 8 input edges, 4 edges of the floating output and 4 leakage states. ya_acff_x1 has 98 runs of clock to Q, 48 input edges, 9 runs for leakage, 2 of the slow clock, and 21 runs in each setup and hold table and 15 in each pulse table, where two runs a point find the committed value again and the rest measure the relaxed references. The projection takes every gate not yet built at its 311 runs and ya_bcdmr_acff_x1 at 350; in that run it came to 19.1 minutes on 2 cores, inside the line of 20. With every cell at its allowance it would come to 20.6 minutes, so the plan's allowances do not fit the line at the recorded costs.
 
 ``make update`` characterises without seeds from the committed Liberty. After it, ``yardcells budget`` counted 599 runs at tt and 586 at ss for ya_acff_x1 at 76e60c6, over the 350 of the plan, and that count stands in signoff/pending. The searches then take many more runs a table, because near many boundaries in the slow columns the capture fails with no push-out before it and neighbouring points lie up to 2 ns apart.
 
@@ -151,15 +151,15 @@ A cell that declares a flip-flop (ya_acff_x1) is characterised by yardcells.char
 =============  ======================================================================  ==========================================
 table          runs                                                                    Liberty
 =============  ======================================================================  ==========================================
-clock to Q     7 x 7 over CK slew and load; each run captures 1 and then 0, and each      rising_edge arc of Q, cell_rise, cell_fall,
-               capture is measured over its own window                                  transitions and internal_power on CK
-setup          3 x 3 over D slew and CK slew, D rising and D falling                     setup_rising on D
-hold           3 x 3, D moving away from the captured value after the edge               hold_rising on D
-pulse width    3 CK slews, high and low pulses, both stored values, the wider kept       min_pulse_width on CK
-inputs         every edge of D and CK in every state of the other input and of the       capacitance, internal_power over the slew
+clock to Q     7 x 7 over CK slew and load; each run captures 1 and then 0, and each   rising_edge arc of Q, cell_rise, cell_fall,
+               capture is measured over its own window                                 transitions and internal_power on CK
+setup          3 x 3 over D slew and CK slew, D rising and D falling                   setup_rising on D
+hold           3 x 3, D moving away from the captured value after the edge             hold_rising on D
+pulse width    3 CK slews, high and low pulses, both stored values, the wider kept     min_pulse_width on CK
+inputs         every edge of D and CK in every state of the other input and of the     capacitance, internal_power over the slew
                stored value, at the three slews of the constraint axis
-leakage        the eight states of CK, D and the stored value                            leakage_power with when on CK, D and Q
-slow clock     CK falling with D against the stored value, from the slowest slew down    max_transition of CK
+leakage        the eight states of CK, D and the stored value                          leakage_power with when on CK, D and Q
+slow clock     CK falling with D against the stored value, from the slowest slew down  max_transition of CK
 =============  ======================================================================  ==========================================
 
 The constraint axis is the first, middle and last slew of the delay axis: 0.0186, 0.3294 and 2.5074 ns.

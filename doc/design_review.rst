@@ -277,7 +277,7 @@ The plan's Routing section was revised when the synthesised cells came out wider
      - The router could not fit its time line: ya_acff_x1 took 658 PathFinder rounds and 29 to 40 CPU-s on one core, and a round on the graph of the double-height BCDMR-ACFF is larger again.
      - high
      - Caps set from a round time measured on the largest graph, and a route hint committed for each cell and tried first, with the full search for a changed netlist, a fault's build and ``make bench``. Built: the hints, which also hold each net's steps, so that a hinted build checks and draws the full search's routing without routing, and a cap of 1,000 rounds on each cell's full search, set from a round timed on the largest graph.
-     - tests/test_hint.py (a hint draws the full search's shapes; a netlist with one device renamed falls back to the full search and the report says why; a pin outside the graph or not held, a step to a node the graph lacks or that it does not join, a node of another net, a net in two pieces and a garbled or truncated hint are refused; the local search draws the same shapes with one worker and with two); ``make check`` (``yardcells hints --check``: the full search writes every committed hint again; ``yardcells budget router``: the cap at the measured round time within the layout line); tests/test_route.py (the rounds never pass the cap, just at and just under the rounds a cell needs); tests/test_budget.py (the router's projection just inside and past its line, the largest graph in either order, a stale hint)
+     - tests/test_hint.py (a hint draws the full search's shapes; a netlist with one device renamed falls back to the full search and the report says why; a pin outside the graph or not held, a step to a node the graph lacks or that it does not join, a node of another net, a net in two pieces and a garbled or truncated hint are refused; the local search draws the same shapes with one worker and with two); ``make check`` (``yardcells hints --check``: the full search writes every committed hint again; ``yardcells budget router``: each cell's rounds and the library's against their counts, row 59); tests/test_route.py (the rounds never pass the cap, just at and just under the rounds a cell needs)
    * - 39
      - Pins of two grid points were taken as free of width, but every input pin of the kit's simple gates covers one point of the block's grid, and a second point can push a neighbouring column out by a site.
      - medium
@@ -398,6 +398,26 @@ The route hints depart from the plan's Routing section: a hint also holds every 
      - low
      - The order stays in the hint as a record of the routing that wrote it; the unused parameter is gone.
      - none
+
+Review of the double-height parts
+---------------------------------
+
+Before the double-height template, the redundant flip-flop's layout and the upset bench were built, one reviewer worked cases through the plan, with its new double-height paragraph, at their limits and against the budgets. Its rows are numbered 57 to 62. Row 59 is built. Rows 57, 58 and 60 to 62 belong to the double-height template, the layout of ya_bcdmr_acff_x1 and the upset bench, and they enter this table with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 59
+     - The budget gates of ``make check`` took CPU time during the run. The router's timed one PathFinder round on the graph of ya_acff_x1, and on a busy machine that round took more than twice as long and failed .ci/run with every test passed. The round also left out the stick search, the pin trials and the drawing. The characterisation projection took its CPU seconds a run from the run.
+     - high
+     - ``yardcells hints --check`` counts each library cell's full-search rounds, and ``yardcells budget router`` compares them with a cell's allowance and the library's rounds. The characterisation projection takes counted runs at recorded costs. ``make bench`` measures the costs on whole full searches and whole runs, and the drift is printed without gating. Time points and count rows for held-state and fault runs are not built (pending: plan:budget:time-points).
+     - tests/test_budget.py (a cell and the library at and just past their rounds, a projection just past its line, the cell over in either order, missing or garbled counts, the counts that the hints check writes); .ci/run pinned to two cores with the other cores loaded (README)
 
 Omissions of the manual
 -----------------------

@@ -88,7 +88,7 @@ Pins are chosen after a first routing without them, in two passes. In the first,
 
 Columns are placed left to right after routing, each at the smallest x that keeps its shapes clear of those already placed by the rules (poly and contacts, Activ, Metal1 and Metal2 spacing, Cnt.f, Cnt.e and Gat.d). Shapes of one net, one gate or one diffusion chain may touch, but a gap between poly pieces of one gate is a full Gat.b. The first slot of each pin run is put on the 0.48 um grid, and the last slot of a two-point run at least one site further. Every slot that holds a Via1 is put on the grid too. A free slot that holds nothing takes the x of the slot before it. Metal1 or Metal2 of one net on neighbouring nodes is always joined, a gap or notch narrower than the spacing rule between shapes of one net is filled, and every Metal1 and Metal2 piece is grown to M1.d and M2.d. A Via1 landing that no Metal1 along its track joins is widened to M1.d before placement, where the room for it is still free. Free tracks beside a used diffusion contact take further contacts, unless the cell then grows wider: the NOR2 came out a site wider with them.
 
-The full search of one cell may spend 1,000 PathFinder rounds, counted over every stick, every routing with or without pins and every pin trial. The exact sticks may use all of them, and the sticks of the local search share what is left equally. A routing gets no more rounds than its share has left, a pin trial that finds none left is not run, and a stick that starts with none left is dropped with that reason, so the count never passes the cap. ``yardcells budget router`` (run by ``make check`` and ``make bench``) builds the graph of each library cell from its route hint, times five single rounds on the largest graph, and fails when the full search of every cell of the library at the cap would pass the layout line of 2 minutes on 2 cores. The cap was set from that measure. One round on the graph of ya_acff_x1 (560 nodes, 12 nets) took 8.6 to 10.1 ms of CPU in three runs of ``yardcells budget router`` at dde117f, so 11 cells at 1,000 rounds would take 0.8 to 0.9 minutes on two cores. The margin is kept for the double-height BCDMR-ACFF, whose graph will be larger. The full searches of the cells and cases in the widths table below stay under the cap: ya_acff_x1 took 489 rounds, and the most was 749, for acff_blocks.
+The full search of one cell may spend 1,000 PathFinder rounds, counted over every stick, every routing with or without pins and every pin trial. The exact sticks may use all of them, and the sticks of the local search share what is left equally. A routing gets no more rounds than its share has left, a pin trial that finds none left is not run, and a stick that starts with none left is dropped with that reason, so the count never passes the cap. ``make check`` gates the router on counts alone. ``yardcells hints --check`` writes the rounds of each library cell's full search to build/reports/router_rounds.json, and ``yardcells budget router`` compares them with their allowances. The layout line of 2 minutes on 2 cores holds 240 CPU-s, which at the recorded cost of 53.1 ms a round is 4,519 rounds for the library. A flip-flop may spend the whole cap, and each of the 9 gates an equal share of what the two flip-flops leave, 279 rounds. A cell not counted yet is taken at its allowance, and the check fails when a cell or the library passes its count. The recorded cost is the CPU seconds of the library cells' full searches over their rounds, with the stick search, the local search, the pin trials and the drawing included: ``taskset -c 0,1 env YARDCELLS_JOBS=2 make bench`` at 306082f took 26.04 CPU-s over 490 rounds, 25.84 of them and 489 rounds for ya_acff_x1. ``make bench`` prints that cost again beside the recorded one, with its drift, and gates nothing. Rounds price a search only roughly: in the same run inverters12 spent 9.6 CPU-s on one round, and mux2i 4.5 CPU-s on 710. The full searches of the cells and cases in the widths table below stay under the cap: ya_acff_x1 took 489 rounds, and the most was 749, for acff_blocks. Six cases of gates took more than a gate's 279 rounds in the same run, mux2i the most with 710 (signoff/pending).
 
 Each library cell commits a route hint, cells/NAME.route, which the build writes (build/route/NAME.route) and ``make update`` copies. It is generated, says so on its first line, and holds the stick, the pin runs, the net order of the routing that wrote it and every net's steps on the graph, with a digest of what the full search reads: the netlist's ports and devices in their order, the rule values, the row template and the router's costs and caps. A build reads the hint first. A hint whose digest differs (a changed or patched netlist, as in a fault's build, or a changed rule, template or router) is stale. A hint is refused when its stick does not check against the netlist (stick.check) or its stick line does not match its columns, when its pins or steps name a node that the graph of its stick does not have, a step that the graph does not join or a node fixed to another net, and when its routing fails the check that the router applies to its own result before drawing: no node used or claimed by two nets, each net joined in one piece with every loose end a terminal or on its pin run, and each pin run held by its net with no net on the nodes where the block's via lands. A hint whose drawing cannot close its gaps or grow its metal is refused too. Then the full search below runs, and the cell's report gives the reason on its ``route hint`` line. A hint that holds is drawn as it is, so a hinted build draws the shapes of the full search that wrote it. ``make update`` lays the library cells out by the full search and commits their hints, and ``make hints`` writes the hints of the routing cases again. ``make check`` routes every library cell and every case that commits a hint by the full search, and fails unless the hint it writes is the committed one and the build, given that hint, uses it and draws the same shapes (``yardcells hints --check``). The unit tests of the cases that commit a hint draw it.
 
@@ -113,16 +113,16 @@ Widths
 
 The table was made by the bench step of ``make bench`` (``PYTHONPATH=src .venv/bin/python -m yardcells bench ya_cinv2_x1 ya_acff_x1``) at commit 9ce1999, by the full search; every case that commits a hint drew the same width from it. Columns are the stick's gate columns plus diffusion breaks, and the minimum is the fewest that any Euler cover of the cell's diffusion graphs allows. The kit's cell is the narrowest of the same function under any renaming of the inputs, taken from the kit's typical Liberty and its LEF, and for a flip-flop the kit's narrowest D flip-flop.
 
-=================  =========  =======  =======  ===========================  =========
-cell or case       width um   columns  minimum  kit cell                     width um
-=================  =========  =======  =======  ===========================  =========
+=================  =========  =======  =======  ============================  =========
+cell or case       width um   columns  minimum  kit cell                       width um
+=================  =========  =======  =======  ============================  =========
 ya_cinv2_x1        1.92       2        2        none
 ya_acff_x1         14.40      17       12       sg13g2_dfrbpq_1 (with reset)  12.96
-nand2              1.92       2        2        sg13g2_nand2_1               1.92
-nor2               1.92       2        2        sg13g2_nor2_1                1.92
-aoi21              2.40       3        3        sg13g2_a21oi_1               2.40
-oai21              2.40       3        3        sg13g2_o21ai_1               2.40
-aoi22              3.84       4        4        sg13g2_a22oi_1               2.88
+nand2              1.92       2        2        sg13g2_nand2_1                1.92
+nor2               1.92       2        2        sg13g2_nor2_1                 1.92
+aoi21              2.40       3        3        sg13g2_a21oi_1                2.40
+oai21              2.40       3        3        sg13g2_o21ai_1                2.40
+aoi22              3.84       4        4        sg13g2_a22oi_1                2.88
 aoi211             3.36       4        4        none
 oai211             3.36       4        4        none
 aoi31              2.88       4        4        none
@@ -134,10 +134,10 @@ single_region      1.92       2        2        none
 inv_x2             1.92       2        2        none
 crossing7          13.92      17       15       none
 oai22_x2           5.76       9        8        none
-acff               does not route on GatPoly and Metal1
+acff               -          -        -        none; does not route          -
 acff_blocks        15.84      17       14       sg13g2_dfrbpq_1 (with reset)  12.96
 nand2_wide         4.80       8        8        none
-=================  =========  =======  =======  ===========================  =========
+=================  =========  =======  =======  ============================  =========
 
 The same run laid each cell and each case out three times by the full search and, where a hint is committed, three times from the hint. CPU seconds are per layout, with the workers of the local search counted, and both ways gave the same width.
 

@@ -24,9 +24,12 @@ def test_gate_allowance_follows_the_plan():
 
 @pytest.mark.parametrize("runs, over", [(311, False), (312, True)])
 def test_a_gate_just_past_its_count_fails(tmp_path, runs, over):
+    # ya_acff_x1 at the runs it takes, so that the projection stays inside its line
     rows = budget.read(_counts(tmp_path, [_table("ya_cinv2_x1", "tt", runs - 11), _table("ya_cinv2_x1", "tt", 11),
-                                          _table("ya_cinv2_x1", "ss", 10)]))
+                                          _table("ya_cinv2_x1", "ss", 10), _table("ya_acff_x1", "tt", 271),
+                                          _table("ya_acff_x1", "ss", 271)]))
     _, found = budget.judge(rows)
+    assert budget.project(budget.judge(rows)[0]) <= budget.CHARACTERISATION_MINUTES
     assert bool(found) == over
     assert budget.main([str(tmp_path / "runs.json"), str(tmp_path / "report.txt")]) == (1 if over else 0)
 
@@ -52,8 +55,8 @@ def test_the_run_costs_of_this_run_are_reported_as_drift(tmp_path):
                                           _table("ya_cinv2_x1", "ss", 100, 30.0)]))
     text, _, _ = budget.report(rows)
     assert budget.measured(budget.judge(rows)[0]) == {"gate": pytest.approx(0.3)}
-    drift = 100 * (0.3 / budget.COST_PER_RUN["gate"] - 1)
-    assert f"this run took 0.300 CPU-s per gate run, {drift:+.0f} % from the recorded cost" in text
+    drift = round(100 * (0.3 / budget.COST_PER_RUN["gate"] - 1))
+    assert f"this run took 0.300 CPU-s per gate run, {drift:+d} % from the recorded cost" in text
 
 
 @pytest.mark.parametrize("runs, over", [(300, False), (301, True)])
@@ -151,8 +154,8 @@ def test_a_library_just_past_its_rounds_fails(spare, over):
 def test_the_full_searches_cost_is_reported_as_drift(tmp_path, capsys):
     _rounds(tmp_path, [_search("ya_cinv2_x1", 1, 0.2), _search("ya_acff_x1", 499, 24.8)], hinted=["ya_acff_x1"])
     assert budget.main(["router", str(tmp_path)]) == 0
-    drift = 100 * (0.05 / budget.ROUND_SECONDS - 1)
-    assert f"took 50.0 ms a round, {drift:+.0f} % from the recorded cost" in capsys.readouterr().out
+    drift = round(100 * (0.05 / budget.ROUND_SECONDS - 1))
+    assert f"took 50.0 ms a round, {drift:+d} % from the recorded cost" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("text, message", [

@@ -15,7 +15,8 @@ GATE_MINUTES = 7
 PLAN_GATE_CPU_PER_RUN = 0.15
 # CPU seconds per ngspice run as make bench measures them (doc/characterisation.rst gives the run); the
 # projection takes the counted runs at these costs, and a run's own CPU seconds are reported only
-COST_PER_RUN = {"flop": 0.85, "gate": 0.15}
+COST_PER_RUN = {"flop": 1.005, "gate": 0.191}
+KIND_NAMES = {"flop": "flip-flop", "gate": "gate"}
 
 LIBRARY = {
     "ya_cinv2_x1": "gate",
@@ -126,8 +127,8 @@ def report(rows):
         f"and {COST_PER_RUN['flop']:.3f} per flip-flop run",
     ]
     for kind, cost in sorted(measured(summary).items()):
-        lines.append(f"drift, reported only: this run took {cost:.3f} CPU-s per {kind} run, "
-                     f"{100 * (cost / COST_PER_RUN[kind] - 1):+.0f} % from the recorded cost")
+        lines.append(f"drift, reported only: this run took {cost:.3f} CPU-s per {KIND_NAMES[kind]} run, "
+                     f"{round(100 * (cost / COST_PER_RUN[kind] - 1)):+d} % from the recorded cost")
     return "\n".join(lines) + "\n", over, minutes
 
 
@@ -135,7 +136,7 @@ LAYOUT_MINUTES = 2
 # CPU seconds per PathFinder round of a whole full search (stick search, local search, pin trials and drawing
 # included): the CPU seconds over the rounds of the full searches of the library cells that commit a hint, as
 # make bench measures them (doc/template.rst gives the run). Only the budgets below are derived from it.
-ROUND_SECONDS = 0.046
+ROUND_SECONDS = 0.0531
 ROUNDS_REPORT = Path("build/reports/router_rounds.json")
 
 
@@ -207,7 +208,7 @@ def router_report(entries, hinted):
     if rounds:
         measured = sum(each[2] for each in entries) / rounds
         lines.append(f"drift, reported only: this run's full searches took {measured * 1000:.1f} ms a round, "
-                     f"{100 * (measured / ROUND_SECONDS - 1):+.0f} % from the recorded cost")
+                     f"{round(100 * (measured / ROUND_SECONDS - 1)):+d} % from the recorded cost")
     return "\n".join(lines) + "\n", over
 
 

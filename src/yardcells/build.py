@@ -261,7 +261,7 @@ def benchmark(names, root=".", repeat=3):
         minutes = budget.library_rounds() * cost / 60 / budget.CORES
         print(f"router cost: the full searches of {', '.join(names)} took {library[0]:.2f} CPU-s over "
               f"{library[1]} rounds, {cost * 1000:.1f} ms a round, against the recorded "
-              f"{budget.ROUND_SECONDS * 1000:.1f} ms (drift {100 * (cost / budget.ROUND_SECONDS - 1):+.0f} %); "
+              f"{budget.ROUND_SECONDS * 1000:.1f} ms (drift {round(100 * (cost / budget.ROUND_SECONDS - 1)):+d} %); "
               f"the library's {budget.library_rounds()} rounds would take {minutes:.2f} min on {budget.CORES} cores "
               f"at this cost (line {budget.LAYOUT_MINUTES} min); reported only")
 

@@ -7,9 +7,9 @@ yardcells is a standard-cell library for the IHP SG13G2 process and the Python s
 | command | what it does |
 |---|---|
 | `make` | sets up .venv and builds under build/ the netlist, layout and LEF of every cell, its extracted netlist (`signoff extract`), its Liberty at the tt and ss corners and its Verilog, then places and routes the block of block/ with OpenROAD-flow-scripts |
-| `make check` | builds, runs the unit tests, routes every cell and every hinted routing case by the full search and requires the committed route hints to be what it writes (`yardcells hints --check`), checks the characterisation's run count and projected time against the budget, times one router round on the largest hinted graph and checks the round cap against the layout line (`yardcells budget router`), and runs `signoff run signoff/yardcells.toml`; this is the test command |
+| `make check` | builds, runs the unit tests, routes every cell and every hinted routing case by the full search and requires the committed route hints to be what it writes (`yardcells hints --check`), checks the characterisation's run counts against the budget (`yardcells budget`) and the full searches' PathFinder rounds against the router's (`yardcells budget router`), both by count alone, and runs `signoff run signoff/yardcells.toml`; this is the test command |
 
-Each build lays a cell out from its committed route hint, cells/NAME.route, when the hint still fits the netlist and passes the router's checks, and runs the full search otherwise; the cell's report says which (doc/template.rst). Other targets: `make update` rebuilds every view and copies the built LEF, Liberty, schematics, route hints and Verilog over the committed ones in lef/, lib/, cells/ and verilog/ (run it by hand before a commit that changes them; the Verilog delays are taken from the Liberty it has just copied). Its constraint searches start from their neighbours, where every other build starts them from the committed Liberty and finds it again in two runs a point, so `yardcells budget` after it prints the run counts of a characterisation from scratch. `PYTHONPATH=src .venv/bin/python -m yardcells compare ya_acff_x1` prints a flip-flop beside the kit's narrowest one from both Liberty files (doc/cells.rst). `make layout CELLS=NAME` rebuilds only the netlist and GDS of the named cells, `make block` runs only the routed block (doc/block.rst), `make sizing` runs the master write, retention and critical-charge runs of ya_acff_x1 on its schematic, and the write, retention, keeper and strike runs of ya_bcdmr_acff_x1 on its own (`yardcells sizing ya_bcdmr_acff_x1 --keeper-sweep` adds its keeper width study), `make schematic-compare` sets ya_bcdmr_acff_x1 beside ya_acff_x1 and the kit's sg13g2_dfrbpq_1 on schematics and `make sweep` its studies of the AC transistor width and the master loop width (doc/cells.rst), `make rules` and `make template` print the pitches and the row template derived from the kit, `make hints` writes again the route hints of the cases of tests/cases/stick that commit one, on which their unit tests draw, and `make bench` prints the layout time of each cell and of each case in tests/cases/stick (three layouts each, CPU seconds), by the full search and, where a hint is committed, on the hint, with the router's rounds and pin trials, the width, the Euler minimum and the kit's cell of the same function, and the characterisation's runs and CPU seconds per table with the projection for the whole library. It also runs the routed block on two cores, pinned with taskset, and prints its wall time and largest process. The characteriser runs one ngspice process per table on every core, in pipe mode for the constraint searches of a flip-flop; `YARDCELLS_JOBS=N` sets the number of workers, which does not change any result. A bad input (a missing kit, an unknown cell, a garbled cell source, a bare width read as metres, an unknown device model) stops a command with one line, `yardcells: FILE:LINE: message`, and a non-zero exit; `--debug` prints the traceback too.
+Each build lays a cell out from its committed route hint, cells/NAME.route, when the hint still fits the netlist and passes the router's checks, and runs the full search otherwise; the cell's report says which (doc/template.rst). Other targets: `make update` rebuilds every view and copies the built LEF, Liberty, schematics, route hints and Verilog over the committed ones in lef/, lib/, cells/ and verilog/ (run it by hand before a commit that changes them; the Verilog delays are taken from the Liberty it has just copied). Its constraint searches start from their neighbours, where every other build starts them from the committed Liberty and finds it again in two runs a point, so `yardcells budget` after it prints the run counts of a characterisation from scratch. `PYTHONPATH=src .venv/bin/python -m yardcells compare ya_acff_x1` prints a flip-flop beside the kit's narrowest one from both Liberty files (doc/cells.rst). `make layout CELLS=NAME` rebuilds only the netlist and GDS of the named cells, `make block` runs only the routed block (doc/block.rst), `make sizing` runs the master write, retention and critical-charge runs of ya_acff_x1 on its schematic, and the write, retention, keeper and strike runs of ya_bcdmr_acff_x1 on its own (`yardcells sizing ya_bcdmr_acff_x1 --keeper-sweep` adds its keeper width study), `make schematic-compare` sets ya_bcdmr_acff_x1 beside ya_acff_x1 and the kit's sg13g2_dfrbpq_1 on schematics and `make sweep` its studies of the AC transistor width and the master loop width (doc/cells.rst), `make rules` and `make template` print the pitches and the row template derived from the kit, `make hints` writes again the route hints of the cases of tests/cases/stick that commit one, on which their unit tests draw, and `make bench` prints the layout time of each cell and of each case in tests/cases/stick (three layouts each, CPU seconds), by the full search and, where a hint is committed, on the hint, with the router's rounds and pin trials, the width, the Euler minimum and the kit's cell of the same function, the CPU seconds per round of the library cells' full searches beside the recorded cost, and the characterisation's runs and CPU seconds per table with the projection for the whole library and the CPU seconds per run beside the recorded costs; these costs are reported and gate nothing. It also runs the routed block on two cores, pinned with taskset, and prints its wall time and largest process. The characteriser runs one ngspice process per table on every core, in pipe mode for the constraint searches of a flip-flop; `YARDCELLS_JOBS=N` sets the number of workers, which does not change any result. A bad input (a missing kit, an unknown cell, a garbled cell source, a bare width read as metres, an unknown device model) stops a command with one line, `yardcells: FILE:LINE: message`, and a non-zero exit; `--debug` prints the traceback too.
 
 ## Continuous integration
 
