@@ -150,10 +150,10 @@ def allowed_rounds(kind):
     equal share of what the flip-flops leave of the library's rounds, never more than the cap."""
     from .route import search
 
-    flops = sum(1 for each in LIBRARY.values() if each == "flop")
     if kind == "flop":
         return search.ROUND_CAP
     if kind == "gate":
+        flops = len(LIBRARY) - gates()
         return min(search.ROUND_CAP, (library_rounds() - flops * search.ROUND_CAP) // gates())
     raise BudgetError(f"no round budget for cells of kind {kind}")
 
@@ -203,7 +203,7 @@ def router_report(entries, hinted):
     for name, rounds, allowed in rows:
         lines.append(f"{name:<18} {'-' if rounds is None else rounds:>6} {allowed:>7}")
     lines.append(f"library: {total} rounds, each cell not counted at its allowance, against {library_rounds()} "
-                 f"({LAYOUT_MINUTES} min on {CORES} cores at the recorded {ROUND_SECONDS * 1000:.0f} ms a round)")
+                 f"({LAYOUT_MINUTES} min on {CORES} cores at the recorded {ROUND_SECONDS * 1000:.1f} ms a round)")
     rounds = sum(each[1] for each in entries)
     if rounds:
         measured = sum(each[2] for each in entries) / rounds

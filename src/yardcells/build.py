@@ -7,7 +7,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import conditions, kit, layout, liberty, netlist, rules as rule_table, spice, stick, template as rows, views
+from . import budget, conditions, kit, layout, liberty, netlist, spice, stick, views
+from . import rules as rule_table
+from . import template as rows
 from .char import run as characteriser
 from .route import cell as router
 from .route import hint as hints
@@ -256,7 +258,6 @@ def benchmark(names, root=".", repeat=3):
                 library[0] += per_run
                 library[1] += routed.iterations
     if library[1]:
-        from . import budget
         cost = library[0] / library[1]
         minutes = budget.library_rounds() * cost / 60 / budget.CORES
         print(f"router cost: the full searches of {', '.join(names)} took {library[0]:.2f} CPU-s over "
@@ -323,7 +324,7 @@ def check_hints(names, root="."):
         print(f"hint: {name} is the full search's, {drawing.width / 1000:.2f} um, {routed.iterations} rounds, "
               f"{seconds:.1f} CPU-s")
     # the full searches' round counts, which yardcells budget router judges
-    report = root / "build" / "reports" / "router_rounds.json"
+    report = root / budget.ROUNDS_REPORT
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(json.dumps(counts, indent=1) + "\n")
     if stale:
