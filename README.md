@@ -13,7 +13,7 @@ Each build lays a cell out from its committed route hint, cells/NAME.route, when
 
 ## Continuous integration
 
-.ci/run installs what it needs and runs `make check`. On a fresh clone at efe8186 with an empty HOME, `taskset -c 0,1 env YARDCELLS_JOBS=2 CI=true bash .ci/run` took 15 min 46 s of wall time on an otherwise quiet machine, against the budget of 60 minutes on two cores. At 50d903e the same command took 17 min 31 s with the other cores idle. The unit tests (761) took 5 min 29 s of it, over their own line of 3 minutes (signoff/pending), and the full searches of the route hints' check (`yardcells hints --check`) took 136 CPU-s by its own count.
+.ci/run installs what it needs and runs `make check`. On a fresh clone at efe8186 with an empty HOME, `taskset -c 0,1 env YARDCELLS_JOBS=2 CI=true bash .ci/run` took 15 min 46 s of wall time on an otherwise quiet machine, against the budget of 60 minutes on two cores. At 50d903e the same command took 17 min 31 s with the other cores idle. The unit tests (761) took 5 min 29 s of it, over their own line of 3 minutes (signoff/pending), and the full searches of the route hints' check (`yardcells hints --check`) took 136 CPU-s by its own count. At 35cfe7c, with the budgets gated by count alone, the same command on a fresh clone took 29 min 22 s and passed while a second `.ci/run`, on another fresh clone pinned to the other six cores (`taskset -c 2-7`), loaded the machine and passed in 22 min 41 s; the unit tests (777) took 9 min 25 s of the first.
 
 ## Requirements
 
