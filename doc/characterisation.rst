@@ -126,7 +126,7 @@ The fall entry of the energy table at that point lies 4.5 % from the rise entry,
 Budget
 ------
 
-The characterisation line of the budget is 20 minutes on 2 cores for 11 cells at 2 corners. The plan allows a flip-flop 350 runs a corner, and the 9 gates 7 minutes at its 0.15 CPU-s a run, which gives each gate 311 runs a corner. ``yardcells budget``, run by ``make check``, compares counts alone. It fails when a cell at a corner counts more runs than its kind is allowed, or when the projection for the whole library passes the line. The projection takes the counted runs of each cell, and each cell not characterised yet at its allowance, at the recorded CPU seconds of a run of its kind. A transient that holds two captures (the clock-to-Q table of a flip-flop) counts as two runs, and a search counts every transient that it makes. The counts do not depend on the machine. Time points are not counted: no run that ``make check`` makes has a long window yet (signoff/pending).
+The characterisation line of the budget is 20 minutes on 2 cores for 11 cells at 2 corners. The plan allows a flip-flop 350 runs a corner, and the 9 gates 7 minutes at its 0.15 CPU-s a run, which gives each gate 311 runs a corner. ``yardcells budget``, run by ``make check``, compares counts alone. It fails when a cell at a corner counts more runs than its kind is allowed, or when the projection for the whole library passes the line. The projection takes the counted runs of each cell, and each cell not characterised yet at its allowance, at the recorded CPU seconds of a run of its kind. A transient that holds two captures (the clock-to-Q table of a flip-flop) counts as two runs, and a search counts every transient that it makes. The counts do not depend on the machine. Time points are not counted. The characterisation's windows are a few nanoseconds long, but the retention bench that ``signoff run`` makes holds 201 us at a step cap of 5 ns, about 40,000 points, and no count row gates it yet (signoff/pending).
 
 ``taskset -c 0,1 env YARDCELLS_JOBS=2 make bench`` at 306082f counted these runs and CPU seconds, and its means, 1.005 CPU-s a flip-flop run and 0.191 a gate run, are the recorded costs. The budget prints the CPU seconds of every run beside them as a drift, which gates nothing.
 

@@ -28,8 +28,8 @@ def test_a_gate_just_past_its_count_fails(tmp_path, runs, over):
     rows = budget.read(_counts(tmp_path, [_table("ya_cinv2_x1", "tt", runs - 11), _table("ya_cinv2_x1", "tt", 11),
                                           _table("ya_cinv2_x1", "ss", 10), _table("ya_acff_x1", "tt", 271),
                                           _table("ya_acff_x1", "ss", 271)]))
-    _, found = budget.judge(rows)
-    assert budget.project(budget.judge(rows)[0]) <= budget.CHARACTERISATION_MINUTES
+    summary, found = budget.judge(rows)
+    assert budget.project(summary) <= budget.CHARACTERISATION_MINUTES
     assert bool(found) == over
     assert budget.main([str(tmp_path / "runs.json"), str(tmp_path / "report.txt")]) == (1 if over else 0)
 
@@ -105,7 +105,7 @@ def _rounds(root, cells, hinted=()):
     (root / "cells").mkdir(exist_ok=True)
     for name in hinted:
         (root / "cells" / f"{name}.route").write_text("hint\n")
-    report = root / "build" / "reports" / "router_rounds.json"
+    report = root / budget.ROUNDS_REPORT
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(json.dumps({"cells": cells, "cases": []}))
     return report
@@ -136,10 +136,11 @@ def test_a_cell_just_past_its_rounds_fails(tmp_path, capsys, cell, past):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_the_cell_over_is_found_in_either_order(tmp_path, order):
-    cells = [_search("ya_cinv2_x1", budget.allowed_rounds("gate") + 1), _search("ya_acff_x1", 12)][::order]
-    _, _, over = budget.judge_rounds([(c["name"], c["rounds"], 1.0) for c in cells], ["ya_cinv2_x1", "ya_acff_x1"])
-    assert over == [f"ya_cinv2_x1: {budget.allowed_rounds('gate') + 1} rounds, {budget.allowed_rounds('gate')} allowed"]
+def test_the_cell_over_is_found_in_either_order(order):
+    allowed = budget.allowed_rounds("gate")
+    entries = [("ya_cinv2_x1", allowed + 1, 1.0), ("ya_acff_x1", 12, 1.0)][::order]
+    _, _, over = budget.judge_rounds(entries, ["ya_cinv2_x1", "ya_acff_x1"])
+    assert over == [f"ya_cinv2_x1: {allowed + 1} rounds, {allowed} allowed"]
 
 
 @pytest.mark.parametrize("spare, over", [(0, False), (-1, True)])
@@ -189,7 +190,7 @@ def test_the_hints_check_writes_the_counts_that_the_router_budget_reads(tmp_path
     for path in (root / "cells").glob("ya_cinv2*"):
         (tmp_path / "cells" / path.name).write_text(path.read_text())
     build.check_hints(["ya_cinv2_x1"], tmp_path)
-    counts = json.loads((tmp_path / "build" / "reports" / "router_rounds.json").read_text())
+    counts = json.loads((tmp_path / budget.ROUNDS_REPORT).read_text())
     assert [c["name"] for c in counts["cells"]] == ["ya_cinv2_x1"] and counts["cases"] == []
     assert counts["cells"][0]["rounds"] >= 1
     assert budget.main(["router", str(tmp_path)]) == 0
